@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Whole-loop bench: transistor blocks with the logic co-simulated in ngspice's d_cosim."""
+import argparse
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from vilstrobedll import measure  # noqa: E402
+from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, run, measured  # noqa: E402
+
+CYCLES = 320
+STEP_CYCLE = 128
+WINDOW = (32, 128)
+STEP_PS = 60.0
+START_CASH, START_COIN = 126, 0
+HOLD_CYCLES = 48
+
+LOGIC_OUTPUTS = ([f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
+                 + [f"therm{k}" for k in range(16)] + ["band0", "band1", "preset", "pfd_en"]
+                 + [f"trim{k}" for k in range(4)] + ["lock", "settled"])
+LOGIC_INPUTS = ["clk_ctrl", "clk_therm", "late_s", "hi_s", "lo_s", "quarter_s"]
+TOP_PORTS = (["ckin_p", "ckin_n", "ckref_p", "ckref_n", "ckout", "fb", "vctrl"]
+             + [f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
+             + [f"therm{k}" for k in range(16)]
+             + ["band1", "band0", "preset", "pfd_en", "trim3", "trim2", "trim1", "trim0"]
+             + LOGIC_INPUTS + ["vdd_dut", "0"])
+
+
+def clock_edges(period, cycles, offset, step_at=None, step=0.0):
+    """Rising-edge times of a clock, with an optional phase step from cycle step_at on."""
+    edges = offset + period * np.arange(cycles + 2)
+    if step_at is not None:
+        edges[step_at:] += step
+    return edges
+
+
+def pwl_clock(name, node, edges, period, vdd, edge_time, invert):
+    """A PWL source with real edges, high for half of each period."""
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, low)]
+    for rise in edges:
+        fall = rise + period / 2
+        points += [(rise - edge_time / 2, low), (rise + edge_time / 2, high),
+                   (fall - edge_time / 2, high), (fall + edge_time / 2, low)]
+    points = [p for p in points if p[0] >= 0.0]
+    if points[0][0] > 0.0:
+        points.insert(0, (0.0, low))
+    body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def compile_logic(folder, cash, coin, band, run_at):
+    folder = Path(folder)
+    trace = folder / "trace.txt"
+    (folder / "loop_program.vh").write_text(
+        f"`define PROGRAM_CASH {cash}\n`define PROGRAM_COIN {coin}\n`define PROGRAM_BAND {band}\n"
+        f"`define PROGRAM_RUN_AT {run_at}\n`define PROGRAM_TRACE \"{trace}\"\n")
+    sources = [str(ROOT / "benches" / "loop_cosim.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "logic.vvp")] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
+    return trace
+
+
+def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, vctrl0, max_step):
+    vdd = corner.vdd
+    edge = 60e-12
+    input_edges = clock_edges(period, cycles, period)
+    ref_edges = clock_edges(period, cycles, period + ref_offset, step_at, STEP_PS * 1e-12)
+    if behavioural:
+        top = f".include {ROOT / 'benches/behavioural/dll_top_behavioural.sp'}"
+        dut = "dll_top_behavioural"
+        params = f" params: period={period:.6e}"
+        levels = ""
+    else:
+        top = ""
+        dut = "dll_top"
+        params = ""
+        levels = corner.includes("delay_line", "dll_core", "dll_top", stdcells=True)
+    bridge_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    bridge_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    analog_out = " ".join(LOGIC_OUTPUTS)
+    ports = " ".join(TOP_PORTS)
+    header = f".include {corner.header}\n.include {STDCELLS}\n" if behavioural else ""
+    return f"""loop bench
+{header}{levels}
+{top}
+.include {ROOT / 'benches/loop_clocks.sp'}
+
+vdut vdd_dut 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+{pwl_clock('vsrc_p', 'src_p', input_edges, period, vdd, edge, True)}
+{pwl_clock('vsrc_n', 'src_n', input_edges, period, vdd, edge, False)}
+{pwl_clock('vref_p', 'rsrc_p', ref_edges, period, vdd, edge, True)}
+{pwl_clock('vref_n', 'rsrc_n', ref_edges, period, vdd, edge, False)}
+xck_p src_p ckin_p vdd_bench clock_driver
+xck_n src_n ckin_n vdd_bench clock_driver
+xref_p rsrc_p ckref_p vdd_bench clock_driver
+xref_n rsrc_n ckref_n vdd_bench clock_driver
+
+xdut {ports} {dut}{params}
+cload ckout 0 100f
+
+adac [{bridge_out}] [{analog_out}] logic_dac
+.model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
+aadc [{' '.join(LOGIC_INPUTS)}] [{bridge_in}] logic_adc
+.model logic_adc adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=5p fall_delay=5p
+alogic [{bridge_in}] [{bridge_out}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p
+
+.ic v(vctrl)={vctrl0:.4f}
+
+.control
+set num_threads=1
+option method=trap
+tran {max_step * 1e12:.3f}p {(cycles + 1) * period * 1e9:.4f}n 0 {max_step * 1e12:.3f}p
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(ckin_p) v(ckref_p) v(ckout) v(fb) v(vctrl) i(vdut)
+.endc
+.end
+"""
+
+
+def run_loop(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, cash, coin, band, run_at,
+             vctrl0, max_step):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    trace = compile_logic(folder, cash, coin, band, run_at)
+    deck = loop_deck(corner, folder, behavioural=behavioural, period=period, cycles=cycles, ref_offset=ref_offset,
+                     step_at=step_at, vctrl0=vctrl0, max_step=max_step)
+    run(deck, folder, "loop")
+    waves = measure.read_wrdata(folder / "waves.txt")
+    return waves, measure.read_trace(trace)
+
+
+def edge_times(waves, node, vdd):
+    return measure.crossings(waves["time"], waves[f"v({node})"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+
+
+def hold_offset(waves, vdd, period, cycles):
+    """Mean fb edge time against the detector's reference over the last 16 cycles of a held-code run.
+
+    The reference runs with no offset here, and its node is driven and loaded alike in every run,
+    so the offset found is the one to give its source.
+    """
+    fb = edge_times(waves, "fb", vdd)
+    reference = edge_times(waves, "ckref_p", vdd)
+    offsets = measure.phase_offsets(fb, reference, period, (cycles - 16) * period, cycles * period)
+    return float(np.mean(offsets))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", action="store_true", help="behavioural top instead of transistors")
+    args = parser.parse_args()
+    corner = Corner()
+    fin = 800.0
+    period = 1e-6 / fin
+    vdd = corner.vdd
+
+    # presets from the corner's own block runs
+    if args.behavioural:
+        fit = {"band": 1, "vctrl": 0.8, "kdl_ns_per_v": 0.0, "beta": 0.0}
+    else:
+        from vilstrobedll import core_fit
+        fit = core_fit.fit(corner, fin, corner.folder / "fit")
+    for key in ("band", "vctrl", "kdl_ns_per_v", "beta"):
+        print(f"{'band_preset' if key == 'band' else key if key != 'vctrl' else 'vctrl_preset_v'} = {fit[key]:.6g}")
+
+    # lock point on the binary carry: code held at 127 and at 128
+    hold_step = period / 100
+    never = 1 << 20
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for position, (cash, coin) in ((127, (126, 1)), (128, (126, 2))):
+            jobs[position] = pool.submit(run_loop, corner, corner.folder / f"hold{position}",
+                                         behavioural=args.behavioural, period=period, cycles=HOLD_CYCLES,
+                                         ref_offset=0.0, step_at=None, cash=cash, coin=coin, band=fit["band"],
+                                         run_at=never, vctrl0=fit["vctrl"], max_step=hold_step)
+        held = {position: hold_offset(job.result()[0], vdd, period, HOLD_CYCLES) for position, job in jobs.items()}
+    step_127_128 = held[128] - held[127]
+    ref_offset = (held[127] + held[128]) / 2
+    print(f"hold_step_ps = {step_127_128 * 1e12:.4f}")
+    print(f"ref_offset_ps = {ref_offset * 1e12:.4f}")
+    if not 0 < step_127_128 < 4 * period / 192:
+        raise SimulationError(f"step from 127 to 128 is {step_127_128 * 1e12:.2f} ps, not a single positive step")
+
+    # closed loop with the step
+    waves, trace = run_loop(corner, corner.folder / "loop", behavioural=args.behavioural, period=period,
+                            cycles=CYCLES, ref_offset=ref_offset, step_at=STEP_CYCLE + 1, cash=START_CASH,
+                            coin=START_COIN, band=fit["band"], run_at=1, vctrl0=fit["vctrl"], max_step=period / 200)
+    report(corner, waves, trace, period, with_power=not args.behavioural)
+
+
+def report(corner, waves, trace, period, with_power=True):
+    vdd = corner.vdd
+    window = (WINDOW[0] * period, WINDOW[1] * period)
+    window_ps = tuple(t * 1e12 for t in window)
+    step_ps = (STEP_CYCLE + 1) * period * 1e12
+    end_ps = (CYCLES + 1) * period * 1e12
+    out = edge_times(waves, "ckout", vdd)
+    ref = edge_times(waves, "ckref_p", vdd)
+    offsets = measure.phase_offsets(out, ref, period, *window)
+    spe = measure.static_phase_error(offsets)
+    jitter = measure.jitter_pp(offsets)
+    span = measure.position_range(trace, *window_ps)
+    locked = measure.loop_locked(trace, offsets * 1e12, *window_ps, coin_span=3,
+                                 max_offset_pp=4 * period / 192 * 1e12)
+    relock = measure.relock_time(trace, step_ps, end_ps)
+    shift = measure.code_shift(trace, step_ps, end_ps)
+    expected = STEP_PS * 1e-12 / (period / 192)
+    relocked = int(relock is not None and abs(shift - expected) <= max(2.0, 0.3 * expected))
+    print(f"locked = {locked}")
+    print(f"static_phase_error_ps = {spe * 1e12:.4f}")
+    print(f"jitter_pp_ps = {jitter * 1e12:.4f}")
+    print(f"cash_changes_before_step = {measure.cash_changes(trace, 0.0, step_ps)}")
+    print(f"position_range_steps = {span:g}")
+    print(f"code_shift_steps = {shift:g}")
+    print(f"expected_shift_steps = {expected:.3f}")
+    print(f"relocked = {relocked}")
+    if relock is not None:
+        print(f"relock_ns = {relock * 1e-3:.4f}")
+    if with_power:
+        power = measure.mean_power(waves["time"], -waves["i(vdut)"], vdd, *window)
+        print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
