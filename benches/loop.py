@@ -129,6 +129,77 @@ wrdata waves.txt v(ckin_p) v(ckref_p) v(ckout) v(fb) v(vctrl) i(vdut)
 """
 
 
+def detector_deck(corner, period, ref_edges, cycles):
+    """The detector clocked through the output replica, as in the loop, against a swept reference."""
+    vdd = corner.vdd
+    source_edges = clock_edges(period, cycles, period)
+    return f"""detector decision point
+{corner.includes(stdcells=True)}
+.include {ROOT / 'benches/loop_clocks.sp'}
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+{pwl_clock('vsrc', 'src', source_edges, period, vdd, 60e-12, False)}
+{pwl_clock('vref_p', 'rsrc_p', ref_edges, period, vdd, 60e-12, True)}
+{pwl_clock('vref_n', 'rsrc_n', ref_edges, period, vdd, 60e-12, False)}
+xdrive src mixout vdd_bench clock_driver
+xref_p rsrc_p ckref_p vdd_bench clock_driver
+xref_n rsrc_n ckref_n vdd_bench clock_driver
+xck_p src_n ckin_p vdd_bench clock_driver
+vsrc_n src_n 0 0
+xreplica mixout 0 0 0 0 fb vdd 0 output_replica
+xbbpd fb ckref_p ckref_n ckin_p late vdd 0 bbpd
+xbuffer mixout ckout vdd 0 output_buffer
+cload ckout 0 100f
+.control
+set num_threads=1
+option method=trap
+tran {period / 200 * 1e12:.3f}p {(cycles + 1) * period * 1e9:.4f}n 0 {period / 200 * 1e12:.3f}p
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(fb) v(ckref_p) v(xbbpd.decision)
+.endc
+.end
+"""
+
+
+def detector_flip(corner, folder, period):
+    """Separation of fb after ckref at which the detector's decision flips.
+
+    A first run finds fb against the reference source, a second sweeps the reference by 1 ps a cycle
+    across that point, and the flip is read from the latched decision one half period after each fb edge.
+    """
+    vdd = corner.vdd
+    cycles = 24
+    run(detector_deck(corner, period, clock_edges(period, cycles, period), cycles), folder, "detector_coarse")
+    waves = measure.read_wrdata(folder / "detector.txt")
+    fb = edge_times(waves, "fb", vdd)
+    ref = edge_times(waves, "ckref_p", vdd)
+    centre = float(np.mean(measure.phase_offsets(fb, ref, period, 8 * period, cycles * period)))
+
+    settle, sweep = 8, 64
+    cycles = settle + sweep
+    offsets = np.clip(np.arange(cycles + 2) - settle, 0, None) * 1e-12 + centre - sweep / 2 * 1e-12
+    edges = clock_edges(period, cycles, period) + offsets
+    run(detector_deck(corner, period, edges, cycles), folder, "detector_sweep")
+    waves = measure.read_wrdata(folder / "detector.txt")
+    fb = edge_times(waves, "fb", vdd)
+    ref = edge_times(waves, "ckref_p", vdd)
+    separations, decisions = [], []
+    for edge in fb[(fb > (settle + 1) * period) & (fb < cycles * period)]:
+        nearest = ref[np.argmin(np.abs(ref - edge))]
+        sample = np.interp(edge + period / 2, waves["time"], waves["v(xbbpd.decision)"])
+        separations.append(edge - nearest)
+        decisions.append(sample > vdd / 2)
+    separations, decisions = np.array(separations), np.array(decisions)
+    order = np.argsort(separations)
+    separations, decisions = separations[order], decisions[order]
+    flips = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if len(flips) != 1 or decisions[0] or not decisions[-1]:
+        raise SimulationError("detector decision does not flip once from early to late across the sweep")
+    index = flips[0]
+    return float((separations[index] + separations[index + 1]) / 2)
+
+
 def run_loop(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, cash, coin, band, run_at,
              vctrl0, max_step):
     folder = Path(folder)
@@ -159,6 +230,57 @@ def hold_offset(waves, vdd, period, cycles):
     return float(np.mean(offsets))
 
 
+def core_fit(corner, fin):
+    """Band, vctrl preset and core loop gain from the corner's own line, pump and filter runs."""
+    import delay_line
+    folder = corner.folder / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    table = delay_line.sweep(corner.vdd, str(folder))
+    fit = delay_line.lock_point(table, corner.vdd, str(folder), fin)
+    log = run(pump_deck(corner, fit["vctrl"]), folder, "pump")
+    idle = measured(log, "idle_current")
+    fit["pump_up"] = measured(log, "up_current") - idle
+    fit["pump_down"] = idle - measured(log, "down_current")
+    fit["filter"] = measured(log, "filter_c")
+    current = (fit["pump_up"] + fit["pump_down"]) / 2
+    fit["beta"] = current * fit["kdl"] / fit["filter"]
+    return fit
+
+
+def pump_deck(corner, vctrl):
+    return f"""pump current and filter capacitance at the lock point
+{corner.includes(stdcells=True)}
+vdd vdd 0 {corner.vdd}
+xbias nbias pbias vdd 0 bias_gen
+vup up 0 0
+vdn dn 0 0
+vout vctrl 0 {vctrl:.4f} ac 1
+xpump up dn vctrl nbias vdd 0 charge_pump
+vpreset preset 0 0
+vfilter node 0 {vctrl:.4f} ac 1
+xfilter node preset vdd 0 loop_filter
+.control
+set num_threads=1
+op
+let current = i(vout)
+echo "idle_current = $&current"
+alter vup dc={corner.vdd}
+op
+let current = i(vout)
+echo "up_current = $&current"
+alter vup dc=0
+alter vdn dc={corner.vdd}
+op
+let current = i(vout)
+echo "down_current = $&current"
+ac lin 1 10meg 10meg
+let capacitance = -imag(i(vfilter)) / (2 * pi * 10e6)
+echo "filter_c = $&capacitance"
+.endc
+.end
+"""
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", action="store_true", help="behavioural top instead of transistors")
@@ -170,12 +292,16 @@ def main():
 
     # presets from the corner's own block runs
     if args.behavioural:
-        fit = {"band": 1, "vctrl": 0.8, "kdl_ns_per_v": 0.0, "beta": 0.0}
+        fit = {"band": 1, "vctrl": 0.8}
     else:
-        from vilstrobedll import core_fit
-        fit = core_fit.fit(corner, fin, corner.folder / "fit")
-    for key in ("band", "vctrl", "kdl_ns_per_v", "beta"):
-        print(f"{'band_preset' if key == 'band' else key if key != 'vctrl' else 'vctrl_preset_v'} = {fit[key]:.6g}")
+        fit = core_fit(corner, fin)
+        print(f"band_preset = {fit['band']}")
+        print(f"vctrl_preset_v = {fit['vctrl']:.4f}")
+        print(f"kdl_ns_per_v = {fit['kdl'] * 1e9:.4f}")
+        print(f"pump_up_ua = {fit['pump_up'] * 1e6:.2f}")
+        print(f"pump_down_ua = {fit['pump_down'] * 1e6:.2f}")
+        print(f"filter_pf = {fit['filter'] * 1e12:.4f}")
+        print(f"beta = {fit['beta']:.4f}")
 
     # lock point on the binary carry: code held at 127 and at 128
     hold_step = period / 100
@@ -189,8 +315,10 @@ def main():
                                          run_at=never, vctrl0=fit["vctrl"], max_step=hold_step)
         held = {position: hold_offset(job.result()[0], vdd, period, HOLD_CYCLES) for position, job in jobs.items()}
     step_127_128 = held[128] - held[127]
-    ref_offset = (held[127] + held[128]) / 2
+    flip = 0.0 if args.behavioural else detector_flip(corner, corner.folder / "detector", period)
+    ref_offset = (held[127] + held[128]) / 2 - flip
     print(f"hold_step_ps = {step_127_128 * 1e12:.4f}")
+    print(f"detector_flip_ps = {flip * 1e12:.4f}")
     print(f"ref_offset_ps = {ref_offset * 1e12:.4f}")
     if not 0 < step_127_128 < 4 * period / 192:
         raise SimulationError(f"step from 127 to 128 is {step_127_128 * 1e12:.2f} ps, not a single positive step")

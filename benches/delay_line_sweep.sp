@@ -1,0 +1,34 @@
+delay line band sweep
+.include @HEADER@
+.include @NETLIST@
+.include @LINE@
+.include @CELLS@
+.include @LOADS@
+
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+vctrl vctrl 0 pwl(@VCTRL_PWL@)
+vband1 band1 0 pwl(@BAND1_PWL@)
+vband0 band0 0 pwl(@BAND0_PWL@)
+
+* input clock through kit inverters
+vclockp clockp 0 pulse(0 {vdd} 0.1n 30p 30p @HALF_WIDTH@ @PERIOD@)
+vclockn clockn 0 pulse({vdd} 0 0.1n 30p 30p @HALF_WIDTH@ @PERIOD@)
+xdrivep clockn 0 0 vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
+xdriven clockp 0 0 vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
+
+xbias vctrl vbp vbn vdd 0 replica_bias
+xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
+xmuxloads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vdd 0 phase_loads
+
+* pfd inputs
+xrefload ref 0 0 vdrive vdrive refload sky130_fd_sc_hd__inv_1
+xfbload fb 0 0 vdrive vdrive fbload sky130_fd_sc_hd__inv_1
+
+.options method=trap
+.control
+set num_threads=1
+tran @STEP@ @STOP@
+wrdata @OUT@ v(vctrl) v(ref) v(fb)
+.endc
+.end

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+POSITIONS = 33
+SETTLE_CYCLES = 2
+CYCLES_PER_POSITION = 3
+UPDATE_PHASE = 0.9
+THERMOMETER_LAG = 0.5
+CODE_EDGE = 50e-12
+SOURCE_START = 200e-12
+STEPS_PER_CYCLE = 312
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "interpolator_positions.sp"
+
+
+def fail(message):
+    print(f"interpolator: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set")
+    return value
+
+
+def existing_file(path):
+    if not Path(path).is_file():
+        fail(f"missing file {path}")
+    return Path(path).resolve()
+
+
+def supply_voltage(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), re.M | re.I)
+    if not match:
+        fail(f"no .param vdd in {header}")
+    return float(match.group(1))
+
+
+def defines(netlist, name):
+    pattern = rf"^\s*\.subckt\s+{name}\s"
+    return re.search(pattern, netlist.read_text(), re.M | re.I) is not None
+
+
+def code(position):
+    interval, remainder = divmod(position, 16)
+    first, second = interval % 12, (interval + 1) % 12
+    even_phase, odd_phase = (first, second) if first % 2 == 0 else (second, first)
+    odd_weight = remainder if interval % 2 == 0 else 16 - remainder
+    return even_phase // 2, (odd_phase - 1) // 2, odd_weight
+
+
+def update_time(position, period):
+    return SOURCE_START + (SETTLE_CYCLES + CYCLES_PER_POSITION * position + UPDATE_PHASE) * period
+
+
+def code_sources(vdd, period):
+    # A select that gains weight moves before the thermometer and one that loses it moves after,
+    # so no unit is steered through a mux that is switching.
+    lines = {}
+    for position in range(POSITIONS):
+        even_select, odd_select, weight = code(position)
+        selects_at = update_time(position, period) if position else 0.0
+        thermometer_at = selects_at + THERMOMETER_LAG * period if position else 0.0
+        late_at = thermometer_at + THERMOMETER_LAG * period if position else 0.0
+        even_at = late_at if weight == 16 else selects_at
+        odd_at = late_at if weight == 0 else selects_at
+        values = {}
+        for j in range(6):
+            values[f"seleven{j}"] = (even_at, vdd if j == even_select else 0.0)
+            values[f"selodd{j}"] = (odd_at, vdd if j == odd_select else 0.0)
+        for k in range(16):
+            values[f"t{k}"] = (thermometer_at, vdd if k < weight else 0.0)
+        for name, (at, value) in values.items():
+            points = lines.setdefault(name, [])
+            if not points:
+                points.append((0.0, value))
+            elif points[-1][1] != value:
+                points.append((at, points[-1][1]))
+                points.append((at + CODE_EDGE, value))
+    # Only the moving select lines get kit buffers. The thermometer lines are driven straight from
+    # their sources, because 16 more buffers cost a third of the run time and the edge is measured settled.
+    sources = []
+    for name, points in lines.items():
+        if len(points) == 1:
+            sources.append(f"v{name} {name} 0 {points[0][1]:g}")
+        elif name.startswith("sel"):
+            sources.append(f"v{name} {name}_in 0 pwl({' '.join(f'{t:.6e} {v:g}' for t, v in points)})")
+            sources.append(f"xbuffer{name} {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        else:
+            sources.append(f"v{name} {name} 0 pwl({' '.join(f'{t:.6e} {v:g}' for t, v in points)})")
+    return "\n".join(sources)
+
+
+def analysis(period, output):
+    stop = update_time(POSITIONS, period)
+    begin = update_time(0, period)
+    step = period / STEPS_PER_CYCLE
+    return f"tran {step:.4e} {stop:.6e} {begin:.6e} {step:.4e}\nwrdata {output} v(out)"
+
+
+def rising_edges(path, threshold):
+    if not path.is_file():
+        fail(f"the run for {path.stem} wrote no waveform")
+    times, values = [], []
+    for line in path.read_text().split("\n"):
+        fields = line.split()
+        if len(fields) >= 2:
+            times.append(float(fields[0]))
+            values.append(float(fields[1]))
+    edges = []
+    for i in range(1, len(times)):
+        if values[i - 1] < threshold <= values[i]:
+            fraction = (threshold - values[i - 1]) / (values[i] - values[i - 1])
+            edges.append(times[i - 1] + fraction * (times[i] - times[i - 1]))
+    return edges
+
+
+def main():
+    header = existing_file(environment("SIGNOFF_HEADER"))
+    netlist = existing_file(environment("SIGNOFF_NETLIST"))
+    run_dir = Path(environment("SIGNOFF_DIR")).resolve()
+    corner = environment("SIGNOFF_CORNER")
+    fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ") or 800)
+    existing_file(TEMPLATE)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    pdk_root = environment("PDK_ROOT")
+
+    for block in ("phase_mux", "mixer_dac", "phase_mixer", "cml_to_cmos"):
+        if not defines(netlist, block):
+            fail(f"{block} is not in {netlist}")
+
+    vdd = supply_voltage(header)
+    period = 1e-6 / fin_mhz
+    deck = TEMPLATE.read_text()
+    deck = deck.replace(".include header.spice", f".include {header}")
+    deck = deck.replace(".include cells.spice", f".include {netlist}")
+    deck = deck.replace("$PDK_ROOT", pdk_root)
+    deck = deck.replace(".param fin_mhz=800", f".param fin_mhz={fin_mhz:g}")
+    output = run_dir / "output.txt"
+    if output.exists():
+        output.unlink()
+    deck = deck.replace("* code sources", code_sources(vdd, period))
+    deck = deck.replace("* analysis", analysis(period, output))
+    deck_path = run_dir / "interpolator.sp"
+    deck_path.write_text(deck)
+
+    print(f"corner {corner}, fin {fin_mhz:g} MHz, vdd {vdd:g} V")
+    print("phases from the bench generator, not the delay line: six pulse pairs through kit inverters into CML stages of 0.7 V swing")
+    started = time.time()
+    log = run_dir / "interpolator.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=stream, stderr=subprocess.STDOUT, cwd=run_dir)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"timestep too small|singular matrix|error", text, re.I):
+        fail(f"ngspice failed, see {log}")
+    print(f"simulation {time.time() - started:.0f} s")
+
+    # the last edge before each update is the settled one; the edge a cycle earlier shows the settling
+    edges = rising_edges(output, vdd / 2)
+    times = []
+    settling = []
+    for position in range(POSITIONS):
+        update = update_time(position, period)
+        last = update + (CYCLES_PER_POSITION - 1) * period
+        settled = [t for t in edges if last < t <= last + period]
+        earlier = [t for t in edges if last - period < t <= last]
+        if len(settled) != 1 or len(earlier) != 1:
+            fail(f"expected one output edge a cycle at position {position}, found {len(earlier)} and {len(settled)}")
+        if settled[0] - last < 0.15 * period or settled[0] - last > 0.95 * period:
+            fail(f"the output edge at position {position} lies too close to a code update")
+        times.append(settled[0] - (update - update_time(0, period)))
+        settling.append(abs(settled[0] - earlier[0] - period))
+
+    steps = [times[i + 1] - times[i] for i in range(POSITIONS - 1)]
+    average = (times[-1] - times[0]) / (POSITIONS - 1)
+    if average <= 0:
+        fail("the output does not move later over the positions")
+    dnl = [step / average - 1 for step in steps]
+    for position in range(POSITIONS):
+        print(f"position {position:2d} edge {1e12 * (times[position] - times[0]):8.2f} ps", file=sys.stderr)
+    print(f"largest change of an edge over the last cycle of a position {1e12 * max(settling):.2f} ps")
+    print(f"dnl_max_lsb = {max(dnl):.4f}")
+    print(f"dnl_min_lsb = {min(dnl):.4f}")
+    print(f"monotonic = {1 if min(steps) > 0 else 0}")
+    print(f"step_ps = {1e12 * average:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,117 @@
+interpolator positions
+.include header.spice
+.include cells.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param fin_mhz=800
+.param period={1u/fin_mhz}
+.param start=200p
+.param edge=30p
+* phase generator with a 0.7 V swing and a node time constant of a tenth of the period, close to a line stage
+.param itail=200u
+.param rload=3.5k
+.param cload={period/10/rload - 8f}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* bias
+ibias vdd nbias 50u
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* phase generator
+vclockp0 clockp0 0 pulse(0 {vdd} {start+0*period/12} {edge} {edge} {period/2-edge} {period})
+vclockn0 clockn0 0 pulse({vdd} 0 {start+0*period/12} {edge} {edge} {period/2-edge} {period})
+xdrivep0 clockp0 vss vss vdd vdd drivep0 sky130_fd_sc_hd__inv_2
+xdriven0 clockn0 vss vss vdd vdd driven0 sky130_fd_sc_hd__inv_2
+xpairp0 ph0 drivep0 gen0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn0 ph6 driven0 gen0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+itail0 gen0 0 {itail}
+rloadp0 vdd ph0 {rload}
+rloadn0 vdd ph6 {rload}
+cloadp0 ph0 0 {cload}
+cloadn0 ph6 0 {cload}
+
+vclockp1 clockp1 0 pulse(0 {vdd} {start+1*period/12} {edge} {edge} {period/2-edge} {period})
+vclockn1 clockn1 0 pulse({vdd} 0 {start+1*period/12} {edge} {edge} {period/2-edge} {period})
+xdrivep1 clockp1 vss vss vdd vdd drivep1 sky130_fd_sc_hd__inv_2
+xdriven1 clockn1 vss vss vdd vdd driven1 sky130_fd_sc_hd__inv_2
+xpairp1 ph1 drivep1 gen1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn1 ph7 driven1 gen1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+itail1 gen1 0 {itail}
+rloadp1 vdd ph1 {rload}
+rloadn1 vdd ph7 {rload}
+cloadp1 ph1 0 {cload}
+cloadn1 ph7 0 {cload}
+
+vclockp2 clockp2 0 pulse(0 {vdd} {start+2*period/12} {edge} {edge} {period/2-edge} {period})
+vclockn2 clockn2 0 pulse({vdd} 0 {start+2*period/12} {edge} {edge} {period/2-edge} {period})
+xdrivep2 clockp2 vss vss vdd vdd drivep2 sky130_fd_sc_hd__inv_2
+xdriven2 clockn2 vss vss vdd vdd driven2 sky130_fd_sc_hd__inv_2
+xpairp2 ph2 drivep2 gen2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn2 ph8 driven2 gen2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+itail2 gen2 0 {itail}
+rloadp2 vdd ph2 {rload}
+rloadn2 vdd ph8 {rload}
+cloadp2 ph2 0 {cload}
+cloadn2 ph8 0 {cload}
+
+vclockp3 clockp3 0 pulse(0 {vdd} {start+3*period/12} {edge} {edge} {period/2-edge} {period})
+vclockn3 clockn3 0 pulse({vdd} 0 {start+3*period/12} {edge} {edge} {period/2-edge} {period})
+xdrivep3 clockp3 vss vss vdd vdd drivep3 sky130_fd_sc_hd__inv_2
+xdriven3 clockn3 vss vss vdd vdd driven3 sky130_fd_sc_hd__inv_2
+xpairp3 ph3 drivep3 gen3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn3 ph9 driven3 gen3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+itail3 gen3 0 {itail}
+rloadp3 vdd ph3 {rload}
+rloadn3 vdd ph9 {rload}
+cloadp3 ph3 0 {cload}
+cloadn3 ph9 0 {cload}
+
+vclockp4 clockp4 0 pulse(0 {vdd} {start+4*period/12} {edge} {edge} {period/2-edge} {period})
+vclockn4 clockn4 0 pulse({vdd} 0 {start+4*period/12} {edge} {edge} {period/2-edge} {period})
+xdrivep4 clockp4 vss vss vdd vdd drivep4 sky130_fd_sc_hd__inv_2
+xdriven4 clockn4 vss vss vdd vdd driven4 sky130_fd_sc_hd__inv_2
+xpairp4 ph4 drivep4 gen4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn4 ph10 driven4 gen4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+itail4 gen4 0 {itail}
+rloadp4 vdd ph4 {rload}
+rloadn4 vdd ph10 {rload}
+cloadp4 ph4 0 {cload}
+cloadn4 ph10 0 {cload}
+
+vclockp5 clockp5 0 pulse(0 {vdd} {start+5*period/12} {edge} {edge} {period/2-edge} {period})
+vclockn5 clockn5 0 pulse({vdd} 0 {start+5*period/12} {edge} {edge} {period/2-edge} {period})
+xdrivep5 clockp5 vss vss vdd vdd drivep5 sky130_fd_sc_hd__inv_2
+xdriven5 clockn5 vss vss vdd vdd driven5 sky130_fd_sc_hd__inv_2
+xpairp5 ph5 drivep5 gen5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairn5 ph11 driven5 gen5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+itail5 gen5 0 {itail}
+rloadp5 vdd ph5 {rload}
+rloadn5 vdd ph11 {rload}
+cloadp5 ph5 0 {cload}
+cloadn5 ph11 0 {cload}
+
+* muxes
+xmuxeven ph0 ph6 ph2 ph8 ph4 ph10 ph6 ph0 ph8 ph2 ph10 ph4 seleven0 seleven1 seleven2 seleven3 seleven4 seleven5 evp evn nbias vdd vss phase_mux
+xmuxodd ph1 ph7 ph3 ph9 ph5 ph11 ph7 ph1 ph9 ph3 ph11 ph5 selodd0 selodd1 selodd2 selodd3 selodd4 selodd5 odp odn nbias vdd vss phase_mux
+
+* code lines
+* code sources
+
+* dac, mixer and converter
+xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ieven iodd nbias vdd vss mixer_dac
+xmixer evp evn odp odn ieven iodd mixp mixn vdd vss phase_mixer
+xconverter mixp mixn out vdd vss cml_to_cmos
+
+* first stages of output_buffer and output_replica, each about an inv_1
+xloadbuffer out vss vss vdd vdd loadbuffer sky130_fd_sc_hd__inv_1
+xloadreplica out vss vss vdd vdd loadreplica sky130_fd_sc_hd__inv_1
+
+.option method=trap
+.save v(out)
+
+.control
+set num_threads=1
+* analysis
+.endc
+.end

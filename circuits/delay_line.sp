@@ -1,0 +1,122 @@
+.subckt delay_line ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd vss
+* input stage, six stages and the dummy
+xinput ckin_p ckin_n startp startn vbp vbn band1 band0 vdd vss delay_stage
+xstage1 startp startn ph0 ph6 vbp vbn band1 band0 vdd vss delay_stage
+xstage2 ph0 ph6 ph1 ph7 vbp vbn band1 band0 vdd vss delay_stage
+xstage3 ph1 ph7 ph2 ph8 vbp vbn band1 band0 vdd vss delay_stage
+xstage4 ph2 ph8 ph3 ph9 vbp vbn band1 band0 vdd vss delay_stage
+xstage5 ph3 ph9 ph4 ph10 vbp vbn band1 band0 vdd vss delay_stage
+xstage6 ph4 ph10 ph5 ph11 vbp vbn band1 band0 vdd vss delay_stage
+xdummy ph5 ph11 dummyp dummyn vbp vbn band1 band0 vdd vss delay_stage
+
+* converters
+xref startp startn ref vdd vss cml_to_cmos
+xfb ph11 ph5 fb vdd vss cml_to_cmos
+xrefload refload ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ kit inv_1 input, the pfd input it stands for
+xrefloadp refload ref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kit inv_1 input
+
+* mux input loads
+* the input stage drives no mux, so two idle pairs with their tails off stand in for the two
+* phase_mux input gates that every other stage output drives
+xstartmuxp vdd startp startmuxsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xstartmuxn vdd startn startmuxsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xstartmuxtail startmuxsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstartmuxswapp vdd startn startmuxswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xstartmuxswapn vdd startp startmuxswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xstartmuxswaptail startmuxswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+
+* converter input loads
+* stages 1 to 5 get the two input gates of a cml_to_cmos so every stage sees what the input stage and stage 6 drive
+xstage1convp vdd ph0 stage1convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage1convn vdd ph6 stage1convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage1convtail stage1convsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage1convswapp vdd ph6 stage1convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage1convswapn vdd ph0 stage1convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage1convswaptail stage1convswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage2convp vdd ph1 stage2convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage2convn vdd ph7 stage2convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage2convtail stage2convsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage2convswapp vdd ph7 stage2convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage2convswapn vdd ph1 stage2convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage2convswaptail stage2convswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage3convp vdd ph2 stage3convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage3convn vdd ph8 stage3convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage3convtail stage3convsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage3convswapp vdd ph8 stage3convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage3convswapn vdd ph2 stage3convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage3convswaptail stage3convswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage4convp vdd ph3 stage4convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage4convn vdd ph9 stage4convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage4convtail stage4convsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage4convswapp vdd ph9 stage4convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage4convswapn vdd ph3 stage4convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage4convswaptail stage4convswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage5convp vdd ph4 stage5convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage5convn vdd ph10 stage5convsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage5convtail stage5convsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xstage5convswapp vdd ph10 stage5convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage5convswapn vdd ph4 stage5convswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ converter input pair size
+xstage5convswaptail stage5convswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+
+* converter miller trim
+* the live converter input on the input stage and stage 6 loads more than idle gates, so stages 1 to 5 get a small kit cap
+xtrim0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim3 ph3 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim4 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim6 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim8 ph8 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim9 ph9 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim10 ph10 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+
+* dummy stage outputs
+xdummyloadp vdd dummyp dummysource vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ input pair of a next stage
+xdummyloadn vdd dummyn dummysource vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ input pair of a next stage
+xdummyloadtail dummysource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail held off
+xdummymuxp vdd dummyp dummymuxsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xdummymuxn vdd dummyn dummymuxsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xdummymuxtail dummymuxsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+xdummymuxswapp vdd dummyn dummymuxswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xdummymuxswapn vdd dummyp dummymuxswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
+xdummymuxswaptail dummymuxswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+
+cw_startp startp vss 6f $ wire load, 40 um of met2 to the muxes
+cw_startn startn vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph0 ph0 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph1 ph1 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph2 ph2 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph3 ph3 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph4 ph4 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph5 ph5 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph6 ph6 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph7 ph7 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph8 ph8 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph9 ph9 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph10 ph10 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ph11 ph11 vss 6f $ wire load, 40 um of met2 to the muxes
+cw_dummyp dummyp vss 6f $ wire load, 40 um of met2 to the muxes
+cw_dummyn dummyn vss 6f $ wire load, 40 um of met2 to the muxes
+cw_ref ref vss 3f $ wire load, 20 um of met2 to the pfd
+cw_fb fb vss 3f $ wire load, 20 um of met2 to the pfd
+cw_vbp vbp vss 15f $ wire load, 100 um of met2 along the line
+cw_vbn vbn vss 15f $ wire load, 100 um of met2 along the line
+cw_band1 band1 vss 15f $ wire load, 100 um of met2 along the line
+cw_band0 band0 vss 15f $ wire load, 100 um of met2 along the line
+cw_startmuxsource startmuxsource vss 0.5f $ wire load, 3 um of met1
+cw_startmuxswapsource startmuxswapsource vss 0.5f $ wire load, 3 um of met1
+cw_stage1convsource stage1convsource vss 0.5f $ wire load, 3 um of met1
+cw_stage2convsource stage2convsource vss 0.5f $ wire load, 3 um of met1
+cw_stage3convsource stage3convsource vss 0.5f $ wire load, 3 um of met1
+cw_stage4convsource stage4convsource vss 0.5f $ wire load, 3 um of met1
+cw_stage5convsource stage5convsource vss 0.5f $ wire load, 3 um of met1
+cw_stage1convswapsource stage1convswapsource vss 0.5f $ wire load, 3 um of met1
+cw_stage2convswapsource stage2convswapsource vss 0.5f $ wire load, 3 um of met1
+cw_stage3convswapsource stage3convswapsource vss 0.5f $ wire load, 3 um of met1
+cw_stage4convswapsource stage4convswapsource vss 0.5f $ wire load, 3 um of met1
+cw_stage5convswapsource stage5convswapsource vss 0.5f $ wire load, 3 um of met1
+cw_dummysource dummysource vss 0.5f $ wire load, 3 um of met1
+cw_dummymuxsource dummymuxsource vss 0.5f $ wire load, 3 um of met1
+cw_dummymuxswapsource dummymuxswapsource vss 0.5f $ wire load, 3 um of met1
+.ends delay_line

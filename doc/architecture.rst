@@ -1,0 +1,89 @@
+Architecture
+============
+
+vilstrobedll is a semi-digital dual-loop DLL in the manner of the semidigital dual delay-locked loop of
+Sidiropoulos and Horowitz. The core loop locks a six-stage replica-biased differential line to half the
+input period, which gives twelve phases 30 degrees apart. The peripheral loop selects an adjacent pair of
+those phases, interpolates between them in 16 steps and moves the result with a bang-bang detector until
+the output clock, seen through a replica of the output path, is aligned with the detector's reference
+clock. The peripheral count is an escalator code (Jitter Noise Suppression in the Digital DLL by a New
+Counter with Hysteretic Bit Transitions, section III): a binary cash plus a three-unit thermometer coin, so
+the cash bits keep still while the loop dithers in lock.
+
+Block diagram
+-------------
+
+::
+
+   ckin_p/n ──┬─► delay_line ── ph0..ph11 ─► phase_mux even, odd ─► phase_mixer ─► cml_to_cmos ─┬─► output_buffer ─► ckout (100 fF)
+              │     ▲ vbp vbn   │ ref fb                ▲ sel ×2        ▲ mixer_dac t0..t15      └─► output_replica ─┐ fb
+              │  replica_bias ◄─ loop_filter ◄─ charge_pump ◄─ pfd                                                    │
+              │                  └─► vctrl_window ─ hi lo quarter ─► sampling flops ─► dll_ctrl                        │
+              ├─► tspc_div8 ─ clk_ctrl, sampling clock ─────────────────────────────────▲ ◄── late ── bbpd ◄─────────┘
+              │                                                                                        ▲ ckref_p/n
+   ckref_p/n ─┴────────────────────────────────────────────────────────────────────────────────────────┘
+
+The levels are circuits/delay_line.sp (input stage, six stages, dummy stage and the two converters),
+circuits/dll_core.sp (line, replica bias, PFD, pump, filter, window comparator and bias generator) and
+circuits/dll_top.sp (core, interpolator, output path, detector, divider and the kit standard cells that
+connect the logic).
+
+Signals and conventions
+-----------------------
+
+=================  ==========================================================================================
+signal             meaning
+=================  ==========================================================================================
+ckin_p, ckin_n     input clock, complementary CMOS, 600 to 800 MHz
+ckref_p, ckref_n   reference clock of the bang-bang detector, same frequency as ckin
+ph0 .. ph11        phase k is the pair (ph k, ph k+6), its crossing (k+1)·T/12 after the line's input stage
+vctrl              core control voltage, low is fast; the window is 0.50 V (fast) to 1.10 V (slow) at tt
+band1, band0       capacitor band, 0 fastest
+sel_even, sel_odd  one-hot mux selects; even mux input j is phase 2j, odd mux input j is phase 2j+1
+therm0 .. therm15  DAC thermometer, a one steers that unit to the odd pair
+clk_ctrl           input clock divided by 8 (tspc_div8), clocks the logic
+clk_therm          clk_ctrl retimed by one input cycle, clocks the thermometer register
+late               detector decision, 1 when fb rose after the reference (count down)
+nbias              bias line, gate of an nfet_01v8 w=4 l=1 diode carrying 50 uA
+=================  ==========================================================================================
+
+Operation
+---------
+
+The PFD compares the input stage's converted output (ref) against the converted complement of stage 6
+(fb), which rises one period after ref when the line spans half a period. Up raises vctrl and slows the
+line. The PFD is enabled on a falling input edge, half a period from both compared edges, so the first
+comparison pairs the right edges for any line delay between 0 and T. The pump delivers 250 uA into about
+1 pF, which with the measured line gain gives a core gain per cycle near 0.27 at tt (loop bench, printed
+as beta).
+
+The code position is (cash + coin) mod 192. Position / 16 names the interval i, which uses phases i and
+i+1, and position mod 16 the remainder r. The odd mux carries r units in even intervals and 16 - r units in
+odd ones, so the 16 DAC units span 17 levels. A mux whose phase carries no weight keeps its select until
+the update that gives it weight, and the thermometer is registered on clk_therm, one input cycle after the
+selects, so no unit is ever steered through a mux that is switching.
+
+The detector samples ckref with the rising edge of fb and retimes the result on the falling input edge.
+A kit flip-flop samples late on the sampling clock, the NOR of the divide-by-4 tap and clk_ctrl, which
+rises six input cycles into each control period. The counter and the decoder take their next state from
+that sample on the following clk_ctrl edge, so each update acts on the code in place (zero update
+latency) and the locked dither is one step.
+
+Departures from the plan
+------------------------
+
+The detector has its own reference pair, ckref_p and ckref_n. With the detector sampling ckin itself, a
+delay or step of the input moves both sides of the detector, one of them a line and output-path delay
+later, so the code never answers a step and the lock point cannot be placed by delaying the input. In the
+benches only the reference pair is delayed and stepped, and the loop bench requires the code shift that
+the step calls for.
+
+vctrl_window has a third output, quarter, asserted when vctrl is at least a quarter of the window inside
+the slow limit, which the band search needs to keep a band with room towards slow. The same thresholds
+are to be used in the model.
+
+The bias current reaches the blocks as one bias voltage (nbias) rather than as separate currents, so
+each block mirrors it with long devices of its own.
+
+The thermometer clock clk_therm is made by a kit flip-flop clocked by the input clock that samples
+clk_ctrl, and the sampling clock by a kit NOR gate on two divider taps.
