@@ -1,8 +1,10 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/vilstrobedll.toml
 LOOP_RUN := build/signoff/vilstrobedll.sim.loop/spec/loop/tt
 
-.PHONY: all deps build loop test pytest signoff pending clean
+.PHONY: all deps build loop test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
@@ -32,6 +34,26 @@ signoff:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# block decks and the block benches at one corner (CORNER=tt by default), results in build/
+CORNER ?= tt
+BLOCK_DECKS := $(wildcard benches/*_test.sp)
+
+blocks:
+	mkdir -p build
+	@for deck in $(BLOCK_DECKS); do $(PYTHON) benches/run_deck.py $$deck $(CORNER) || exit 1; done | tee build/blocks_$(CORNER).log
+
+delay-line:
+	mkdir -p build
+	$(PYTHON) benches/run_deck.py --command $(CORNER) $(PYTHON) benches/delay_line.py | tee build/delay_line_$(CORNER).log
+
+interpolator:
+	mkdir -p build
+	$(PYTHON) benches/run_deck.py --command $(CORNER) $(PYTHON) benches/interpolator.py | tee build/interpolator_$(CORNER).log
+
+core-startup:
+	mkdir -p build
+	$(PYTHON) benches/run_deck.py --command $(CORNER) $(PYTHON) benches/core_startup.py | tee build/core_startup_$(CORNER).log
 
 clean:
 	rm -rf build

@@ -5,7 +5,13 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from vilstrobedll import benchmath  # noqa: E402
+from vilstrobedll.measure import MeasureError, crossings, phase_offsets, read_wrdata  # noqa: E402
+
 LINE = os.path.join(ROOT, "circuits", "delay_line.sp")
 LOADS = os.path.join(ROOT, "benches", "phase_loads.sp")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -103,55 +109,13 @@ xquarterflop clk_ctrl quarter vdd 0 0 vdd vdd quartersampled sky130_fd_sc_hd__df
 .options method=trap
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran {step}p {stop}n 0 {step}p
 wrdata {out} v(ref) v(fb) v(vctrl) v(up) v(dn) v(en) v(ckin_p) v(hisampled) v(losampled) v(quartersampled)
 .endc
 .end
 """
-
-
-def read_wrdata(path, count):
-    times, columns = [], [[] for _ in range(count)]
-    if not os.path.isfile(path):
-        fail("no waveform file " + path)
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) < 2 * count:
-                continue
-            try:
-                values = [float(x) for x in fields]
-            except ValueError:
-                continue
-            times.append(values[0])
-            for i in range(count):
-                columns[i].append(values[2 * i + 1])
-    if len(times) < 100:
-        fail("no waveform in " + path)
-    return times, columns
-
-
-def crossings(times, values, level, rising, start=0.0):
-    found = []
-    for i in range(1, len(times)):
-        if times[i] < start:
-            continue
-        a, b = values[i - 1] - level, values[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            t = times[i - 1] + (times[i] - times[i - 1]) * a / (a - b)
-            if t >= start:
-                found.append(t)
-    return found
-
-
-def value_at(times, values, t):
-    for i in range(1, len(times)):
-        if times[i] >= t:
-            span = times[i] - times[i - 1]
-            if span <= 0:
-                return values[i]
-            return values[i - 1] + (values[i] - values[i - 1]) * (t - times[i - 1]) / span
-    fail("time %.3g s is past the end of the run" % t)
 
 
 def run(fin, vdd, folder):
@@ -185,93 +149,66 @@ def run(fin, vdd, folder):
         fail("ngspice failed at %d MHz, see %s" % (fin, log))
     elapsed = time.time() - began
 
-    times, (ref, fb, vctrl, up, dn, en, ckin, hi, lo, quarter) = read_wrdata(out, 10)
+    waves = read_wrdata(out)
+    times, vctrl = waves["time"], waves["v(vctrl)"]
     half = 0.5 * vdd
     period = period_ns * 1e-9
     target = period / 2
 
-    en_rise = crossings(times, en, half, True)
-    if not en_rise:
+    def edges(name, edge, start):
+        found = crossings(times, waves[name], half, edge)
+        return found[found >= start]
+
+    en_rise = edges("v(en)", "rise", times[0])
+    if en_rise.size == 0:
         fail("enable never rose at %d MHz" % fin)
-    armed = crossings(times, ckin, half, False, en_rise[0])
-    if not armed:
+    armed = edges("v(ckin_p)", "fall", en_rise[0])
+    if armed.size == 0:
         fail("no falling input edge after enable at %d MHz" % fin)
     t_arm = armed[0]
 
     # line delay per cycle: ref rise to the following fb fall (six stages)
-    ref_rise = crossings(times, ref, half, True, t_arm - period)
-    fb_fall = crossings(times, fb, half, False, t_arm - period)
-    cycles = []
-    for t in ref_rise:
-        later = [f for f in fb_fall if f > t]
-        if later and later[0] - t < 1.5 * period:
-            cycles.append((t, later[0] - t))
-    if len(cycles) < RUN_CYCLES // 2:
-        fail("only %d line delays found at %d MHz" % (len(cycles), fin))
-    errors = [(t, d - target) for t, d in cycles]
+    ref_rise = edges("v(ref)", "rise", t_arm - period)
+    fb_fall = edges("v(fb)", "fall", t_arm - period)
+    if fb_fall.size == 0:
+        fail("no fb fall after arming at %d MHz" % fin)
+    # the run can stop between the last ref rise and its fb fall
+    starts = ref_rise[ref_rise < fb_fall[-1]]
+    delays = benchmath.delays_to_next(starts, fb_fall, 1.5 * period)
+    if delays.size < RUN_CYCLES // 2:
+        fail("only %d line delays found at %d MHz" % (delays.size, fin))
+    errors = delays - target
 
     # what the pfd compares: fb rise against the next ref rise
-    fb_rise = crossings(times, fb, half, True, t_arm - period)
-    compared = []
-    for t in ref_rise[-9:-1]:
-        later = [f for f in fb_rise if t + 0.5 * period < f < t + 1.5 * period]
-        if later:
-            compared.append(later[0] - t - period)
-    if not compared:
-        fail("no fb rise to compare at %d MHz" % fin)
-    pfd_error = sum(compared) / len(compared)
+    fb_rise = edges("v(fb)", "rise", t_arm - period)
+    compared = phase_offsets(fb_rise, ref_rise, period, ref_rise[-8], ref_rise[-1] + 0.5 * period)
+    pfd_error = float(np.mean(compared))
 
     # first pump pulse
-    first_error = errors[0][1]
-    up_rise = crossings(times, up, half, True, t_arm)
-    dn_rise = crossings(times, dn, half, True, t_arm)
-    if not up_rise and not dn_rise:
+    first_error = errors[0]
+    if edges("v(up)", "rise", t_arm).size == 0 and edges("v(dn)", "rise", t_arm).size == 0:
         fail("no pump pulse after arming at %d MHz" % fin)
-    v_before = value_at(times, vctrl, t_arm)
-    v_after = value_at(times, vctrl, t_arm + period)
-    step = v_after - v_before
-    # line too fast (negative error) needs vctrl to rise
-    reduces = 1 if abs(step) > 1e-3 and step * (-first_error) > 0 else 0
+    step = np.interp(t_arm + period, times, vctrl) - np.interp(t_arm, times, vctrl)
+    reduces = benchmath.reduces_error(first_error, step)
 
-    # settling
-    tolerance = SETTLE_FRACTION * target
-    last_out = None
-    for index, (t, e) in enumerate(errors):
-        if abs(e) > tolerance:
-            last_out = index
-    settled = last_out is None or last_out < len(errors) - 4
-    if last_out is None:
-        settle = errors[0][0] - t_arm
-    elif settled:
-        settle = errors[last_out + 1][0] - t_arm
-    else:
-        settle = errors[-1][0] - t_arm
+    settle, settled = benchmath.settle_time(starts, delays, target, SETTLE_FRACTION * target)
+    settle -= t_arm
 
-    tail = errors[-8:]
-    final_error = sum(e for _, e in tail) / len(tail)
+    final_error = float(np.mean(errors[-8:]))
     t_end = times[-1]
-    final_points = [v for t, v in zip(times, vctrl) if t >= t_end - 4 * period]
-    vctrl_final = sum(final_points) / len(final_points)
-    hi_end = value_at(times, hi, t_end) > half
-    lo_end = value_at(times, lo, t_end) > half
-    quarter_end = value_at(times, quarter, t_end) > half
+    vctrl_final = benchmath.time_average(times, vctrl, t_end - 4 * period, t_end)
+    hi_end = waves["v(hisampled)"][-1] > half
+    lo_end = waves["v(losampled)"][-1] > half
+    quarter_end = int(waves["v(quartersampled)"][-1] > half)
     in_window = 0 if (hi_end or lo_end) else 1
 
     # gain per cycle from the decay of the error toward its final value
-    ratios = []
-    for (_, a), (_, b) in zip(errors, errors[1:]):
-        da, db = a - final_error, b - final_error
-        if 3e-12 < abs(da) < 0.3 * target and da * db > 0:
-            ratios.append(db / da)
-    if len(ratios) < 3:
-        fail("too few cycles in the linear range to fit beta at %d MHz" % fin)
-    ratios.sort()
-    beta = 1.0 - ratios[len(ratios) // 2]
+    beta = benchmath.settling_beta(errors, final_error, 3e-12, 0.3 * target)
 
     print("%d MHz band %d: first error %.1f ps, first step %.1f mV, final error %.1f ps, "
           "pfd sees %.1f ps, quarter %d, %d cycles, ngspice %.0f s" % (
               fin, band, first_error * 1e12, step * 1e3, final_error * 1e12, pfd_error * 1e12, quarter_end,
-              len(errors), elapsed), file=sys.stderr)
+              errors.size, elapsed), file=sys.stderr)
     return {
         "first_pulse_reduces_error": "%d" % reduces,
         "settle_ns": "%.2f" % (settle * 1e9),
@@ -296,4 +233,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        fail(str(error))

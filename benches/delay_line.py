@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
-import math
 import os
 import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from vilstrobedll import benchmath  # noqa: E402
+from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
 BENCHES = os.path.join(ROOT, "benches")
 LINE = os.path.join(ROOT, "circuits", "delay_line.sp")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -50,59 +55,18 @@ def environment():
 
 # waveform helpers
 
-def read_wrdata(path, count):
-    time_points, columns = [], [[] for _ in range(count)]
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) < 2 * count:
-                continue
-            try:
-                values = [float(x) for x in fields]
-            except ValueError:
-                continue
-            time_points.append(values[0])
-            for i in range(count):
-                columns[i].append(values[2 * i + 1])
-    if len(time_points) < 10:
-        fail("no waveform in " + path)
-    return time_points, columns
+def within(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
 
 
-def crossings(times, values, level, rising, start=0.0, stop=float("inf")):
-    found = []
-    for i in range(1, len(times)):
-        if times[i] < start or times[i - 1] > stop:
-            continue
-        a, b = values[i - 1] - level, values[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            t = times[i - 1] + (times[i] - times[i - 1]) * a / (a - b)
-            if start <= t <= stop:
-                found.append(t)
-    return found
-
-
-def first_after(points, t):
-    for p in points:
-        if p > t:
-            return p
-    return None
-
-
-def nearest(points, t):
-    return min(points, key=lambda p: abs(p - t)) if points else None
-
-
-def line_delays(times, ref, fb, vdd, start, stop):
+def line_delays(waves, vdd, start, stop, period):
+    """Reference rise to the next feedback fall, for the reference rises in [start, stop]."""
     half = 0.5 * vdd
-    ref_rise = crossings(times, ref, half, True, start, stop)
-    fb_fall = crossings(times, fb, half, False, start, stop + 5e-9)
-    delays = []
-    for t in ref_rise:
-        t_fb = first_after(fb_fall, t)
-        if t_fb is not None:
-            delays.append(t_fb - t)
-    return delays
+    ref_rise = within(crossings(waves["time"], waves["v(ref)"], half, "rise"), start, stop)
+    if ref_rise.size == 0:
+        raise MeasureError("no reference rise in [%.4g, %.4g] s" % (start, stop))
+    fb_fall = crossings(waves["time"], waves["v(fb)"], half, "fall")
+    return benchmath.delays_to_next(ref_rise, fb_fall, period)
 
 
 # ngspice runs
@@ -179,17 +143,15 @@ def sweep(vdd, folder):
     })
     render("delay_line_sweep.sp", fields, deck)
     ngspice(deck, os.path.join(folder, "delay_line_sweep.log"))
-    times, (vctrl, ref, fb) = read_wrdata(out, 3)
+    waves = read_wrdata(out)
     table = {}
     for band, v, start, stop in windows:
-        delays = line_delays(times, ref, fb, vdd, start - 0.5 * period, stop - 0.5 * period)
-        if not delays:
-            fail("no line delay found for band %d at vctrl %.2f V" % (band, v))
-        table[(band, v)] = sum(delays) / len(delays)
+        delays = line_delays(waves, vdd, start - 0.5 * period, stop - 0.5 * period, period)
+        table[(band, v)] = float(np.mean(delays))
     # the sweep clock is slow enough that a delay past one period means a broken line
     for band in range(4):
         delays = [table[(band, v)] for v in SWEEP_POINTS]
-        if any(b <= a for a, b in zip(delays, delays[1:])):
+        if not benchmath.monotonic(delays):
             fail("band %d delay is not monotonic in vctrl: %s ps" % (
                 band, " ".join("%.0f" % (d * 1e12) for d in delays)))
     return table
@@ -206,55 +168,28 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag):
                    "STOP": "%.6gn" % (stop * 1e9), "OUT": out})
     render("delay_line_lock.sp", fields, deck)
     ngspice(deck, os.path.join(folder, "delay_line_lock_%s.log" % tag))
-    times, columns = read_wrdata(out, 10)
-    ref, fb, start = columns[0], columns[1], columns[2]
-    phases, supply = columns[3:9], columns[9]
+    waves = read_wrdata(out)
+    times = waves["time"]
     window = (stop - 3.5 * period, stop - 0.5 * period)
-    delays = line_delays(times, ref, fb, vdd, window[0] - period, window[1] - period)
-    if not delays:
-        fail("no line delay found in lock run %s" % tag)
-    error = 0.0
-    worst = [0.0] * 12
-    starts = crossings(times, start, 0.0, True, window[0] - period, window[1] - period)
-    if not starts:
-        fail("no input stage crossing in lock run %s" % tag)
-    for t0 in starts:
-        for k in range(12):
-            wave = phases[k % 6]
-            edges = crossings(times, wave, 0.0, k < 6, t0, t0 + 1.5 * period)
-            target = t0 + (k + 1) * period / 12
-            t = nearest(edges, target)
-            if t is None:
-                fail("phase %d has no crossing in lock run %s" % (k, tag))
-            error = max(error, abs(t - target))
-            if abs(t - target) > abs(worst[k]):
-                worst[k] = t - target
+    delays = line_delays(waves, vdd, window[0] - period, window[1] - period, period)
+
+    starts = within(crossings(times, waves["start"], 0.0, "rise"), window[0] - period, window[1] - period)
+    if starts.size == 0:
+        raise MeasureError("no input stage crossing in lock run %s" % tag)
+    names = ["phase%d" % k for k in range(6)]
+    edges = [crossings(times, waves[name], 0.0, "rise") for name in names]
+    edges += [crossings(times, waves[name], 0.0, "fall") for name in names]
+    error, worst = benchmath.spacing_error(starts, edges, period)
     print("%s: phase errors %s ps" % (tag, " ".join("%.1f" % (w * 1e12) for w in worst)), file=sys.stderr)
-    used = [s for tt, s in zip(times, supply) if window[0] <= tt <= window[1]]
-    current = sum(used) / len(used) if used else float("nan")
-    return sum(delays) / len(delays), error, current
 
-
-def interpolate_lock(table, band, target):
-    points = [(v, table[(band, v)]) for v in SWEEP_POINTS]
-    for (v0, d0), (v1, d1) in zip(points, points[1:]):
-        if (d0 - target) * (d1 - target) <= 0 and d0 != d1:
-            x0, x1, y = math.log(d0), math.log(d1), math.log(target)
-            return v0 + (v1 - v0) * (y - x0) / (x1 - x0), (d1 - d0) / (v1 - v0)
-    return None, None
+    current = benchmath.time_average(times, waves["supply"], *window)
+    return float(np.mean(delays)), error, current
 
 
 def lock_point(table, vdd, folder, fin_mhz):
     """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
     target = 0.5 / (fin_mhz * 1e6)
-    choices = []
-    for band in range(4):
-        v, slope = interpolate_lock(table, band, target)
-        if v is not None:
-            choices.append((abs(v - VMID), band, v, slope))
-    if not choices:
-        fail("no band reaches %.0f MHz inside the window" % fin_mhz)
-    _, band, v, slope = min(choices)
+    band, v, slope = benchmath.lock_band(table, SWEEP_POINTS, target, VMID)
 
     # two refinements on the line itself, then a neighbour for the gain
     delay, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first")
@@ -277,22 +212,14 @@ def main():
     fin_mhz, vdd, folder = environment()
 
     table = sweep(vdd, folder)
-    ranges = []
     for band in range(4):
-        fast, slow = table[(band, VFAST)], table[(band, VSLOW)]
-        ranges.append((1e-6 / (2 * slow), 1e-6 / (2 * fast)))
         print("band %d: line delay %s ps" % (band, " ".join(
             "%.0f" % (table[(band, v)] * 1e12) for v in SWEEP_POINTS)), file=sys.stderr)
-    lock_low = min(r[0] for r in ranges)
-    lock_high = max(r[1] for r in ranges)
-    overlaps = []
-    for (low_a, high_a), (low_b, high_b) in zip(ranges, ranges[1:]):
-        shared = min(high_a, high_b) - max(low_a, low_b)
-        narrower = min(high_a - low_a, high_b - low_b)
-        overlaps.append(100.0 * shared / narrower)
-    print("lock_low_mhz = %.1f" % lock_low)
-    print("lock_high_mhz = %.1f" % lock_high)
-    print("band_overlap_pct = %.1f" % min(overlaps))
+    ranges = benchmath.band_ranges(table, VFAST, VSLOW)
+    lock_low, lock_high = benchmath.lock_limits(ranges)
+    print("lock_low_mhz = %.1f" % (lock_low * 1e-6))
+    print("lock_high_mhz = %.1f" % (lock_high * 1e-6))
+    print("band_overlap_pct = %.1f" % (100 * benchmath.smallest_overlap(ranges)))
     sys.stdout.flush()
 
     result = lock_point(table, vdd, folder, fin_mhz)
@@ -307,4 +234,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        fail(str(error))

@@ -28,6 +28,8 @@ xfbload fb 0 0 vdrive vdrive fbload sky130_fd_sc_hd__inv_1
 .options method=trap
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran @STEP@ @STOP@
 let start = v(xline.startp) - v(xline.startn)
 let phase0 = v(ph0) - v(ph6)

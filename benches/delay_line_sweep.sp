@@ -28,6 +28,8 @@ xfbload fb 0 0 vdrive vdrive fbload sky130_fd_sc_hd__inv_1
 .options method=trap
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran @STEP@ @STOP@
 wrdata @OUT@ v(vctrl) v(ref) v(fb)
 .endc

@@ -6,6 +6,10 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from vilstrobedll import benchmath  # noqa: E402
+from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
 POSITIONS = 33
 SETTLE_CYCLES = 2
 CYCLES_PER_POSITION = 3
@@ -105,23 +109,6 @@ def analysis(period, output):
     return f"tran {step:.4e} {stop:.6e} {begin:.6e} {step:.4e}\nwrdata {output} v(out)"
 
 
-def rising_edges(path, threshold):
-    if not path.is_file():
-        fail(f"the run for {path.stem} wrote no waveform")
-    times, values = [], []
-    for line in path.read_text().split("\n"):
-        fields = line.split()
-        if len(fields) >= 2:
-            times.append(float(fields[0]))
-            values.append(float(fields[1]))
-    edges = []
-    for i in range(1, len(times)):
-        if values[i - 1] < threshold <= values[i]:
-            fraction = (threshold - values[i - 1]) / (values[i] - values[i - 1])
-            edges.append(times[i - 1] + fraction * (times[i] - times[i - 1]))
-    return edges
-
-
 def main():
     header = existing_file(environment("SIGNOFF_HEADER"))
     netlist = existing_file(environment("SIGNOFF_NETLIST"))
@@ -163,34 +150,34 @@ def main():
     print(f"simulation {time.time() - started:.0f} s")
 
     # the last edge before each update is the settled one; the edge a cycle earlier shows the settling
-    edges = rising_edges(output, vdd / 2)
+    waves = read_wrdata(output)
+    edges = crossings(waves["time"], waves["v(out)"], vdd / 2, "rise")
     times = []
     settling = []
     for position in range(POSITIONS):
         update = update_time(position, period)
         last = update + (CYCLES_PER_POSITION - 1) * period
-        settled = [t for t in edges if last < t <= last + period]
-        earlier = [t for t in edges if last - period < t <= last]
-        if len(settled) != 1 or len(earlier) != 1:
-            fail(f"expected one output edge a cycle at position {position}, found {len(earlier)} and {len(settled)}")
+        settled = edges[(edges > last) & (edges <= last + period)]
+        earlier = edges[(edges > last - period) & (edges <= last)]
+        if settled.size != 1 or earlier.size != 1:
+            fail(f"expected one output edge a cycle at position {position}, found {earlier.size} and {settled.size}")
         if settled[0] - last < 0.15 * period or settled[0] - last > 0.95 * period:
             fail(f"the output edge at position {position} lies too close to a code update")
         times.append(settled[0] - (update - update_time(0, period)))
         settling.append(abs(settled[0] - earlier[0] - period))
 
-    steps = [times[i + 1] - times[i] for i in range(POSITIONS - 1)]
-    average = (times[-1] - times[0]) / (POSITIONS - 1)
-    if average <= 0:
-        fail("the output does not move later over the positions")
-    dnl = [step / average - 1 for step in steps]
+    dnl_max, dnl_min = benchmath.dnl_extremes(times)
     for position in range(POSITIONS):
         print(f"position {position:2d} edge {1e12 * (times[position] - times[0]):8.2f} ps", file=sys.stderr)
     print(f"largest change of an edge over the last cycle of a position {1e12 * max(settling):.2f} ps")
-    print(f"dnl_max_lsb = {max(dnl):.4f}")
-    print(f"dnl_min_lsb = {min(dnl):.4f}")
-    print(f"monotonic = {1 if min(steps) > 0 else 0}")
-    print(f"step_ps = {1e12 * average:.4f}")
+    print(f"dnl_max_lsb = {dnl_max:.4f}")
+    print(f"dnl_min_lsb = {dnl_min:.4f}")
+    print(f"monotonic = {benchmath.monotonic(times)}")
+    print(f"step_ps = {1e12 * benchmath.average_step(times):.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        fail(str(error))

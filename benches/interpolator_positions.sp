@@ -112,6 +112,8 @@ xloadreplica out vss vss vdd vdd loadreplica sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * analysis
 .endc
 .end

@@ -237,45 +237,53 @@ def core_fit(corner, fin):
     folder.mkdir(parents=True, exist_ok=True)
     table = delay_line.sweep(corner.vdd, str(folder))
     fit = delay_line.lock_point(table, corner.vdd, str(folder), fin)
-    log = run(pump_deck(corner, fit["vctrl"]), folder, "pump")
+    log = run(pump_deck(corner, fit["vctrl"], fit["band"]), folder, "pump")
     idle = measured(log, "idle_current")
     fit["pump_up"] = measured(log, "up_current") - idle
     fit["pump_down"] = idle - measured(log, "down_current")
-    fit["filter"] = measured(log, "filter_c")
+    fit["capacitance"] = measured(log, "vctrl_c")
     current = (fit["pump_up"] + fit["pump_down"]) / 2
-    fit["beta"] = current * fit["kdl"] / fit["filter"]
+    fit["beta"] = current * fit["kdl"] / fit["capacitance"]
     return fit
 
 
-def pump_deck(corner, vctrl):
-    return f"""pump current and filter capacitance at the lock point
-{corner.includes(stdcells=True)}
-vdd vdd 0 {corner.vdd}
+def pump_deck(corner, vctrl, band):
+    """Pump currents at the lock point, and the whole capacitance on vctrl in the core at 100 MHz."""
+    high = corner.vdd
+    band1, band0 = (high if band & 2 else 0), (high if band & 1 else 0)
+    phases = " ".join(f"ph{k}" for k in range(12))
+    return f"""pump current and vctrl capacitance at the lock point
+{corner.includes("delay_line", "dll_core", stdcells=True)}
+vdd vdd 0 {high}
 xbias nbias pbias vdd 0 bias_gen
 vup up 0 0
 vdn dn 0 0
-vout vctrl 0 {vctrl:.4f} ac 1
-xpump up dn vctrl nbias vdd 0 charge_pump
-vpreset preset 0 0
-vfilter node 0 {vctrl:.4f} ac 1
-xfilter node preset vdd 0 loop_filter
+vout out 0 {vctrl:.4f}
+xpump up dn out nbias vdd 0 charge_pump
+vckin_p ckin_p 0 0
+vckin_n ckin_n 0 {high}
+vband1 band1 0 {band1}
+vband0 band0 0 {band0}
+vctrl vctrl 0 {vctrl:.4f} ac 1
+xcore ckin_p ckin_n {phases} vctrl band1 band0 0 0 0 hi lo quarter corenbias vdd 0 dll_core
 .control
 set num_threads=1
 op
 let current = i(vout)
 echo "idle_current = $&current"
-alter vup dc={corner.vdd}
+alter vup dc={high}
 op
 let current = i(vout)
 echo "up_current = $&current"
 alter vup dc=0
-alter vdn dc={corner.vdd}
+alter vdn dc={high}
 op
 let current = i(vout)
 echo "down_current = $&current"
-ac lin 1 10meg 10meg
-let capacitance = -imag(i(vfilter)) / (2 * pi * 10e6)
-echo "filter_c = $&capacitance"
+alter vdn dc=0
+ac lin 1 100meg 100meg
+let capacitance = -imag(i(vctrl)) / (2 * pi * 100e6)
+echo "vctrl_c = $&capacitance"
 .endc
 .end
 """
@@ -300,7 +308,7 @@ def main():
         print(f"kdl_ns_per_v = {fit['kdl'] * 1e9:.4f}")
         print(f"pump_up_ua = {fit['pump_up'] * 1e6:.2f}")
         print(f"pump_down_ua = {fit['pump_down'] * 1e6:.2f}")
-        print(f"filter_pf = {fit['filter'] * 1e12:.4f}")
+        print(f"vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
         print(f"beta = {fit['beta']:.4f}")
 
     # lock point on the binary carry: code held at 127 and at 128
@@ -326,7 +334,7 @@ def main():
     # closed loop with the step
     waves, trace = run_loop(corner, corner.folder / "loop", behavioural=args.behavioural, period=period,
                             cycles=CYCLES, ref_offset=ref_offset, step_at=STEP_CYCLE + 1, cash=START_CASH,
-                            coin=START_COIN, band=fit["band"], run_at=1, vctrl0=fit["vctrl"], max_step=period / 200)
+                            coin=START_COIN, band=fit["band"], run_at=1, vctrl0=fit["vctrl"], max_step=period / 100)
     report(corner, waves, trace, period, with_power=not args.behavioural)
 
 

@@ -5,42 +5,42 @@
 + clk_ctrl clk_therm late_s hi_s lo_s quarter_s vdd vss
 
 * control inputs through kit buffers
-xbufeven0 sel_even0 vss vss vdd vdd even0 sky130_fd_sc_hd__buf_2
-xbufeven1 sel_even1 vss vss vdd vdd even1 sky130_fd_sc_hd__buf_2
-xbufeven2 sel_even2 vss vss vdd vdd even2 sky130_fd_sc_hd__buf_2
-xbufeven3 sel_even3 vss vss vdd vdd even3 sky130_fd_sc_hd__buf_2
-xbufeven4 sel_even4 vss vss vdd vdd even4 sky130_fd_sc_hd__buf_2
-xbufeven5 sel_even5 vss vss vdd vdd even5 sky130_fd_sc_hd__buf_2
-xbufodd0 sel_odd0 vss vss vdd vdd odd0 sky130_fd_sc_hd__buf_2
-xbufodd1 sel_odd1 vss vss vdd vdd odd1 sky130_fd_sc_hd__buf_2
-xbufodd2 sel_odd2 vss vss vdd vdd odd2 sky130_fd_sc_hd__buf_2
-xbufodd3 sel_odd3 vss vss vdd vdd odd3 sky130_fd_sc_hd__buf_2
-xbufodd4 sel_odd4 vss vss vdd vdd odd4 sky130_fd_sc_hd__buf_2
-xbufodd5 sel_odd5 vss vss vdd vdd odd5 sky130_fd_sc_hd__buf_2
-xbuftherm0 therm0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
-xbuftherm1 therm1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbuftherm2 therm2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbuftherm3 therm3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbuftherm4 therm4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
-xbuftherm5 therm5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbuftherm6 therm6 vss vss vdd vdd t6 sky130_fd_sc_hd__buf_2
-xbuftherm7 therm7 vss vss vdd vdd t7 sky130_fd_sc_hd__buf_2
-xbuftherm8 therm8 vss vss vdd vdd t8 sky130_fd_sc_hd__buf_2
-xbuftherm9 therm9 vss vss vdd vdd t9 sky130_fd_sc_hd__buf_2
-xbuftherm10 therm10 vss vss vdd vdd t10 sky130_fd_sc_hd__buf_2
-xbuftherm11 therm11 vss vss vdd vdd t11 sky130_fd_sc_hd__buf_2
-xbuftherm12 therm12 vss vss vdd vdd t12 sky130_fd_sc_hd__buf_2
-xbuftherm13 therm13 vss vss vdd vdd t13 sky130_fd_sc_hd__buf_2
-xbuftherm14 therm14 vss vss vdd vdd t14 sky130_fd_sc_hd__buf_2
-xbuftherm15 therm15 vss vss vdd vdd t15 sky130_fd_sc_hd__buf_2
+xbufeven0 sel_even0 vss vss vdd vdd even0 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufeven1 sel_even1 vss vss vdd vdd even1 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufeven2 sel_even2 vss vss vdd vdd even2 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufeven3 sel_even3 vss vss vdd vdd even3 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufeven4 sel_even4 vss vss vdd vdd even4 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufeven5 sel_even5 vss vss vdd vdd even5 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufodd0 sel_odd0 vss vss vdd vdd odd0 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufodd1 sel_odd1 vss vss vdd vdd odd1 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufodd2 sel_odd2 vss vss vdd vdd odd2 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufodd3 sel_odd3 vss vss vdd vdd odd3 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufodd4 sel_odd4 vss vss vdd vdd odd4 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbufodd5 sel_odd5 vss vss vdd vdd odd5 sky130_fd_sc_hd__buf_2 $ two switch gates and 40 um of wire
+xbuftherm0 therm0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm1 therm1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm2 therm2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm3 therm3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm4 therm4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm5 therm5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm6 therm6 vss vss vdd vdd t6 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm7 therm7 vss vss vdd vdd t7 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm8 therm8 vss vss vdd vdd t8 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm9 therm9 vss vss vdd vdd t9 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm10 therm10 vss vss vdd vdd t10 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm11 therm11 vss vss vdd vdd t11 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm12 therm12 vss vss vdd vdd t12 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm13 therm13 vss vss vdd vdd t13 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm14 therm14 vss vss vdd vdd t14 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
+xbuftherm15 therm15 vss vss vdd vdd t15 sky130_fd_sc_hd__buf_2 $ one steering inverter and 40 um of wire
 xbufband1 band1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_4 $ 16 switch gates and 200 um of wire
 xbufband0 band0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_4 $ 16 switch gates and 200 um of wire
-xbufpreset preset vss vss vdd vdd presetb sky130_fd_sc_hd__buf_2
-xbufpfden pfd_en vss vss vdd vdd pfdenb sky130_fd_sc_hd__buf_2
-xbuftrim0 trim0 vss vss vdd vdd tr0 sky130_fd_sc_hd__buf_2
-xbuftrim1 trim1 vss vss vdd vdd tr1 sky130_fd_sc_hd__buf_2
-xbuftrim2 trim2 vss vss vdd vdd tr2 sky130_fd_sc_hd__buf_2
-xbuftrim3 trim3 vss vss vdd vdd tr3 sky130_fd_sc_hd__buf_2
+xbufpreset preset vss vss vdd vdd presetb sky130_fd_sc_hd__buf_2 $ one gate, smallest kit buffer with margin
+xbufpfden pfd_en vss vss vdd vdd pfdenb sky130_fd_sc_hd__buf_2 $ one gate, smallest kit buffer with margin
+xbuftrim0 trim0 vss vss vdd vdd tr0 sky130_fd_sc_hd__buf_2 $ one local trim inverter
+xbuftrim1 trim1 vss vss vdd vdd tr1 sky130_fd_sc_hd__buf_2 $ one local trim inverter
+xbuftrim2 trim2 vss vss vdd vdd tr2 sky130_fd_sc_hd__buf_2 $ one local trim inverter
+xbuftrim3 trim3 vss vss vdd vdd tr3 sky130_fd_sc_hd__buf_2 $ one local trim inverter
 
 * core
 xcore ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vctrl
@@ -66,10 +66,10 @@ xbufclk div8 vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4 $ logic clock tr
 
 * sampling flops
 xsampleclock q2 div8 vss vss vdd vdd samp sky130_fd_sc_hd__nor2_1 $ rises six input cycles into the control period
-xsamplelate samp late vss vss vdd vdd late_s sky130_fd_sc_hd__dfxtp_1
-xsamplehi samp hi vss vss vdd vdd hi_s sky130_fd_sc_hd__dfxtp_1
-xsamplelo samp lo vss vss vdd vdd lo_s sky130_fd_sc_hd__dfxtp_1
-xsamplequarter samp quarter vss vss vdd vdd quarter_s sky130_fd_sc_hd__dfxtp_1
+xsamplelate samp late vss vss vdd vdd late_s sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop, sampled once a control period
+xsamplehi samp hi vss vss vdd vdd hi_s sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop, sampled once a control period
+xsamplelo samp lo vss vss vdd vdd lo_s sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop, sampled once a control period
+xsamplequarter samp quarter vss vss vdd vdd quarter_s sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop, sampled once a control period
 xthermclock ckin_p clk_ctrl vss vss vdd vdd clk_therm sky130_fd_sc_hd__dfxtp_1 $ one input cycle after clk_ctrl
 
 * wire loads

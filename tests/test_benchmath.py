@@ -1,0 +1,440 @@
+import numpy as np
+import pytest
+
+from vilstrobedll.benchmath import (
+    average_step,
+    band_ranges,
+    delays_to_next,
+    dnl_extremes,
+    lock_band,
+    lock_limits,
+    lock_vctrl,
+    monotonic,
+    reduces_error,
+    settle_time,
+    settling_beta,
+    smallest_overlap,
+    spacing_error,
+    time_average,
+)
+from vilstrobedll.measure import MeasureError
+
+NS = 1e-9
+PS = 1e-12
+VCTRLS = [0.5, 0.8, 1.1]
+
+
+def delay_table(bands):
+    """Delay table from the (fast, middle, slow) delays of each band in ps."""
+    return {(band, v): d * PS for band, delays in enumerate(bands) for v, d in zip(VCTRLS, delays)}
+
+
+# delays_to_next
+
+def test_delays_to_next_pairs_the_following_end():
+    starts = np.array([0.0, 10.0, 20.0])
+    ends = np.array([-3.0, 4.0, 7.0, 16.0, 22.0])
+    np.testing.assert_allclose(delays_to_next(starts, ends, 8.0), [4.0, 6.0, 2.0])
+
+
+def test_delays_to_next_end_at_start_counts_as_before():
+    np.testing.assert_allclose(delays_to_next([1.0, 5.0], [1.0, 3.0, 5.0, 9.0], 5.0), [2.0, 4.0])
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([0.0, 10.0], [4.0], 8.0),
+        ([0.0, 10.0], [4.0, 19.0], 8.0),
+        ([], [4.0], 8.0),
+        ([0.0], [], 8.0),
+        ([0.0, np.nan], [4.0, 14.0], 8.0),
+        ([10.0, 0.0], [4.0, 14.0], 8.0),
+        ([0.0], [4.0], 0.0),
+        ([0.0], ["late"], 8.0),
+    ],
+)
+def test_delays_to_next_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        delays_to_next(*arguments)
+
+
+# band_ranges, lock_limits, smallest_overlap
+
+def test_band_ranges_half_period_delay():
+    ranges = band_ranges(delay_table([(400, 600, 1000), (500, 800, 1250)]), 0.5, 1.1)
+    np.testing.assert_allclose(ranges, [(500e6, 1250e6), (400e6, 1000e6)])
+
+
+@pytest.mark.parametrize(
+    "table",
+    [
+        {},
+        delay_table([(1000, 600, 400)]),
+        delay_table([(400, 600, 400)]),
+        delay_table([(400, 600, np.nan)]),
+        delay_table([(-400, 600, 1000)]),
+        {(0, 0.5): 400 * PS},
+        {(1, 0.5): 400 * PS, (1, 1.1): 800 * PS},
+        {(0, 0.5): 400 * PS, (0, 1.1): "slow"},
+    ],
+)
+def test_band_ranges_bad_table_raises(table):
+    with pytest.raises(MeasureError):
+        band_ranges(table, 0.5, 1.1)
+
+
+RANGES = [(280e6, 600e6), (400e6, 800e6), (700e6, 1200e6)]
+
+
+@pytest.mark.parametrize("ranges", [RANGES, RANGES[::-1], [RANGES[1], RANGES[2], RANGES[0]]])
+def test_lock_limits_either_order(ranges):
+    assert lock_limits(ranges) == pytest.approx((280e6, 1200e6))
+
+
+def test_smallest_overlap_share_of_narrower():
+    # 200 of 320 MHz, then 100 of 400 MHz
+    assert smallest_overlap(RANGES) == pytest.approx(0.25)
+    assert smallest_overlap(RANGES[::-1]) == pytest.approx(0.25)
+    assert smallest_overlap(RANGES[:2]) == pytest.approx(200 / 320)
+    assert smallest_overlap(RANGES[1::-1]) == pytest.approx(200 / 320)
+
+
+def test_smallest_overlap_gap_is_negative():
+    assert smallest_overlap([(100e6, 200e6), (250e6, 450e6)]) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize(
+    "ranges",
+    [
+        [],
+        [(300e6, 200e6), (250e6, 450e6)],
+        [(100e6, np.nan), (250e6, 450e6)],
+        [(100e6, 200e6, 300e6)],
+        [(-100e6, 200e6), (150e6, 450e6)],
+        [("low", "high"), (150e6, 450e6)],
+    ],
+)
+@pytest.mark.parametrize("function", [lock_limits, smallest_overlap])
+def test_range_functions_bad_input_raise(function, ranges):
+    with pytest.raises(MeasureError):
+        function(ranges)
+
+
+def test_smallest_overlap_needs_two_bands():
+    with pytest.raises(MeasureError):
+        smallest_overlap(RANGES[:1])
+
+
+# lock_vctrl, lock_band
+
+def test_lock_vctrl_log_interpolation():
+    vctrl, gain = lock_vctrl(VCTRLS, [400 * PS, 800 * PS, 1000 * PS], 566 * PS)
+    assert vctrl == pytest.approx(0.5 + 0.3 * np.log(566 / 400) / np.log(2))
+    assert gain == pytest.approx(400 * PS / 0.3)
+
+
+def test_lock_vctrl_at_a_sweep_point():
+    vctrl, gain = lock_vctrl(VCTRLS, [400 * PS, 800 * PS, 1000 * PS], 800 * PS)
+    assert vctrl == pytest.approx(0.8)
+    assert gain == pytest.approx(400 * PS / 0.3)
+
+
+def test_lock_vctrl_outside_the_sweep_is_none():
+    assert lock_vctrl(VCTRLS, [400 * PS, 800 * PS, 1000 * PS], 1100 * PS) is None
+    assert lock_vctrl(VCTRLS, [400 * PS, 800 * PS, 1000 * PS], 300 * PS) is None
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        (VCTRLS, [400 * PS, 800 * PS], 600 * PS),
+        ([1.1, 0.8, 0.5], [400 * PS, 800 * PS, 1000 * PS], 600 * PS),
+        (VCTRLS, [400 * PS, np.nan, 1000 * PS], 600 * PS),
+        (VCTRLS, [400 * PS, 0.0, 1000 * PS], 600 * PS),
+        (VCTRLS, [400 * PS, 800 * PS, 1000 * PS], 0.0),
+        ([], [], 600 * PS),
+    ],
+)
+def test_lock_vctrl_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        lock_vctrl(*arguments)
+
+
+def test_lock_band_nearest_middle_either_order():
+    # band 0 locks 625 ps near 0.5 V, band 1 near 0.8 V
+    early = (600, 900, 1200)
+    centred = (400, 625, 900)
+    assert lock_band(delay_table([early, centred]), VCTRLS, 625 * PS, 0.8)[:2] == (1, pytest.approx(0.8))
+    assert lock_band(delay_table([centred, early]), VCTRLS, 625 * PS, 0.8)[:2] == (0, pytest.approx(0.8))
+    assert lock_band(delay_table([centred, early]), VCTRLS, 625 * PS, 0.5)[0] == 1
+
+
+def test_lock_band_skips_a_band_that_cannot_reach():
+    band, vctrl, gain = lock_band(delay_table([(700, 900, 1200), (400, 625, 900)]), VCTRLS, 625 * PS, 0.5)
+    assert (band, vctrl) == (1, pytest.approx(0.8))
+    assert gain == pytest.approx(225 * PS / 0.3)
+
+
+def test_lock_band_unreachable_raises():
+    with pytest.raises(MeasureError):
+        lock_band(delay_table([(700, 900, 1200), (650, 800, 1000)]), VCTRLS, 625 * PS, 0.8)
+
+
+def test_lock_band_missing_point_raises():
+    table = delay_table([(400, 625, 900)])
+    del table[(0, 0.8)]
+    with pytest.raises(MeasureError):
+        lock_band(table, VCTRLS, 625 * PS, 0.8)
+    with pytest.raises(MeasureError):
+        lock_band({}, VCTRLS, 625 * PS, 0.8)
+
+
+# spacing_error
+
+PERIOD = 1.25 * NS
+STARTS = np.array([10.0, 11.25]) * NS
+
+
+def phase_edges(shifts=None):
+    """Twelve edge lists, phase k at (k+1)/12 of a cycle after each start, moved by shifts[k]."""
+    shifts = shifts or {}
+    edges = []
+    for k in range(12):
+        times = np.concatenate([STARTS, [STARTS[-1] + PERIOD]]) + (k + 1) * PERIOD / 12 + shifts.get(k, 0.0)
+        edges.append(np.concatenate([times - PERIOD / 2, times]))
+        edges[-1].sort()
+    return edges
+
+
+def test_spacing_error_ideal_is_zero():
+    largest, worst = spacing_error(STARTS, phase_edges(), PERIOD)
+    assert largest == pytest.approx(0.0, abs=1e-6 * PS)
+    np.testing.assert_allclose(worst, 0.0, atol=1e-6 * PS)
+
+
+@pytest.mark.parametrize(("late", "early"), [(5 * PS, -2 * PS), (2 * PS, -5 * PS)])
+def test_spacing_error_worst_in_either_order(late, early):
+    largest, worst = spacing_error(STARTS, phase_edges({3: late, 8: early}), PERIOD)
+    assert largest == pytest.approx(5 * PS)
+    assert worst[3] == pytest.approx(late)
+    assert worst[8] == pytest.approx(early)
+
+
+def test_spacing_error_swapped_phases_show_half_a_step():
+    edges = phase_edges()
+    edges[2], edges[3] = edges[3], edges[2]
+    largest, worst = spacing_error(STARTS, edges, PERIOD)
+    assert largest == pytest.approx(PERIOD / 12)
+    assert worst[2] == pytest.approx(PERIOD / 12)
+    assert worst[3] == pytest.approx(-PERIOD / 12)
+
+
+def test_spacing_error_phase_without_edge_raises():
+    edges = phase_edges()
+    edges[5] = edges[5][edges[5] < STARTS[1] - 0.1 * NS]
+    with pytest.raises(MeasureError):
+        spacing_error(STARTS, edges, PERIOD)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([], phase_edges(), PERIOD),
+        (STARTS, [], PERIOD),
+        (STARTS, None, PERIOD),
+        (STARTS, phase_edges(), 0.0),
+        (STARTS, phase_edges(), np.nan),
+        ([np.nan], phase_edges(), PERIOD),
+        (STARTS, phase_edges()[:11] + [[]], PERIOD),
+        (STARTS, phase_edges()[:11] + [[np.nan]], PERIOD),
+    ],
+)
+def test_spacing_error_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        spacing_error(*arguments)
+
+
+# average_step, dnl_extremes, monotonic
+
+EDGES = np.array([0.0, 6.0, 13.0, 18.0, 24.0]) * PS
+
+
+def test_dnl_against_average_step():
+    assert average_step(EDGES) == pytest.approx(6 * PS)
+    assert dnl_extremes(EDGES) == pytest.approx((1 / 6, -1 / 6))
+
+
+def test_dnl_either_order():
+    reversed_steps = np.concatenate([[0.0], np.cumsum(np.diff(EDGES)[::-1])])
+    assert dnl_extremes(reversed_steps) == pytest.approx((1 / 6, -1 / 6))
+    assert dnl_extremes([0.0, 9.0, 12.0]) == pytest.approx((0.5, -0.5))
+    assert dnl_extremes([0.0, 3.0, 12.0]) == pytest.approx((0.5, -0.5))
+
+
+def test_dnl_backward_step_is_below_minus_one():
+    edges = [0.0, 10.0, 8.0, 18.0]
+    assert dnl_extremes(edges) == pytest.approx((2 / 3, -4 / 3))
+    assert monotonic(edges) == 0
+
+
+@pytest.mark.parametrize("edges", [[0.0, 5.0], [10.0, 5.0, 0.0], [0.0, 0.0, 0.0], [0.0, np.nan, 2.0], [], None])
+@pytest.mark.parametrize("function", [average_step, dnl_extremes])
+def test_dnl_bad_input_raises(function, edges):
+    with pytest.raises(MeasureError):
+        function(edges)
+
+
+@pytest.mark.parametrize(
+    ("values", "expected"),
+    [([1.0, 2.0, 3.0], 1), ([1.0, 2.0, 2.0], 0), ([3.0, 2.0, 1.0], 0), ([1.0, 3.0, 2.0, 4.0], 0), ([2.0, 1.0, 3.0], 0)],
+)
+def test_monotonic(values, expected):
+    assert monotonic(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, np.nan], None, ["a", "b"]])
+def test_monotonic_bad_input_raises(values):
+    with pytest.raises(MeasureError):
+        monotonic(values)
+
+
+# time_average
+
+def test_time_average_ramp_and_uneven_samples():
+    t = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    values = 2.0 * t
+    assert time_average(t, values, 0.0, 4.0) == pytest.approx(4.0)
+    assert time_average(t, values, 0.5, 1.5) == pytest.approx(2.0)
+
+    # a plain mean of the samples gives 3.2
+    assert time_average(t, np.array([4.0, 4.0, 4.0, 4.0, 0.0]), 0.0, 4.0) == pytest.approx(2.6)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], -0.5, 1.0),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.5, 2.5),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.5, 0.5),
+        ([0.0, 1.0, 2.0], [1.0, np.nan, 1.0], 0.0, 2.0),
+        ([0.0, 1.0, 2.0], [1.0, 1.0], 0.0, 2.0),
+        ([], [], 0.0, 2.0),
+    ],
+)
+def test_time_average_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        time_average(*arguments)
+
+
+# reduces_error
+
+@pytest.mark.parametrize(
+    ("error", "step", "expected"),
+    [
+        (-20 * PS, 5e-3, 1),
+        (20 * PS, -5e-3, 1),
+        (-20 * PS, -5e-3, 0),
+        (20 * PS, 5e-3, 0),
+        (-20 * PS, 0.5e-3, 0),
+        (0.0, 5e-3, 0),
+    ],
+)
+def test_reduces_error_sign(error, step, expected):
+    assert reduces_error(error, step) == expected
+
+
+@pytest.mark.parametrize("arguments", [(np.nan, 5e-3), (-20 * PS, np.nan), (None, 5e-3), (-20 * PS, 5e-3, 0.0)])
+def test_reduces_error_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        reduces_error(*arguments)
+
+
+# settle_time
+
+SETTLE_TIMES = np.arange(10.0)
+
+
+def test_settle_time_last_exit_not_first_entry():
+    values = np.array([10.0, 6.0, 2.0, 0.5, 3.0, -0.5, 0.2, 0.1, 0.0, 0.1])
+    assert settle_time(SETTLE_TIMES, values, 0.0, 1.0) == (5.0, True)
+    assert settle_time(SETTLE_TIMES, values + 7.0, 7.0, 1.0) == (5.0, True)
+    assert settle_time(SETTLE_TIMES, -values, 0.0, 1.0) == (5.0, True)
+    assert settle_time(SETTLE_TIMES, values, 0.0, 2.0) == (5.0, True)
+    assert settle_time(SETTLE_TIMES, values, 0.0, 3.5) == (2.0, True)
+
+
+def test_settle_time_inside_from_the_start():
+    assert settle_time(SETTLE_TIMES, np.zeros(10), 0.0, 1.0) == (0.0, True)
+
+
+def test_settle_time_too_late_has_not_settled():
+    values = np.array([10.0, 6.0, 2.0, 0.5, 0.3, -0.5, 0.2, 3.0, 0.0, 0.1])
+    assert settle_time(SETTLE_TIMES, values, 0.0, 1.0) == (9.0, False)
+    assert settle_time(SETTLE_TIMES, values, 0.0, 1.0, hold=2) == (8.0, True)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        (SETTLE_TIMES, np.zeros(9), 0.0, 1.0),
+        (SETTLE_TIMES, np.append(np.zeros(9), np.nan), 0.0, 1.0),
+        (SETTLE_TIMES[::-1], np.zeros(10), 0.0, 1.0),
+        (SETTLE_TIMES, np.zeros(10), 0.0, 0.0),
+        (SETTLE_TIMES, np.zeros(10), np.nan, 1.0),
+        (SETTLE_TIMES, np.zeros(10), 0.0, 1.0, 0),
+        (SETTLE_TIMES, np.zeros(10), 0.0, 1.0, 11),
+        ([], [], 0.0, 1.0),
+    ],
+)
+def test_settle_time_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        settle_time(*arguments)
+
+
+# settling_beta
+
+def geometric(beta, first, final, count):
+    return final + first * (1 - beta) ** np.arange(count)
+
+
+@pytest.mark.parametrize("first", [-100 * PS, 100 * PS])
+def test_settling_beta_geometric_decay(first):
+    errors = geometric(0.125, first, 2 * PS, 30)
+    assert settling_beta(errors, 2 * PS, 3 * PS, 300 * PS) == pytest.approx(0.125)
+
+
+def test_settling_beta_ignores_large_and_dither_cycles():
+    # the first step is a slew, the tail dithers about the final value
+    errors = np.concatenate([[400 * PS], geometric(0.25, 120 * PS, 0.0, 12), [1 * PS, -1 * PS, 1 * PS]])
+    assert settling_beta(errors, 0.0, 3 * PS, 200 * PS) == pytest.approx(0.25)
+
+
+def test_settling_beta_upper_middle_of_even_count():
+    errors = np.array([100.0, 90.0, 72.0, 50.4, 35.28]) * PS
+    # ratios 0.9, 0.8, 0.7, 0.7
+    assert settling_beta(errors, 0.0, 3 * PS, 300 * PS) == pytest.approx(0.2)
+    assert settling_beta(errors[::-1], 0.0, 3 * PS, 300 * PS) < 0
+
+
+def test_settling_beta_overshoot_is_not_used():
+    errors = np.array([100.0, -50.0, 25.0, -12.5, 6.25, 3.0, 1.5]) * PS
+    with pytest.raises(MeasureError):
+        settling_beta(errors, 0.0, 1 * PS, 300 * PS)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([], 0.0, 3 * PS, 300 * PS),
+        (geometric(0.1, 100 * PS, 0.0, 3), 0.0, 3 * PS, 300 * PS),
+        (np.append(geometric(0.1, 100 * PS, 0.0, 10), np.nan), 0.0, 3 * PS, 300 * PS),
+        (geometric(0.1, 100 * PS, 0.0, 10), np.nan, 3 * PS, 300 * PS),
+        (geometric(0.1, 100 * PS, 0.0, 10), 0.0, 300 * PS, 3 * PS),
+        (geometric(0.1, 100 * PS, 0.0, 10), 0.0, 0.0, 300 * PS),
+        (geometric(0.1, 1 * PS, 0.0, 10), 0.0, 3 * PS, 300 * PS),
+    ],
+)
+def test_settling_beta_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        settling_beta(*arguments)

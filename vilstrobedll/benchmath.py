@@ -1,0 +1,236 @@
+import math
+
+import numpy as np
+
+from vilstrobedll.measure import MeasureError, _number, _scale, _vector
+
+
+def _positive(name, value):
+    number = _number(name, value)
+    if number <= 0:
+        raise MeasureError(f"{name} must be positive, got {number}")
+    return number
+
+
+# delay line
+
+def delays_to_next(starts, ends, longest):
+    """Time from each start to the first end after it; every start must find one within longest."""
+    starts = _scale("starts", starts, least=1)
+    ends = _scale("ends", ends, least=1)
+    longest = _positive("longest", longest)
+    index = np.searchsorted(ends, starts, side="right")
+    if np.any(index == ends.size):
+        first = starts[np.argmax(index == ends.size)]
+        raise MeasureError(f"start at {first} has no end after it")
+    delays = ends[index] - starts
+    if np.any(delays > longest):
+        first = starts[np.argmax(delays > longest)]
+        raise MeasureError(f"start at {first} has no end within {longest}")
+    return delays
+
+
+def band_ranges(table, vfast, vslow):
+    """Input frequency range (low, high) in Hz of each band, where the line delay is half a period."""
+    if not table:
+        raise MeasureError("empty delay table")
+    bands = sorted({band for band, _ in table})
+    if bands != list(range(len(bands))):
+        raise MeasureError(f"bands {bands} are not numbered from 0")
+    ranges = []
+    for band in bands:
+        if (band, vfast) not in table or (band, vslow) not in table:
+            raise MeasureError(f"band {band} lacks a delay at {vfast} V or {vslow} V")
+        fast = _positive(f"band {band} delay at {vfast} V", table[(band, vfast)])
+        slow = _positive(f"band {band} delay at {vslow} V", table[(band, vslow)])
+        if not fast < slow:
+            raise MeasureError(f"band {band} is not slower at {vslow} V than at {vfast} V")
+        ranges.append((0.5 / slow, 0.5 / fast))
+    return ranges
+
+
+def _ranges(ranges, least=1):
+    try:
+        array = np.asarray(ranges, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("ranges are not numeric") from None
+    if array.ndim != 2 or array.shape[1] != 2 or array.shape[0] < least:
+        raise MeasureError(f"ranges must be at least {least} (low, high) pairs")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError("ranges contain NaN or infinite values")
+    if np.any(array[:, 0] >= array[:, 1]) or np.any(array <= 0):
+        raise MeasureError("every range needs 0 < low < high")
+    return array
+
+
+def lock_limits(ranges):
+    ranges = _ranges(ranges)
+    return float(ranges[:, 0].min()), float(ranges[:, 1].max())
+
+
+def smallest_overlap(ranges):
+    """Smallest overlap of neighbouring bands as a share of the narrower one; a gap is negative."""
+    ranges = _ranges(ranges, least=2)
+    low, high = ranges[:, 0], ranges[:, 1]
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return float(np.min(shared / narrower))
+
+
+def lock_vctrl(vctrls, delays, target):
+    """Control voltage for the target delay and the local gain in s/V, or None outside the sweep.
+
+    The delay is interpolated on a log scale, which follows the line closer
+    than a straight line between sweep points.
+    """
+    vctrls = _scale("vctrls", vctrls)
+    delays = _vector("delays", delays, vctrls.size)
+    target = _positive("target", target)
+    if np.any(delays <= 0):
+        raise MeasureError("delays must be positive")
+    for v0, v1, d0, d1 in zip(vctrls, vctrls[1:], delays, delays[1:]):
+        if (d0 - target) * (d1 - target) <= 0 and d0 != d1:
+            share = (math.log(target) - math.log(d0)) / (math.log(d1) - math.log(d0))
+            return float(v0 + (v1 - v0) * share), float((d1 - d0) / (v1 - v0))
+    return None
+
+
+def lock_band(table, vctrls, target, middle):
+    """Band whose lock voltage lies nearest middle, with that voltage and the gain."""
+    if not table:
+        raise MeasureError("empty delay table")
+    middle = _number("middle", middle)
+    choices = []
+    for band in sorted({band for band, _ in table}):
+        missing = [v for v in vctrls if (band, v) not in table]
+        if missing:
+            raise MeasureError(f"band {band} lacks delays at {missing} V")
+        found = lock_vctrl(vctrls, [table[(band, v)] for v in vctrls], target)
+        if found is not None:
+            choices.append((abs(found[0] - middle), band, *found))
+    if not choices:
+        raise MeasureError(f"no band reaches a delay of {target} s")
+    _, band, vctrl, gain = min(choices)
+    return band, vctrl, gain
+
+
+def spacing_error(starts, edges, period):
+    """Largest |t_k - (t0 + (k+1) period / n)| over the starts t0, and the signed worst of each phase k.
+
+    edges holds the n phase edge lists in order; for each start the edge of
+    phase k nearest its target within 1.5 periods after t0 is used.
+    """
+    starts = _scale("starts", starts, least=1)
+    period = _positive("period", period)
+    if not isinstance(edges, (list, tuple)) or not edges:
+        raise MeasureError("edges must be a non-empty list of edge lists")
+    phases = [_scale(f"phase {k} edges", phase, least=1) for k, phase in enumerate(edges)]
+    worst = np.zeros(len(phases))
+    for t0 in starts:
+        for k, phase in enumerate(phases):
+            candidates = phase[(phase >= t0) & (phase <= t0 + 1.5 * period)]
+            if candidates.size == 0:
+                raise MeasureError(f"phase {k} has no edge after the start at {t0}")
+            target = t0 + (k + 1) * period / len(phases)
+            deviation = candidates[np.argmin(np.abs(candidates - target))] - target
+            if abs(deviation) > abs(worst[k]):
+                worst[k] = deviation
+    return float(np.max(np.abs(worst))), worst
+
+
+# interpolator
+
+def average_step(times):
+    times = _vector("times", times)
+    if times.size < 3:
+        raise MeasureError(f"need at least 3 edge times, got {times.size}")
+    average = (times[-1] - times[0]) / (times.size - 1)
+    if average <= 0:
+        raise MeasureError("the edges do not move later over the positions")
+    return float(average)
+
+
+def dnl_extremes(times):
+    """Largest and smallest step, in units of the average step, less one."""
+    average = average_step(times)
+    dnl = np.diff(_vector("times", times)) / average - 1
+    return float(dnl.max()), float(dnl.min())
+
+
+def monotonic(values):
+    """1 when every value is larger than the one before, else 0."""
+    values = _vector("values", values)
+    if values.size < 2:
+        raise MeasureError(f"need at least 2 values, got {values.size}")
+    return int(np.all(np.diff(values) > 0))
+
+
+# core start-up
+
+def time_average(t, values, t_start, t_stop):
+    """Trapezoidal average of values over [t_start, t_stop]."""
+    t = _scale("t", t)
+    values = _vector("values", values, t.size)
+    start, stop = _number("t_start", t_start), _number("t_stop", t_stop)
+    if not start < stop:
+        raise MeasureError(f"empty window [{start}, {stop}]")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window [{start}, {stop}] lies outside the data [{t[0]}, {t[-1]}]")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    samples = np.interp(grid, t, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def reduces_error(error, vctrl_step, least=1e-3):
+    """1 when a control step of at least least volts moves a delay error toward zero, else 0.
+
+    A higher vctrl means a longer delay, so a negative error (line too fast)
+    needs a positive step.
+    """
+    error = _number("error", error)
+    step = _number("vctrl_step", vctrl_step)
+    least = _positive("least", least)
+    return int(abs(step) > least and step * error < 0)
+
+
+def settle_time(times, values, target, tolerance, hold=4):
+    """First time from which values stay within tolerance of target, and whether they settled.
+
+    They settled when at least hold samples end the record inside the band;
+    otherwise the time is that of the last sample.
+    """
+    times = _scale("times", times)
+    values = _vector("values", values, times.size)
+    target = _number("target", target)
+    tolerance = _positive("tolerance", tolerance)
+    if isinstance(hold, bool) or not isinstance(hold, int) or not 1 <= hold <= times.size:
+        raise MeasureError(f"hold must be an integer from 1 to {times.size}, got {hold!r}")
+    outside = np.flatnonzero(np.abs(values - target) > tolerance)
+    if outside.size == 0:
+        return float(times[0]), True
+    if outside[-1] + hold >= times.size:
+        return float(times[-1]), False
+    return float(times[outside[-1] + 1]), True
+
+
+def settling_beta(errors, final, smallest, largest):
+    """Loop gain per cycle, one less the median ratio of successive deviations from final.
+
+    Only pairs whose first deviation lies between smallest and largest in size
+    and keeps its sign count, so the loop is in its linear range and above the
+    dither. An even count takes the upper of the two middle ratios.
+    """
+    errors = _vector("errors", errors)
+    final = _number("final", final)
+    smallest = _positive("smallest", smallest)
+    largest = _positive("largest", largest)
+    if not smallest < largest:
+        raise MeasureError(f"smallest {smallest} is not below largest {largest}")
+    deviation = errors - final
+    first, second = deviation[:-1], deviation[1:]
+    used = (np.abs(first) > smallest) & (np.abs(first) < largest) & (first * second > 0)
+    if np.count_nonzero(used) < 3:
+        raise MeasureError(f"only {np.count_nonzero(used)} cycles in the linear range")
+    ratios = np.sort(second[used] / first[used])
+    return float(1 - ratios[ratios.size // 2])
