@@ -1,6 +1,4 @@
 bias_gen block test
-.include header.spice
-.include cells.spice
 
 * supply ramp from zero
 vsupply vdd 0 pwl(0 0 1u {vdd})

@@ -1,6 +1,4 @@
 charge_pump block test
-.include header.spice
-.include cells.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}

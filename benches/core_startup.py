@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import subprocess
 import sys
 import time
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
+from vilstrobedll.spice import Corner, SimulationError  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, phase_offsets, read_wrdata  # noqa: E402
 
 LINE = os.path.join(ROOT, "circuits", "delay_line.sp")
@@ -32,24 +32,13 @@ def fail(message):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        fail("missing environment: " + " ".join(missing))
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not os.path.isfile(os.environ[name]):
-            fail(name + " names no file: " + os.environ[name])
+    try:
+        corner = Corner()
+    except SimulationError as error:
+        fail(str(error))
     for path in [LINE, LOADS, CELLS]:
         if not os.path.isfile(path):
             fail("missing file: " + path)
-    folder = os.environ["SIGNOFF_DIR"]
-    if not os.path.isdir(folder):
-        fail("SIGNOFF_DIR is not a folder: " + folder)
-    text = open(os.environ["SIGNOFF_HEADER"]).read()
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
-    if not found:
-        fail("no .param vdd in " + os.environ["SIGNOFF_HEADER"])
-    vdd = float(found.group(1))
     setting = os.environ.get("SIGNOFF_FIN_MHZ")
     if setting:
         try:
@@ -61,7 +50,7 @@ def environment():
     for fin in frequencies:
         if fin not in BANDS:
             fail("no lock band known for %d MHz" % fin)
-    return frequencies, vdd, folder, bool(setting)
+    return frequencies, corner.vdd, str(corner.folder), bool(setting)
 
 
 DECK = """core start-up from the fast preset at {fin} MHz

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
+from vilstrobedll.spice import Corner, SimulationError  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 BENCHES = os.path.join(ROOT, "benches")
@@ -33,24 +34,19 @@ def fail(message):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        fail("missing environment: " + " ".join(missing))
-    for n in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not os.path.isfile(os.environ[n]):
-            fail(n + " names no file: " + os.environ[n])
+    try:
+        corner = Corner()
+    except SimulationError as error:
+        fail(str(error))
     for path in [LINE, CELLS]:
         if not os.path.isfile(path):
             fail("missing file: " + path)
-    if not os.path.isdir(os.environ["SIGNOFF_DIR"]):
-        fail("SIGNOFF_DIR is not a folder: " + os.environ["SIGNOFF_DIR"])
     fin = os.environ.get("SIGNOFF_FIN_MHZ") or "800"
     try:
         fin = float(fin)
     except ValueError:
         fail("SIGNOFF_FIN_MHZ is not a number: " + fin)
-    return fin, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
+    return fin, corner.vdd, str(corner.folder)
 
 
 # waveform helpers

@@ -1,6 +1,4 @@
 output_buffer at 800 MHz into 100 fF
-.include header.spice
-.include cells.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=1.25n

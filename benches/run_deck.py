@@ -29,7 +29,8 @@ def prepare(name, corner):
 def run_deck(deck, corner):
     deck = Path(deck)
     folder = prepare(deck.stem, corner)
-    (folder / "deck.sp").write_text(deck.read_text())
+    title, _, body = deck.read_text().partition("\n")
+    (folder / "deck.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "log.txt").write_text(result.stdout + result.stderr)
     figures = [line for line in result.stdout.splitlines()

@@ -1,6 +1,4 @@
 tspc_div8 at 500, 800 and 900 MHz
-.include header.spice
-.include cells.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=1.25n

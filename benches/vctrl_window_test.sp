@@ -1,6 +1,4 @@
 vctrl_window block test
-.include header.spice
-.include cells.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}
@@ -39,6 +37,7 @@ meas tran quarter_down_v find v(vctrl) at=t_quarter_down
 let hi_threshold_v = (hi_up_v + hi_down_v)/2
 let lo_threshold_v = (lo_up_v + lo_down_v)/2
 let quarter_threshold_v = (quarter_up_v + quarter_down_v)/2
+let quarter_share = (hi_threshold_v - quarter_threshold_v)/(hi_threshold_v - lo_threshold_v)
 meas tran supply_ua avg i(vsupply) from=0.1u to=3.8u
 let supply_ua = -supply_ua*1e6
 meas tran ref_fast_v avg v(xwindow.ref_fast) from=0.1u to=3.8u
@@ -47,6 +46,7 @@ meas tran ref_slow_v avg v(xwindow.ref_slow) from=0.1u to=3.8u
 echo "hi_threshold_v = $&hi_threshold_v"
 echo "lo_threshold_v = $&lo_threshold_v"
 echo "quarter_threshold_v = $&quarter_threshold_v"
+echo "quarter_share = $&quarter_share"
 echo "hi_up_v = $&hi_up_v"
 echo "hi_down_v = $&hi_down_v"
 echo "lo_up_v = $&lo_up_v"

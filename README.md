@@ -26,7 +26,25 @@ Figures from the closed loop at tt (1.80 V, 25 °C, 800 MHz, 320 input cycles, e
 transistors and the logic co-simulated in ngspice's d_cosim with Icarus Verilog). All are schematic
 figures: nothing is drawn or extracted yet, and the model is not built.
 
-LOOP_RESULTS_TABLE
+| figure | tt | limit | run |
+|---|---|---|---|
+| locked (code trace and measured phase) | 1 | 1 | loop bench, schematic |
+| static phase error, cycles 32 to 127 | 6.5 ps | at most 30 ps | loop bench, schematic |
+| deterministic jitter, peak to peak, cycles 32 to 127 | 11.5 ps | at most 25 ps | loop bench, schematic |
+| position range, cycles 32 to 127 | 1 step | at most 2 steps | loop bench, schematic |
+| cash changes before the step | 0 | 0 | loop bench, schematic |
+| code shift after the 60 ps step | 9 steps (9.2 expected) | | loop bench, schematic |
+| relocked by cycle 320 | 1, 95.6 ns after the step | 1 | loop bench, schematic |
+| supply power, locked | 10.3 mW | at most 12 mW | loop bench, schematic |
+| core gain per cycle β | 0.24 (262 µA into 1.23 pF, K_DL 1.11 ns/V) | 0.1 to 0.3 | loop bench fit runs, schematic |
+
+The loop bench (`benches/loop.py`) places the lock point on the binary carry: two runs hold the code
+at 127 and 128 (8.6 ps apart at tt), a detector run finds where the decision flips (fb 5.7 ps before
+the reference), and the reference is delayed to the midpoint. The loop then starts at cash 126, coin 0
+and dithers between 127 and 128 with the cash held. The run at tt took 39 minutes on one ngspice
+thread.
+
+![lock transient at tt](doc/lock_transient.png)
 
 The figures of every row at every corner, and what is not met yet, are printed by `make test` (the
 sign-off run) and listed in signoff/pending.
