@@ -7,8 +7,9 @@ vsupply vdd 0 {vdd}
 vclksource clksource 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 xclkinv clksource 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* vctrl ramps up and down across each threshold in turn, 1.3 mV a clock
-vctrl vctrl 0 pwl(0 0.46 0.1u 0.46 0.7u 0.54 1.3u 0.46 1.35u 0.91 1.95u 0.99 2.55u 0.91 2.6u 1.06 3.2u 1.14 3.8u 1.06)
+* vctrl ramps up and down across each threshold in turn, 1.3 mV a clock at tt
+* the ladder divides vdd, so the ramps follow it
+vctrl vctrl 0 pwl(0 {0.46*vdd/1.8} 0.1u {0.46*vdd/1.8} 0.7u {0.54*vdd/1.8} 1.3u {0.46*vdd/1.8} 1.35u {0.91*vdd/1.8} 1.95u {0.99*vdd/1.8} 2.55u {0.91*vdd/1.8} 2.6u {1.06*vdd/1.8} 3.2u {1.14*vdd/1.8} 3.8u {1.06*vdd/1.8})
 
 xwindow vctrl clk hi lo quarter vdd 0 vctrl_window
 

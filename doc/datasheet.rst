@@ -14,7 +14,31 @@ Loop bench (benches/loop.py), 800 MHz, 320 input cycles, 60 ps reference step at
 block as transistors and the logic co-simulated. The figures of the other corners come from the sign-off
 run and are printed by `make test`.
 
-LOOP_TABLE
+=========================================  ========  ========  ========  ============
+figure                                     tt        ss        ff        limit
+=========================================  ========  ========  ========  ============
+locked                                     1         1         1         1
+static phase error (ps)                    6.47      15.80     0.42      at most 30
+deterministic jitter, peak to peak (ps)    11.46     12.65     12.04     at most 25
+position range, cycles 32 to 127 (steps)   1         1         1
+cash changes before the step               0         0         0         0
+code shift after the step (steps)          9         9         9         about 9.2
+relocked                                   1         1         1         1
+relock time (ns)                           95.6      95.7      90.4
+supply power (mW)                          10.31     9.76      12.66     12 at tt
+band preset                                0         0         3
+vctrl preset (V)                           0.824     0.561     0.912
+line gain K_DL (ns/V)                      1.11      0.65      1.27
+pump up / down (uA)                        262/262   266/258   259/260
+held step 127 to 128 (ps)                  8.65      9.34      6.43
+detector flip, fb after ckref (ps)         -5.72     -9.70     -1.78
+=========================================  ========  ========  ========  ============
+
+These runs took 39, 34 and 45 minutes with one ngspice thread (maximum time step T/100). The static
+phase error is the mean of ckout at its 100 fF load against ckref over cycles 32 to 127; it contains the
+output path against the replica, the detector's offset against the placement and half a step of
+quantisation. The core gain per cycle at tt, from the pump current, the line gain and the whole
+capacitance on vctrl at 100 MHz, is 0.24.
 
 Delay line
 ----------

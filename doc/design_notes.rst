@@ -125,3 +125,15 @@ Code loaded too late
 d_cosim delay
    d_cosim adds 1 ns to every output by default, a whole input cycle at 800 MHz. The model line sets
    delay=10p.
+
+Phase spacing under mismatch (open)
+   Without mismatch the spacing error is 2.0 ps at tt, but the 10-seed mismatch run gives 6.5 to 32.4 ps
+   against 12 ps, worse at 600 MHz where both band capacitors are switched in. The stage pair (w=3.5
+   l=0.15), the lvt loads (w=3.2 l=0.35) and the small band and trim capacitors are all small in area. A
+   cure needs larger devices at the same current density, which costs current and the 6% margin at ss and
+   800 MHz.
+
+Window thresholds follow vdd
+   The window ladder divides vdd, so its thresholds move with the supply (1.045 V for the slow limit at
+   ss). The window deck first ramped vctrl around the tt thresholds only and found no crossing at ss and
+   ff; its ramps now follow vdd.
