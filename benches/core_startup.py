@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
-from vilstrobedll.spice import Corner, SimulationError  # noqa: E402
+from vilstrobedll.spice import bench_corner  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, phase_offsets, read_wrdata  # noqa: E402
 
 LINE = os.path.join(ROOT, "circuits", "delay_line.sp")
@@ -32,13 +32,7 @@ def fail(message):
 
 
 def environment():
-    try:
-        corner = Corner()
-    except SimulationError as error:
-        fail(str(error))
-    for path in [LINE, LOADS, CELLS]:
-        if not os.path.isfile(path):
-            fail("missing file: " + path)
+    corner = bench_corner("core_startup", LINE, LOADS, CELLS)
     setting = os.environ.get("SIGNOFF_FIN_MHZ")
     if setting:
         try:

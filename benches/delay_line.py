@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
-from vilstrobedll.spice import Corner, SimulationError  # noqa: E402
+from vilstrobedll.spice import bench_corner  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 BENCHES = os.path.join(ROOT, "benches")
@@ -34,13 +34,7 @@ def fail(message):
 
 
 def environment():
-    try:
-        corner = Corner()
-    except SimulationError as error:
-        fail(str(error))
-    for path in [LINE, CELLS]:
-        if not os.path.isfile(path):
-            fail("missing file: " + path)
+    corner = bench_corner("delay_line", LINE, CELLS)
     fin = os.environ.get("SIGNOFF_FIN_MHZ") or "800"
     try:
         fin = float(fin)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,6 +37,19 @@ class Corner:
             lines.append(f".include {STDCELLS}")
         lines += [f".include {ROOT / 'circuits' / (level + '.sp')}" for level in levels]
         return "\n".join(lines)
+
+
+def bench_corner(bench, *files):
+    """The corner of a command bench, or an exit with the bench's name when a variable or file is missing."""
+    try:
+        corner = Corner()
+        for path in files:
+            if not Path(path).is_file():
+                raise SimulationError(f"missing file: {path}")
+    except SimulationError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+    return corner
 
 
 def run(deck_text, folder, name):
