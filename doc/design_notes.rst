@@ -137,3 +137,8 @@ Window thresholds follow vdd
    The window ladder divides vdd, so its thresholds move with the supply (1.045 V for the slow limit at
    ss). The window deck first ramped vctrl around the tt thresholds only and found no crossing at ss and
    ff; its ramps now follow vdd.
+
+Interpolator under mismatch at ff (open)
+   With 10 mismatch seeds at ff the first step of an interval reaches -1.24 LSB at 800 MHz and four seeds
+   are not monotonic at 600 MHz. The unit current sources (w=1.6 l=1, 20 uA) and the minimum steering
+   switches set the unit match, and the first step is already marginal without mismatch.
