@@ -13,7 +13,8 @@ deps:
 
 build: deps
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/loop_cosim.vvp -I tests/cases benches/loop_cosim.sv rtl/*.sv
+	cp tests/cases/loop_program_example.vh build/rtl/loop_program.vh
+	iverilog -g2012 -o build/rtl/loop_cosim.vvp -I build/rtl benches/loop_cosim.sv rtl/*.sv
 	yosys -q -p "read_slang -top dll_ctrl rtl/*.sv; synth -top dll_ctrl; stat" > build/rtl/synth.log
 
 # closed loop at tt on transistors, with the lock-transient plot
