@@ -292,7 +292,12 @@ echo "vctrl_c = $&capacitance"
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", action="store_true", help="behavioural top instead of transistors")
+    parser.add_argument("--model", action="store_true", help="the block runs, the fit and the model runs alone")
     args = parser.parse_args()
+    if args.model:
+        from vilstrobedll import modelbench
+        modelbench.main()
+        return
     corner = Corner()
     fin = 800.0
     period = 1e-6 / fin
