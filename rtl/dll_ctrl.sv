@@ -21,17 +21,6 @@ module dll_ctrl (
   output logic        settled
 );
 
-  localparam logic [1:0] MODE_STANDBY = 2'd1;
-  localparam logic [1:0] MODE_MANUAL  = 2'd2;
-
-  localparam logic [3:0] STATE_RESET   = 4'd0;
-  localparam logic [3:0] STATE_TRACK   = 4'd1;
-  localparam logic [3:0] STATE_STANDBY = 4'd2;
-  localparam logic [3:0] STATE_MANUAL  = 4'd3;
-
-  localparam int unsigned SETTLED_UPDATES = 8;
-  localparam int unsigned LOCK_UPDATES    = 16;
-
   // reset synchronizer
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -48,10 +37,11 @@ module dll_ctrl (
   logic       restart;
   logic       load_cash, load_coin;
   logic [7:0] load_cash_value;
-  logic [1:0] load_coin_value;
-  logic [3:0] state, state_next;
+  logic [1:0] load_coin_value, load_band_value;
+  logic [3:0] state;
   logic [7:0] cash, position;
   logic [2:0] coin;
+  logic       manual, cal_fail, loss_of_lock;
 
   dll_regs registers (
     .clk             (clk_ctrl),
@@ -63,58 +53,68 @@ module dll_ctrl (
     .cash            (cash),
     .coin_count      ({1'b0, coin[0]} + {1'b0, coin[1]} + {1'b0, coin[2]}),
     .position        (position),
+    .band            (band),
     .lock            (lock),
+    .loss_of_lock    (loss_of_lock),
+    .cal_fail        (cal_fail),
     .settled         (settled),
     .state           (state),
+    .manual          (manual),
     .mode            (mode),
     .mode_next       (mode_next),
     .restart         (restart),
     .trim            (trim),
-    .band            (band),
     .load_cash       (load_cash),
     .load_coin       (load_coin),
     .load_cash_value (load_cash_value),
-    .load_coin_value (load_coin_value)
+    .load_coin_value (load_coin_value),
+    .load_band_value (load_band_value)
   );
 
-  // mode sequencing
-  // the state follows the mode written on the same edge, so the edge that leaves
-  // reset can also leave run mode without an update
-  always_comb begin
-    case (mode_next)
-      MODE_STANDBY: state_next = STATE_STANDBY;
-      MODE_MANUAL:  state_next = STATE_MANUAL;
-      default:      state_next = STATE_TRACK;
-    endcase
-  end
+  // sequencer
+  logic hold, fast, stepping, stepping_next, locked, locked_next;
+  logic lock_ready, window_lost, excursion;
 
-  always_ff @(posedge clk_ctrl or negedge reset_n) begin
-    if (!reset_n) begin
-      state  <= STATE_RESET;
-      preset <= 1'b1;
-      pfd_en <= 1'b0;
-    end else begin
-      state  <= state_next;
-      preset <= 1'b0;
-      pfd_en <= state_next == STATE_TRACK || state_next == STATE_MANUAL;
-    end
-  end
+  startup_seq sequencer (
+    .clk             (clk_ctrl),
+    .rst_n           (reset_n),
+    .mode_next       (mode_next),
+    .restart         (restart),
+    .vc_hi           (vc_hi),
+    .vc_lo           (vc_lo),
+    .vc_quarter      (vc_quarter),
+    .late            (late),
+    .lock_ready      (lock_ready),
+    .window_lost     (window_lost),
+    .excursion       (excursion),
+    .load_band       (load_coin),
+    .load_band_value (load_band_value),
+    .state           (state),
+    .band            (band),
+    .preset          (preset),
+    .pfd_en          (pfd_en),
+    .hold            (hold),
+    .fast            (fast),
+    .stepping        (stepping),
+    .stepping_next   (stepping_next),
+    .locked          (locked),
+    .locked_next     (locked_next),
+    .manual          (manual),
+    .cal_fail        (cal_fail)
+  );
 
   // code path
   // late goes straight to the next-state select of counter and decoder, which act on
   // the code in place (zero latency), and both up and down next states are decoded ahead
-  logic       tracking;
   logic [7:0] position_if_up, position_if_down;
   logic [7:0] cash_if_up, cash_if_down;
-
-  assign tracking = state == STATE_TRACK;
 
   escalator_counter counter (
     .clk              (clk_ctrl),
     .rst_n            (reset_n),
     .down             (late),
-    .hold             (!tracking),
-    .fast             (1'b0),
+    .hold             (hold),
+    .fast             (fast),
     .load_cash        (load_cash),
     .load_coin        (load_coin),
     .load_cash_value  (load_cash_value),
@@ -140,30 +140,31 @@ module dll_ctrl (
     .therm            (therm)
   );
 
-  // settled and lock
-  logic       cash_change;
-  logic [4:0] quiet_updates, quiet_updates_next;
+  // settled, lock and loss of lock
+  logic cash_change, cash_change_if_up, cash_change_if_down;
 
-  assign cash_change = (late ? cash_if_down : cash_if_up) != cash;
+  assign cash_change_if_up   = cash_if_up != cash;
+  assign cash_change_if_down = cash_if_down != cash;
+  assign cash_change         = late ? cash_change_if_down : cash_change_if_up;
 
-  always_comb begin
-    quiet_updates_next = quiet_updates;
-    if (cash_change || restart || state_next == STATE_MANUAL)
-      quiet_updates_next = '0;
-    else if (tracking && quiet_updates != 5'(LOCK_UPDATES))
-      quiet_updates_next = quiet_updates + 5'd1;
-  end
-
-  always_ff @(posedge clk_ctrl or negedge reset_n) begin
-    if (!reset_n) begin
-      quiet_updates <= '0;
-      settled       <= 1'b0;
-      lock          <= 1'b0;
-    end else begin
-      quiet_updates <= quiet_updates_next;
-      settled       <= quiet_updates_next >= 5'(SETTLED_UPDATES);
-      lock          <= quiet_updates_next >= 5'(LOCK_UPDATES) && !vc_hi && !vc_lo;
-    end
-  end
+  lock_detect detector (
+    .clk           (clk_ctrl),
+    .rst_n         (reset_n),
+    .stepping      (stepping),
+    .stepping_next (stepping_next),
+    .locked        (locked),
+    .locked_next   (locked_next),
+    .clear         (restart),
+    .late          (late),
+    .cash_change   (cash_change),
+    .vc_hi         (vc_hi),
+    .vc_lo         (vc_lo),
+    .lock_ready    (lock_ready),
+    .window_lost   (window_lost),
+    .excursion     (excursion),
+    .settled       (settled),
+    .lock          (lock),
+    .loss_of_lock  (loss_of_lock)
+  );
 
 endmodule

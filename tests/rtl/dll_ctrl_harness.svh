@@ -107,3 +107,67 @@
   function automatic logic [15:0] thermometer(input int weight);
     return 16'((32'd1 << weight) - 1);
   endfunction
+
+  localparam logic [3:0] STATE_RESET       = 4'd0;
+  localparam logic [3:0] STATE_PRESET      = 4'd1;
+  localparam logic [3:0] STATE_SETTLE      = 4'd2;
+  localparam logic [3:0] STATE_CORE_LOCK   = 4'd3;
+  localparam logic [3:0] STATE_FAST_STEP   = 4'd4;
+  localparam logic [3:0] STATE_SINGLE_STEP = 4'd5;
+  localparam logic [3:0] STATE_LOCKED      = 4'd6;
+  localparam logic [3:0] STATE_FAILED      = 4'd7;
+  localparam logic [3:0] STATE_STANDBY     = 4'd8;
+  localparam logic [3:0] STATE_MANUAL      = 4'd9;
+
+  function automatic string state_name(input logic [3:0] value);
+    case (value)
+      STATE_RESET:       return "reset";
+      STATE_PRESET:      return "preset";
+      STATE_SETTLE:      return "settle";
+      STATE_CORE_LOCK:   return "core_lock";
+      STATE_FAST_STEP:   return "fast_step";
+      STATE_SINGLE_STEP: return "single_step";
+      STATE_LOCKED:      return "locked";
+      STATE_FAILED:      return "failed";
+      STATE_STANDBY:     return "standby";
+      STATE_MANUAL:      return "manual";
+      default:           return $sformatf("unknown_%0d", value);
+    endcase
+  endfunction
+
+  task automatic expect_state(input logic [3:0] expected, input string where);
+    if (dut.state !== expected)
+      fail($sformatf("%s: state %s, expected %s", where, state_name(dut.state), state_name(expected)));
+  endtask
+
+  // clk_ctrl edges until the state reads expected, or -1 after limit edges
+  task automatic wait_state(input logic [3:0] expected, input int limit, output int edges);
+    edges = 0;
+    while (dut.state !== expected) begin
+      if (edges >= limit) begin
+        edges = -1;
+        return;
+      end
+      @(posedge clk_ctrl);
+      #10;
+      edges++;
+    end
+  endtask
+
+  // sequencer transitions seen, listed at the end of the run
+  bit seen [16][16];
+  logic [3:0] state_before = STATE_RESET;
+
+  always @(posedge clk_ctrl or negedge rst_n) begin
+    #1;
+    if (!$isunknown(dut.state) && dut.state != state_before) begin
+      seen[state_before][dut.state] = 1'b1;
+      state_before = dut.state;
+    end
+  end
+
+  final begin
+    for (int from = 0; from < 16; from++)
+      for (int to = 0; to < 16; to++)
+        if (seen[from][to]) $display("transition %s -> %s", state_name(4'(from)), state_name(4'(to)));
+  end

@@ -19,6 +19,7 @@ module loop_cosim_tb;
   wire  therm0, therm1, therm2, therm3, therm4, therm5, therm6, therm7;
   wire  therm8, therm9, therm10, therm11, therm12, therm13, therm14, therm15;
   wire  band0, band1, preset, pfd_en, trim0, trim1, trim2, trim3, lock, settled;
+  wire  relock_shown;
 
   loop_cosim bench (.*);
 
@@ -60,6 +61,9 @@ module loop_cosim_tb;
     if (preset !== 1'b0 || pfd_en !== 1'b1) fail("preset or pfd_en wrong after the program");
     if (held_program && lock !== 1'b0) fail("lock asserted with the code held");
     if (!held_program && (lock !== 1'b1 || settled !== 1'b1)) fail("no lock or settled at the end of the run");
+`ifndef PROGRAM_SETTLE_AFTER
+    if (relock_shown !== 1'b0) fail("relock shown without a settle program");
+`endif
 
     trace_file = $fopen(`PROGRAM_TRACE, "r");
     if (trace_file == 0) begin

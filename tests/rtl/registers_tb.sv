@@ -6,7 +6,7 @@ module registers_tb;
   logic [7:0] value;
   logic [5:0] even_kept, odd_kept;
   logic [15:0] therm_kept;
-  int weight, even_phase, odd_phase, position_kept;
+  int weight, even_phase, odd_phase, position_kept, exit_edges;
 
   task automatic expect_register(input logic [2:0] address, input logic [7:0] expected, input string what);
     read_register(address, value);
@@ -16,15 +16,15 @@ module registers_tb;
   initial begin
     reset_dut();
 
-    // run mode after reset
+    // run mode after reset starts the band search with a preset in band 0
     expect_register(ADDR_MODE, 8'h00, "reset mode");
-    expect_register(ADDR_STATUS, 8'h10, "run state");
+    expect_register(ADDR_STATUS, 8'h10, "preset state");
     expect_register(ADDR_COIN_BAND, 8'h00, "reset coin and band");
-    if (preset !== 1'b0 || pfd_en !== 1'b1) fail("run mode: preset or pfd_en");
+    if (preset !== 1'b1 || pfd_en !== 1'b0) fail("band preset: preset or pfd_en");
 
     // manual load and readback
     write_register(ADDR_MODE, 8'd2);
-    expect_register(ADDR_STATUS, 8'h30, "manual state");
+    expect_register(ADDR_STATUS, 8'h90, "manual state");
     if (preset !== 1'b0 || pfd_en !== 1'b1) fail("manual mode: preset or pfd_en");
     write_register(ADDR_CASH, 8'd150);
     write_register(ADDR_COIN_BAND, 8'h32);
@@ -80,7 +80,7 @@ module registers_tb;
     @(posedge clk_therm);
     #10;
     therm_kept = therm;
-    expect_register(ADDR_STATUS, 8'h20, "standby state");
+    expect_register(ADDR_STATUS, 8'h80, "standby state");
     if (pfd_en !== 1'b0 || preset !== 1'b0) fail("standby: pfd_en or preset");
     for (int n = 0; n < 40; n++) update(n % 2 == 0 || n > 30);
     write_register(ADDR_COIN_BAND, 8'h01);
@@ -88,20 +88,29 @@ module registers_tb;
     if (dut.position != position_kept || sel_even !== even_kept || sel_odd !== odd_kept || therm !== therm_kept || band !== 2'd3)
       fail("standby did not hold the code");
 
-    // run again resumes from the kept code
+    // run again presets in the kept band, waits for core lock and resumes from the kept code
     write_register(ADDR_MODE, 8'd0);
-    if (pfd_en !== 1'b1) fail("pfd_en after standby");
+    if (preset !== 1'b1 || pfd_en !== 1'b0 || band !== 2'd3) fail("standby exit: no preset in the kept band");
+    exit_edges = 0;
+    while (dut.state != STATE_SINGLE_STEP && exit_edges < 100) begin
+      update(exit_edges % 2 == 0);
+      exit_edges++;
+      if (dut.position != position_kept) fail("code moved before core lock");
+    end
+    $display("standby_exit_edges = %0d", exit_edges);
+    if (exit_edges != 2 + 16 + 16) fail("standby exit did not take preset, settle and core lock");
+    if (pfd_en !== 1'b1 || preset !== 1'b0 || band !== 2'd3) fail("pfd_en, preset or band after standby exit");
     update(1'b1);
     if (dut.position != position_kept - 1) fail("run did not resume from the kept code");
 
     // restart clears lock and settled
     for (int n = 0; n < 20; n++) update(n % 2 == 0);
-    expect_register(ADDR_STATUS, 8'h19, "locked status");
+    expect_register(ADDR_STATUS, 8'h69, "locked status");
     write_register(ADDR_MODE, 8'h04);
     if (lock || settled) fail("restart did not clear lock and settled");
     expect_register(ADDR_MODE, 8'h00, "restart bit clears itself");
-    for (int n = 0; n < 8; n++) update(n % 2 == 0);
-    expect_register(ADDR_STATUS, 8'h18, "settled again after restart");
+    expect_register(ADDR_STATUS, 8'h10, "restart presets");
+    if (band !== 2'd0 || preset !== 1'b1) fail("restart did not start the band search from band 0");
 
     if (errors == 0) $display("PASS registers");
     else             $display("FAIL registers: %0d errors", errors);

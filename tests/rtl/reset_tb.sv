@@ -42,9 +42,12 @@ module reset_tb;
     @(posedge clk_ctrl);
     #10 sample_outputs();
     #10 rst_n = 1'b1;
+    // the synchroniser holds reset for two edges, then the band 0 trial presets for two
     for (int n = 0; n < 12; n++) begin
       @(posedge clk_ctrl);
       #10 sample_outputs();
+      if (preset !== (n < 4) || pfd_en !== (n >= 4) || band !== 2'd0)
+        fail($sformatf("edge %0d after release: preset %b pfd_en %b band %0d", n + 1, preset, pfd_en, band));
       @(posedge clk_therm);
       #10 sample_outputs();
     end

@@ -31,6 +31,19 @@ module zero_latency_tb;
       fail($sformatf("position %0d: thermometer %b at the next clk_therm edge", position_after, therm));
   endtask
 
+  // the single-step watchdog ends a run without lock after 256 updates, so long random runs
+  // are split and reloaded through manual mode
+  task automatic reload_code();
+    logic [7:0] kept_cash;
+    logic [7:0] kept_coin;
+    kept_cash = dut.cash;
+    kept_coin = 8'($countones(dut.coin));
+    write_register(ADDR_MODE, 8'd2);
+    write_register(ADDR_CASH, kept_cash);
+    write_register(ADDR_COIN_BAND, kept_coin);
+    write_register(ADDR_MODE, 8'd0);
+  endtask
+
   initial begin
     reset_dut();
 
@@ -70,7 +83,12 @@ module zero_latency_tb;
       fail("thermometer did not follow at the first clk_therm edge");
 
     repeat (6) checked_update(1'b1);
-    for (int n = 0; n < 400; n++) checked_update($urandom % 2);
+    for (int n = 0; n < 400; n++) begin
+      if (n % 100 == 0) reload_code();
+      checked_update($urandom % 2);
+      if (dut.state != STATE_SINGLE_STEP && dut.state != STATE_LOCKED)
+        fail($sformatf("random run left single steps for %s", state_name(dut.state)));
+    end
     if (errors == 0) $display("PASS zero latency: selects at the clk_ctrl edge, thermometer at the next clk_therm edge");
 
     // alternating late at a fixed point: one-step dither inside the coin
