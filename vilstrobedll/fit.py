@@ -1,0 +1,384 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from vilstrobedll import measure
+from vilstrobedll.model import LoopParameters
+from vilstrobedll.spice import ROOT, SimulationError, measured, run
+
+BENCHES = ROOT / "benches"
+INTERPOLATOR_MHZ = 800.0
+COMPLIANCE_SHARE = 0.5
+DETECTOR_NOISE_RMS = 1e-12
+
+
+def _benches_on_path():
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+
+
+def band_levels(band, high):
+    return (high if band & 2 else 0), (high if band & 1 else 0)
+
+
+# line
+
+def line_sweep(corner, folder):
+    """{band: (vctrl samples, delays)} from the delay-line bench's own sweep."""
+    _benches_on_path()
+    import delay_line
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        table = delay_line.sweep(corner.vdd, str(folder))
+    except SystemExit:
+        raise SimulationError(f"the delay-line sweep failed; see {folder}") from None
+    return band_table(table)
+
+
+def band_table(table):
+    bands = {}
+    for (band, vctrl), delay in table.items():
+        bands.setdefault(int(band), []).append((float(vctrl), float(delay)))
+    if sorted(bands) != [0, 1, 2, 3]:
+        raise SimulationError(f"the sweep holds bands {sorted(bands)}, expected 0 to 3")
+    result = {}
+    for band, points in bands.items():
+        points.sort()
+        result[band] = ([v for v, _ in points], [d for _, d in points])
+    return result
+
+
+# pump and filter
+
+def pump_deck(corner, vctrl):
+    """Pump currents at vctrl, the pump's output sweeps and the preset voltage of a loop filter."""
+    high = corner.vdd
+    sweep = f"dc vout 0.1 {high - 0.1:.3f} 0.01"
+    return f"""pump currents, compliance and preset voltage
+{corner.includes()}
+vdd vdd 0 {high}
+xbias nbias pbias vdd 0 bias_gen
+vup up 0 0
+vdn dn 0 0
+vout out 0 {vctrl:.4f}
+xpump up dn out nbias vdd 0 charge_pump
+vpreset presethigh 0 {high}
+xfilter presetnode presethigh vdd 0 loop_filter
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let current = i(vout)
+echo "idle_current = $&current"
+let preset = v(presetnode)
+echo "preset_v = $&preset"
+alter vup dc={high}
+op
+let current = i(vout)
+echo "up_current = $&current"
+alter vdn dc={high}
+op
+let current = i(vout)
+echo "both_current = $&current"
+alter vup dc=0
+op
+let current = i(vout)
+echo "down_current = $&current"
+{sweep}
+wrdata pump_down_sweep.txt i(vout)
+alter vdn dc=0
+{sweep}
+wrdata pump_idle_sweep.txt i(vout)
+alter vup dc={high}
+{sweep}
+wrdata pump_up_sweep.txt i(vout)
+.endc
+.end
+"""
+
+
+def capacitance_deck(corner, vctrl, band):
+    """The whole capacitance on vctrl in the core, from its admittance at 100 MHz."""
+    high = corner.vdd
+    band1, band0 = band_levels(band, high)
+    phases = " ".join(f"ph{k}" for k in range(12))
+    return f"""capacitance on vctrl in the core
+{corner.includes("delay_line", "dll_core", stdcells=True)}
+vdd vdd 0 {high}
+vckin_p ckin_p 0 0
+vckin_n ckin_n 0 {high}
+vband1 band1 0 {band1}
+vband0 band0 0 {band0}
+vctrl vctrl 0 {vctrl:.4f} ac 1
+xcore ckin_p ckin_n {phases} vctrl band1 band0 0 0 0 hi lo quarter corenbias vdd 0 dll_core
+.control
+set num_threads=1
+ac lin 1 100meg 100meg
+let capacitance = -imag(i(vctrl)) / (2 * pi * 100e6)
+echo "vctrl_c = $&capacitance"
+.endc
+.end
+"""
+
+
+def compliance(vctrl, current, idle, reference_v, share=COMPLIANCE_SHARE):
+    """The vctrl span around reference_v where |current - idle| keeps share of its value there."""
+    vctrl, net = np.asarray(vctrl, float), np.abs(np.asarray(current, float) - np.asarray(idle, float))
+    if vctrl.size < 3 or np.any(np.diff(vctrl) <= 0):
+        raise SimulationError("a pump sweep needs rising vctrl samples")
+    centre = int(np.argmin(np.abs(vctrl - reference_v)))
+    floor = share * net[centre]
+    if floor <= 0:
+        raise SimulationError(f"the pump gives no current at {reference_v:.3f} V")
+    low = centre
+    while low > 0 and net[low - 1] >= floor:
+        low -= 1
+    high = centre
+    while high < vctrl.size - 1 and net[high + 1] >= floor:
+        high += 1
+    return float(vctrl[low]), float(vctrl[high])
+
+
+def read_sweep(path):
+    waves = measure.read_wrdata(path)
+    names = list(waves)
+    if len(names) != 2:
+        raise SimulationError(f"{path}: expected the sweep and one current, found {names}")
+    sweep, current = names[0], names[1]
+    return np.asarray(waves[sweep], float), np.asarray(waves[current], float)
+
+
+def pump_and_filter(corner, folder, vctrl, band):
+    log = run(pump_deck(corner, vctrl), folder, "pump")
+    idle = measured(log, "idle_current")
+    up = measured(log, "up_current") - idle
+    down = idle - measured(log, "down_current")
+    both = measured(log, "both_current") - idle
+    preset = measured(log, "preset_v")
+    capacitance = measured(run(capacitance_deck(corner, vctrl, band), folder, "capacitance"), "vctrl_c")
+    for name, value in (("up", up), ("down", down), ("capacitance", capacitance)):
+        if not value > 0:
+            raise SimulationError(f"pump {name} {value:.4g} is not positive at {vctrl:.3f} V")
+    v_up, i_up = read_sweep(folder / "pump_up_sweep.txt")
+    v_down, i_down = read_sweep(folder / "pump_down_sweep.txt")
+    v_idle, i_idle = read_sweep(folder / "pump_idle_sweep.txt")
+    if not (np.allclose(v_up, v_idle) and np.allclose(v_down, v_idle)):
+        raise SimulationError("the pump sweeps do not share their vctrl points")
+    up_span = compliance(v_up, i_up, i_idle, vctrl)
+    down_span = compliance(v_down, i_down, i_idle, vctrl)
+    return {"pump_up": up, "pump_down": down, "both": both, "idle": idle, "capacitance": capacitance,
+            "v_preset": preset, "v_min": max(up_span[0], down_span[0]), "v_max": min(up_span[1], down_span[1])}
+
+
+def offset_deck(corner, vctrl, period, cycles):
+    """PFD and pump with ref and fb from one source, into a held vctrl, for the charge of a locked cycle."""
+    high = corner.vdd
+    return f"""pump offset charge at zero phase error
+{corner.includes(stdcells=True)}
+.include {BENCHES / 'loop_clocks.sp'}
+vdd vdd 0 {high}
+vbench vdd_bench 0 {high}
+xbias nbias pbias vdd 0 bias_gen
+vsource source 0 pulse(0 {high} {period / 4:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})
+xref source ref vdd_bench clock_driver
+xfb source fb vdd_bench clock_driver
+xckin source ckin vdd_bench clock_driver
+xpfd ref fb vdd ckin up dn vdd 0 pfd
+xpump up dn vctrl nbias vdd 0 charge_pump
+vhold vctrl 0 {vctrl:.4f}
+.control
+set num_threads=1
+option method=trap
+tran {period / 200:.4e} {cycles * period:.6e} 0 {period / 200:.4e}
+meas tran charge integ i(vhold) from={2 * period:.6e} to={cycles * period:.6e}
+let per_cycle = charge / {cycles - 2}
+echo "offset_charge = $&per_cycle"
+.endc
+.end
+"""
+
+
+def offset_charge(corner, folder, vctrl, period):
+    """Charge the pump leaves on vctrl each locked cycle, positive towards slow."""
+    log = run(offset_deck(corner, vctrl, period, 10), folder, "offset")
+    return measured(log, "offset_charge")
+
+
+# window
+
+def window_deck(corner, low, high, ramp):
+    vdd = corner.vdd
+    return f"""window thresholds at the corner
+{corner.includes(stdcells=True)}
+vdd vdd 0 {vdd}
+vclksource clksource 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+xclkinv clksource 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+vctrl vctrl 0 pwl(0 {low:.4f} 0.1u {low:.4f} {0.1e-6 + ramp:.6e} {high:.4f} {0.1e-6 + 2 * ramp:.6e} {low:.4f})
+xwindow vctrl clk hi lo quarter vdd 0 vctrl_window
+.control
+set num_threads=1
+option method=trap
+tran 100p {0.1e-6 + 2 * ramp:.6e}
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt v(vctrl) v(hi) v(lo) v(quarter)
+.endc
+.end
+"""
+
+
+def flag_threshold(time, vctrl, flag, vdd, begin, turn, spread=0.05):
+    """vctrl where a flag changes on the rising and on the falling ramp, averaged, and whether it is
+    high at the top of the ramp. The ramps start at begin, after the comparators' first decisions.
+
+    A comparator may toggle for a clock or two while vctrl passes its threshold, so every change on a
+    ramp counts, and the changes of one ramp must lie within spread volts of each other.
+    """
+    crossings = [measure.crossings(time, flag, vdd / 2, edge) for edge in ("rise", "fall")]
+    edges = np.sort(np.concatenate(crossings))
+    edges = edges[edges > begin]
+    levels = []
+    for ramp in (edges[edges < turn], edges[edges >= turn]):
+        if ramp.size == 0:
+            raise SimulationError("a window flag does not change on one of the ramps")
+        at = np.interp(ramp, time, vctrl)
+        if at.max() - at.min() > spread:
+            raise SimulationError(f"a window flag changes {ramp.size} times over "
+                                  f"{1e3 * (at.max() - at.min()):.0f} mV of one ramp")
+        levels.append(float(np.mean(at)))
+    above = bool(np.interp(turn, time, flag) > vdd / 2)
+    return float(np.mean(levels)), above
+
+
+def window_thresholds(corner, folder):
+    vdd = corner.vdd
+    low, high, ramp = 0.15 * vdd, 0.85 * vdd, 1.5e-6
+    run(window_deck(corner, low, high, ramp), folder, "window")
+    waves = measure.read_wrdata(folder / "window.txt")
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+    begin, turn = 0.1e-6, 0.1e-6 + ramp
+    hi, hi_above = flag_threshold(time, vctrl, waves["v(hi)"], vdd, begin, turn)
+    lo, lo_above = flag_threshold(time, vctrl, waves["v(lo)"], vdd, begin, turn)
+    quarter, quarter_above = flag_threshold(time, vctrl, waves["v(quarter)"], vdd, begin, turn)
+    if not hi_above or lo_above:
+        raise SimulationError("hi must be set above its threshold and lo below its own")
+    return {"v_hi": hi, "v_lo": lo, "v_quarter": quarter, "quarter_above": quarter_above}
+
+
+# interpolator
+
+EDGE_LINE = re.compile(r"^position\s+(\d+)\s+edge\s+([-+0-9.eE]+)\s*ps\s*$")
+
+
+def interpolator_edges(text):
+    """The 33 edges (s) of the interpolator bench's 'position N edge X ps' lines."""
+    edges = {}
+    for line in text.splitlines():
+        if not line.startswith("position "):
+            continue
+        match = EDGE_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"unreadable interpolator line {line!r}")
+        edges[int(match.group(1))] = float(match.group(2)) * 1e-12
+    if sorted(edges) != list(range(33)):
+        raise SimulationError(f"the interpolator gave edges for positions {sorted(edges)}, not 0 to 32")
+    return [edges[k] for k in range(33)]
+
+
+def interpolator_run(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_FIN_MHZ=f"{INTERPOLATOR_MHZ:g}")
+    result = subprocess.run([sys.executable, str(BENCHES / "interpolator.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    (folder / "interpolator_bench.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"the interpolator bench failed; see {folder / 'interpolator_bench.log'}")
+    return interpolator_edges(result.stderr)
+
+
+# detector and output path
+
+def output_deck(corner, period, cycles):
+    vdd = corner.vdd
+    return f"""output buffer against its replica
+{corner.includes(stdcells=True)}
+.include {BENCHES / 'loop_clocks.sp'}
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vsource source 0 pulse({vdd} 0 {period / 4:.6e} 60p 60p {period / 2 - 60e-12:.6e} {period:.6e})
+xdrive source mixout vdd_bench clock_driver
+xreplica mixout 0 0 0 0 fb vdd 0 output_replica
+xbuffer mixout ckout vdd 0 output_buffer
+cload ckout 0 100f
+.control
+set num_threads=1
+option method=trap
+tran {period / 200:.4e} {cycles * period:.6e} 0 {period / 200:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata output.txt v(mixout) v(fb) v(ckout)
+.endc
+.end
+"""
+
+
+def output_path(corner, folder, period):
+    """Replica delay (mixout to fb) and the output buffer less the replica (ckout less fb)."""
+    cycles = 6
+    run(output_deck(corner, period, cycles), folder, "output")
+    waves = measure.read_wrdata(folder / "output.txt")
+    vdd = corner.vdd
+    edges = {node: measure.crossings(waves["time"], waves[f"v({node})"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+             for node in ("mixout", "fb", "ckout")}
+    start, stop = 2 * period, cycles * period
+    replica = measure.phase_offsets(edges["fb"], edges["mixout"], period, start, stop)
+    buffer = measure.phase_offsets(edges["ckout"], edges["mixout"], period, start, stop)
+    return float(np.mean(replica)), float(np.mean(buffer) - np.mean(replica))
+
+
+def detector_flip(corner, folder, period):
+    _benches_on_path()
+    import loop
+    return loop.detector_flip(corner, folder, period)
+
+
+# the whole fit
+
+def fit(corner, fin_hz, folder=None):
+    """LoopParameters of the corner from its own block runs, at input frequency fin_hz."""
+    folder = Path(folder or corner.folder / "fit")
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1.0 / fin_hz
+
+    # line delay of every band against vctrl: the delay-line bench's sweep
+    bands = line_sweep(corner, folder / "line")
+
+    # hi, lo and quarter thresholds and the quarter flag's sense: vctrl ramped through vctrl_window
+    window = window_thresholds(corner, folder / "window")
+
+    # pump currents, compliance and preset voltage: pump deck; capacitance on vctrl: the core at 100 MHz
+    middle = 0.5 * (window["v_lo"] + window["v_hi"])
+    pump = pump_and_filter(corner, folder / "pump", middle, 0)
+
+    # offset charge per cycle: PFD and pump at zero phase error
+    charge = offset_charge(corner, folder / "offset", middle, period)
+
+    # interpolator steps: the interpolator bench at 800 MHz
+    edges = interpolator_run(folder / "interpolator")
+
+    # detector flip point: the loop bench's detector runs; replica and output offset: output deck
+    flip = detector_flip(corner, folder / "detector", 1e-6 / INTERPOLATOR_MHZ)
+    replica, offset = output_path(corner, folder / "output", 1e-6 / INTERPOLATOR_MHZ)
+
+    return LoopParameters(
+        fin_hz=fin_hz, band_delay=bands, pump_up=pump["pump_up"], pump_down=pump["pump_down"],
+        capacitance=pump["capacitance"], offset_charge=charge, v_lo=window["v_lo"], v_hi=window["v_hi"],
+        v_quarter=window["v_quarter"], quarter_above=window["quarter_above"], v_preset=pump["v_preset"],
+        v_min=pump["v_min"], v_max=pump["v_max"], interpolator_edges=edges, interpolator_hz=INTERPOLATOR_MHZ * 1e6,
+        detector_flip=flip, path_delay=replica, output_offset=offset, noise_rms=DETECTOR_NOISE_RMS,
+        leakage_current=0.0)
