@@ -78,12 +78,53 @@ later, so the code never answers a step and the lock point cannot be placed by d
 benches only the reference pair is delayed and stepped, and the loop bench requires the code shift that
 the step calls for.
 
-vctrl_window has a third output, quarter, asserted when vctrl is at least a quarter of the window inside
-the slow limit, which the band search needs to keep a band with room towards slow. The same thresholds
-are to be used in the model.
+vctrl_window has a third output, quarter, asserted when vctrl lies within the last quarter of the
+window towards the slow limit, which the band search reads to keep a band only with room towards slow.
+The model uses the thresholds measured on the same circuit.
 
 The bias current reaches the blocks as one bias voltage (nbias) rather than as separate currents, so
 each block mirrors it with long devices of its own.
 
 The thermometer clock clk_therm is made by a kit flip-flop clocked by the input clock that samples
 clk_ctrl, and the sampling clock by a kit NOR gate on two divider taps.
+
+Sequencer
+---------
+
+dll_ctrl holds the escalator counter, the phase decoder, the start-up sequencer (startup_seq), the lock
+detector (lock_detect) and the register block. It runs on clk_ctrl with an asynchronous active-low
+reset that is released through a two-stage synchroniser, so the register bus is ignored for the first
+two clk_ctrl edges after rst_n rises.
+
+=====  ===========  ======  ======  ==========================================================================
+state  name         preset  pfd_en  action
+=====  ===========  ======  ======  ==========================================================================
+0      reset        1       0       after reset or a restart write, goes to a band trial of band 0
+1      preset       1       0       2 clocks with vctrl pulled to the fast end of the kept band
+2      settle       0       1       up to 16 clocks, then the band-trial table; two hi readings in a row end it early
+3      core_lock    0       1       16 clocks in a row with vctrl inside the window
+4      fast_step    0       1       the cash moves by 8 a update, coin untouched, until late first reverses
+5      single_step  0       1       one step a update; settled after 8 and lock after 16 updates without a cash change
+6      locked       0       1       tracking, watching for loss of lock
+7      failed       0       1       codes held, cal_fail set; left by reset or a restart write
+8      standby      0       0       codes and band held, no updates
+9      manual       0       1       cash, coin and band loaded from the registers, no updates
+=====  ===========  ======  ======  ==========================================================================
+
+The watchdogs are 40 clocks for a band trial, 64 for core lock, 32 updates of fast steps and 256 updates
+of single steps to lock, and each ends in failed with cal_fail. Loss of lock is sticky in STATUS and is
+cleared by reset or a restart write. A write of run mode from manual mode resumes single steps from the
+loaded code at once, because the core loop keeps running in manual mode; the closed-loop transistor bench
+starts in lock on a preset code this way. Leaving standby runs a band trial in the kept band (preset,
+re-arm and settle), then core lock, then single steps from the kept code.
+
+Model
+-----
+
+vilstrobedll/model.py is the sampled z-domain model of the whole loop. The core advances once an input
+cycle by v[n+1] = v[n] + (Icp/C)(T/2 - D(v[n], b)) + q_off/C, clamped to the pump's compliance, with D
+interpolated from the delay-line sweep of each band. The output phase of a code is computed from the mux
+selects and the thermometer as the hardware decodes them, with the interpolator's measured steps, and the
+bang-bang decision compares it with the reference through the measured flip point and a seeded normal
+noise of 1 ps rms. vilstrobedll/fit.py measures every parameter at the corner of the run, and the RTL
+itself closes the loop under cocotb and Icarus (vilstrobedll/closed_loop.py).
