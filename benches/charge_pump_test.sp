@@ -21,19 +21,19 @@ set num_threads=1
 * up on
 alter vupsel 0
 alter vdnsel 1
-dc vforce 0.35 1.3 0.01
+dc vforce 0.25 1.0 0.01
 * dn on
 alter vupsel 1
 alter vdnsel 0
-dc vforce 0.35 1.3 0.01
+dc vforce 0.25 1.0 0.01
 * both on
 alter vupsel 0
 alter vdnsel 0
-dc vforce 0.35 1.3 0.01
+dc vforce 0.25 1.0 0.01
 * both off
 alter vupsel 1
 alter vdnsel 1
-dc vforce 0.35 1.3 0.01
+dc vforce 0.25 1.0 0.01
 setplot dc1
 let dummy_error_mv = 1000*maximum(abs(v(xpump.dummy)-v(vctrl)))
 echo "dummy_error_up_on_mv = $&dummy_error_mv"
@@ -46,7 +46,10 @@ let idn = -dc2.vforce#branch
 let iboth = dc3.vforce#branch
 let ioff = dc4.vforce#branch
 let v = v(vctrl)
-let inrange = (v ge 0.449) and (v le 1.151)
+* compliance range around the vctrl window, which follows vdd
+let lowest = 0.27*v(vdd)[0]
+let highest = 0.53*v(vdd)[0]
+let inrange = (v ge lowest) and (v le highest)
 let up_ua = iup*1e6
 let dn_ua = idn*1e6
 let mismatch = 200*(iup-idn)/(iup+idn)

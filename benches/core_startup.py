@@ -12,18 +12,25 @@ from vilstrobedll import benchmath  # noqa: E402
 from vilstrobedll.spice import bench_corner  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, phase_offsets, read_wrdata  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import delay_line  # noqa: E402
+
 LINE = os.path.join(ROOT, "circuits", "delay_line.sp")
 LOADS = os.path.join(ROOT, "benches", "phase_loads.sp")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                      "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-# lock bands of the delay-line bench at tt
-BANDS = {800: 0, 600: 3}
 PRESET_NS = 15.0
-RUN_CYCLES = 80
+PRESET_CYCLES = 64
+OFFSET_CYCLES = 48
 STEPS_PER_CYCLE = 100
 SETTLE_FRACTION = 0.02
-VCTRL_START = 0.6
+STANDBY_OFFSET_V = 0.05
+
+# case name, start (the fast preset, the slow limit of the window, or the preset run's lock with an
+# offset), whether the preset is applied, and the input cycles run
+CASES = [("preset", "fast", True, PRESET_CYCLES), ("longest", "slow", False, OFFSET_CYCLES),
+         ("above", "lock", False, OFFSET_CYCLES), ("below", "lock", False, OFFSET_CYCLES)]
 
 
 def fail(message):
@@ -41,13 +48,25 @@ def environment():
             fail("SIGNOFF_FIN_MHZ is not a number: " + setting)
     else:
         frequencies = [800, 600]
-    for fin in frequencies:
-        if fin not in BANDS:
-            fail("no lock band known for %d MHz" % fin)
     return frequencies, corner.vdd, str(corner.folder), bool(setting)
 
 
-DECK = """core start-up from the fast preset at {fin} MHz
+def fitted_bands(vdd, folder, frequencies):
+    """Band of each frequency from the corner's own delay-line sweep, the one with most vctrl room."""
+    sweep_folder = os.path.join(folder, "fit")
+    os.makedirs(sweep_folder, exist_ok=True)
+    table = delay_line.sweep(vdd, sweep_folder)
+    bands = {}
+    for fin in frequencies:
+        found = benchmath.lock_room(table, delay_line.sweep_points(vdd), 0.5e-6 / fin)
+        if found is None:
+            fail("no band locks %d MHz inside the window" % fin)
+        bands[fin] = found[0]
+        print("%d MHz: band %d from the sweep, vctrl %.3f V, room %.2f windows" % (fin, *found), file=sys.stderr)
+    return bands
+
+
+DECK = """core start-up, {case} case, at {fin} MHz
 .include {header}
 .include {netlist}
 .include {line}
@@ -68,8 +87,8 @@ xdriven clockp 0 0 vdd vdd ckin_n sky130_fd_sc_hd__inv_2
 vcontrolsource controlsource 0 pulse(0 {{vdd}} 0.1n 50p 50p {control_half}n {control_period}n)
 xcontrolinv controlsource 0 0 vdd vdd clk_ctrl sky130_fd_sc_hd__inv_2
 
-* preset until {preset}n, enable shortly after, both from kit inverters
-vpresetsource presetsource 0 pwl(0 0 {preset}n 0 {preset_edge}n {{vdd}})
+* preset until {preset}n, or never, enable shortly after, both from kit inverters
+vpresetsource presetsource 0 pwl(0 {preset_level} {preset}n {preset_level} {preset_edge}n {{vdd}})
 xpresetinv presetsource 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 venablesource enablesource 0 pwl(0 {{vdd}} {enable}n {{vdd}} {enable_edge}n 0)
 xenableinv enablesource 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
@@ -95,33 +114,36 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step}p {stop}n 0 {step}p
-wrdata {out} v(ref) v(fb) v(vctrl) v(up) v(dn) v(en) v(ckin_p) v(hisampled) v(losampled) v(quartersampled)
+let start = v(xline.startp) - v(xline.startn)
+let phase5 = v(ph5) - v(ph11)
+wrdata {out} start phase5 v(ref) v(fb) v(vctrl) v(up) v(dn) v(en) v(ckin_p) v(hisampled) v(losampled) v(quartersampled)
 .endc
 .end
 """
 
 
-def run(fin, vdd, folder):
+def run(case, fin, band, vstart, preset, cycles, vdd, folder):
     period_ns = 1e3 / fin
-    band = BANDS[fin]
     enable_ns = PRESET_NS + 0.3 * period_ns
-    stop_ns = PRESET_NS + RUN_CYCLES * period_ns
+    stop_ns = PRESET_NS + cycles * period_ns
     step_ps = period_ns * 1e3 / STEPS_PER_CYCLE
-    out = os.path.join(folder, "core_startup_%d.txt" % fin)
-    deck = os.path.join(folder, "core_startup_%d.sp" % fin)
-    log = os.path.join(folder, "core_startup_%d.log" % fin)
+    name = "core_startup_%s_%d" % (case, fin)
+    out = os.path.join(folder, name + ".txt")
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
     if os.path.exists(out):
         os.remove(out)
     with open(deck, "w") as handle:
         handle.write(DECK.format(
-            fin=fin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+            case=case, fin=fin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
             line=LINE, loads=LOADS, cells=CELLS,
             band1=vdd if band & 2 else 0, band0=vdd if band & 1 else 0,
             half="%.6g" % (period_ns / 2 - 0.03), period="%.6g" % period_ns,
             control_half="%.6g" % (4 * period_ns - 0.05), control_period="%.6g" % (8 * period_ns),
+            preset_level=0 if preset else "{vdd}",
             preset="%.6g" % PRESET_NS, preset_edge="%.6g" % (PRESET_NS + 0.02),
             enable="%.6g" % enable_ns, enable_edge="%.6g" % (enable_ns + 0.02),
-            vstart=VCTRL_START, step="%.4g" % step_ps, stop="%.6g" % stop_ns, out=out))
+            vstart="%.4f" % vstart, step="%.4g" % step_ps, stop="%.6g" % stop_ns, out=out))
     began = time.time()
     result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
     with open(log, "w") as handle:
@@ -129,7 +151,7 @@ def run(fin, vdd, folder):
         handle.write(result.stderr)
     text = (result.stdout + result.stderr).lower()
     if result.returncode != 0 or "simulation interrupted" in text or "timestep too small" in text:
-        fail("ngspice failed at %d MHz, see %s" % (fin, log))
+        fail("ngspice failed in the %s case at %d MHz, see %s" % (case, fin, log))
     elapsed = time.time() - began
 
     waves = read_wrdata(out)
@@ -150,28 +172,41 @@ def run(fin, vdd, folder):
         fail("no falling input edge after enable at %d MHz" % fin)
     t_arm = armed[0]
 
-    # line delay per cycle: ref rise to the following fb fall (six stages)
+    # line delay as the pfd sees it: the fb rise half a period after each ref rise
     ref_rise = edges("v(ref)", "rise", t_arm - period)
-    fb_fall = edges("v(fb)", "fall", t_arm - period)
-    if fb_fall.size == 0:
-        fail("no fb fall after arming at %d MHz" % fin)
-    # the run can stop between the last ref rise and its fb fall
-    starts = ref_rise[ref_rise < fb_fall[-1]]
-    delays = benchmath.delays_to_next(starts, fb_fall, 1.5 * period)
-    if delays.size < RUN_CYCLES // 2:
+    fb_rise = edges("v(fb)", "rise", t_arm - period)
+    if fb_rise.size == 0:
+        fail("no fb rise after arming at %d MHz" % fin)
+    # the run can stop between the last ref rise and its fb rise
+    starts = ref_rise[ref_rise + 0.5 * period < fb_rise[-1]]
+    delays = benchmath.delays_to_next(starts + 0.5 * period, fb_rise, period)
+    if delays.size < cycles // 2:
         fail("only %d line delays found at %d MHz" % (delays.size, fin))
     errors = delays - target
 
     # what the pfd compares: fb rise against the next ref rise
-    fb_rise = edges("v(fb)", "rise", t_arm - period)
     compared = phase_offsets(fb_rise, ref_rise, period, ref_rise[-8], ref_rise[-1] + 0.5 * period)
     pfd_error = float(np.mean(compared))
 
+    # the wrap interval: phase 11 against the input stage one period later
+    start_rise = crossings(times, waves["start"], 0.0, "rise")
+    phase11 = crossings(times, waves["phase5"], 0.0, "fall")
+    wrap = phase_offsets(phase11, start_rise, period, start_rise[-9], start_rise[-1])
+    wrap_error = float(np.mean(wrap))
+
     # first pump pulse
+    # The slow corner's kit flops put the pulse half a nanosecond after its edges, so the step is
+    # taken across the pulse itself rather than over a fixed cycle after arming.
     first_error = errors[0]
-    if edges("v(up)", "rise", t_arm).size == 0 and edges("v(dn)", "rise", t_arm).size == 0:
+    pulse_starts = np.concatenate([edges("v(up)", "rise", t_arm), edges("v(dn)", "rise", t_arm)])
+    if pulse_starts.size == 0:
         fail("no pump pulse after arming at %d MHz" % fin)
-    step = np.interp(t_arm + period, times, vctrl) - np.interp(t_arm, times, vctrl)
+    pulse_start = pulse_starts.min()
+    pulse_ends = np.concatenate([edges("v(up)", "fall", pulse_start), edges("v(dn)", "fall", pulse_start)])
+    if pulse_ends.size == 0:
+        fail("the first pump pulse never ends at %d MHz" % fin)
+    settled_after = pulse_ends.min() + 0.05 * period
+    step = np.interp(settled_after, times, vctrl) - np.interp(pulse_start - 0.05 * period, times, vctrl)
     reduces = benchmath.reduces_error(first_error, step)
 
     settle, settled = benchmath.settle_time(starts, delays, target, SETTLE_FRACTION * target)
@@ -185,33 +220,49 @@ def run(fin, vdd, folder):
     quarter_end = int(waves["v(quartersampled)"][-1] > half)
     in_window = 0 if (hi_end or lo_end) else 1
 
-    # gain per cycle from the decay of the error toward its final value
-    beta = benchmath.settling_beta(errors, final_error, 3e-12, 0.3 * target)
-
-    print("%d MHz band %d: first error %.1f ps, first step %.1f mV, final error %.1f ps, "
-          "pfd sees %.1f ps, quarter %d, %d cycles, ngspice %.0f s" % (
-              fin, band, first_error * 1e12, step * 1e3, final_error * 1e12, pfd_error * 1e12, quarter_end,
-              errors.size, elapsed), file=sys.stderr)
-    return {
+    print("%s %d MHz band %d from %.3f V: first error %.1f ps, first step %.1f mV, final error %.1f ps, "
+          "pfd sees %.1f ps, wrap %.1f ps, vctrl %.4f V, quarter %d, %d cycles, ngspice %.0f s" % (
+              case, fin, band, vstart, first_error * 1e12, step * 1e3, final_error * 1e12, pfd_error * 1e12,
+              wrap_error * 1e12, vctrl_final, quarter_end, errors.size, elapsed), file=sys.stderr)
+    figures = {
         "first_pulse_reduces_error": "%d" % reduces,
         "settle_ns": "%.2f" % (settle * 1e9),
         "settled": "%d" % (1 if settled else 0),
         "vctrl_final_v": "%.4f" % vctrl_final,
         "in_window": "%d" % in_window,
-        "beta": "%.3f" % beta,
         "static_error_ps": "%.2f" % abs(final_error * 1e12),
         "pfd_error_ps": "%.2f" % abs(pfd_error * 1e12),
+        "wrap_error_ps": "%.2f" % abs(wrap_error * 1e12),
     }
+    if case == "preset":
+        # gain per cycle from the decay of the error toward its final value
+        figures["beta"] = "%.3f" % benchmath.settling_beta(errors, final_error, 3e-12, 0.3 * target)
+    return figures, vctrl_final
 
 
 def main():
     began = time.time()
     frequencies, vdd, folder, single = environment()
+    bands = fitted_bands(vdd, folder, frequencies)
+    fast, slow = delay_line.window(vdd)
     for fin in frequencies:
-        figures = run(fin, vdd, folder)
-        for name, value in figures.items():
-            print("%s = %s" % (name if single else "%s_%d" % (name, fin), value))
-        sys.stdout.flush()
+        lock = None
+        for case, start, preset, cycles in CASES:
+            if start == "fast":
+                vstart = fast
+            elif start == "slow":
+                vstart = slow
+            else:
+                vstart = lock + (STANDBY_OFFSET_V if case == "above" else -STANDBY_OFFSET_V)
+            figures, vctrl_final = run(case, fin, bands[fin], vstart, preset, cycles, vdd, folder)
+            if case == "preset":
+                lock = vctrl_final
+                print(("band = %d" if single else "band_%d = %%d" % fin) % bands[fin])
+            for name, value in figures.items():
+                if case != "preset":
+                    name = case + "_" + name
+                print("%s = %s" % (name if single else "%s_%d" % (name, fin), value))
+            sys.stdout.flush()
     print("runtime %.0f s" % (time.time() - began), file=sys.stderr)
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -17,13 +18,16 @@ LINE = os.path.join(ROOT, "circuits", "delay_line.sp")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                      "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-VFAST = 0.50
-VSLOW = 1.10
-VMID = 0.5 * (VFAST + VSLOW)
-SWEEP_POINTS = [0.50, 0.65, 0.80, 0.95, 1.10]
+# window limits in units of the vctrl_window ladder, which divides vdd
+LADDER_UNITS = 64
+FAST_TAP = 20
+SLOW_TAP = 32
+SWEEP_SHARES = [0.0, 0.1, 0.25, 0.5, 0.75, 0.9, 1.0]
+TEST_MHZ = (600, 800)
+BANDS = 4
 SWEEP_MHZ = 300.0
-SETTLE_NS = 6.0
-MEASURE_CYCLES = 2
+SETTLE_NS = 4.0
+MEASURE_CYCLES = 2.5
 LOCK_CYCLES = 10
 KDL_STEP_V = 0.02
 
@@ -43,20 +47,35 @@ def environment():
     return fin, corner.vdd, str(corner.folder)
 
 
+def window(vdd):
+    """Fast and slow limits of vctrl, the lo and hi thresholds of vctrl_window."""
+    return round(vdd * FAST_TAP / LADDER_UNITS, 5), round(vdd * SLOW_TAP / LADDER_UNITS, 5)
+
+
+def sweep_points(vdd):
+    fast, slow = window(vdd)
+    return [round(fast + share * (slow - fast), 5) for share in SWEEP_SHARES[:-1]] + [slow]
+
+
 # waveform helpers
 
 def within(times, start, stop):
     return times[(times >= start) & (times <= stop)]
 
 
-def line_delays(waves, vdd, start, stop, period):
-    """Reference rise to the next feedback fall, for the reference rises in [start, stop]."""
+def locked_delays(waves, vdd, start, stop, period):
+    """Time from half a period after each reference rise to the next feedback rise.
+
+    This is the line delay as the pfd compares it. The pfd pairs a rising fb edge with the
+    next rising ref edge, so both converters pass a rising edge and their rise and fall
+    mismatch drops out.
+    """
     half = 0.5 * vdd
     ref_rise = within(crossings(waves["time"], waves["v(ref)"], half, "rise"), start, stop)
     if ref_rise.size == 0:
         raise MeasureError("no reference rise in [%.4g, %.4g] s" % (start, stop))
-    fb_fall = crossings(waves["time"], waves["v(fb)"], half, "fall")
-    return benchmath.delays_to_next(ref_rise, fb_fall, period)
+    fb_rise = crossings(waves["time"], waves["v(fb)"], half, "rise")
+    return benchmath.delays_to_next(ref_rise + 0.5 * period, fb_rise, period)
 
 
 # ngspice runs
@@ -100,25 +119,27 @@ def band_levels(band, vdd):
     return (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
 
 
-def sweep(vdd, folder):
+def measured_sweep(vdd, folder):
+    """Line delay and single-ended swing of phase 0 at each band and sweep point."""
+    points = sweep_points(vdd)
     period = 1e-6 / SWEEP_MHZ
     plateau = SETTLE_NS * 1e-9 + MEASURE_CYCLES * period
     ramp = 1e-9
-    vctrl_pwl, band1_pwl, band0_pwl, windows = [], [], [], []
+    vctrl_pwl, band1_pwl, band0_pwl, plateaus = [], [], [], []
     t = 0.0
-    for band in range(4):
-        points = SWEEP_POINTS if band % 2 == 0 else list(reversed(SWEEP_POINTS))
+    for band in range(BANDS):
+        order = points if band % 2 == 0 else list(reversed(points))
         bit1, bit0 = band_levels(band, vdd)
         band1_pwl += ["%.6gn %.4g" % (t * 1e9 + 0.1, bit1), "%.6gn %.4g" % ((t + plateau) * 1e9, bit1)]
         band0_pwl += ["%.6gn %.4g" % (t * 1e9 + 0.1, bit0), "%.6gn %.4g" % ((t + plateau) * 1e9, bit0)]
-        for v in points:
-            vctrl_pwl += ["%.6gn %.4g" % (t * 1e9 + ramp * 1e9, v)]
+        for v in order:
+            vctrl_pwl += ["%.6gn %.5g" % (t * 1e9 + ramp * 1e9, v)]
             t += plateau
-            vctrl_pwl += ["%.6gn %.4g" % (t * 1e9, v)]
-            windows.append((band, v, t - MEASURE_CYCLES * period, t))
+            vctrl_pwl += ["%.6gn %.5g" % (t * 1e9, v)]
+            plateaus.append((band, v, t - MEASURE_CYCLES * period, t))
         band1_pwl[-1] = "%.6gn %.4g" % (t * 1e9, bit1)
         band0_pwl[-1] = "%.6gn %.4g" % (t * 1e9, bit0)
-    vctrl_pwl[0] = "0 %.4g" % SWEEP_POINTS[0]
+    vctrl_pwl[0] = "0 %.5g" % points[0]
     band1_pwl[0] = "0 0"
     band0_pwl[0] = "0 0"
     out = os.path.join(folder, "delay_line_sweep.txt")
@@ -134,17 +155,25 @@ def sweep(vdd, folder):
     render("delay_line_sweep.sp", fields, deck)
     ngspice(deck, os.path.join(folder, "delay_line_sweep.log"))
     waves = read_wrdata(out)
-    table = {}
-    for band, v, start, stop in windows:
-        delays = line_delays(waves, vdd, start - 0.5 * period, stop - 0.5 * period, period)
+    table, swings = {}, {}
+    for band, v, start, stop in plateaus:
+        # the fb rise of a reference rise comes up to 1.5 periods later, inside the plateau
+        delays = locked_delays(waves, vdd, start, stop - 1.5 * period, period)
         table[(band, v)] = float(np.mean(delays))
+        swings[(band, v)] = benchmath.peak_to_peak(waves["time"], waves["v(ph0)"], start, stop)
+
     # the sweep clock is slow enough that a delay past one period means a broken line
-    for band in range(4):
-        delays = [table[(band, v)] for v in SWEEP_POINTS]
+    for band in range(BANDS):
+        delays = [table[(band, v)] for v in points]
         if not benchmath.monotonic(delays):
             fail("band %d delay is not monotonic in vctrl: %s ps" % (
                 band, " ".join("%.0f" % (d * 1e12) for d in delays)))
-    return table
+    return table, swings
+
+
+def sweep(vdd, folder):
+    """Line delay in s for each (band, vctrl) of sweep_points(vdd)."""
+    return measured_sweep(vdd, folder)[0]
 
 
 def lock_run(vdd, folder, fin_mhz, band, v, tag):
@@ -160,10 +189,10 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag):
     ngspice(deck, os.path.join(folder, "delay_line_lock_%s.log" % tag))
     waves = read_wrdata(out)
     times = waves["time"]
-    window = (stop - 3.5 * period, stop - 0.5 * period)
-    delays = line_delays(waves, vdd, window[0] - period, window[1] - period, period)
+    span = (stop - 3.5 * period, stop - 0.5 * period)
+    delays = locked_delays(waves, vdd, span[0] - period, span[1] - period, period)
 
-    starts = within(crossings(times, waves["start"], 0.0, "rise"), window[0] - period, window[1] - period)
+    starts = within(crossings(times, waves["start"], 0.0, "rise"), span[0] - period, span[1] - period)
     if starts.size == 0:
         raise MeasureError("no input stage crossing in lock run %s" % tag)
     names = ["phase%d" % k for k in range(6)]
@@ -172,18 +201,19 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag):
     error, worst = benchmath.spacing_error(starts, edges, period)
     print("%s: phase errors %s ps" % (tag, " ".join("%.1f" % (w * 1e12) for w in worst)), file=sys.stderr)
 
-    current = benchmath.time_average(times, waves["supply"], *window)
+    current = benchmath.time_average(times, waves["supply"], *span)
     return float(np.mean(delays)), error, current
 
 
 def lock_point(table, vdd, folder, fin_mhz):
     """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
     target = 0.5 / (fin_mhz * 1e6)
-    band, v, slope = benchmath.lock_band(table, SWEEP_POINTS, target, VMID)
+    fast, slow = window(vdd)
+    band, v, slope = benchmath.lock_band(table, sweep_points(vdd), target, 0.5 * (fast + slow))
 
     # two refinements on the line itself, then a neighbour for the gain
     delay, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first")
-    v_next = min(max(v + (target - delay) / slope, VFAST - 0.05), VSLOW + 0.05)
+    v_next = min(max(v + (target - delay) / slope, fast - 0.05), slow + 0.05)
     delay_next, error, current = lock_run(vdd, folder, fin_mhz, band, v_next, "second")
     if abs(v_next - v) > 1e-4 and delay_next != delay:
         slope = (delay_next - delay) / (v_next - v)
@@ -197,28 +227,74 @@ def lock_point(table, vdd, folder, fin_mhz):
             "lock_error": abs(delay_lock - target)}
 
 
+def range_figures(table, swings, vdd, fin_mhz):
+    """Figures of the band plan from the sweep alone, as (name, value, format) rows."""
+    points = sweep_points(vdd)
+    fast, slow = window(vdd)
+    period = 1e-6 / fin_mhz
+    ranges = benchmath.band_ranges(table, fast, slow)
+    lock_low, lock_high = benchmath.lock_limits(ranges)
+    band_smallest, band_largest = benchmath.band_ratios(table, points)
+    window_ratios = benchmath.window_ratios(table, fast, slow)
+    spreads = [benchmath.gain_spread(points, [table[(band, v)] for v in points]) for band in range(BANDS)]
+    shares = [benchmath.swing_share(points, [swings[(band, v)] for v in points]) for band in range(BANDS)]
+    rows = [
+        ("lock_low_mhz", lock_low * 1e-6, "%.1f"),
+        ("lock_high_mhz", lock_high * 1e-6, "%.1f"),
+        ("band_overlap_pct", 100 * benchmath.smallest_overlap(ranges), "%.1f"),
+        ("band_ratio_smallest", band_smallest, "%.3f"),
+        ("band_ratio_largest", band_largest, "%.3f"),
+        ("window_ratio_smallest", min(window_ratios), "%.3f"),
+        ("window_ratio_largest", max(window_ratios), "%.3f"),
+        ("kdl_spread", max(spreads), "%.2f"),
+        ("swing_share", min(shares), "%.3f"),
+        ("swing_smallest_v", min(swings.values()), "%.3f"),
+    ]
+    for band in range(BANDS):
+        rows.append(("slow_limit_band%d_ps" % band, table[(band, points[-1])] * 1e12, "%.1f"))
+    rows.append(("period_ps", period * 1e12, "%.1f"))
+    for fin in TEST_MHZ:
+        found = benchmath.lock_room(table, points, 0.5e-6 / fin)
+        if found is None:
+            print("no band locks %d MHz inside the window" % fin, file=sys.stderr)
+            rows.append(("vctrl_room_%d" % fin, -1.0, "%.3f"))
+            continue
+        band, vctrl, room = found
+        print("%d MHz: band %d vctrl %.3f V, room %.3f windows" % (fin, band, vctrl, room), file=sys.stderr)
+        rows.append(("vctrl_room_%d" % fin, room, "%.3f"))
+    for band in range(BANDS):
+        print("band %d: window ratio %.3f, kdl spread %.2f, swing share %.3f" % (
+            band, window_ratios[band], spreads[band], shares[band]), file=sys.stderr)
+    return rows
+
+
 def main():
     began = time.time()
     fin_mhz, vdd, folder = environment()
 
-    table = sweep(vdd, folder)
-    for band in range(4):
-        print("band %d: line delay %s ps" % (band, " ".join(
-            "%.0f" % (table[(band, v)] * 1e12) for v in SWEEP_POINTS)), file=sys.stderr)
-    ranges = benchmath.band_ranges(table, VFAST, VSLOW)
-    lock_low, lock_high = benchmath.lock_limits(ranges)
-    print("lock_low_mhz = %.1f" % (lock_low * 1e-6))
-    print("lock_high_mhz = %.1f" % (lock_high * 1e-6))
-    print("band_overlap_pct = %.1f" % (100 * benchmath.smallest_overlap(ranges)))
+    table, swings = measured_sweep(vdd, folder)
+    points = sweep_points(vdd)
+    for band in range(BANDS):
+        print("band %d: line delay %s ps, swing %s V" % (band, " ".join(
+            "%.0f" % (table[(band, v)] * 1e12) for v in points), " ".join(
+            "%.2f" % swings[(band, v)] for v in points)), file=sys.stderr)
+    for name, value, form in range_figures(table, swings, vdd, fin_mhz):
+        print(("%s = " + form) % (name, value))
     sys.stdout.flush()
 
     result = lock_point(table, vdd, folder, fin_mhz)
-    print("runtime %.0f s" % (time.time() - began), file=sys.stderr)
+    fast, slow = window(vdd)
+    slow_limit = table[(result["band"], points[-1])]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("runtime %.0f s, ngspice cpu %.0f s" % (time.time() - began, used.ru_utime + used.ru_stime),
+          file=sys.stderr)
 
     print("spacing_error_ps = %.2f" % (result["error"] * 1e12))
     print("vctrl_lock_v = %.4f" % result["vctrl"])
+    print("vctrl_room = %.3f" % benchmath.room(result["vctrl"], fast, slow))
     print("kdl_ns_per_v = %.3f" % (result["kdl"] * 1e9))
     print("band_lock = %d" % result["band"])
+    print("slow_limit_share = %.3f" % (slow_limit * fin_mhz * 1e6))
     print("lock_error_ps = %.2f" % (result["lock_error"] * 1e12))
     print("supply_ma = %.3f" % (result["current"] * 1e3))
 

@@ -31,6 +31,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @STOP@
-wrdata @OUT@ v(vctrl) v(ref) v(fb)
+wrdata @OUT@ v(vctrl) v(ref) v(fb) v(ph0)
 .endc
 .end

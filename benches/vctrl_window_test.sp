@@ -9,7 +9,7 @@ xclkinv clksource 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * vctrl ramps up and down across each threshold in turn, 1.3 mV a clock at tt
 * the ladder divides vdd, so the ramps follow it
-vctrl vctrl 0 pwl(0 {0.46*vdd/1.8} 0.1u {0.46*vdd/1.8} 0.7u {0.54*vdd/1.8} 1.3u {0.46*vdd/1.8} 1.35u {0.91*vdd/1.8} 1.95u {0.99*vdd/1.8} 2.55u {0.91*vdd/1.8} 2.6u {1.06*vdd/1.8} 3.2u {1.14*vdd/1.8} 3.8u {1.06*vdd/1.8})
+vctrl vctrl 0 pwl(0 {0.522*vdd/1.8} 0.1u {0.522*vdd/1.8} 0.7u {0.603*vdd/1.8} 1.3u {0.522*vdd/1.8} 1.35u {0.776*vdd/1.8} 1.95u {0.856*vdd/1.8} 2.55u {0.776*vdd/1.8} 2.6u {0.860*vdd/1.8} 3.2u {0.940*vdd/1.8} 3.8u {0.860*vdd/1.8})
 
 xwindow vctrl clk hi lo quarter vdd 0 vctrl_window
 
@@ -27,8 +27,8 @@ meas tran t_hi_up when v(hi)=$&half rise=1 td=0.1u
 meas tran t_hi_down when v(hi)=$&half fall=1 td=0.1u
 meas tran t_lo_up when v(lo)=$&half fall=1 td=0.1u
 meas tran t_lo_down when v(lo)=$&half rise=1 td=0.1u
-meas tran t_quarter_up when v(quarter)=$&half fall=1 td=0.1u
-meas tran t_quarter_down when v(quarter)=$&half rise=1 td=0.1u
+meas tran t_quarter_up when v(quarter)=$&half rise=1 td=0.1u
+meas tran t_quarter_down when v(quarter)=$&half fall=1 td=0.1u
 meas tran hi_up_v find v(vctrl) at=t_hi_up
 meas tran hi_down_v find v(vctrl) at=t_hi_down
 meas tran lo_up_v find v(vctrl) at=t_lo_up

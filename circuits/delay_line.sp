@@ -1,5 +1,5 @@
 .subckt delay_line ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd vss
-* input stage, six stages and the dummy
+* input stage and six stages
 xinput ckin_p ckin_n startp startn vbp vbn band1 band0 vdd vss delay_stage
 xstage1 startp startn ph0 ph6 vbp vbn band1 band0 vdd vss delay_stage
 xstage2 ph0 ph6 ph1 ph7 vbp vbn band1 band0 vdd vss delay_stage
@@ -7,13 +7,15 @@ xstage3 ph1 ph7 ph2 ph8 vbp vbn band1 band0 vdd vss delay_stage
 xstage4 ph2 ph8 ph3 ph9 vbp vbn band1 band0 vdd vss delay_stage
 xstage5 ph3 ph9 ph4 ph10 vbp vbn band1 band0 vdd vss delay_stage
 xstage6 ph4 ph10 ph5 ph11 vbp vbn band1 band0 vdd vss delay_stage
-xdummy ph5 ph11 dummyp dummyn vbp vbn band1 band0 vdd vss delay_stage
 
 * converters
 xref startp startn ref vdd vss cml_to_cmos
 xfb ph11 ph5 fb vdd vss cml_to_cmos
-xrefload refload ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ kit inv_1 input, the pfd input it stands for
+* equal inverter inputs on ref and fb, so the two converters see the same load
+xrefload refload ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ kit inv_1 input
 xrefloadp refload ref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kit inv_1 input
+xfbload fbload fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ twin of xrefload
+xfbloadp fbload fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xrefloadp
 
 * mux input loads
 * the input stage drives no mux, so two idle pairs with their tails off stand in for the two
@@ -60,27 +62,30 @@ xstage5convswaptail stage5convswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1
 
 * converter miller trim
 * the live converter input on the input stage and stage 6 loads more than idle gates, so stages 1 to 5 get a small kit cap
-xtrim0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim3 ph3 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim4 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim6 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim8 ph8 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim9 ph9 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
-xtrim10 ph10 vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ about 3.1 fF, the measured stage 6 excess
+xtrim0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim3 ph3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim4 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim6 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim8 ph8 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim9 ph9 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
+xtrim10 ph10 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF, the measured stage 6 excess
 
-* dummy stage outputs
-xdummyloadp vdd dummyp dummysource vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ input pair of a next stage
-xdummyloadn vdd dummyn dummysource vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ input pair of a next stage
-xdummyloadtail dummysource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail held off
-xdummymuxp vdd dummyp dummymuxsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
-xdummymuxn vdd dummyn dummymuxsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
-xdummymuxtail dummymuxsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
-xdummymuxswapp vdd dummyn dummymuxswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
-xdummymuxswapn vdd dummyp dummymuxswapsource vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input pair size
-xdummymuxswaptail dummymuxswapsource vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch held off, as in an unselected input
+* dummy stage
+* A quarter-size stage gives stage 6 the input load of a next stage at a quarter of its current. Its
+* outputs carry a quarter of a phase node's load, so they swing at the same rate and the pair's Miller
+* charge matches that of a real next stage.
+xdummyinputp dummyn ph5 dummytail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the input pair of a stage, full size for the same gate load
+xdummyinputn dummyp ph11 dummytail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdummyinputp
+xdummytail dummytail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ a quarter of the stage tail
+xdummydiodep dummyp dummyp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load
+xdummybiasp dummyp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load
+xdummydioden dummyn dummyn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load
+xdummybiasn dummyn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load
+xdummycapp dummyp vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF, brings the output to a quarter of a phase node load
+xdummycapn dummyn vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ as xdummycapp
 
 cw_startp startp vss 6f $ wire load, 40 um of met2 to the muxes
 cw_startn startn vss 6f $ wire load, 40 um of met2 to the muxes
@@ -96,9 +101,12 @@ cw_ph8 ph8 vss 6f $ wire load, 40 um of met2 to the muxes
 cw_ph9 ph9 vss 6f $ wire load, 40 um of met2 to the muxes
 cw_ph10 ph10 vss 6f $ wire load, 40 um of met2 to the muxes
 cw_ph11 ph11 vss 6f $ wire load, 40 um of met2 to the muxes
-cw_dummyp dummyp vss 6f $ wire load, 40 um of met2 to the muxes
-cw_dummyn dummyn vss 6f $ wire load, 40 um of met2 to the muxes
+cw_dummyp dummyp vss 1f $ wire load, 6 um of met1 inside the dummy
+cw_dummyn dummyn vss 1f $ wire load, 6 um of met1 inside the dummy
+cw_dummytail dummytail vss 1f $ wire load, 6 um of met1
 cw_ref ref vss 3f $ wire load, 20 um of met2 to the pfd
+cw_refload refload vss 0.5f $ wire load, 3 um of met1
+cw_fbload fbload vss 0.5f $ wire load, 3 um of met1
 cw_fb fb vss 3f $ wire load, 20 um of met2 to the pfd
 cw_vbp vbp vss 15f $ wire load, 100 um of met2 along the line
 cw_vbn vbn vss 15f $ wire load, 100 um of met2 along the line
@@ -116,7 +124,4 @@ cw_stage2convswapsource stage2convswapsource vss 0.5f $ wire load, 3 um of met1
 cw_stage3convswapsource stage3convswapsource vss 0.5f $ wire load, 3 um of met1
 cw_stage4convswapsource stage4convswapsource vss 0.5f $ wire load, 3 um of met1
 cw_stage5convswapsource stage5convswapsource vss 0.5f $ wire load, 3 um of met1
-cw_dummysource dummysource vss 0.5f $ wire load, 3 um of met1
-cw_dummymuxsource dummymuxsource vss 0.5f $ wire load, 3 um of met1
-cw_dummymuxswapsource dummymuxswapsource vss 0.5f $ wire load, 3 um of met1
 .ends delay_line

@@ -1,13 +1,13 @@
 .subckt delay_stage inp inn outp outn vbp vbn band1 band0 vdd vss
-xinputp outn inp tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ minimum l for speed, w switches the 0.4 mA fast-end tail with the 1.3 V swing
-xinputn outp inn tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ matches xinputp
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ l=0.5 for output resistance, w leaves the input pair room at the fast end
+xinputp outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum l for speed, w keeps the switched-on side under 0.1 V at the fast end of the window
+xinputn outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinputp
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ l=0.5 for output resistance, wide so vbn stays below the replica amplifier's limit at the fast end when hot
 
 * symmetric loads
-xdiodep outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ lvt so a 0.7 V swing still conducts, w sets 0.25 mA near vctrl 0.8 and reaches 800 MHz at ss
-xbiasp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ equal to the diode for a symmetric load curve
-xdioden outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matches xdiodep
-xbiasn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matches xbiasp
+xdiodep outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.19 as=1.19 pd=8.78 ps=8.78 $ lvt at minimum l for the flattest delay curve, w puts 800 MHz in mid-window of band 1 at tt
+xbiasp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.19 as=1.19 pd=8.78 ps=8.78 $ equal to the diode for a symmetric load curve
+xdioden outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.19 as=1.19 pd=8.78 ps=8.78 $ matches xdiodep
+xbiasn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.19 as=1.19 pd=8.78 ps=8.78 $ matches xbiasp
 
 * band loads
 xbandp outp band1 band0 vss band_cap

@@ -1,13 +1,13 @@
 .subckt replica_bias vctrl vbp vbn vdd vss
 xlink vctrl vbp vss sky130_fd_pr__res_high_po_0p35 l=2 $ about 2 kohm, with the load gates a 0.3 ns filter that keeps gate kickback off the loop filter
 
-* half-size replica of one stage
-xreplicadiode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of the stage load, same l and density
-xreplicabias replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of the stage load
-xreplicainput replica vdd replicatail vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ half of the switched-on input device
-xreplicatail replicatail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ half of the stage tail
+* quarter-size replica of one stage
+xreplicadiode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load, same l and density
+xreplicabias replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load
+xreplicainput replica vdd replicatail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the switched-on input device
+xreplicatail replicatail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ a quarter of the stage tail
 
-* amplifier, pmos input to take vctrl up to 1.15 V
+* amplifier, pmos input to take vctrl up to the slow limit of the window
 xampreplica ampmirror replica ampsource vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, wide and long for low offset and a low vgs
 xampcontrol vbn vctrl ampsource vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xampreplica
 xmirrordiode ampmirror ampmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 for matching

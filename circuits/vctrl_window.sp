@@ -1,7 +1,7 @@
 .subckt vctrl_window vctrl clk hi lo quarter vdd vss
 
-* ladder, 36 units of 50 mV at tt
-xrladder1 vss ladder1 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ about 2.1 kohm, 36 in series draw 24 uA
+* ladder, 64 units of 28 mV at tt
+xrladder1 vss ladder1 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ about 2.1 kohm, 64 in series draw 13 uA
 xrladder2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder3 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder4 ladder3 ladder4 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
@@ -10,8 +10,8 @@ xrladder6 ladder5 ladder6 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder7 ladder6 ladder7 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder8 ladder7 ladder8 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder10 ladder9 ref_fast vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder11 ref_fast ladder11 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder10 ladder9 ladder10 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder11 ladder10 ladder11 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder12 ladder11 ladder12 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder13 ladder12 ladder13 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder14 ladder13 ladder14 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
@@ -19,24 +19,52 @@ xrladder15 ladder14 ladder15 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder16 ladder15 ladder16 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder17 ladder16 ladder17 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder18 ladder17 ladder18 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder19 ladder18 ref_quarter vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder20 ref_quarter ladder20 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder21 ladder20 ladder21 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder22 ladder21 ref_slow vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder23 ref_slow ladder23 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder19 ladder18 ladder19 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder20 ladder19 ref_fast vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder21 ref_fast ladder21 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder22 ladder21 ladder22 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder23 ladder22 ladder23 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder24 ladder23 ladder24 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder25 ladder24 ladder25 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder26 ladder25 ladder26 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder27 ladder26 ladder27 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder28 ladder27 ladder28 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder29 ladder28 ladder29 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder30 ladder29 ladder30 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder29 ladder28 ref_quarter vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder30 ref_quarter ladder30 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder31 ladder30 ladder31 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder32 ladder31 ladder32 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder33 ladder32 ladder33 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder32 ladder31 ref_slow vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder33 ref_slow ladder33 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder34 ladder33 ladder34 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder35 ladder34 ladder35 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xrladder36 ladder35 vdd vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder36 ladder35 ladder36 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder37 ladder36 ladder37 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder38 ladder37 ladder38 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder39 ladder38 ladder39 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder40 ladder39 ladder40 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder41 ladder40 ladder41 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder42 ladder41 ladder42 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder43 ladder42 ladder43 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder44 ladder43 ladder44 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder45 ladder44 ladder45 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder46 ladder45 ladder46 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder47 ladder46 ladder47 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder48 ladder47 ladder48 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder49 ladder48 ladder49 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder50 ladder49 ladder50 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder51 ladder50 ladder51 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder52 ladder51 ladder52 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder53 ladder52 ladder53 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder54 ladder53 ladder54 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder55 ladder54 ladder55 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder56 ladder55 ladder56 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder57 ladder56 ladder57 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder58 ladder57 ladder58 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder59 ladder58 ladder59 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder60 ladder59 ladder60 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder61 ladder60 ladder61 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder62 ladder61 ladder62 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder63 ladder62 ladder63 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
+xrladder64 ladder63 vdd vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xcfast ref_fast vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the tap within a few mV of its kickback at each decision
 xcquarter ref_quarter vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, as xcfast
 xcslow ref_slow vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, as xcfast
@@ -112,14 +140,14 @@ xmquarterresetouta quarter_outa clkbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0
 xmquarterresetoutb quarter_outb clkbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
 xmquarterresetxa quarter_xa clkbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
 xmquarterresetxb quarter_xb clkbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
-* quarter set-reset latch
-xmquarternorqp1 quarter_q_stack quarter_outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator
+* quarter set-reset latch, wired as the slow one, so quarter is set on the slow side of its tap
+xmquarternorqp1 quarter_q_stack quarter_outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator
 xmquarternorqp2 quarter_q quarter_qbar quarter_q_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator
-xmquarternorqn1 quarter_q quarter_outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
+xmquarternorqn1 quarter_q quarter_outa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
 xmquarternorqn2 quarter_q quarter_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
-xmquarternorbp1 quarter_qbar_stack quarter_outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator
+xmquarternorbp1 quarter_qbar_stack quarter_outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator
 xmquarternorbp2 quarter_qbar quarter_q quarter_qbar_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator
-xmquarternorbn1 quarter_qbar quarter_outa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
+xmquarternorbn1 quarter_qbar quarter_outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
 xmquarternorbn2 quarter_qbar quarter_q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the slow comparator
 xmquarteroutn quarter quarter_qbar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the slow comparator
 xmquarteroutp quarter quarter_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the slow comparator

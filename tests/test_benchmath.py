@@ -4,18 +4,25 @@ import pytest
 from vilstrobedll.benchmath import (
     average_step,
     band_ranges,
+    band_ratios,
     delays_to_next,
     dnl_extremes,
+    gain_spread,
     lock_band,
     lock_limits,
+    lock_room,
     lock_vctrl,
     monotonic,
+    peak_to_peak,
     reduces_error,
+    room,
     settle_time,
     settling_beta,
     smallest_overlap,
     spacing_error,
+    swing_share,
     time_average,
+    window_ratios,
 )
 from vilstrobedll.measure import MeasureError
 
@@ -438,3 +445,164 @@ def test_settling_beta_overshoot_is_not_used():
 def test_settling_beta_bad_input_raises(arguments):
     with pytest.raises(MeasureError):
         settling_beta(*arguments)
+
+
+# band_ratios, window_ratios
+
+def test_band_ratios_smallest_and_largest():
+    # 1.3 and 1.4 at 0.5 V, 1.25 and 1.5 at 1.1 V
+    table = delay_table([(400, 600, 800), (520, 750, 1000), (728, 1000, 1500)])
+    assert band_ratios(table, VCTRLS) == (pytest.approx(1.25), pytest.approx(1.5))
+
+
+def test_band_ratios_either_order_of_bands():
+    # a slower band below a faster one gives a ratio under 1, never hidden
+    table = delay_table([(520, 750, 1000), (400, 600, 800)])
+    assert band_ratios(table, VCTRLS) == (pytest.approx(400 / 520), pytest.approx(0.8))
+
+
+def test_window_ratios_each_band():
+    table = delay_table([(400, 600, 800), (500, 600, 1000)])
+    assert window_ratios(table, 0.5, 1.1) == [pytest.approx(2.0), pytest.approx(2.0)]
+    table = delay_table([(400, 600, 640), (500, 600, 1000)])
+    assert window_ratios(table, 0.5, 1.1) == [pytest.approx(1.6), pytest.approx(2.0)]
+
+
+@pytest.mark.parametrize(
+    "table",
+    [
+        {},
+        delay_table([(400, 600, 800)]),
+        {(1, 0.5): 1e-9, (1, 0.8): 2e-9, (1, 1.1): 3e-9},
+        {**delay_table([(400, 600, 800)]), (1, 0.5): 5e-10, (1, 0.8): 6e-10},
+        delay_table([(400, np.nan, 800), (500, 600, 900)]),
+        delay_table([(400, -600, 800), (500, 600, 900)]),
+    ],
+)
+def test_band_ratios_bad_input_raises(table):
+    with pytest.raises(MeasureError):
+        band_ratios(table, VCTRLS)
+
+
+def test_window_ratios_missing_limit_raises():
+    with pytest.raises(MeasureError):
+        window_ratios(delay_table([(400, 600, 800)]), 0.5, 1.2)
+
+
+# gain_spread, swing_share
+
+def quadratic(v, slope, curvature):
+    return (400 + slope * (v - 0.5) + curvature * (v - 0.5) ** 2) * PS
+
+
+SPREAD_POINTS = np.array([0.5, 0.54, 0.6, 0.7, 0.8, 0.86, 0.9])
+
+
+@pytest.mark.parametrize(("slope", "curvature"), [(500, 1000), (1300, -1000)])
+def test_gain_spread_ends_of_a_quadratic_either_order(slope, curvature):
+    # slopes 500 and 1300 ps/V at the two ends
+    delays = quadratic(SPREAD_POINTS, slope, curvature)
+    assert gain_spread(SPREAD_POINTS, delays) == pytest.approx(2.6)
+
+
+def test_gain_spread_straight_line_is_one_and_noise_is_smoothed():
+    assert gain_spread(SPREAD_POINTS, quadratic(SPREAD_POINTS, 800, 0)) == pytest.approx(1.0)
+    noise = np.array([1.5, -1.5, 1.5, -1.5, 1.5, -1.5, 1.5]) * PS
+    assert gain_spread(SPREAD_POINTS, quadratic(SPREAD_POINTS, 500, 1000) + noise) == pytest.approx(2.6, rel=0.1)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        (SPREAD_POINTS, quadratic(SPREAD_POINTS, 300, -1000)),
+        (SPREAD_POINTS, quadratic(SPREAD_POINTS, 0, 0)),
+        (SPREAD_POINTS[:3], quadratic(SPREAD_POINTS[:3], 500, 1000)),
+        (SPREAD_POINTS[::-1], quadratic(SPREAD_POINTS, 500, 1000)),
+        (SPREAD_POINTS, np.append(quadratic(SPREAD_POINTS, 500, 1000)[:-1], np.nan)),
+        (SPREAD_POINTS, quadratic(SPREAD_POINTS, 500, 1000)[:-1]),
+    ],
+)
+def test_gain_spread_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        gain_spread(*arguments)
+
+
+def test_swing_share_either_order():
+    assert swing_share([0.5, 0.6, 0.7], [1.25, 1.1, 1.0]) == pytest.approx(0.8)
+    assert swing_share([0.5, 0.6, 0.7], [1.0, 1.1, 1.25]) == pytest.approx(0.8)
+    assert swing_share([0.5, 0.6, 0.7], [1.2, 0.6, 1.2]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [([0.5, 0.6], [1.0]), ([0.5, 0.6], [1.0, 0.0]), ([0.5, 0.6], [1.0, np.nan]), ([0.6, 0.5], [1.0, 1.1])],
+)
+def test_swing_share_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        swing_share(*arguments)
+
+
+# peak_to_peak
+
+def test_peak_to_peak_inside_the_window_only():
+    t = np.linspace(0.0, 10.0, 1001)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * t)
+    v[t > 8.0] = 3.0
+    assert peak_to_peak(t, v, 1.0, 7.0) == pytest.approx(1.0, abs=1e-3)
+    assert peak_to_peak(t, 2 * v, 1.0, 7.0) == pytest.approx(2.0, abs=2e-3)
+    assert peak_to_peak(t, v, 1.0, 9.0) == pytest.approx(2.9, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([0.0, 1.0, 2.0], [0.0, 1.0, 0.5], 0.4, 0.6),
+        ([0.0, 1.0, 2.0], [0.0, 1.0, 0.5], 2.0, 1.0),
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 0.5], 0.0, 2.0),
+        ([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 2.0),
+        ([2.0, 1.0, 0.0], [0.0, 1.0, 0.5], 0.0, 2.0),
+    ],
+)
+def test_peak_to_peak_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        peak_to_peak(*arguments)
+
+
+# room, lock_room
+
+@pytest.mark.parametrize(
+    ("vctrl", "expected"),
+    [(0.6, 0.25), (0.8, 0.25), (0.7, 0.5), (0.55, 0.125), (0.85, 0.125), (0.45, -0.125), (1.0, -0.25)],
+)
+def test_room_from_the_nearer_limit(vctrl, expected):
+    assert room(vctrl, 0.5, 0.9) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("arguments", [(0.7, 0.9, 0.5), (0.7, 0.5, 0.5), (np.nan, 0.5, 0.9), ("low", 0.5, 0.9)])
+def test_room_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        room(*arguments)
+
+
+def test_lock_room_picks_the_band_with_most_room_either_order():
+    # 625 ps: band with (400, 625, 900) locks at 0.8 V (room 0.5), the other near 0.55 V
+    centred = (400, 625, 900)
+    early = (600, 700, 800)
+    band, vctrl, share = lock_room(delay_table([early, centred]), VCTRLS, 625 * PS)
+    assert (band, vctrl, share) == (1, pytest.approx(0.8), pytest.approx(0.5))
+    band, vctrl, share = lock_room(delay_table([centred, early]), VCTRLS, 625 * PS)
+    assert (band, vctrl, share) == (0, pytest.approx(0.8), pytest.approx(0.5))
+
+
+def test_lock_room_outside_every_band_is_none():
+    assert lock_room(delay_table([(400, 500, 600), (450, 550, 620)]), VCTRLS, 625 * PS) is None
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [({}, VCTRLS, 625 * PS), (delay_table([(400, 625, 900)]), VCTRLS, 0.0),
+     (delay_table([(400, 625, 900)]), [0.5, 0.8, 1.2], 625 * PS)],
+)
+def test_lock_room_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        lock_room(*arguments)

@@ -114,6 +114,102 @@ def lock_band(table, vctrls, target, middle):
     return band, vctrl, gain
 
 
+def _band_delays(table, vctrls):
+    """Delays of every band at vctrls, as one row a band, checked complete and positive."""
+    if not table:
+        raise MeasureError("empty delay table")
+    vctrls = _scale("vctrls", vctrls)
+    bands = sorted({band for band, _ in table})
+    if bands != list(range(len(bands))):
+        raise MeasureError(f"bands {bands} are not numbered from 0")
+    rows = []
+    for band in bands:
+        missing = [v for v in vctrls if (band, v) not in table]
+        if missing:
+            raise MeasureError(f"band {band} lacks delays at {missing} V")
+        row = _vector(f"band {band} delays", [table[(band, v)] for v in vctrls])
+        if np.any(row <= 0):
+            raise MeasureError(f"band {band} has a delay that is not positive")
+        rows.append(row)
+    return np.array(rows)
+
+
+def band_ratios(table, vctrls):
+    """Smallest and largest delay ratio of each band to the band below it, over the sweep points."""
+    delays = _band_delays(table, vctrls)
+    if delays.shape[0] < 2:
+        raise MeasureError("need at least two bands")
+    ratios = delays[1:] / delays[:-1]
+    return float(ratios.min()), float(ratios.max())
+
+
+def window_ratios(table, vfast, vslow):
+    """Delay at the slow limit over the delay at the fast limit, for each band."""
+    delays = _band_delays(table, [vfast, vslow])
+    return [float(slow / fast) for fast, slow in delays]
+
+
+def gain_spread(vctrls, delays):
+    """Largest over smallest delay gain across the sweep, from a quadratic fitted to all its points.
+
+    A fit keeps a few picoseconds of measurement noise on closely spaced points
+    out of the ratio; the gain of a quadratic is extreme at the ends.
+    """
+    vctrls = _scale("vctrls", vctrls, least=4)
+    delays = _vector("delays", delays, vctrls.size)
+    curve = np.polynomial.Polynomial.fit(vctrls, delays, 2).convert()
+    slopes = curve.deriv()(np.array([vctrls[0], vctrls[-1]]))
+    if np.any(slopes <= 0):
+        raise MeasureError("the fitted delay does not rise with vctrl across the whole sweep")
+    return float(slopes.max() / slopes.min())
+
+
+def swing_share(vctrls, swings):
+    """Smallest swing over the largest, across the sweep points of one band."""
+    _scale("vctrls", vctrls)
+    swings = _vector("swings", swings, len(vctrls))
+    if np.any(swings <= 0):
+        raise MeasureError("a swing is not positive")
+    return float(swings.min() / swings.max())
+
+
+def peak_to_peak(times, values, start, stop):
+    """Largest less smallest sample in [start, stop], which must hold at least two samples."""
+    times = _scale("times", times)
+    values = _vector("values", values, times.size)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"empty window [{start}, {stop}]")
+    inside = values[(times >= start) & (times <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two samples in [{start}, {stop}]")
+    return float(inside.max() - inside.min())
+
+
+def room(vctrl, vfast, vslow):
+    """Distance of vctrl from the nearer window limit, in windows; negative outside."""
+    vctrl, vfast, vslow = _number("vctrl", vctrl), _number("vfast", vfast), _number("vslow", vslow)
+    if not vfast < vslow:
+        raise MeasureError(f"fast limit {vfast} is not below slow limit {vslow}")
+    return float(min(vctrl - vfast, vslow - vctrl) / (vslow - vfast))
+
+
+def lock_room(table, vctrls, target):
+    """Band, vctrl and room of the band that locks target with the most room, or None."""
+    delays = _band_delays(table, vctrls)
+    target = _positive("target", target)
+    vctrls = _scale("vctrls", vctrls)
+    best = None
+    for band, row in enumerate(delays):
+        found = lock_vctrl(vctrls, row, target)
+        if found is None:
+            continue
+        share = room(found[0], vctrls[0], vctrls[-1])
+        if best is None or share > best[2]:
+            best = (band, found[0], share)
+    return best
+
+
 def spacing_error(starts, edges, period):
     """Largest |t_k - (t0 + (k+1) period / n)| over the starts t0, and the signed worst of each phase k.
 
