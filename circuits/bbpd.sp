@@ -1,17 +1,20 @@
 .subckt bbpd clk inp inn ckin late vdd vss
 
-* reference delay
-* The strongarm samples well after the mid-point of the slow fb edge. One inverter on each reference input
-* delays it to match, and the pair takes them crossed so the polarity holds. Its length sets the flip point at tt.
-xm21 inp_low inp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.17 puts the flip point at zero skew at tt
-xm22 inp_low inp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x the nfet for equal edges
-xm23 inn_low inn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xm21
-xm24 inn_low inn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.17 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xm22
+* reference drivers
+* Each reference input reaches the pair through a twentieth of the replica's output stage into a kit capacitor,
+* so the reference edges at the pair follow fb's edge rate over process, temperature and the capacitor corner.
+* The pair takes them crossed so the polarity holds. The capacitor sets the flip point at zero skew.
+xm21 inp_low inp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a twentieth of the replica's output nfet
+xm22 inp_low inp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ a twentieth of the replica's output pfet
+xm23 inn_low inn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xm21
+xm24 inn_low inn vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xm22
+xc21 inp_low vss sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ with the pair gate, wire and junctions about 10 fF, the delay that matches the sampling point
+xc23 inn_low vss sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ matches xc21
 
 * strongarm
-xm1 tail clk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt turns on low on the fb edge, so the flip point moves less with edge rate
-xm2 dp inn_low tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ vth mismatch near 0.2 ps at the crossing slope
-xm3 dn inp_low tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matches xm2
+xm1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regular vt at l=0.25, whose turn-on on the slow fb edge follows temperature as the reference drivers do
+xm2 dp inn_low tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on the reference drivers, vth mismatch near 0.3 ps at the crossing slope
+xm3 dn inp_low tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xm2
 xm4 outn outp dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch gain over output load
 xm5 outp outn dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xm4
 xm6 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch pull-up, holds the winning side
@@ -49,8 +52,8 @@ cw_clk clk vss 2f $ wire load, 15 um of met1 to the tail and precharge gates
 cw_inp inp vss 1f $ wire load, 8 um of met1 from the pin
 cw_inn inn vss 1f $ wire load, 8 um of met1 from the pin
 cw_ckin ckin vss 0.5f $ wire load, 4 um of met1 from the pin
-cw_inp_low inp_low vss 0.5f $ wire load, 3 um of met1
-cw_inn_low inn_low vss 0.5f $ wire load, 3 um of met1
+cw_inp_low inp_low vss 0.5f $ wire load, 3 um of met1 to the pair
+cw_inn_low inn_low vss 0.5f $ wire load, 3 um of met1 to the pair
 cw_tail tail vss 0.3f $ wire load, 2 um of met1
 cw_dp dp vss 0.3f $ wire load, 2 um of met1
 cw_dn dn vss 0.3f $ wire load, 2 um of met1
