@@ -212,6 +212,15 @@ def test_nominal_parameters_give_a_beta_inside_the_budget():
     assert betas and all(0.1 <= b <= 0.35 for b in betas)
 
 
+def test_nominal_parameters_set_quarter_towards_slow():
+    loop = Loop(model.nominal_parameters(800e6), seed=1)
+    quarter = loop.parameters.v_quarter
+    loop.vctrl = quarter + 0.01
+    assert loop.window() == (False, False, True)
+    loop.vctrl = quarter - 0.01
+    assert loop.window() == (False, False, False)
+
+
 # comparison with the transistor loop
 
 def step_trace(relock_updates, shift, phase=0, length=40, step_update=16):
@@ -259,6 +268,29 @@ def test_sweep_frequencies_cover_the_range_in_one_percent_steps():
     ratios = np.array(values[1:-1]) / np.array(values[:-2])
     assert ratios == pytest.approx(np.full(ratios.size, 1.01))
     assert math.isclose(values[-2] * 1.01, 800e6, rel_tol=0.011) or values[-2] * 1.01 > 800e6
+
+
+@pytest.mark.parametrize("rows", [
+    [(600e6, 2, 0.12), (700e6, None, None), (800e6, 1, 0.03)],
+    [(600e6, 2, 0.03), (700e6, None, None), (800e6, 1, 0.12)],
+])
+def test_sweep_summary_takes_the_least_room_in_either_order(rows):
+    # window of 0.6 V, so 30 mV is 0.05 of it
+    failures, room, share = modelbench.sweep_summary(rows, linear_parameters())
+    assert failures == 1
+    assert room == pytest.approx(0.03)
+    assert share == pytest.approx(0.05)
+
+
+def test_sweep_summary_counts_every_failure_and_gives_no_room():
+    rows = [(600e6, None, None), (800e6, None, None)]
+    assert modelbench.sweep_summary(rows, linear_parameters()) == (2, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("rows", [[], [(600e6, 2, None)], [(600e6, 2, float("nan"))]])
+def test_sweep_summary_rejects_an_empty_or_garbled_sweep(rows):
+    with pytest.raises(ModelError):
+        modelbench.sweep_summary(rows, linear_parameters())
 
 
 # closed loop around the RTL

@@ -122,15 +122,15 @@ def logic_cases():
 def test_band_search_reference(logic_cases):
     from vilstrobedll import model
     nominal = model.nominal_parameters()
-    assert logic_cases.expected_search(nominal, 800e6) == ([0], 0)
-    assert logic_cases.expected_search(nominal, 600e6) == ([0, 1], 1)
+    assert logic_cases.expected_search(nominal, 800e6) == ([0, 1], 1)
+    assert logic_cases.expected_search(nominal, 600e6) == ([0, 1, 2], 2)
     top = 0.5 / nominal.delay(nominal.v_lo, 0)
     bottom = 0.5 / nominal.delay(nominal.v_hi, 3)
     assert logic_cases.expected_search(nominal, 1.15 * top) == ([0], None)
     assert logic_cases.expected_search(nominal, 0.85 * bottom) == ([0, 1, 2, 3], None)
     # bands 2.2 times apart leave a gap: band 0 quarter, band 1 lo, back to band 0
     spread = logic_cases.scaled_bands(nominal, [1.0, 2.2, 2.2 ** 2, 2.2 ** 3])
-    assert logic_cases.expected_search(spread, 0.5 / 800e-12) == ([0, 1, 0], 0)
+    assert logic_cases.expected_search(spread, 0.5 / 560e-12) == ([0, 1, 0], 0)
     # band 0 too fast and band 1 too slow at 1.1 ns: no return after a move on hi
     gap = logic_cases.scaled_bands(nominal, [1.0, 3.0, 4.0, 5.0])
     assert logic_cases.expected_search(gap, 0.5 / 1.1e-9) == ([0, 1], None)

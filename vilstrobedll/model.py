@@ -147,46 +147,49 @@ class LoopParameters:
 
 
 def nominal_parameters(fin_hz=800e6):
-    """Typical values for the logic bench, typed in with the source of each beside it."""
-    # Stand-in line shaped like the first-cut line at tt (band 0 from 415 ps at the fast limit, as the
-    # review of the first landing reports), with bands 1.3 times apart as the band capacitors aim for.
-    # The line and window are being redesigned, so these are not yet a fit; the model bench fits its own.
-    vctrl = [0.50, 0.65, 0.80, 0.95, 1.10]
+    """Typical values for the logic bench: one fit of the model bench at tt on the schematic.
+
+    Every value below comes from the run signoff sim signoff/vilstrobedll.toml model --corner tt on
+    the re-ranged line (quarter set towards slow), rounded to the digits shown.
+    """
+    # delay-line sweep, line delay of each band at the seven window points
+    vctrl = [0.5625, 0.5962, 0.6469, 0.7312, 0.8156, 0.8662, 0.9000]
     band_delay = {
-        0: (vctrl, [415e-12, 480e-12, 570e-12, 700e-12, 880e-12]),
-        1: (vctrl, [540e-12, 624e-12, 741e-12, 910e-12, 1144e-12]),
-        2: (vctrl, [702e-12, 811e-12, 963e-12, 1183e-12, 1487e-12]),
-        3: (vctrl, [913e-12, 1055e-12, 1252e-12, 1538e-12, 1933e-12]),
+        0: (vctrl, [377.2e-12, 384.0e-12, 410.0e-12, 453.2e-12, 525.2e-12, 579.5e-12, 615.8e-12]),
+        1: (vctrl, [493.6e-12, 512.8e-12, 545.4e-12, 610.1e-12, 713.3e-12, 783.9e-12, 852.0e-12]),
+        2: (vctrl, [660.9e-12, 687.6e-12, 732.4e-12, 832.1e-12, 967.7e-12, 1076.3e-12, 1160.7e-12]),
+        3: (vctrl, [904.2e-12, 940.3e-12, 1011.6e-12, 1147.6e-12, 1338.6e-12, 1484.3e-12, 1597.0e-12]),
     }
-    # loop bench fit runs at tt: 262 uA into 1.23 pF
-    pump = 262e-6
-    # uniform steps of T/192 at 800 MHz; the model bench's interpolator run at tt gives 5.0 to 8.3 ps
-    period = 1.25e-9
-    edges = [k * period / 192 for k in range(33)]
+
+    # interpolator bench at 800 MHz, output edges of positions 0 to 32
+    edges = [0.0, 7.08, 12.18, 18.51, 25.28, 32.12, 39.12, 45.96, 52.58, 59.04, 65.36, 71.71, 77.91, 84.01,
+             90.09, 96.28, 104.51, 111.26, 116.34, 122.67, 129.45, 136.29, 143.23, 150.09, 156.73, 163.2,
+             169.53, 175.8, 182.03, 188.14, 194.24, 200.45, 208.62]
+
     return LoopParameters(
         fin_hz=fin_hz,
         band_delay=band_delay,
-        pump_up=pump,
-        pump_down=pump,
-        capacitance=1.23e-12,
-        # offset run of the model bench's fit at tt
-        offset_charge=2.4e-15,
-        # first-cut window deck at tt, quarter set above its threshold as the band-trial table reads it
-        v_lo=0.50,
-        v_hi=1.10,
-        v_quarter=0.95,
-        # loop filter divider, 5 of 18 units of 1.8 V
-        v_preset=0.50,
-        # charge pump deck at tt, compliance 0.45 to 1.15 V
-        v_min=0.45,
-        v_max=1.15,
-        interpolator_edges=edges,
+        # pump deck and the core's ac run
+        pump_up=262.57e-6,
+        pump_down=260.69e-6,
+        capacitance=1.2463e-12,
+        # pfd and pump at zero phase error
+        offset_charge=1.536e-15,
+        # window deck
+        v_lo=0.5598,
+        v_hi=0.8958,
+        v_quarter=0.8118,
+        quarter_above=True,
+        # loop filter preset and pump compliance
+        v_preset=0.5308,
+        v_min=0.12,
+        v_max=1.65,
+        interpolator_edges=[e * 1e-12 for e in edges],
         interpolator_hz=800e6,
-        # loop bench detector run at tt: fb 5.7 ps before the reference at the flip
-        detector_flip=-5.7e-12,
-        # output run of the model bench's fit at tt
-        path_delay=219e-12,
-        output_offset=2.5e-12,
+        # detector runs and output deck
+        detector_flip=2.51e-12,
+        path_delay=219.05e-12,
+        output_offset=2.51e-12,
         noise_rms=1e-12,
     )
 

@@ -152,6 +152,27 @@ async def carry_step(dut, parameters, band, vctrl, seed=SEED):
     return records, step_time - start + shift
 
 
+def sweep_summary(rows, parameters):
+    """Frequencies that failed to lock, and the least vctrl room to either window limit in volts and
+    as a share of the window, from the (fin, kept band or None, room) rows of frequency_sweep.
+
+    With no locked frequency the room is given as zero.
+    """
+    if not rows:
+        raise model.ModelError("the frequency sweep gave no rows")
+    window = parameters.v_hi - parameters.v_lo
+    failures, rooms = 0, []
+    for fin_hz, band, room in rows:
+        if band is None:
+            failures += 1
+            continue
+        if room is None or not np.isfinite(room):
+            raise model.ModelError(f"no vctrl room at {fin_hz / 1e6:.1f} MHz")
+        rooms.append(float(room))
+    least = min(rooms) if rooms else 0.0
+    return failures, least, least / window
+
+
 # bench driver
 
 def cocotb_module_folder():
@@ -211,6 +232,9 @@ def print_parameters(parameters):
     print(f"window_quarter_v = {p.v_quarter:.4f}")
     print(f"window_hi_v = {p.v_hi:.4f}")
     print(f"window_quarter_above = {int(p.quarter_above)}")
+    if not p.quarter_above:
+        print("the quarter flag is set towards fast, while the band search reads it as room towards slow",
+              file=sys.stderr)
     print(f"preset_v = {p.v_preset:.4f}")
     print(f"compliance_low_v = {p.v_min:.4f}")
     print(f"compliance_high_v = {p.v_max:.4f}")
@@ -299,16 +323,17 @@ def main():
         print(f"held positions {held[1]} to {held[2]} over {HELD_UPDATES} updates, "
               f"noise {HELD_NOISE_RMS * 1e12:g} ps rms, seed {SEED}", file=sys.stderr)
 
-    failures, rooms = [], []
+    window = parameters.v_hi - parameters.v_lo
     for fin_hz, band, room in values["sweep"]:
         if band is None:
-            failures.append(fin_hz)
             print(f"sweep {fin_hz / 1e6:.1f} MHz: no lock", file=sys.stderr)
         else:
-            rooms.append(room)
-            print(f"sweep {fin_hz / 1e6:.1f} MHz: band {band}, room {room * 1e3:.0f} mV", file=sys.stderr)
-    print(f"sweep_lock_failures = {len(failures)}")
-    print(f"sweep_room_v = {min(rooms) if rooms else 0.0:.4f}")
+            print(f"sweep {fin_hz / 1e6:.1f} MHz: band {band}, room {room * 1e3:.0f} mV, "
+                  f"{room / window:.3f} of the window", file=sys.stderr)
+    failures, room, share = sweep_summary(values["sweep"], parameters)
+    print(f"sweep_lock_failures = {failures}")
+    print(f"sweep_room_v = {room:.4f}")
+    print(f"sweep_room_share = {share:.4f}")
     print(f"fit_cpu_minutes = {fit_minutes:.3f}")
     print(f"model_cpu_minutes = {cpu_minutes():.3f}")
     print(f"model bench took {time.time() - began:.0f} s", file=sys.stderr)

@@ -390,7 +390,7 @@ async def standby_exit_harmonic(dut):
     vctrl, delays = nominal.band_delay[0]
     values = {field.name: getattr(nominal, field.name) for field in dataclasses.fields(nominal)}
     values["band_delay"] = {band: (list(v), list(d)) for band, (v, d) in nominal.band_delay.items()}
-    values["band_delay"][0] = (list(vctrl), [415e-12, 480e-12, 570e-12, 1300e-12, 1900e-12])
+    values["band_delay"][0] = (list(vctrl), list(delays[:3]) + [560e-12, 700e-12, 1400e-12, 2000e-12])
     parameters = model.LoopParameters(**values)
     await standby_exit(dut, parameters.v_hi - 1e-3, parameters)
     Case.latest.figures["line_left_ps"] = round(parameters.delay(parameters.v_hi - 1e-3, 0) * 1e12)
