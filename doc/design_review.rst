@@ -32,15 +32,18 @@ First review
        rail.
      - blocks the loop
      - The PFD is armed on a falling input edge, half a period from both compared edges.
-     - Core start-up bench (benches/core_startup.py, make core-startup) from the fast preset at 600 and
-       800 MHz at tt; its recorded result is in the datasheet.
+     - Core start-up bench (benches/core_startup.py, make core-startup) from the fast preset, from the
+       slow limit and 50 mV either side of lock, at 600 and 800 MHz at tt, ss and ff: the first pump
+       pulse reduces the error and vctrl settles in the window in all 24 runs.
    * - R3
      - A band trial judged on a stale window flag, and an input faster than band 0 that pins vctrl at the
        fast rail and hangs the search without cal_fail.
      - blocks cal_fail and lock from reset
      - Each band trial presets, re-arms and waits 32 control clocks; a fast-limit result in band 0 or a
        rejected slowest band ends in failed with cal_fail, and every state has a watchdog.
-     - Not built: the band search and the sequencer are listed in signoff/pending.
+     - Icarus sequencer test (every transition and watchdog) and the logic bench under cocotb around the
+       model: an input 1.15 times faster than band 0 and one 0.85 times slower than band 3 end in failed
+       with cal_fail, and a 600 MHz case rejects two bands before locking. Passes.
    * - R4
      - The loop bench started with a 2-step error at position 128, which the cash holds only over 126 to
        129, so cash changes were counted with a perfect loop.
@@ -76,8 +79,9 @@ First review
        pushes vctrl out of the window.
      - degrades margin
      - Keep a band only when vctrl settles at least a quarter of the window inside the slow limit.
-     - vctrl_window has the quarter output. The band search and the sweep over 600 to 800 MHz are not
-       built and are listed in signoff/pending.
+     - The model bench sweeps 600 to 800 MHz in 1% steps at each corner with the logic: no frequency
+       fails to lock (row model_frequency_sweep), but the least room at ss is 0.005 of the window, which
+       is listed in signoff/pending.
 
 Second review
 -------------
@@ -114,17 +118,128 @@ Second review
      - blocks standby exit
      - On leaving standby, preset vctrl to the fast end in the kept band, re-arm the PFD and confirm core
        lock before code updates resume.
-     - Standby exit is part of the sequencer, which is not built; the case is listed in signoff/pending.
+     - Logic bench: standby exit with vctrl left at each rail and near the slow limit, each relocking from
+       the kept code. Passes.
    * - S4
      - The window comparator had only hi and lo at the compliance limits, so it could not give the quarter
        reading that the band search needs.
      - blocks band search margin
      - vctrl_window has a third comparator at the quarter point (output quarter), sampled like hi and lo.
-     - vctrl_window block deck; the band search that reads it is listed in signoff/pending.
+     - vctrl_window block deck (row window_quarter_point). The quarter latch was first wired with the
+       sense of lo and is now wired as the slow one, the sense the band search reads.
    * - S5
      - With bands at the minimum overlap, a band rejected for lack of room can be followed by a slower band
        that cannot reach the input, so the search ends unlocked or failed although a band had locked.
      - blocks lock from reset at some frequencies
      - If a slower band ends at its fast limit, return to the previous band and keep it when vctrl settles
        inside the window.
-     - Band search not built; the sweep over 600 to 800 MHz at minimum overlap is listed in signoff/pending.
+     - Logic bench case with adjacent bands overlapping by 10%, which returns to the previous band and
+       locks. Passes.
+
+Review of the first landing
+---------------------------
+
+The first closed loop on transistors was read again from its netlists, the sign-off logs of a whole run,
+the delay-line sweeps at the three corners and the lock transient. Each finding below was a repair for
+the next revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - L1
+     - Three 320-cycle transistor loops made a whole sign-off run take 70 to 85 minutes on 8 cores and
+       279 CPU minutes, so a 2-core machine would pass the 120 minutes of CI.
+     - blocks every landing on a small machine
+     - The loop bench was profiled (device evaluation 66% of the analysis, a third of it in the kit
+       cells at the logic interface). The decks select KLU, the held-code runs last 32 cycles, and the
+       CI run ends at the control edge that shows relock; make loop-corners keeps the 320 cycles. The
+       whole loop stays in CI, so the two-run split is not built.
+     - The loop bench prints the CPU minutes of each run. The bench at one corner, placement included,
+       takes about 16 CPU minutes at tt, ss and ff; .ci/run prints the CPU time of the whole run.
+   * - L2
+     - The bands carried almost none of the range (92% overlap at tt, K_DL 0.45 to 2.9 ns/V within a
+       band), the line at the slow limit of band 0 was a period at 800 MHz, and the mismatch run gave up
+       to 32.4 ps of spacing error.
+     - blocks phase_spacing, degrades margin
+     - Window of 0.3125 to 0.5 of vdd, three band capacitors that put the bands about 1.33 times apart,
+       larger stage devices. 600 and 800 MHz lock at tt, ss and ff with at least 0.26 windows of room,
+       and the slow limit of the locking band is below 0.7 T.
+     - Delay-line bench at the three corners and the crossings (doc/design_notes.rst, Delay line
+       range). Open: K_DL spread 4.7 to 5.4 and swing share 0.68 to 0.76 against 2.5 and 0.8, phase
+       spacing under mismatch (second attempt, up to 31.5 ps), the slow limit of band 0 at 1.04 T at
+       ss_cold and 0.15 windows of room at ff_hot, all listed in signoff/pending.
+   * - L3
+     - The detector's flip point moved from -6.8 ps (ff) to +5.0 ps (ss).
+     - degrades static phase error
+     - Each reference input drives the pair through a scaled copy of the replica's output stage, so the
+       reference edge follows fb's edge over corners, and the tail is a regular-threshold device.
+     - bbpd deck (measured against the ckref_p mid-point, as the loop is): within 5 ps at tt, ss, ff
+       and both crossings with the project's ngspice settings; +5.74 ps at ss_cold under the sign-off
+       tool's compatibility mode, listed in signoff/pending.
+   * - L4
+     - The core held the line 16.5 ps long against T/2 at 800 MHz.
+     - degrades spacing and mixer margin
+     - fb's converter carries the same load as ref's, and the core start-up bench measures as the PFD
+       compares. The rest, PFD and pump offset, is carried in the spacing budget.
+     - Core start-up bench at tt, ss and ff: 3.3 to 5.4 ps at tt, 8.4 to 13.6 ps at ss, 1.6 to 2.2 ps
+       at ff; the ss figure is listed in signoff/pending.
+   * - L5
+     - The co-simulation could abort with 'time reversal in Icarus Shim VPI' at some input frequencies.
+     - blocks the loop at some frequencies
+     - The logic's delay in d_cosim is 1.5 times the maximum time step, so no output change pulls an
+       accepted step back, and the run's log check fails on d_cosim's warnings. The input frequency is
+       a parameter of the loop bench (make loop FIN=...).
+     - Loop at 600, 700 and 800 MHz at tt, recorded in doc/loop_runs.rst.
+
+Review of the next phase's plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - T1
+     - A behavioural line and divider remove few devices and none of the time steps, so a split
+       settling run would cost more than the whole loop.
+     - blocks CI on 2 cores
+     - The whole run's cost was cut first (L1), which made the split unnecessary.
+     - Loop bench CPU minutes per run, printed in every sign-off run.
+   * - T2
+     - Ten locked updates on transistors end near cycle 80, and one correction of the right sign proves
+       nothing.
+     - blocks static phase error and jitter
+     - Not needed: the transistor loop stays whole, with the step at cycle 128 and the figures over
+       cycles 32 to 127.
+     - Loop bench at every corner.
+   * - T3
+     - A settling run on a behavioural line would start on a carry placed for the transistor line.
+     - blocks cash held on transistors
+     - Not needed: no behavioural settling run is used.
+     - Loop bench cash_changes_before_step from the run that was placed.
+   * - T4
+     - A point-by-point difference of position traces exceeds 20% for a correct model.
+     - blocks model_agreement
+     - Relock time and code shift are compared, each as a share, with the code shift from 16-update
+       means, and the model runs without detector noise for the comparison.
+     - tests/test_model.py: two traces dithering out of phase give 0% code-shift error, a relock twice
+       as slow gives 100%. The loop bench prints model_error_pct.
+   * - T5
+     - A standby exit that resumes single steps without a preset can leave the PFD pumping towards a
+       false lock at 3T/2 when the line is longer than T inside the window.
+     - blocks standby exit
+     - One exit sequence: preset, re-arm, core lock. The line at the slow limit of the band that locks
+       stays below T at tt, ss and ff.
+     - Logic bench (standby exit with vctrl at each rail, and with a line reaching 3T/2 in the window)
+       and core start-up bench (start at the slow limit of the window) at tt, ss and ff. Open at ss_cold,
+       where band 0's slow limit is 1.04 T.
