@@ -2,9 +2,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/vilstrobedll.toml
-LOOP_RUN := build/signoff/vilstrobedll.sim.loop/spec/loop/tt
+FIN ?= 800
+LOOP_OUT := build/loop/tt_$(FIN)
+LOOP_PLOT := $(if $(filter 800,$(FIN)),doc/lock_transient.png,build/loop/lock_transient_$(FIN).png)
+LOOP_CORNERS_OUT := build/loop/corners
 
-.PHONY: all deps build loop test pytest signoff pending blocks delay-line interpolator core-startup clean
+.PHONY: all deps build loop loop-corners test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
@@ -17,10 +20,24 @@ build: deps
 	iverilog -g2012 -o build/rtl/loop_cosim.vvp -I build/rtl benches/loop_cosim.sv rtl/*.sv
 	yosys -q -p "read_slang -top dll_ctrl rtl/*.sv; synth -top dll_ctrl; stat" > build/rtl/synth.log
 
-# closed loop at tt on transistors, with the lock-transient plot
+# closed loop at tt on transistors (FIN=600 to 800), ended once relock is shown; the run is
+# appended to doc/loop_runs.rst whether it passes or fails, and the exit status is signoff's
 loop: build
-	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.log
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop doc/lock_transient.png
+	mkdir -p build/loop
+	status=0; SIGNOFF_FIN_MHZ=$(FIN) signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) \
+	  | tee build/loop/tt_$(FIN).log || status=$$?; \
+	$(PYTHON) benches/loop_record.py $(LOOP_OUT) || status=1; \
+	if [ -f $(LOOP_OUT)/spec/loop/tt/loop/waves.txt ]; then \
+	  $(PYTHON) benches/plot_lock.py $(LOOP_OUT)/spec/loop/tt/loop $(LOOP_PLOT) || status=1; fi; \
+	exit $$status
+
+# the whole 320 cycles at every corner, recorded the same way
+loop-corners: build
+	mkdir -p build/loop
+	status=0; LOOP_CYCLES=320 signoff sim $(CONFIG) loop --corner tt,ss,ff --out $(LOOP_CORNERS_OUT) \
+	  | tee build/loop/corners.log || status=$$?; \
+	$(PYTHON) benches/loop_record.py $(LOOP_CORNERS_OUT) || status=1; \
+	exit $$status
 
 test: build pytest signoff pending
 
@@ -58,3 +75,9 @@ core-startup:
 
 clean:
 	rm -rf build
+
+# every block's shortest bench at the crossings ss_cold and ff_hot beside tt, into doc/crossing_runs.rst
+CROSSING_JOBS ?= 1
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)

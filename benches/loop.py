@@ -1,28 +1,33 @@
 #!/usr/bin/env python3
 """Whole-loop bench: transistor blocks with the logic co-simulated in ngspice's d_cosim."""
 import argparse
+import datetime
+import os
+import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll import measure  # noqa: E402
-from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, run, measured  # noqa: E402
+from vilstrobedll.model import ModelError  # noqa: E402
+from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, run, measured, run_statistics  # noqa: E402
 
-CYCLES = 320
+FULL_CYCLES = 320
 STEP_CYCLE = 128
 WINDOW = (32, 128)
 STEP_PS = 60.0
 START_CASH, START_COIN = 126, 0
-HOLD_CYCLES = 48
+HOLD_CYCLES = 32
+HOLD_WINDOW = 8
+SETTLE_RECORDS = 16
 
 LOGIC_OUTPUTS = ([f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
                  + [f"therm{k}" for k in range(16)] + ["band0", "band1", "preset", "pfd_en"]
-                 + [f"trim{k}" for k in range(4)] + ["lock", "settled"])
+                 + [f"trim{k}" for k in range(4)] + ["lock", "settled", "relock_shown"])
 LOGIC_INPUTS = ["clk_ctrl", "clk_therm", "late_s", "hi_s", "lo_s", "quarter_s"]
 TOP_PORTS = (["ckin_p", "ckin_n", "ckref_p", "ckref_n", "ckout", "fb", "vctrl"]
              + [f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
@@ -54,12 +59,14 @@ def pwl_clock(name, node, edges, period, vdd, edge_time, invert):
     return f"{name} {node} 0 pwl({body})"
 
 
-def compile_logic(folder, cash, coin, band, run_at):
+def compile_logic(folder, cash, coin, band, run_at, settle_after=None):
     folder = Path(folder)
     trace = folder / "trace.txt"
-    (folder / "loop_program.vh").write_text(
-        f"`define PROGRAM_CASH {cash}\n`define PROGRAM_COIN {coin}\n`define PROGRAM_BAND {band}\n"
-        f"`define PROGRAM_RUN_AT {run_at}\n`define PROGRAM_TRACE \"{trace}\"\n")
+    program = (f"`define PROGRAM_CASH {cash}\n`define PROGRAM_COIN {coin}\n`define PROGRAM_BAND {band}\n"
+               f"`define PROGRAM_RUN_AT {run_at}\n`define PROGRAM_TRACE \"{trace}\"\n")
+    if settle_after is not None:
+        program += f"`define PROGRAM_SETTLE_AFTER {settle_after * 1e12:.0f}\n`define PROGRAM_SETTLE {SETTLE_RECORDS}\n"
+    (folder / "loop_program.vh").write_text(program)
     sources = [str(ROOT / "benches" / "loop_cosim.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "logic.vvp")] + sources,
                             capture_output=True, text=True)
@@ -68,7 +75,7 @@ def compile_logic(folder, cash, coin, band, run_at):
     return trace
 
 
-def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, vctrl0, max_step):
+def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, vctrl0, max_step, stop=False):
     vdd = corner.vdd
     edge = 60e-12
     input_edges = clock_edges(period, cycles, period)
@@ -112,15 +119,19 @@ adac [{bridge_out}] [{analog_out}] logic_dac
 .model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
 aadc [{' '.join(LOGIC_INPUTS)}] [{bridge_in}] logic_adc
 .model logic_adc adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=5p fall_delay=5p
+* the logic's delay is longer than the longest analog step; an output landing inside a step makes
+* d_cosim pull that step back, and if ngspice then rejects it the analog time falls behind the logic's
 alogic [{bridge_in}] [{bridge_out}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p
+.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay={1.5 * max_step * 1e12:.3f}p
 
 .ic v(vctrl)={vctrl0:.4f}
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
+{f"stop when v(relock_shown) > {vdd / 2:.3f}" if stop else ""}
 tran {max_step * 1e12:.3f}p {(cycles + 1) * period * 1e9:.4f}n 0 {max_step * 1e12:.3f}p
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(ckin_p) v(ckref_p) v(ckout) v(fb) v(vctrl) i(vdut)
@@ -152,8 +163,9 @@ xbuffer mixout ckout vdd 0 output_buffer
 cload ckout 0 100f
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran {period / 200 * 1e12:.3f}p {(cycles + 1) * period * 1e9:.4f}n 0 {period / 200 * 1e12:.3f}p
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata detector.txt v(fb) v(ckref_p) v(xbbpd.decision)
@@ -201,14 +213,14 @@ def detector_flip(corner, folder, period):
 
 
 def run_loop(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, cash, coin, band, run_at,
-             vctrl0, max_step):
+             vctrl0, max_step, settle_after=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    trace = compile_logic(folder, cash, coin, band, run_at)
+    trace = compile_logic(folder, cash, coin, band, run_at, settle_after)
     deck = loop_deck(corner, folder, behavioural=behavioural, period=period, cycles=cycles, ref_offset=ref_offset,
-                     step_at=step_at, vctrl0=vctrl0, max_step=max_step)
+                     step_at=step_at, vctrl0=vctrl0, max_step=max_step, stop=settle_after is not None)
     run(deck, folder, "loop")
     waves = measure.read_wrdata(folder / "waves.txt")
     return waves, measure.read_trace(trace)
@@ -219,14 +231,14 @@ def edge_times(waves, node, vdd):
 
 
 def hold_offset(waves, vdd, period, cycles):
-    """Mean fb edge time against the detector's reference over the last 16 cycles of a held-code run.
+    """Mean fb edge time against the detector's reference over the last HOLD_WINDOW cycles of a held-code run.
 
     The reference runs with no offset here, and its node is driven and loaded alike in every run,
     so the offset found is the one to give its source.
     """
     fb = edge_times(waves, "fb", vdd)
     reference = edge_times(waves, "ckref_p", vdd)
-    offsets = measure.phase_offsets(fb, reference, period, (cycles - 16) * period, cycles * period)
+    offsets = measure.phase_offsets(fb, reference, period, (cycles - HOLD_WINDOW) * period, cycles * period)
     return float(np.mean(offsets))
 
 
@@ -289,6 +301,73 @@ echo "vctrl_c = $&capacitance"
 """
 
 
+def input_mhz():
+    """SIGNOFF_FIN_MHZ when set, else 800, inside the specified range."""
+    text = os.environ.get("SIGNOFF_FIN_MHZ") or "800"
+    try:
+        fin = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_FIN_MHZ is not a number: {text!r}") from None
+    if not 600 <= fin <= 800:
+        raise SimulationError(f"SIGNOFF_FIN_MHZ {fin:g} lies outside 600 to 800")
+    return fin
+
+
+def loop_cycles():
+    """Length of the closed-loop run, and whether it ends once relock is shown.
+
+    LOOP_CYCLES (make loop-corners) runs that many cycles in full. Without it the run ends at the control
+    edge that shows relock, or at FULL_CYCLES.
+    """
+    text = os.environ.get("LOOP_CYCLES")
+    if not text:
+        return FULL_CYCLES, True
+    if not text.isdigit() or int(text) < STEP_CYCLE + 64:
+        raise SimulationError(f"LOOP_CYCLES must be a whole number of at least {STEP_CYCLE + 64}, got {text!r}")
+    return int(text), False
+
+
+class CpuClock:
+    """CPU minutes of the finished child processes, read as differences between calls."""
+
+    def __init__(self):
+        self.start = self.last = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        print(f"cpu_minutes_{name} = {(now - self.last) / 60:.3f}")
+        self.last = now
+
+    def total(self):
+        print(f"cpu_minutes_total = {(self.now() - self.start) / 60:.3f}")
+
+
+def print_statistics(name, folder):
+    """ngspice's step and iteration counts of one run, from its log."""
+    statistics = run_statistics((Path(folder) / f"{name}.log").read_text(errors="replace"))
+    print(f"{Path(folder).name}_timepoints = {statistics['accepted']}")
+    print(f"{Path(folder).name}_rejected = {statistics['rejected']}")
+    print(f"{Path(folder).name}_iterations = {statistics['iterations']}")
+
+
+def write_provenance(folder, fin, cycles, stop_early):
+    """Date, commit and work-tree state of this run, for the run record."""
+    def git(*words):
+        result = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else ""
+    commit = git("rev-parse", "--short=10", "HEAD") or "unknown"
+    changed = git("status", "--porcelain", "--", "circuits", "rtl", "benches", "vilstrobedll")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    (Path(folder) / "provenance.txt").write_text(
+        f"date = {date}\ncommit = {commit}\nchanged = {len(changed.splitlines())}\n"
+        f"fin_mhz = {fin:g}\ncycles = {cycles}\nends = {'relock' if stop_early else 'full'}\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", action="store_true", help="behavioural top instead of transistors")
@@ -299,9 +378,13 @@ def main():
         modelbench.main()
         return
     corner = Corner()
-    fin = 800.0
+    fin = input_mhz()
+    cycles, stop_early = loop_cycles()
     period = 1e-6 / fin
     vdd = corner.vdd
+    clock = CpuClock()
+    print(f"fin_mhz = {fin:g}")
+    write_provenance(corner.folder, fin, cycles, stop_early)
 
     # presets from the corner's own block runs
     if args.behavioural:
@@ -315,20 +398,22 @@ def main():
         print(f"pump_down_ua = {fit['pump_down'] * 1e6:.2f}")
         print(f"vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
         print(f"beta = {fit['beta']:.4f}")
+        clock.lap("fit")
 
     # lock point on the binary carry: code held at 127 and at 128
-    hold_step = period / 100
     never = 1 << 20
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for position, (cash, coin) in ((127, (126, 1)), (128, (126, 2))):
-            jobs[position] = pool.submit(run_loop, corner, corner.folder / f"hold{position}",
-                                         behavioural=args.behavioural, period=period, cycles=HOLD_CYCLES,
-                                         ref_offset=0.0, step_at=None, cash=cash, coin=coin, band=fit["band"],
-                                         run_at=never, vctrl0=fit["vctrl"], max_step=hold_step)
-        held = {position: hold_offset(job.result()[0], vdd, period, HOLD_CYCLES) for position, job in jobs.items()}
+    held = {}
+    for position, (cash, coin) in ((127, (126, 1)), (128, (126, 2))):
+        folder = corner.folder / f"hold{position}"
+        waves, _ = run_loop(corner, folder, behavioural=args.behavioural, period=period, cycles=HOLD_CYCLES,
+                            ref_offset=0.0, step_at=None, cash=cash, coin=coin, band=fit["band"], run_at=never,
+                            vctrl0=fit["vctrl"], max_step=period / 100)
+        held[position] = hold_offset(waves, vdd, period, HOLD_CYCLES)
+        print_statistics("loop", folder)
+    clock.lap("hold")
     step_127_128 = held[128] - held[127]
     flip = 0.0 if args.behavioural else detector_flip(corner, corner.folder / "detector", period)
+    clock.lap("detector")
     ref_offset = (held[127] + held[128]) / 2 - flip
     print(f"hold_step_ps = {step_127_128 * 1e12:.4f}")
     print(f"detector_flip_ps = {flip * 1e12:.4f}")
@@ -338,9 +423,28 @@ def main():
 
     # closed loop with the step
     waves, trace = run_loop(corner, corner.folder / "loop", behavioural=args.behavioural, period=period,
-                            cycles=CYCLES, ref_offset=ref_offset, step_at=STEP_CYCLE + 1, cash=START_CASH,
-                            coin=START_COIN, band=fit["band"], run_at=1, vctrl0=fit["vctrl"], max_step=period / 100)
+                            cycles=cycles, ref_offset=ref_offset, step_at=STEP_CYCLE + 1, cash=START_CASH,
+                            coin=START_COIN, band=fit["band"], run_at=1, vctrl0=fit["vctrl"], max_step=period / 100,
+                            settle_after=(STEP_CYCLE + 1) * period if stop_early else None)
+    print_statistics("loop", corner.folder / "loop")
+    clock.lap("loop")
     report(corner, waves, trace, period, with_power=not args.behavioural)
+    if not args.behavioural:
+        compare_with_model(corner, fin, fit, trace)
+        clock.lap("model")
+    clock.total()
+
+
+def compare_with_model(corner, fin, core, trace):
+    """The model, fitted to this corner's block runs, on the same step from the same preset."""
+    from vilstrobedll import fit, model, modelbench
+    parameters = fit.fit(corner, fin * 1e6, corner.folder / "model_fit")
+    records, step_time = modelbench.carry_step_trace(parameters, corner.folder / "model_step", core["band"],
+                                                     core["vctrl"])
+    model_relock, model_shift = model.relock_and_shift(records, step_time)
+    print(f"model_relock_ns = {model_relock * 1e9:.4f}")
+    print(f"model_code_shift_steps = {model_shift:.4f}")
+    print(f"model_error_pct = {model.model_error_pct(records, trace, step_time):.2f}")
 
 
 def report(corner, waves, trace, period, with_power=True):
@@ -348,7 +452,7 @@ def report(corner, waves, trace, period, with_power=True):
     window = (WINDOW[0] * period, WINDOW[1] * period)
     window_ps = tuple(t * 1e12 for t in window)
     step_ps = (STEP_CYCLE + 1) * period * 1e12
-    end_ps = (CYCLES + 1) * period * 1e12
+    end_ps = float(waves["time"][-1]) * 1e12
     out = edge_times(waves, "ckout", vdd)
     ref = edge_times(waves, "ckref_p", vdd)
     offsets = measure.phase_offsets(out, ref, period, *window)
@@ -369,6 +473,7 @@ def report(corner, waves, trace, period, with_power=True):
     print(f"code_shift_steps = {shift:g}")
     print(f"expected_shift_steps = {expected:.3f}")
     print(f"relocked = {relocked}")
+    print(f"loop_cycles = {end_ps * 1e-12 / period - 1:.1f}")
     if relock is not None:
         print(f"relock_ns = {relock * 1e-3:.4f}")
     if with_power:
@@ -379,6 +484,6 @@ def report(corner, waves, trace, period, with_power=True):
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -44,7 +44,8 @@ module loop_cosim (
   output wire trim2,
   output wire trim3,
   output wire lock,
-  output wire settled
+  output wire settled,
+  output wire relock_shown
 );
 
 `include "loop_program.vh"
@@ -174,6 +175,25 @@ module loop_cosim (
       reg_wdata <= 8'd0;
     end
   end
+
+  // relock shown: PROGRAM_SETTLE records from PROGRAM_SETTLE_AFTER on with one cash value, so the
+  // bench can end the run there; without PROGRAM_SETTLE_AFTER the run goes to its full length
+  logic       shown = 1'b0;
+  int         held = 0;
+  logic [7:0] held_cash = '0;
+
+  assign relock_shown = shown;
+
+`ifdef PROGRAM_SETTLE_AFTER
+  always @(posedge clk_ctrl) begin
+    #1;
+    if ($time >= `PROGRAM_SETTLE_AFTER) begin
+      held = (held > 0 && dut.cash == held_cash) ? held + 1 : 1;
+      held_cash = dut.cash;
+      if (held >= `PROGRAM_SETTLE) shown = 1'b1;
+    end
+  end
+`endif
 
   // code trace, one line per clk_ctrl edge after the edge has settled
   int  trace_file;

@@ -12,12 +12,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll import measure  # noqa: E402
 
 
-def main(folder, output, period=1.25e-9):
+STEP_CYCLE = 128
+
+
+def main(folder, output):
     folder = Path(folder)
     waves = measure.read_wrdata(folder / "waves.txt")
     trace = measure.read_trace(folder / "trace.txt")
     vdd = float(np.max(waves["v(ckin_p)"]))
     time = waves["time"]
+    inputs = measure.crossings(time, waves["v(ckin_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    if inputs.size < 3:
+        raise measure.MeasureError(f"{folder}: fewer than three input edges")
+    period = float(np.median(np.diff(inputs)))
     out = measure.crossings(time, waves["v(ckout)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     ref = measure.crossings(time, waves["v(ckref_p)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     ref = ref[(ref > 2 * period) & (ref < time[-1] - period)]
@@ -34,9 +41,10 @@ def main(folder, output, period=1.25e-9):
     axes[2].set_ylabel("vctrl (V)")
     axes[2].set_xlabel("time (ns)")
     for axis in axes:
-        axis.axvline(129 * period * 1e9, color="grey", linewidth=0.8)
+        axis.axvline((STEP_CYCLE + 1) * period * 1e9, color="grey", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"lock transient, {folder.parent.name} corner, 800 MHz, 60 ps step at cycle 128")
+    figure.suptitle(f"lock transient, {folder.parent.name.split('_')[0]} corner, {1e-6 / period:.0f} MHz, "
+                    f"60 ps step at cycle {STEP_CYCLE}")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

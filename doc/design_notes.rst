@@ -142,3 +142,462 @@ Interpolator under mismatch at ff (open)
    With 10 mismatch seeds at ff the first step of an interval reaches -1.24 LSB at 800 MHz and four seeds
    are not monotonic at 600 MHz. The unit current sources (w=1.6 l=1, 20 uA) and the minimum steering
    switches set the unit match, and the first step is already marginal without mismatch.
+
+Logic
+-----
+
+Register writes lost after reset
+   The first manual-load cases of the logic bench wrote MODE on the first control-clock edge after
+   rst_n rose. The reset synchroniser holds the register block for two more edges, so the writes were
+   dropped and the sequencer started a band search from position 0. The cases now leave three control
+   clocks after the release before the first write, as the co-simulation wrapper does. Every
+   testbench that drives the register bus must do the same.
+
+Random updates stopped by the single-step watchdog
+   The zero-latency test first ran 400 random decisions in a row in run mode. With the sequencer in
+   place, single steps that never reach 16 updates without a cash change end in failed after 256
+   updates, and the random run stopped there. The test now reloads its present code through manual
+   mode every 100 updates, and checks that the sequencer stays in single steps or locked.
+
+Cash change in lock away from the carry
+   After the input was slowed from 800 to 565 MHz in lock (logic bench, model with the nominal
+   parameters, 1 ps detector noise), the loop relocked with its dither on positions 158 and 159, next to
+   the carry from cash 156. One noise-driven decision at 159 carried into cash 157 within the 64 held
+   updates. This is the behaviour that the placement of the lock point on the binary carry avoids, so
+   the held-lock check counts cash changes only where a case places the lock point, and the three carry
+   cases (lock point on the carry and one step either side) require none.
+
+vctrl at the fast limit in a band above 0 (open)
+   The band-trial table moves only towards slower bands, except for the return after a move for slow
+   room. A loss of lock whose band search meets lo in a kept band above 0 therefore ends in failed with
+   cal_fail, although a faster band might hold the input. The sequencer follows the table, and the
+   logic bench has no case of it.
+
+Model
+-----
+
+Figures in this section come from the model bench (benches/loop.py --model) on schematic block fits,
+with 1 ps rms detector noise and seed 7, unless stated otherwise.
+
+Quarter flag read with the opposite sense (open)
+   The window run of the model fit ramps vctrl through vctrl_window, and at tt, ss and ff the quarter
+   output is set below its threshold, while vctrl still has a quarter of the window towards slow. The
+   band search moves to the next slower band when quarter is set, so it keeps a band whose lock point
+   lies in the last quarter and leaves one with room. In the 600 to 800 MHz sweep, 762 MHz at tt keeps
+   band 2 with 4 mV to the slow limit and 618 MHz at ss keeps band 0 with 1 mV (sweep_room_v 0.0043 at
+   tt, 0.0014 at ss and 0.0011 at ff). The model presents the flag as the circuit drives it, so the
+   figures will follow whichever side is changed.
+
+Relock after the step at ss held back by one more carry (open)
+   After the 60 ps step at 600 MHz the loop arrives by single steps from below, so its dither settles
+   with a full coin (163 and 164 on cash 161 at ss). When the new lock point lies close to the upper
+   position, a noise-driven early decision there carries into the cash, and relock, which waits for the
+   last cash change, moves out. At ss relock_ns is 373 ns (the carry comes 20 updates after the dither
+   had settled at 107 ns). Over seeds 1 to 20 at ss, 14 relock later than 250 ns, against
+   none without detector noise (93 ns each) and none at tt (93 ns each). The extra carry recentres the
+   coin, after which the cash holds.
+
+Quarter comparator toggles near its threshold at ff
+   On the window run's ramp of about 5 mV a clock, the quarter output of an earlier window at ff
+   changed three times over 18 mV on the way up. The fit takes the mean of every change on each ramp, and fails only when the
+   changes of one ramp spread over more than 50 mV.
+
+No lock below 676 MHz at ff (fixed)
+   An earlier line reached only about 750 ps at the slow window limit at ff, against the 833 ps that
+   600 MHz needs, so the sweep failed from 600 to 669 MHz. The present line reaches 1031 ps at 0.945 V
+   in band 3, and 600 MHz at ff locks in band 3 with 96 mV of room.
+
+Pump sweeps on the whole core
+   The first pump deck swept the pump output with the whole core in the deck, and each point re-solved
+   the core's operating point with gmin stepping (420 s CPU at tt). The currents, sweeps and preset
+   voltage now come from a deck with the pump and a loop filter alone (15 s), and the core deck keeps
+   only the ac run for the capacitance on vctrl.
+
+Loop bench run time and co-simulation
+-------------------------------------
+
+Loop bench over its CI budget
+   The whole loop bench at tt and 800 MHz took 26.1 CPU minutes (run base_800, schematic): 0.8 for the
+   fit, 5.5 for two 48-cycle held-code runs, 0.5 for the detector runs and 19.3 for the 320-cycle loop,
+   against 25 for a corner. ngspice counted 46,168 accepted and 6,797 rejected time points in the loop
+   (144 accepted a cycle, where the maximum step alone would give 100) and 4.1 Newton iterations a time
+   point. Device evaluation took 66% of the analysis time and the Sparse solver's factor and solve 24%.
+   Every transistor is evaluated at every iteration, so the evaluations split as the 1,135 transistors
+   do: core 38% (line 16%, PFD 10%), kit buffers and flops at the logic interface 32%, interpolator 14%,
+   output buffer and replica 6%, detector 5%, divider 3%, bench clock drivers 3%.
+
+   The decks now select KLU, which cut a 40-cycle held-code run from 2.93 to 2.18 CPU minutes with the
+   same time points and fb edges (runs s0_ref and s1_klu, schematic). The held-code runs last 32
+   cycles and average the last 8, which moved the placed reference by -2.3 ps (416.8 to 414.5 ps),
+   because vctrl still creeps from the open-loop preset after cycle 16. That is well inside the one step
+   either side that the cash tolerates. The CI run ends
+   at the control edge that shows relock (eight records after the step with one cash value, the
+   definition the relock figures use), at cycle 260.5 at tt. Against the 320-cycle run on the same
+   netlist (run f2a against base_800) the loop moved by 0.2 ps of static phase error (6.69 against
+   6.48 ps) and -0.1 ps of jitter (11.44 against 11.57 ps), with the same position range (1), cash
+   changes (0), code shift (9) and relock (95.55 ns), and its CPU time fell from 19.3 to 11.3 minutes.
+   The whole bench at tt now takes 15.8 CPU minutes at 800 MHz, 16.3 at 700 MHz and 16.8 at 600 MHz
+   (runs rec_800, rec_700 and rec_600, schematic, listed in Loop runs). At 800 MHz on the re-ranged line
+   it took 16.2, 14.7 and 18.8 CPU minutes at tt, ss and ff (runs final_tt, final_ss and final_ff).
+
+   Three other changes were tried and left out. A maximum step of a fiftieth of a period gave 11% fewer
+   accepted but twice as many rejected time points and 6% more iterations. Clock sources without
+   corners (tanh of a sine) saved 2.5% of the iterations and moved fb by 1.5 ps. reltol=2e-3 saved 20%
+   of the loop's CPU time but moved the jitter from 11.4 to 16.0 ps, because one marginal decision near
+   cycle 30 went the other way and put position 129 inside the window. trtol=10 did not change the
+   step count.
+
+Time reversal in the co-simulation
+   d_cosim added 10 ps to every logic output while the analog step reached a hundredth of a period
+   (12.5 ps at 800 MHz, 16.7 ps at 600 MHz). When the logic changes an output more than that delay
+   before the end of an accepted step, d_cosim pulls the step back to just after the change. If ngspice
+   then rejects the shorter step, its next time point lies before the logic's time and the Icarus shim
+   reports 'time reversal', after which the logic and the analog side no longer share one time. A
+   24-cycle held-code run at 600 MHz with a 2 ps delay reproduced it twice during the register program
+   at 320 ps, and the same run with 25 ps gave none. The logic's delay is now 1.5 times the maximum
+   step, so every output lands in a later step and no step is pulled back. The log check of every run
+   also fails on d_cosim's warnings of output in the past and time behind the logic. The loop at tt then
+   ran cleanly at 600, 700 and 800 MHz (runs rec_600, rec_700 and rec_800, schematic).
+
+Corner runs and interpolator bench run time
+-------------------------------------------
+
+Passive corners left out of the block runs
+   The block decks and command benches run through benches/run_deck.py loaded the kit's whole process
+   section, so resistors and capacitors stayed nominal at ss and ff while the sign-off runs them high
+   and low. The header is now built from the process section with the passive files swapped, the same
+   cards as the sign-off header, and the two crossings ss_cold and ff_hot are corners of run_deck.py.
+   At tt the block figures did not move (output buffer rise delay 221.8 ps, lowest pump up current
+   248.3 uA).
+
+Interpolator bench run time (partly open)
+   One interpolator run took 1.78 CPU minutes at tt and 800 MHz, against about 0.6 for each of the 60
+   runs in CI. The pulse sources of the phase generator put four breakpoints a cycle each into the run,
+   which added about 97 time points a cycle to the 312 of the maximum step. The clocks are now square
+   waves with tanh edges of the same 10-90% time, held low until their first edge, and the maximum step
+   is 5.5 ps in place of T/312. The figures below are schematic figures without mismatch, from the
+   runs base (before) and s55 (after) of run_deck.py:
+
+   ===========  ===============  ===============  ===============  ===============
+   figure       tt 800           ss 800           ff 800           tt 600
+   ===========  ===============  ===============  ===============  ===============
+   CPU (min)    1.78 / 1.11      1.87 / 1.09      1.77 / 1.19      1.81 / 1.39
+   dnl_max_lsb  0.256 / 0.262    0.377 / 0.376    0.413 / 0.415    0.397 / 0.425
+   dnl_min_lsb  -0.223 / -0.220  -0.324 / -0.318  -0.696 / -0.694  -0.193 / -0.193
+   monotonic    1 / 1            1 / 1            1 / 1            1 / 1
+   step_ps      6.522 / 6.519    6.518 / 6.517    6.521 / 6.519    8.689 / 8.690
+   ===========  ===============  ===============  ===============  ===============
+
+   Each cell is before / after. The largest move is +0.028 LSB (dnl_max_lsb at tt and 600 MHz), and a
+   run at 800 MHz now takes 1.1 to 1.2 CPU minutes, so the 0.6 minutes are not reached. No solver option
+   helped within the 0.03 LSB: KLU left the CPU time at 104 s, bypass=1 cut it by a quarter but moved
+   dnl_max_lsb by +0.06 LSB, and reltol up to 3e-3 saved under 10% of the iterations. A maximum step of
+   T/200 moved the first step at 600 MHz by 0.5 ps (+0.06 LSB).
+
+   Fewer cycles a position is where the time is, and it is held back by the bench's own bias. Two cycles
+   in place of three (with a step of T/200) give 0.74 CPU minutes but moved dnl_max_lsb by +0.040 LSB at
+   tt (the edge after a mux that changes its select late), and two cycles with three after a late select
+   moved it by -0.058 LSB at ff. nbias is an ideal 50 uA into one diode and is kicked by every unit
+   switch, and even with three cycles the edge still moves by 0.2 to 0.5 ps over the last cycle of a
+   position. With 5 pF on nbias two and three cycles agree within 0.023 LSB at ff, but the capacitor
+   itself moves the ff figures from 0.413 and -0.696 to 0.292 and -0.610 LSB. Part of the interpolator's
+   DNL is therefore set by the impedance of the bench's bias node, which the bench should take from the
+   design's own bias distribution before the cycles are cut.
+
+Delay line range
+----------------
+
+Figures in this section are schematic figures from the delay-line bench (benches/delay_line.py, one
+run a corner at 800 MHz, signoff sim on a scratch copy of the configuration with the two crossings
+added), unless another run is named. ss_cold is ss at -40 C and 1.71 V with resistors and capacitors
+low, ff_hot is ff at 105 C and 1.71 V with them high.
+
+Bands carried almost none of the range
+   With band caps of 4.5 and 8.8 fF on a stage node of about 35 fF and a vctrl window of 0.5 to 1.1 V,
+   band 0 spanned 415 to 1253 ps at tt and band 3 553 to 1756 ps, so adjacent bands overlapped by 92%,
+   K_DL ran from 0.45 to 2.9 ns/V within one band and the slow limit of band 0 was a whole period at
+   800 MHz. The window is now the 0.3125 to 0.5 share of vdd (0.5625 to 0.9 V at tt, 12 units of a
+   64-unit ladder), and three caps of 13.5, 29 and 16 fF on each node put the bands about 1.33 apart,
+   the ratio of the two test frequencies, so 600 and 800 MHz lock at the same place in neighbouring
+   bands. The process moves the line by 1.9 times between ss and ff, which the four bands absorb:
+
+   ===================================  ======  ======  ======  =======  =======
+   figure                               tt      ss      ff      ss_cold  ff_hot
+   ===================================  ======  ======  ======  =======  =======
+   lowest lock frequency (MHz)          313.1   226.8   482.0   174.5    376.0
+   highest lock frequency (MHz)         1325.7  981.9   1879.5  955.3    1407.8
+   smallest band overlap (%)            47.2    35.9    55.6    78.8     10.4
+   band ratio, smallest                 1.309   1.372   1.246   1.259    1.336
+   band ratio, largest                  1.384   1.421   1.357   1.351    1.425
+   window ratio, smallest               1.633   1.600   1.640   2.391    1.382
+   window ratio, largest                1.766   1.661   1.824   2.597    1.464
+   K_DL spread over the window          5.41    4.68    5.21    176      2.98
+   smallest swing over largest          0.735   0.684   0.755   0.611    0.785
+   band at 600 MHz                      2       1       3       0        2
+   vctrl room at 600 MHz (windows)      0.482   0.456   0.267   0.365    0.219
+   slow limit of that band over T       0.696   0.695   0.622   0.779    0.565
+   band at 800 MHz                      1       0       2       0        1
+   vctrl room at 800 MHz (windows)      0.444   0.457   0.263   0.307    0.151
+   slow limit of that band over T       0.682   0.652   0.615   1.039    0.549
+   line supply at 800 MHz lock (mA)     3.278   2.446   4.046   2.448    3.056
+   ===================================  ======  ======  ======  =======  =======
+
+   The vctrl room is that of the bench's lock run at each frequency, which locks the line as the pfd
+   does. The 600 MHz figures come from the same bench with SIGNOFF_FIN_MHZ=600, at tt through
+   run_deck.py. The sweep at 300 MHz puts the lock points up to 0.05 windows further from the slow
+   limit than the lock runs at 800 MHz do.
+
+Binary band caps give linear steps
+   Two binary caps add 0, 1, 2 and 3 units of load, so the steps shrink towards band 3 (1.17 times
+   from band 2 to band 3 in the first try). A third cap closes through two series switches, one on each
+   band bit, and conducts only in band 3.
+
+Longer loads curve the delay and cost current
+   Loads of l=0.5 (w=5.4, then w=6.8 for three times the area) made the delay rise 1.87 times over
+   0.49 to 0.84 V at tt, with K_DL growing about 3.5 times across it, and the larger gates raised the
+   line's supply at the 800 MHz lock to 5.25 mA at tt, against 2.47 mA before. The loads are back at the
+   lvt minimum length (w=4.1 l=0.35), where the curve is flattest and the node smallest. The pair is
+   w=4 and the tail w=14 l=0.5.
+
+Swing short at the fast end when hot
+   At ff_hot the stage swing stopped at 1.04 V against the 1.18 V the replica asks for at the fast
+   limit, because vbn reached the top of the replica amplifier's range before the tail carried the
+   load current. The window ratio fell to 1.37 and the ranges of bands 1 and 2 no longer overlapped
+   (-0.2%). The tail is now w=14
+   (w=3.5 in the quarter-size replica), which gives 1.13 V and a window ratio of 1.38 to 1.46.
+
+Line supply over the loop's power budget
+   With the bands on the node, 800 MHz at tt locks in band 1 with 1.33 times the old load, and the line
+   with its replica and converters drew 3.57 mA at the lock against 2.47 mA. The replica bias is now a
+   quarter-size stage (3.53 mA), and the dummy stage a quarter-size stage with full-size input devices
+   and a 5 fF kit cap on each output, which keeps stage 6's load (3.17 mA). With the final band caps
+   the supply is 3.28 mA. That is 1.46 mW
+   above the first line, so the loop's 10.3 mW at tt would become about 11.8 mW against 12, an estimate
+   until the loop bench runs on this line. The 8 stages
+   draw about 0.33 mA each, against the 0.25 mA of the budget, which no smaller node can recover,
+   because the mux and converter inputs, wires and trim caps already make up about half of it.
+
+Window ratio against K_DL spread and swing (open)
+   Over a window in which the delay rises about 1.6 times, K_DL grows 4.7 to 5.4 times at tt, ss and ff
+   (from a quadratic fitted to the seven sweep points) and the smallest swing is 0.68 to 0.76 of the
+   largest, against 2.5 and 0.8. With symmetric loads the swing is vdd less vctrl and the load current
+   falls faster than the swing, so a window narrow enough for both gives only about 1.45 times, which
+   the process spread cannot afford. K_DL at the 800 MHz lock points is 0.90 ns/V at ss, 0.99 ns/V at tt
+   and 1.14 ns/V at ff.
+
+Converter edges in the bench's lock
+   The bench locked ref rise to fb fall, a rising edge of one converter against a falling edge of the
+   other. With equal loads on both outputs the two differ by 6.4 ps at tt and 10.8 ps at ss, which
+   showed as spacing error. The pfd pairs the rising edges of ref and fb, so the bench now sweeps and
+   locks on the fb rise half a period after each ref rise, and the spacing error without mismatch is
+   2.1 ps at tt, 5.7 ps at ss and 2.0 ps at ff.
+
+Stage 6 fast with the quarter-size dummy
+   The quarter-size dummy left stage 6 about 6 ps fast at ss in band 0 and 2 ps at tt in band 1, against
+   the trend of phases 0 to 4, because its outputs carry no band caps. The trim caps on stages 1 to 5
+   went from 3.1 to 2 fF, which leaves phase 5 0.4 ps slow at tt, 2.7 ps fast at ss and 2.1 ps slow at
+   ff.
+
+Phase spacing under mismatch, second attempt (open)
+   With the re-ranged line the 10-seed mismatch run at tt (signoff sim with --samples 10) gives 3.7 to
+   31.5 ps of spacing error, 10 of 20 values over 12 ps (5.3 to 31.5 ps at 600 MHz, 3.7 to 24.4 ps at
+   800 MHz), against 6.5 to 32.4 ps in the first attempt. The errors lie on the rising edges of phases 0
+   to 5 and grow along the line (4.0, 10.3, 12.4, 21.0, 24.7 and 31.5 ps in the worst seed), while the
+   falling edges, which the pfd locks, stay within 7 ps. A current mismatch between the two loads of a
+   stage makes its rising output slower than its falling one, by about that share of the stage delay,
+   and this duty-cycle error adds up stage by stage on the edge the loop does not hold. Halving it
+   needs four times the load area at the same overdrive, which the power budget above does not allow.
+
+Slow limit of band 0 beyond T at ss_cold (open)
+   At ss_cold the lvt loads are starved towards the slow limit, band 0 rises 2.4 times over the window,
+   and its slow limit is 1298 ps, 1.04 T at 800 MHz, where band 0 is kept with vctrl 0.632 V. A drift
+   to the slow limit there would leave the line between T and 2T. ss_cold is not a corner of the
+   locked configuration.
+
+800 MHz near the slow limit of band 1 at ff_hot (open)
+   Hot, the delay curve is flat (window ratio 1.38 to 1.46), band 2 starts at 644 ps and 800 MHz locks
+   in band 1 at 0.8065 V, 0.151 windows from its slow limit. Raising the band 0 to 1 cap to 15.7 fF
+   gave 0.242 windows there, but the band 0 and 1 ranges at ff_hot then no longer overlapped (-3.3%)
+   and the line's supply at tt rose to 3.46 mA, so the 13.5 fF cap stays.
+
+Quarter flag with the sense of lo
+   The quarter comparator's latch was wired as the fast one, so quarter was set with vctrl below its
+   tap, on the fast side, and the band search read it the wrong way round. Its latch is now wired as
+   the slow one, and the window deck measures the quarter threshold on a rising quarter output going up.
+
+Bench run time
+   The sweep takes 4 bands of 7 points at 300 MHz with 4 ns of settling and 2.5 cycles a point, and the
+   lock takes four runs of 10 cycles. One bench run at one corner takes 56 to 64 s of ngspice CPU, and
+   61 s of CPU in all at tt and 600 MHz through run_deck.py.
+
+Line held long in the core (partly open)
+   The core start-up bench held the line 16.5 ps long against T/2 at tt and 800 MHz. About 9 ps of it
+   was the bench's own measure, ref rise to fb fall, which mixes a rising and a falling converter edge,
+   and ref carried one inverter input more than fb inside delay_line. fb now carries the same inverter
+   input, and the bench measures as the pfd compares, the fb rise half a period after each ref rise,
+   and also the wrap interval, phase 11 against the input stage's next rise. What is left is the pfd
+   and pump offset, with a dead band that depends on the side from which the loop arrives. Over the
+   four start cases at 800 MHz (core start-up bench, make core-startup) the line settles long by:
+
+   ======  ==================  ==================
+   corner  pfd error (ps)      wrap interval (ps)
+   ======  ==================  ==================
+   tt      3.3 to 5.4          4.8 to 7.2
+   ss      8.4 to 13.6         11.2 to 16.8
+   ff      1.6 to 2.2          2.3 to 2.9
+   ======  ==================  ==================
+
+   At ss the kit flops of the pfd stretch the overlap of up and dn, and the pump's up and down currents
+   differ by up to 4.7% there (charge_pump_test.sp), so the residual charge is largest. It is carried in
+   the phase spacing budget as an error of the wrap interval of up to 17 ps at ss, which with the
+   mismatch above leaves phase_spacing open at ss as well; the cure is a shorter reset path or a pump
+   matched within 1% at the lock point.
+
+Core start-up at the corners
+   The core start-up bench now takes its band from the corner's own delay-line sweep and runs four
+   cases at 600 and 800 MHz: the fast preset, a start with vctrl at the slow limit of the window
+   (where the line is longest inside it) and starts 50 mV above and below the preset run's lock, the
+   last three without a preset. At tt, ss and ff every case's first pump pulse reduces the error and
+   vctrl ends inside the window. The line settles within 2% of T/2 in every case except the start from
+   the slow limit at ss and 800 MHz, which ends 13.6 ps long, outside the 12.5 ps band, for the offset
+   above. The gain per cycle from the preset runs is 0.08 to 0.17, below the 0.1 to 0.3 of the budget
+   at ss.
+
+Detector flip point
+-------------------
+
+Figures in this section are schematic figures from the block deck (benches/bbpd_test.sp through
+benches/run_deck.py at tt, ss and ff, and with corner headers written the same way for ss_cold, ss at
+-40 C and 1.71 V with resistors and capacitors low, and ff_hot, ff at 105 C and 1.71 V with them high)
+and from the loop bench's detector run (detector_flip in benches/loop.py, 1 ps a cycle) on the same
+headers. Flip points are given as the skew of the
+ckref_p mid-point after the fb mid-point, the block deck's sign, so the loop bench's fb-after-ckref
+figure appears here with its sign changed.
+
+Block deck measured against another point than the loop
+   The block deck took the flip point against the crossing of ckref_p and ckref_n from inv_2 drivers,
+   while the loop bench, its placement and the static phase error use the ckref_p mid-point. The inv_2
+   pair crosses 7 to 19 ps before that mid-point, so the deck read -0.7 ps at tt where the loop's
+   arrangement read +5.7 ps. The deck now drives the replica, the reference pair and ckin through an
+   inv_4 behind 50 ohm as the loop bench does, measures against the ckref_p mid-point, prints the pair's
+   crossing (pair_crossing_ps), bisects over ±40 ps and gives the resolve time 1 ps either side of the
+   flip point. With the earlier detector it reads +8.9 (tt), +14.8 (ss), +3.7 (ff), +13.2 (ss_cold) and
+   +6.6 ps (ff_hot).
+
+Flip point following fb's edge rate
+   fb's 20 to 80% time runs from 39 ps (ff) to 75 ps (ss). It turned the lvt tail on and set how fast
+   the pair integrated, so the sampling point moved by about 0.3 ps for each ps of that time, while the
+   reference reached the pair through a fast inverter. Two first attempts failed:
+
+   - An inverter pair on fb and on each reference input, the clock side three times larger, gave every
+     input the same edge, but the StrongARM's own aperture then put the flip point 44 ps after fb at tt.
+   - fb and ckref_p racing through identical inverter chains into the pair, with the tail clocked by a
+     nand of both, gave about +9 (tt), +16 (ss) and +2 ps (ff), because an inverter's delay grows with the
+     edge time at its input and fb's edge is two to three times slower than the reference's.
+
+   Each reference input now drives the pair through a twentieth of the replica's output stage (nfet
+   0.5 um, pfet 1.2 um) into a cap_mim_m3_1 of 1.97 um by 1.97 um, so the reference edge at the pair
+   follows fb's over process, temperature and the capacitor corner, and the capacitor sets the centre.
+   With the lvt tail the two crossings were still 9.9 ps apart (+2.0 and -7.9 ps), with a regular tail
+   at l=0.15 7.3 ps and at l=0.25 1.9 ps, so the tail is nfet_01v8 w=3 l=0.25. The pair is w=1 so the
+   reference drivers see a small gate. The detector draws 100.1 uA at tt against 79.5 uA before, in the
+   same deck. The replica still matches the output buffer within 5.6 ps before trim at the five corners
+   (output_replica_test.sp: +0.16, +5.6, -2.8, -4.3 and +4.9 ps).
+
+   ==================================  ======  ======  ======  =======  ======
+   figure                              tt      ss      ff      ss_cold  ff_hot
+   ==================================  ======  ======  ======  =======  ======
+   flip point, block deck (ps)         +1.05   -0.74   -0.35   +4.57    +0.82
+   flip point, loop's detector run     -2.51   -4.49   -2.50   +1.48    -2.49
+   resolve 1 ps before the flip (ps)   348     495     247     452      338
+   resolve 1 ps after the flip (ps)    281     420     191     368      279
+   detector current (uA)               100.1   102.5   97.7    85.1     103.9
+   ==================================  ======  ======  ======  =======  ======
+
+   The loop's detector run reads 2.2 to 3.8 ps below the block deck at every corner. Its time step
+   (T/200, a 1 ps step moved it by 0.01 ps), the output buffer on the replica's input and the block
+   deck's toggling ckin were ruled out, and the cause is open. Under `signoff sim`, whose ngspice runs in HSPICE
+   compatibility mode (hsa), the block deck reads the same at tt, ss and ff but +5.74 ps at ss_cold
+   and +0.27 ps at ff_hot, so ss_cold is 0.74 ps outside the ±5 ps budget in that mode (open).
+
+Multi-finger pfet models
+   In a deck of its own, pfet_01v8 at w=6 nf=3 and at w=6.72 nf=4 drew 114 and 149 uA at |vgs| 1.8 V
+   and |vds| 0.9 V at tt, against 904 uA at w=6 nf=1 and 436 uA at w=3.36 nf=2, with an A2 warning
+   from the model. A clock buffer with a w=6 nf=3 pfet gave a 137 ps edge in the detector, yet another
+   deck gave 867 uA for the same instance, so the bin a multi-finger pfet gets cannot be relied on. The
+   detector uses single-finger devices only. The
+   trim drivers xd3ap and xd3bp of output_replica and output_buffer are w=6.72 nf=4 (open).
+
+Model on the re-ranged line
+---------------------------
+
+Figures in this section come from the model bench (signoff sim of the bench model at tt, ss and ff)
+on schematic block fits, with 1 ps rms detector noise and seed 7, unless another run is named.
+
+=====================================  ======  ======  ======
+figure                                 tt      ss      ff
+=====================================  ======  ======  ======
+quarter set towards slow               1       1       1
+window lo, quarter, hi (V)             0.5598  0.5358  0.5878
+                                       0.8118  0.7751  0.8568
+                                       0.8958  0.8550  0.9406
+loop filter preset (V)                 0.5308  0.5042  0.5575
+pump up, down (uA)                     262.6   265.8   258.9
+                                       260.7   262.3   257.5
+capacitance on vctrl (pF)              1.246   1.365   1.136
+offset charge (fC a cycle)             1.536   2.990   0.189
+detector flip, fb after ref (ps)       2.51    5.49    1.51
+beta at 600 MHz                        0.292   0.242   0.359
+beta at 800 MHz                        0.238   0.181   0.275
+lock_time_us                           1.093   0.880   1.000
+relock_ns                              93.3    93.3    106.7
+held_cash_changes                      0       0       0
+sweep_lock_failures                    0       0       0
+sweep_room_v                           0.0624  0.0016  0.0862
+sweep_room_share                       0.186   0.005   0.244
+CPU minutes (fit, whole bench)         3.29    3.21    3.69
+                                       3.59    3.50    4.01
+=====================================  ======  ======  ======
+
+The quarter flag is now set above its threshold at every corner, so the band search reads it as the
+band-trial table does. The least room of the sweep rose from 0.0043 V at tt and 0.0011 V at ff, and at
+ss it stays at 0.0016 V for the reason below. The logic bench and the nominal parameters of the model
+take their values from the tt run of this table.
+
+Beta above the budget at ff and 600 MHz (open)
+   600 MHz at ff locks in band 3, where K_DL gives a gain of 0.359 a cycle against the 0.1 to 0.3 of
+   the loop budget. The loop stays stable, but the core bandwidth reaches 34 MHz.
+
+Fast limit of band 1 at ss (open)
+   At ss, 724.9 MHz keeps band 1 with 1.6 mV (0.005 of the window) to the fast limit. Band 0 settles at
+   0.782 V, 0.23 of the window from its slow limit, which sets quarter, and band 1 is then kept because
+   lo is clear, although vctrl sits on its fast limit. The band-trial table sees room only towards slow.
+   The line itself leaves a gap as well, because at ss the bands are 1.37 to 1.42 times apart while the
+   middle half of a window spans about 1.25 times. Taking the better of the bands at each sweep
+   frequency from the fitted curves gives at least 0.156 of the window at ss (689.7 MHz, band 0), 0.231
+   at tt (703.5 MHz, band 1) and 0.258 at ff, against the quarter that the loop budget asks. A fourth
+   comparator near the fast limit would let a trial that moved for room return to the band before when
+   vctrl settles close to lo. Worked through the fitted curves (lock points, no noise), a threshold 0.15
+   of the window above lo gives at least 0.156 of the window at ss, 0.186 at tt and 0.244 at ff, while a
+   threshold a quarter above lo gives only 0.095 at ss, because it leaves band 1 at 662.8 MHz with 0.235
+   for band 0 with 0.095. The rest needs bands closer together at ss.
+
+Relock after the step on the re-ranged line (met, hazard open)
+   The step case (60 ps at 600 MHz, seed 7) now relocks in 93.3 ns at tt and ss, and over seeds 1 to
+   20 every seed relocks in 93.3 ns with a 7-step shift at both corners, against 14 of 20 late at ss on
+   the first-cut line. The case itself is unchanged. The cure is a chance of geometry, since the new
+   detector flip point and line put the lock point after the step away from the top of a full coin. With
+   the reference moved by eighths of a step over two steps before the cold start (five seeds each, a
+   scratch cocotb module around step_relock), 4 of 80 placements at ss and 6 of 80 at tt relock later
+   than 250 ns (up to 507 ns at ss and 480 ns at tt). Without detector noise none of the 16
+   placements of each corner is late (93.3 to 106.7 ns), so the late cases are the noise-driven extra
+   carry that the earlier entry describes. A logic change would remove the hazard: at the first reversal of
+   single steps, move one unit from the coin into the cash (or back) so that the dither sits on coin 1
+   and 2, after which a carry needs two wrong decisions in a row.
+
+Harmonic standby case on the seven-point sweep
+   The logic bench's standby_exit_harmonic case typed five band 0 delays for the five vctrl points of
+   the earlier nominal line, and with the seven points of the fit the case stopped in a ModelError
+   (failures = 1). The case now keeps the first three delays of band 0 and stretches the rest to 560,
+   700, 1400 and 2000 ps, so that the line passes T at 0.857 V and 3T/2 at 0.894 V inside the window, as
+   before. The logic bench then gives failures = 0.

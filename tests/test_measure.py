@@ -590,3 +590,106 @@ def test_loop_locked_needs_limit():
 def test_loop_locked_bad_input_raises(offsets, window, limit):
     with pytest.raises(MeasureError):
         loop_locked(read_trace(LOOP_TRACE), offsets, *window, max_offset_pp=limit)
+
+
+# ngspice run statistics
+
+RUSAGE = CASES / "rusage_tran.log"
+
+
+def test_run_statistics_reads_the_transient_counts():
+    from vilstrobedll.spice import run_statistics
+    statistics = run_statistics(RUSAGE.read_text())
+    assert statistics["accepted"] == 2134
+    assert statistics["rejected"] == 17
+    assert statistics["iterations"] == 4266
+    assert statistics["seconds"] == pytest.approx(0.00855464)
+    assert statistics["load_seconds"] == pytest.approx(0.002012)
+
+
+def test_run_statistics_takes_the_last_transient():
+    from vilstrobedll.spice import run_statistics
+    text = RUSAGE.read_text()
+    later = text.replace("Accepted timepoints = 2134", "Accepted timepoints = 999")
+    assert run_statistics(text + later)["accepted"] == 999
+    assert run_statistics(later + text)["accepted"] == 2134
+
+
+@pytest.mark.parametrize("line", ["Rejected timepoints = 17", "Transient iterations = 4266"])
+def test_run_statistics_without_a_count_fails(line):
+    from vilstrobedll.spice import SimulationError, run_statistics
+    with pytest.raises(SimulationError):
+        run_statistics(RUSAGE.read_text().replace(line + "\n", ""))
+
+
+def test_run_statistics_with_a_garbled_count_fails():
+    from vilstrobedll.spice import SimulationError, run_statistics
+    with pytest.raises(SimulationError):
+        run_statistics(RUSAGE.read_text().replace("Rejected timepoints = 17", "Rejected timepoints = 1x7"))
+
+
+def test_run_statistics_of_an_empty_log_fails():
+    from vilstrobedll.spice import SimulationError, run_statistics
+    with pytest.raises(SimulationError):
+        run_statistics("")
+
+
+# ngspice log checks
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (3.2e-10->3.118296091e-10) in Icarus Shim VPI!",
+    "XSPICE time is behind vtime:",
+    "WARNING: client simulator requested output in the past: 1e-09 < 2e-09",
+    "WARNING: output scheduled with impossible delay (-1e-12) at 1e-09/2e-09.",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21",
+    "tran simulation(s) aborted",
+])
+def test_log_problem_flags_a_broken_run(line):
+    from vilstrobedll.spice import log_problem
+    assert log_problem(f"Circuit: loop bench\n{line}\nTotal analysis time (seconds) = 1\n") is not None
+
+
+@pytest.mark.parametrize("message", ["pause requested", "Too many iterations without convergence"])
+def test_log_problem_passes_a_transient_ended_by_stop_when(message):
+    from vilstrobedll.spice import log_problem
+    text = (f"adac#branch_1_38   0\n\n1 : condition met: stop  when v(relock_shown) > 0.9\n"
+            f"doAnalyses: {message}\n\ntran simulation interrupted\nTotal elapsed time (seconds) = 776.300\n")
+    assert log_problem(text) is None
+    assert log_problem(text + "doAnalyses: TRAN:  Timestep too small\n") is not None
+
+
+def test_log_problem_flags_a_failure_without_a_stop_condition():
+    from vilstrobedll.spice import log_problem
+    text = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    assert log_problem(text) is not None
+
+
+# loop run record
+
+def loop_record():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_record", Path(__file__).parents[1] / "benches" / "loop_record.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+FINISHED = "fin_mhz = 800\nlocked = 1\nstatic_phase_error_ps = 6.4843\nrelock_ns = 95.5520\ncpu_minutes_total = 15.2\n"
+
+
+def test_record_reads_a_finished_run():
+    record = loop_record()
+    assert record.failure(FINISHED) is None
+    assert record.values(FINISHED)["static_phase_error_ps"] == "6.4843"
+
+
+def test_record_keeps_the_error_of_a_failed_run():
+    record = loop_record()
+    text = "fin_mhz = 600\nloop bench failed: ngspice reported 'Error: time reversal' on loop.sp\n"
+    assert record.failure(text) == "loop bench failed: ngspice reported 'Error: time reversal' on loop.sp"
+
+
+def test_record_marks_a_run_cut_short():
+    record = loop_record()
+    assert record.failure(FINISHED.replace("cpu_minutes_total = 15.2\n", "")) is not None
+    assert record.failure("") is not None

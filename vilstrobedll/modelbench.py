@@ -125,14 +125,16 @@ async def frequency_sweep(dut, parameters, seed=SEED):
 
 
 async def carry_step(dut, parameters, band, vctrl, seed=SEED):
-    """The loop bench's step at 800 MHz without detector noise, from cash 126, coin 0 on the carry.
+    """The loop bench's step at the fitted input frequency without detector noise, from cash 126, coin 0 on
+    the carry.
 
     The band and vctrl come preset, the step is applied 128 input cycles after run mode and the run
     lasts 320 cycles. Returns (time s, position, cash) records and the step time, placed at input
     cycle 129 as in the loop bench.
     """
+    fin_hz = parameters.fin_hz
     loop = model.Loop(parameters, seed)
-    loop.fin_hz = HELD_HZ
+    loop.fin_hz = fin_hz
     loop.noise_rms = 0.0
     bench = closed_loop.ClosedLoop(dut, loop)
     await bench.start()
@@ -140,14 +142,14 @@ async def carry_step(dut, parameters, band, vctrl, seed=SEED):
     loop.vctrl = vctrl
     await load_carry(bench, band)
     start = bench.time
-    step_time = start + CARRY_STEP_CYCLE / HELD_HZ
+    step_time = start + CARRY_STEP_CYCLE / fin_hz
     periods = CARRY_CYCLES // model.CYCLES_PER_UPDATE
     for k in range(periods):
         if k == CARRY_STEP_CYCLE // model.CYCLES_PER_UPDATE:
             loop.reference_delay += STEP
         await bench.period()
     # the loop bench steps its reference at input cycle 129 of its own time, so the trace is moved to match
-    shift = (CARRY_STEP_CYCLE + 1) / HELD_HZ - (step_time - start)
+    shift = (CARRY_STEP_CYCLE + 1) / fin_hz - (step_time - start)
     records = [(r.time - start + shift, r.position, r.cash) for r in bench.trace if r.time >= start]
     return records, step_time - start + shift
 

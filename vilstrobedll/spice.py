@@ -52,6 +52,31 @@ def bench_corner(bench, *files):
     return corner
 
 
+LOG_PROBLEMS = (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"no such vector",
+                r"doAnalyses: (?!pause requested)", r"measure .* failed", r"could not find",
+                r"time is behind vtime", r"output in the past", r"impossible delay", r"event is in the past")
+
+
+# a transient ended by `stop when`: with XSPICE in the circuit, ngspice 45 reports the pause as
+# 'Too many iterations without convergence' rather than 'pause requested'
+STOP_BLOCK = re.compile(r"^\s*\d+ : condition met: stop\s+when .*\n(?:doAnalyses: .*\n)?\s*\n?"
+                        r"tran simulation interrupted\s*$", re.MULTILINE)
+
+
+def log_problem(text):
+    """The first line fragment of an ngspice log that makes its results worthless, or None.
+
+    A transient ended by `stop when` is not a problem; the d_cosim warnings are, because they mean the
+    logic and the analog side no longer share one time.
+    """
+    text = STOP_BLOCK.sub("", text)
+    for pattern in LOG_PROBLEMS:
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if match:
+            return match.group(0).strip()
+    return None
+
+
 def run(deck_text, folder, name):
     """Write a deck into its own folder, run ngspice in batch mode and return the log."""
     folder = Path(folder)
@@ -64,11 +89,9 @@ def run(deck_text, folder, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"no such vector",
-                    r"doAnalyses: ", r"measure .* failed", r"could not find"):
-        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if match:
-            raise SimulationError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
+    problem = log_problem(text)
+    if problem:
+        raise SimulationError(f"ngspice reported '{problem}' on {deck}; see {log}")
     return text
 
 
@@ -81,3 +104,23 @@ def measured(log, name):
     if value != value:
         raise SimulationError(f"measure {name} is not a number")
     return value
+
+
+STATISTICS = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+              "iterations": "Transient iterations", "seconds": "Transient analysis time",
+              "load_seconds": "Transient load time"}
+
+
+def run_statistics(log):
+    """Time points, iterations and seconds of the last transient, from the `rusage all` that follows it in a log."""
+    values = {}
+    for key, label in STATISTICS.items():
+        found = re.findall(rf"^{re.escape(label)}(?: \(seconds\))? = (\S+)\s*$", log, re.MULTILINE)
+        if not found:
+            raise SimulationError(f"no '{label}' line in the log; was rusage run after the transient?")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise SimulationError(f"'{label}' is not a number: {found[-1]!r}") from None
+        values[key] = value if key.endswith("seconds") else int(value)
+    return values

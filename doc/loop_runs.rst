@@ -1,0 +1,306 @@
+Loop runs
+=========
+
+Every section below is one run of the loop bench (benches/loop.py) on schematic netlists, with every
+analog block as transistors and the logic co-simulated in d_cosim. ``make loop`` and ``make loop-corners``
+append a section for each run through benches/loop_record.py, which writes this file, so it is not
+edited by hand. A run whose bench failed is recorded with the error it printed. The commit is the one
+the work tree stood on, and the number of changed files counts the files under circuits, rtl, benches
+and vilstrobedll that differed from it or were not in it yet.
+
+tt, 600 MHz, ended at relock (at most 320 cycles), 2026-12-21 01:21 UTC
+-----------------------------------------------------------------------
+
+Commit 25c8bc4b6d with 27 changed files in the work tree, run folder build/work/loop/rec_600/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  6.4156 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.8543 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       6 steps
+expected code shift                                   6.912 steps
+relocked                                              1
+relock time after the step                            87.2200 ns
+cycles simulated                                      236.4
+supply power, locked                                  11.3384 mW
+band preset                                           2
+vctrl preset                                          0.7373 V
+core gain per cycle                                   0.2778
+step from 127 to 128                                  9.6234 ps
+detector flip point                                   -5.7268 ps
+loop run, accepted time points                        37859
+loop run, rejected time points                        7479
+CPU minutes, fit                                      0.960 min
+CPU minutes, held-code runs                           3.477 min
+CPU minutes, detector runs                            0.561 min
+CPU minutes, loop run                                 11.843 min
+CPU minutes, whole bench                              16.841 min
+====================================================  ===========
+
+tt, 700 MHz, ended at relock (at most 320 cycles), 2026-12-21 01:21 UTC
+-----------------------------------------------------------------------
+
+Commit 25c8bc4b6d with 27 changed files in the work tree, run folder build/work/loop/rec_700/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  6.2029 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.1853 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   8.064 steps
+relocked                                              1
+relock time after the step                            97.6973 ns
+cycles simulated                                      252.4
+supply power, locked                                  10.6430 mW
+band preset                                           1
+vctrl preset                                          0.8241 V
+core gain per cycle                                   0.2819
+step from 127 to 128                                  9.2481 ps
+detector flip point                                   -5.7215 ps
+loop run, accepted time points                        37984
+loop run, rejected time points                        6372
+CPU minutes, fit                                      0.942 min
+CPU minutes, held-code runs                           3.214 min
+CPU minutes, detector runs                            0.522 min
+CPU minutes, loop run                                 11.635 min
+CPU minutes, whole bench                              16.313 min
+====================================================  ===========
+
+tt, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 01:21 UTC
+-----------------------------------------------------------------------
+
+Commit 25c8bc4b6d with 27 changed files in the work tree, run folder build/work/loop/rec_800/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  5.6540 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.4635 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5560 ns
+cycles simulated                                      260.5
+supply power, locked                                  11.8014 mW
+band preset                                           1
+vctrl preset                                          0.7504 V
+core gain per cycle                                   0.2072
+step from 127 to 128                                  8.3968 ps
+detector flip point                                   -5.7134 ps
+loop run, accepted time points                        37733
+loop run, rejected time points                        5408
+CPU minutes, fit                                      0.940 min
+CPU minutes, held-code runs                           3.030 min
+CPU minutes, detector runs                            0.509 min
+CPU minutes, loop run                                 11.323 min
+CPU minutes, whole bench                              15.802 min
+====================================================  ===========
+
+ff, 800 MHz, 320 cycles, 2026-12-21 01:41 UTC
+---------------------------------------------
+
+Commit a17056074f with 22 changed files in the work tree, run folder build/work/loop/corners/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.3843 ps
+deterministic jitter, peak to peak, cycles 32 to 127  12.2927 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            80.4450 ns
+cycles simulated                                      320.0
+supply power, locked                                  14.3960 mW
+band preset                                           2
+vctrl preset                                          0.8519 V
+core gain per cycle                                   0.2597
+step from 127 to 128                                  6.1832 ps
+detector flip point                                   -1.7470 ps
+loop run, accepted time points                        50683
+loop run, rejected time points                        10916
+CPU minutes, fit                                      1.251 min
+CPU minutes, held-code runs                           3.223 min
+CPU minutes, detector runs                            0.478 min
+CPU minutes, loop run                                 18.085 min
+CPU minutes, whole bench                              23.038 min
+====================================================  ===========
+
+ss, 800 MHz, 320 cycles, 2026-12-21 01:41 UTC
+---------------------------------------------
+
+Commit a17056074f with 22 changed files in the work tree, run folder build/work/loop/corners/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  15.3150 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.8834 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.7190 ns
+cycles simulated                                      320.0
+supply power, locked                                  9.4300 mW
+band preset                                           0
+vctrl preset                                          0.7085 V
+core gain per cycle                                   0.1731
+step from 127 to 128                                  9.2882 ps
+detector flip point                                   -9.7053 ps
+loop run, accepted time points                        42598
+loop run, rejected time points                        3753
+CPU minutes, fit                                      1.028 min
+CPU minutes, held-code runs                           2.392 min
+CPU minutes, detector runs                            0.449 min
+CPU minutes, loop run                                 13.432 min
+CPU minutes, whole bench                              17.300 min
+====================================================  ===========
+
+tt, 800 MHz, 320 cycles, 2026-12-21 01:41 UTC
+---------------------------------------------
+
+Commit a17056074f with 22 changed files in the work tree, run folder build/work/loop/corners/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  5.6447 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.4739 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5560 ns
+cycles simulated                                      320.0
+supply power, locked                                  11.8013 mW
+band preset                                           1
+vctrl preset                                          0.7502 V
+core gain per cycle                                   0.2070
+step from 127 to 128                                  8.3530 ps
+detector flip point                                   -5.7134 ps
+loop run, accepted time points                        46348
+loop run, rejected time points                        6680
+CPU minutes, fit                                      1.051 min
+CPU minutes, held-code runs                           2.657 min
+CPU minutes, detector runs                            0.439 min
+CPU minutes, loop run                                 15.288 min
+CPU minutes, whole bench                              19.435 min
+====================================================  ===========
+
+tt, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 02:10 UTC
+-----------------------------------------------------------------------
+
+Commit 6bdf010428 with 11 changed files in the work tree, run folder build/work/loop/final_tt/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.9825 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.9167 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5540 ns
+cycles simulated                                      260.5
+supply power, locked                                  11.8380 mW
+band preset                                           1
+vctrl preset                                          0.7502 V
+core gain per cycle                                   0.2070
+step from 127 to 128                                  8.3891 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        37513
+loop run, rejected time points                        4992
+CPU minutes, fit                                      1.096 min
+CPU minutes, held-code runs                           2.644 min
+CPU minutes, detector runs                            0.497 min
+CPU minutes, loop run                                 11.997 min
+CPU minutes, whole bench                              16.234 min
+====================================================  ===========
+
+ss, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 02:10 UTC
+-----------------------------------------------------------------------
+
+Commit 6bdf010428 with 11 changed files in the work tree, run folder build/work/loop/final_ss/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  0.0359 ps
+deterministic jitter, peak to peak, cycles 32 to 127  12.0878 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.7190 ns
+cycles simulated                                      260.6
+supply power, locked                                  9.4723 mW
+band preset                                           0
+vctrl preset                                          0.7085 V
+core gain per cycle                                   0.1731
+step from 127 to 128                                  9.2204 ps
+detector flip point                                   5.4936 ps
+loop run, accepted time points                        34980
+loop run, rejected time points                        3746
+CPU minutes, fit                                      1.063 min
+CPU minutes, held-code runs                           2.408 min
+CPU minutes, detector runs                            0.466 min
+CPU minutes, loop run                                 10.791 min
+CPU minutes, whole bench                              14.728 min
+====================================================  ===========
+
+ff, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 02:10 UTC
+-----------------------------------------------------------------------
+
+Commit 6bdf010428 with 11 changed files in the work tree, run folder build/work/loop/final_ff/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  6.1052 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.9036 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            80.4440 ns
+cycles simulated                                      248.4
+supply power, locked                                  14.4242 mW
+band preset                                           2
+vctrl preset                                          0.8519 V
+core gain per cycle                                   0.2597
+step from 127 to 128                                  6.2561 ps
+detector flip point                                   1.5051 ps
+loop run, accepted time points                        39397
+loop run, rejected time points                        8243
+CPU minutes, fit                                      1.335 min
+CPU minutes, held-code runs                           3.339 min
+CPU minutes, detector runs                            0.545 min
+CPU minutes, loop run                                 13.575 min
+CPU minutes, whole bench                              18.795 min
+====================================================  ===========
