@@ -17,7 +17,8 @@ UPDATE_PHASE = 0.9
 THERMOMETER_LAG = 0.5
 CODE_EDGE = 50e-12
 SOURCE_START = 200e-12
-STEPS_PER_CYCLE = 312
+# the step is fixed in time, because T/200 moved the first step by 0.5 ps at 600 MHz
+MAX_STEP = 5.5e-12
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "interpolator_positions.sp"
 
@@ -105,7 +106,7 @@ def code_sources(vdd, period):
 def analysis(period, output):
     stop = update_time(POSITIONS, period)
     begin = update_time(0, period)
-    step = period / STEPS_PER_CYCLE
+    step = MAX_STEP
     return f"tran {step:.4e} {stop:.6e} {begin:.6e} {step:.4e}\nwrdata {output} v(out)"
 
 
@@ -139,7 +140,7 @@ def main():
     deck_path.write_text(deck)
 
     print(f"corner {corner}, fin {fin_mhz:g} MHz, vdd {vdd:g} V")
-    print("phases from the bench generator, not the delay line: six pulse pairs through kit inverters into CML stages of 0.7 V swing")
+    print("phases from the bench generator, not the delay line: six square-wave pairs through kit inverters into CML stages of 0.7 V swing")
     started = time.time()
     log = run_dir / "interpolator.log"
     with open(log, "w") as stream:

@@ -10,6 +10,10 @@ interpolator positions
 .param itail=200u
 .param rload=3.5k
 .param cload={period/10/rload - 8f}
+* the clocks are square waves with tanh edges of the same 10-90% time as a 30 ps ramp, held low
+* until their first edge. A pulse source puts four breakpoints a cycle into the run, which cost a
+* quarter of the time steps.
+.param sharpness={2.1972*period/(5.0265*edge)}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -19,8 +23,12 @@ ibias vdd nbias 50u
 xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * phase generator
-vclockp0 clockp0 0 pulse(0 {vdd} {start+0*period/12} {edge} {edge} {period/2-edge} {period})
-vclockn0 clockn0 0 pulse({vdd} 0 {start+0*period/12} {edge} {edge} {period/2-edge} {period})
+* the edge times are parameters, because a sum of parameters inside braces in a B-source
+* expression came out wrong
+.param middle0={start+0*period/12+edge/2}
+.param hold0={middle0-period/4}
+bclockp0 clockp0 0 v={vdd/2}+{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold0})-{middle0})))
+bclockn0 clockn0 0 v={vdd/2}-{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold0})-{middle0})))
 xdrivep0 clockp0 vss vss vdd vdd drivep0 sky130_fd_sc_hd__inv_2
 xdriven0 clockn0 vss vss vdd vdd driven0 sky130_fd_sc_hd__inv_2
 xpairp0 ph0 drivep0 gen0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,8 +39,10 @@ rloadn0 vdd ph6 {rload}
 cloadp0 ph0 0 {cload}
 cloadn0 ph6 0 {cload}
 
-vclockp1 clockp1 0 pulse(0 {vdd} {start+1*period/12} {edge} {edge} {period/2-edge} {period})
-vclockn1 clockn1 0 pulse({vdd} 0 {start+1*period/12} {edge} {edge} {period/2-edge} {period})
+.param middle1={start+1*period/12+edge/2}
+.param hold1={middle1-period/4}
+bclockp1 clockp1 0 v={vdd/2}+{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold1})-{middle1})))
+bclockn1 clockn1 0 v={vdd/2}-{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold1})-{middle1})))
 xdrivep1 clockp1 vss vss vdd vdd drivep1 sky130_fd_sc_hd__inv_2
 xdriven1 clockn1 vss vss vdd vdd driven1 sky130_fd_sc_hd__inv_2
 xpairp1 ph1 drivep1 gen1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,8 +53,10 @@ rloadn1 vdd ph7 {rload}
 cloadp1 ph1 0 {cload}
 cloadn1 ph7 0 {cload}
 
-vclockp2 clockp2 0 pulse(0 {vdd} {start+2*period/12} {edge} {edge} {period/2-edge} {period})
-vclockn2 clockn2 0 pulse({vdd} 0 {start+2*period/12} {edge} {edge} {period/2-edge} {period})
+.param middle2={start+2*period/12+edge/2}
+.param hold2={middle2-period/4}
+bclockp2 clockp2 0 v={vdd/2}+{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold2})-{middle2})))
+bclockn2 clockn2 0 v={vdd/2}-{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold2})-{middle2})))
 xdrivep2 clockp2 vss vss vdd vdd drivep2 sky130_fd_sc_hd__inv_2
 xdriven2 clockn2 vss vss vdd vdd driven2 sky130_fd_sc_hd__inv_2
 xpairp2 ph2 drivep2 gen2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,8 +67,10 @@ rloadn2 vdd ph8 {rload}
 cloadp2 ph2 0 {cload}
 cloadn2 ph8 0 {cload}
 
-vclockp3 clockp3 0 pulse(0 {vdd} {start+3*period/12} {edge} {edge} {period/2-edge} {period})
-vclockn3 clockn3 0 pulse({vdd} 0 {start+3*period/12} {edge} {edge} {period/2-edge} {period})
+.param middle3={start+3*period/12+edge/2}
+.param hold3={middle3-period/4}
+bclockp3 clockp3 0 v={vdd/2}+{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold3})-{middle3})))
+bclockn3 clockn3 0 v={vdd/2}-{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold3})-{middle3})))
 xdrivep3 clockp3 vss vss vdd vdd drivep3 sky130_fd_sc_hd__inv_2
 xdriven3 clockn3 vss vss vdd vdd driven3 sky130_fd_sc_hd__inv_2
 xpairp3 ph3 drivep3 gen3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,8 +81,10 @@ rloadn3 vdd ph9 {rload}
 cloadp3 ph3 0 {cload}
 cloadn3 ph9 0 {cload}
 
-vclockp4 clockp4 0 pulse(0 {vdd} {start+4*period/12} {edge} {edge} {period/2-edge} {period})
-vclockn4 clockn4 0 pulse({vdd} 0 {start+4*period/12} {edge} {edge} {period/2-edge} {period})
+.param middle4={start+4*period/12+edge/2}
+.param hold4={middle4-period/4}
+bclockp4 clockp4 0 v={vdd/2}+{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold4})-{middle4})))
+bclockn4 clockn4 0 v={vdd/2}-{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold4})-{middle4})))
 xdrivep4 clockp4 vss vss vdd vdd drivep4 sky130_fd_sc_hd__inv_2
 xdriven4 clockn4 vss vss vdd vdd driven4 sky130_fd_sc_hd__inv_2
 xpairp4 ph4 drivep4 gen4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,8 +95,10 @@ rloadn4 vdd ph10 {rload}
 cloadp4 ph4 0 {cload}
 cloadn4 ph10 0 {cload}
 
-vclockp5 clockp5 0 pulse(0 {vdd} {start+5*period/12} {edge} {edge} {period/2-edge} {period})
-vclockn5 clockn5 0 pulse({vdd} 0 {start+5*period/12} {edge} {edge} {period/2-edge} {period})
+.param middle5={start+5*period/12+edge/2}
+.param hold5={middle5-period/4}
+bclockp5 clockp5 0 v={vdd/2}+{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold5})-{middle5})))
+bclockn5 clockn5 0 v={vdd/2}-{vdd/2}*tanh({sharpness}*sin({6.2831853/period}*(max(time,{hold5})-{middle5})))
 xdrivep5 clockp5 vss vss vdd vdd drivep5 sky130_fd_sc_hd__inv_2
 xdriven5 clockn5 vss vss vdd vdd driven5 sky130_fd_sc_hd__inv_2
 xpairp5 ph5 drivep5 gen5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

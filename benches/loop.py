@@ -23,7 +23,7 @@ STEP_PS = 60.0
 START_CASH, START_COIN = 126, 0
 HOLD_CYCLES = 32
 HOLD_WINDOW = 8
-SETTLE_RECORDS = 16
+SETTLE_RECORDS = 8
 
 LOGIC_OUTPUTS = ([f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
                  + [f"therm{k}" for k in range(16)] + ["band0", "band1", "preset", "pfd_en"]
@@ -430,21 +430,25 @@ def main():
     clock.lap("loop")
     report(corner, waves, trace, period, with_power=not args.behavioural)
     if not args.behavioural:
-        compare_with_model(corner, fin, fit, trace)
+        compare_with_model(corner, fin, fit, trace, window=SETTLE_RECORDS if stop_early else 16)
         clock.lap("model")
     clock.total()
 
 
-def compare_with_model(corner, fin, core, trace):
-    """The model, fitted to this corner's block runs, on the same step from the same preset."""
+def compare_with_model(corner, fin, core, trace, window):
+    """The model, fitted to this corner's block runs, on the same step from the same preset.
+
+    A run ended at relock holds only SETTLE_RECORDS records after it, so its code shift is taken
+    from means over that many records, an even count that averages a one-step dither exactly.
+    """
     from vilstrobedll import fit, model, modelbench
     parameters = fit.fit(corner, fin * 1e6, corner.folder / "model_fit")
     records, step_time = modelbench.carry_step_trace(parameters, corner.folder / "model_step", core["band"],
                                                      core["vctrl"])
-    model_relock, model_shift = model.relock_and_shift(records, step_time)
+    model_relock, model_shift = model.relock_and_shift(records, step_time, window=window)
     print(f"model_relock_ns = {model_relock * 1e9:.4f}")
     print(f"model_code_shift_steps = {model_shift:.4f}")
-    print(f"model_error_pct = {model.model_error_pct(records, trace, step_time):.2f}")
+    print(f"model_error_pct = {model.model_error_pct(records, trace, step_time, window=window):.2f}")
 
 
 def report(corner, waves, trace, period, with_power=True):

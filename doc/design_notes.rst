@@ -601,3 +601,36 @@ Harmonic standby case on the seven-point sweep
    (failures = 1). The case now keeps the first three delays of band 0 and stretches the rest to 560,
    700, 1400 and 2000 ps, so that the line passes T at 0.857 V and 3T/2 at 0.894 V inside the window, as
    before. The logic bench then gives failures = 0.
+
+Crossing runs
+-------------
+
+The entries below come from the crossing runs of benches/crossings.py, recorded in doc/crossing_runs.rst
+(schematic, without mismatch). The other blocks met their targets at both crossings, and the loop
+filter has no numeric target.
+
+Converter output stuck at ss_cold (open)
+   At ss_cold (ss, -40 °C, 1.71 V, resistors and capacitors low) cml_to_cmos never switches in the
+   interpolator bench, so the run finds no output edge. A short run of the same deck shows mixp and mixn
+   swinging from 1.35 to 1.71 V but the mirror amplifier's output aout only from 0.34 to 0.95 V, so ainv
+   stays between 1.33 and 1.72 V and out stays at 0 V. The headroom of the mirror amplifier at ss and
+   -40 °C has to grow. The delay-line bench, whose ref and fb also pass through converters, still locks
+   there.
+
+Line longer than the period in band 0 at ss_cold (open)
+   At ss_cold band 0 is 1298 ps long at the slow limit of the window, past the 1250 ps period at
+   800 MHz (slow_limit_share 1.039), which is the case where the PFD can pump towards a false lock at
+   3T/2. The core start-up run from the slow limit at 800 MHz meets a reference edge with no fb edge
+   within a period and stops, while the run from the fast preset settles in 27.2 ns with β 0.101.
+   Across band 0's window the line gain varies by 176 to 1 and the swing falls to 61%, and K_DL at lock
+   is 1.42 ns/V at 800 MHz and 2.72 ns/V at 600 MHz against 0.4 to 1.2 ns/V.
+
+Lock room and core gain at ff_hot (open)
+   At ff_hot the lock point lies 0.151 of the window from a limit at 800 MHz and 0.219 at 600 MHz,
+   against a quarter. The swing share is 0.785 and K_DL varies by 2.98 to 1 across a band, and the core
+   gain per cycle from the fast preset at 800 MHz is 0.080 against 0.1 to 0.3.
+
+Detector offset at ss_cold (open)
+   The flip point is +5.74 ps at ss_cold against ±5 ps, so +1 ps and +5 ps of skew give the wrong
+   decision there. At ff_hot it is +0.27 ps and every decision is right. At tt it is +1.05 ps, so the
+   +1 ps case is also decided wrongly, which misses the 1 ps resolution at tt as well.

@@ -247,6 +247,17 @@ def test_a_relock_twice_as_slow_gives_100_percent():
     assert model.model_error_pct(fast, slow, 160e-9) == pytest.approx(50.0)
 
 
+def test_eight_record_means_on_a_trace_ended_after_relock():
+    # the CI loop run ends eight records after relock: 16 records from the step on
+    first = step_trace(4, 9, phase=0, length=32)
+    second = step_trace(4, 9, phase=1, length=32)
+    assert model.model_error_pct(first, second, 160e-9, window=8) == pytest.approx(0.0, abs=1e-9)
+    slow = step_trace(8, 9, length=40)
+    assert model.model_error_pct(slow, first, 160e-9, window=8) == pytest.approx(100.0)
+    with pytest.raises(ModelError):
+        model.model_error_pct(first, second, 160e-9)
+
+
 def test_a_smaller_code_shift_shows():
     assert model.model_error_pct(step_trace(4, 6), step_trace(4, 9), 160e-9) >= 33.0
 

@@ -356,14 +356,15 @@ def relock_and_shift(trace, step_time, window=16, coin_span=3, hold=8):
     return float(time[first] - step_time), shift
 
 
-def model_error_pct(model_trace, transistor_trace, step_time):
+def model_error_pct(model_trace, transistor_trace, step_time, window=16):
     """The larger of the relative differences in relock time and in code shift, in percent.
 
     Each trace is the structured array of measure.read_trace (time in ps) or a sequence of
-    (time s, position, cash) records; step_time is in seconds.
+    (time s, position, cash) records; step_time is in seconds. window is the number of records in
+    each mean of the code shift.
     """
-    model_relock, model_shift = relock_and_shift(model_trace, step_time)
-    transistor_relock, transistor_shift = relock_and_shift(transistor_trace, step_time)
+    model_relock, model_shift = relock_and_shift(model_trace, step_time, window=window)
+    transistor_relock, transistor_shift = relock_and_shift(transistor_trace, step_time, window=window)
     if transistor_relock <= 0 or transistor_shift == 0:
         raise ModelError("the transistor trace shows no relock to compare with")
     relock_error = abs(model_relock - transistor_relock) / transistor_relock
