@@ -445,10 +445,16 @@ def compare_with_model(corner, fin, core, trace, window):
     parameters = fit.fit(corner, fin * 1e6, corner.folder / "model_fit")
     records, step_time = modelbench.carry_step_trace(parameters, corner.folder / "model_step", core["band"],
                                                      core["vctrl"])
-    model_relock, model_shift = model.relock_and_shift(records, step_time, window=window)
+    try:
+        model_relock, model_shift = model.relock_and_shift(records, step_time, window=window)
+        error = model.model_error_pct(records, trace, step_time, window=window)
+    except ModelError as problem:
+        # the other figures stand, and the missing model_error_pct fails its row
+        print(f"no model comparison: {problem}", file=sys.stderr)
+        return
     print(f"model_relock_ns = {model_relock * 1e9:.4f}")
     print(f"model_code_shift_steps = {model_shift:.4f}")
-    print(f"model_error_pct = {model.model_error_pct(records, trace, step_time, window=window):.2f}")
+    print(f"model_error_pct = {error:.2f}")
 
 
 def report(corner, waves, trace, period, with_power=True):

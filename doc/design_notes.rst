@@ -521,8 +521,8 @@ Flip point following fb's edge rate
    and +0.27 ps at ff_hot, so ss_cold is 0.74 ps outside the ±5 ps budget in that mode (open).
 
 Multi-finger pfet models
-   In a deck of its own, pfet_01v8 at w=6 nf=3 and at w=6.72 nf=4 drew 114 and 149 uA at |vgs| 1.8 V
-   and |vds| 0.9 V at tt, against 904 uA at w=6 nf=1 and 436 uA at w=3.36 nf=2, with an A2 warning
+   In a deck of its own, pfet_01v8 at w=6 nf=3 and at w=6.72 nf=4 drew 114 and 149 uA at vgs of -1.8 V
+   and vds of -0.9 V at tt, against 904 uA at w=6 nf=1 and 436 uA at w=3.36 nf=2, with an A2 warning
    from the model. A clock buffer with a w=6 nf=3 pfet gave a 137 ps edge in the detector, yet another
    deck gave 867 uA for the same instance, so the bin a multi-finger pfet gets cannot be relied on. The
    detector uses single-finger devices only. The
@@ -634,3 +634,97 @@ Detector offset at ss_cold (open)
    The flip point is +5.74 ps at ss_cold against ±5 ps, so +1 ps and +5 ps of skew give the wrong
    decision there. At ff_hot it is +0.27 ps and every decision is right. At tt it is +1.05 ps, so the
    +1 ps case is also decided wrongly, which misses the 1 ps resolution at tt as well.
+
+Converter
+---------
+
+Figures in this section are schematic, without mismatch. The interpolator and delay-line figures come
+from benches/interpolator.py and benches/delay_line.py run through benches/run_deck.py at 800 MHz
+unless 600 MHz is named. Duty, delay and supply current come from two scratch decks. The first is the
+interpolator deck cut to its first 14 cycles at position 0, with the converter on its own supply
+(delay from the mixp and mixn crossing to out at vdd/2). The second drives cml_to_cmos alone from two
+square waves through a 1 kohm RC filter (150 ps for a mixer-like drive, 60 ps for a line-like drive),
+centred half a swing below vdd and loaded by two kit inv_1.
+
+Mirror amplifier bias below the inverter threshold at ss_cold
+   The tails have their gates at vdd, so their current grows with the input common mode. At ss_cold
+   the mixer outputs sit high (1.35 to 1.71 V) and the 2 um pfet mirror diodes need a large source-gate
+   voltage to carry that current, so aout idles low and moves only from 0.34 to 0.95 V, below the
+   restoring inverter's threshold. out never switches. ff was close to the same failure, because the
+   mixer swings from 1.48 to 1.89 V there and the converter took 344 ps against 235 ps at tt. The mirror
+   pfets are now 4 um wide, which lowers the diode voltage and lets aout rise well past the threshold.
+   The wider mirror makes aout rise faster than it falls, which moved the duty to 52% at ss, so the
+   restoring inverters' pfets went from 2 to 2.5 um. The input pairs and tails are unchanged, so the
+   load on the line phases and on the mixer, and the dummy converter gates in delay_line, still match.
+
+   Each attempt was run on the mixer-like scratch deck. A swing of 0.3 V is below what any corner's
+   mixer gives (0.36 V at ss_cold) and was used as the margin case.
+
+   ======================================  ======================  ==============================  ==============
+   attempt                                 ss_cold, 0.36 V swing   0.3 V swing, ss_cold and ff     duty
+   ======================================  ======================  ==============================  ==============
+   as before (mirror 2 um, inverter 2 um)  no switching            no switching at either          0.485 to 0.515
+   tails l=1 instead of 0.5                448 and 456 ps, 256 uA  not run                         0.506 to 0.519
+   mirror 3 um                             not run                 no switching at ss_cold         0.494 to 0.520
+   mirror 3.5 um                           not run                 543 and 534 ps, 297 and 298 ps  0.493 to 0.521
+   mirror 4 um                             337 and 352 ps, 375 uA  465 and 470 ps, 255 and 261 ps  0.504 to 0.523
+   mirror 3.5 um, inverter pfets 2.5 um    not run                 540 and 511 ps, 289 and 281 ps  0.477 to 0.514
+   mirror 4 um, inverter pfets 2.5 um      304 and 305 ps, 369 uA  470 and 456 ps, 251 and 249 ps  0.489 to 0.517
+   ======================================  ======================  ==============================  ==============
+
+   The delays are rise and fall, and the duty covers every case run on that attempt, at up to five
+   corners. The last row is kept, and its ss_cold figures at 0.36 V are from the cut interpolator deck.
+   Longer tails also work, at about a quarter less current, but the line-like edges at tt are 15 to 22%
+   slower (161 and 184 ps against 140 and 151 ps). The 3.5 um mirror with 2.5 um inverter pfets was also
+   run in the interpolator bench at ff, giving 0.452 and -0.265 LSB at 800 MHz and 0.596 and -0.372 LSB
+   at 600 MHz, both worse than the kept version.
+
+   In the cut interpolator deck at position 0:
+
+   =======  ===============  =====================  ===================  ======================  ====================
+   corner   mixer outputs    duty before, after     rise delay (ps)      fall delay (ps)         converter (uA)
+   =======  ===============  =====================  ===================  ======================  ====================
+   tt       1.35 to 1.79 V   0.503, 0.509           235, 184             236, 194                384, 388
+   ss       1.22 to 1.69 V   0.511, 0.516           239, 231             250, 248                250, 257
+   ff       1.48 to 1.89 V   0.489, 0.505           344, 166             329, 170                641, 604
+   ss_cold  1.35 to 1.71 V   none, 0.503            none, 304            none, 305               344, 369
+   ff_hot   1.17 to 1.68 V   0.512, 0.516           173, 167             185, 183                305, 317
+   =======  ===============  =====================  ===================  ======================  ====================
+
+   With the line-like drive of 1.0 V the kept version gives a duty of 0.505 to 0.513, delays of 105 to
+   220 ps and 209 to 421 uA over the five corners, within 10 ps and 16% of the previous version.
+
+   Interpolator DNL, dnl_max and dnl_min in LSB:
+
+   =======  =========================  =========================  =========================  =========================
+   corner   800 MHz before             800 MHz after              600 MHz before             600 MHz after
+   =======  =========================  =========================  =========================  =========================
+   tt       0.262, -0.220              0.197, -0.108              0.425, -0.193              0.271, -0.222
+   ss       0.376, -0.318              0.305, -0.259              0.221, -0.134              0.162, -0.094
+   ff       0.415, -0.694              0.415, -0.269              0.371, -0.263              0.481, -0.375
+   ss_cold  no output edge             0.270, -0.145              not run                    0.447, -0.256
+   ff_hot   0.243, -0.141              0.224, -0.116              0.193, -0.158              0.152, -0.158
+   =======  =========================  =========================  =========================  =========================
+
+   Every run is monotonic with steps of 6.51 to 6.53 ps at 800 MHz and 8.68 to 8.70 ps at 600 MHz. The
+   first step at ff and 800 MHz is now -0.27 LSB, because the old converter's delay grew steeply as
+   the mixer swing fell near the end of an interval. At ff and 600 MHz the steps now fall from 12.9 to
+   5.4 ps across an interval against 11.9 to 6.4 ps before, so that corner is 0.11 LSB worse at both
+   ends (open, and not yet run under mismatch).
+
+   Delay-line bench at 800 MHz:
+
+   ====================  ==============  ==============  ==============  ==============
+   figure                tt before       tt after        ss_cold before  ss_cold after
+   ====================  ==============  ==============  ==============  ==============
+   spacing_error_ps      2.13            2.10            5.18            6.23
+   vctrl_lock_v          0.7502          0.7509          0.6329          0.6343
+   kdl_ns_per_v          0.986           1.008           1.422           1.422
+   slow_limit_share      0.682           0.680           1.039           1.038
+   lock_high_mhz         1326            1340            955.3           971.3
+   supply_ma             3.278           3.319           2.448           2.490
+   ====================  ==============  ==============  ==============  ==============
+
+   At ss_cold the phase errors of ph1 to ph5 moved by 0.5 to 1.4 ps. aout now swings further, so the
+   live fb converter loads stage 6 through more Miller capacitance than the idle dummy gates load the
+   other stages.

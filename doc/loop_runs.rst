@@ -304,3 +304,169 @@ CPU minutes, detector runs                            0.545 min
 CPU minutes, loop run                                 13.575 min
 CPU minutes, whole bench                              18.795 min
 ====================================================  ===========
+
+tt, 700 MHz, ended at relock (at most 320 cycles), 2026-12-21 02:54 UTC
+-----------------------------------------------------------------------
+
+Commit 3ca9c89190 with 0 changed files in the work tree, run folder build/loop/tt_700/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.4678 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.9769 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   8.064 steps
+relocked                                              1
+relock time after the step                            97.7023 ns
+cycles simulated                                      252.4
+supply power, locked                                  10.6745 mW
+band preset                                           1
+vctrl preset                                          0.8242 V
+core gain per cycle                                   0.2819
+step from 127 to 128                                  9.3135 ps
+detector flip point                                   2.4939 ps
+loop run, accepted time points                        38041
+loop run, rejected time points                        6338
+CPU minutes, fit                                      1.096 min
+CPU minutes, held-code runs                           2.863 min
+CPU minutes, detector runs                            0.454 min
+CPU minutes, loop run                                 11.730 min
+CPU minutes, whole bench                              19.233 min
+====================================================  ===========
+
+tt, 600 MHz, ended at relock (at most 320 cycles), 2026-12-21 02:54 UTC
+-----------------------------------------------------------------------
+
+Commit 3ca9c89190 with 0 changed files in the work tree, run folder build/loop/tt_600/spec/loop/tt.
+
+The bench failed: ``loop bench failed: need 8 records before the step and 16 after it``
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  1.0033 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.3002 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       6 steps
+expected code shift                                   6.912 steps
+relocked                                              1
+relock time after the step                            87.2170 ns
+cycles simulated                                      236.4
+supply power, locked                                  11.3672 mW
+band preset                                           2
+vctrl preset                                          0.7373 V
+core gain per cycle                                   0.2778
+step from 127 to 128                                  9.5030 ps
+detector flip point                                   1.5166 ps
+loop run, accepted time points                        37806
+loop run, rejected time points                        7608
+CPU minutes, fit                                      1.115 min
+CPU minutes, held-code runs                           3.268 min
+CPU minutes, detector runs                            0.429 min
+CPU minutes, loop run                                 12.091 min
+====================================================  ===========
+
+ff, 800 MHz, 320 cycles, 2026-12-21 02:53 UTC
+---------------------------------------------
+
+Commit 9c67149ef1 with 0 changed files in the work tree, run folder build/loop/corners/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  6.1052 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.9036 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            80.4440 ns
+cycles simulated                                      320.0
+supply power, locked                                  14.4242 mW
+band preset                                           2
+vctrl preset                                          0.8519 V
+core gain per cycle                                   0.2597
+step from 127 to 128                                  6.2561 ps
+detector flip point                                   1.5051 ps
+loop run, accepted time points                        50725
+loop run, rejected time points                        10544
+CPU minutes, fit                                      1.345 min
+CPU minutes, held-code runs                           3.355 min
+CPU minutes, detector runs                            0.429 min
+CPU minutes, loop run                                 16.499 min
+CPU minutes, whole bench                              25.306 min
+====================================================  ===========
+
+ss, 800 MHz, 320 cycles, 2026-12-21 02:53 UTC
+---------------------------------------------
+
+Commit 9c67149ef1 with 0 changed files in the work tree, run folder build/loop/corners/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  0.0359 ps
+deterministic jitter, peak to peak, cycles 32 to 127  12.0878 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.7190 ns
+cycles simulated                                      320.0
+supply power, locked                                  9.4723 mW
+band preset                                           0
+vctrl preset                                          0.7085 V
+core gain per cycle                                   0.1731
+step from 127 to 128                                  9.2204 ps
+detector flip point                                   5.4936 ps
+loop run, accepted time points                        42940
+loop run, rejected time points                        4551
+CPU minutes, fit                                      1.085 min
+CPU minutes, held-code runs                           2.497 min
+CPU minutes, detector runs                            0.442 min
+CPU minutes, loop run                                 12.355 min
+CPU minutes, whole bench                              19.378 min
+====================================================  ===========
+
+tt, 800 MHz, 320 cycles, 2026-12-21 02:53 UTC
+---------------------------------------------
+
+Commit 9c67149ef1 with 0 changed files in the work tree, run folder build/loop/corners/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.9825 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.9167 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5540 ns
+cycles simulated                                      320.0
+supply power, locked                                  11.8380 mW
+band preset                                           1
+vctrl preset                                          0.7502 V
+core gain per cycle                                   0.2070
+step from 127 to 128                                  8.3891 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        46058
+loop run, rejected time points                        6155
+CPU minutes, fit                                      1.130 min
+CPU minutes, held-code runs                           2.708 min
+CPU minutes, detector runs                            0.461 min
+CPU minutes, loop run                                 13.654 min
+CPU minutes, whole bench                              21.107 min
+====================================================  ===========

@@ -255,7 +255,7 @@ def test_eight_record_means_on_a_trace_ended_after_relock():
     slow = step_trace(8, 9, length=40)
     assert model.model_error_pct(slow, first, 160e-9, window=8) == pytest.approx(100.0)
     with pytest.raises(ModelError):
-        model.model_error_pct(first, second, 160e-9)
+        model.model_error_pct(first[:28], second[:28], 160e-9)
 
 
 def test_a_smaller_code_shift_shows():

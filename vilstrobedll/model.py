@@ -341,8 +341,8 @@ def relock_and_shift(trace, step_time, window=16, coin_span=3, hold=8):
     time, position, cash = _trace_arrays(trace)
     before = np.flatnonzero(time < step_time)
     after = np.flatnonzero(time >= step_time)
-    if before.size < window or after.size < window + hold:
-        raise ModelError(f"need {window} records before the step and {window + hold} after it")
+    if before.size < window or after.size < max(window, hold):
+        raise ModelError(f"need {window} records before the step and {max(window, hold)} after it")
     reference = position[before[-1]]
     unwrapped = reference + _wrap(position - reference)
     shift = float(np.mean(unwrapped[after[-window:]]) - np.mean(unwrapped[before[-window:]]))
