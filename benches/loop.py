@@ -249,6 +249,7 @@ def core_fit(corner, fin):
     folder.mkdir(parents=True, exist_ok=True)
     table = delay_line.sweep(corner.vdd, str(folder))
     fit = delay_line.lock_point(table, corner.vdd, str(folder), fin)
+    fit["table"] = table
     log = run(pump_deck(corner, fit["vctrl"], fit["band"]), folder, "pump")
     idle = measured(log, "idle_current")
     fit["pump_up"] = measured(log, "up_current") - idle
@@ -430,19 +431,20 @@ def main():
     clock.lap("loop")
     report(corner, waves, trace, period, with_power=not args.behavioural)
     if not args.behavioural:
-        compare_with_model(corner, fin, fit, trace, window=SETTLE_RECORDS if stop_early else 16)
+        compare_with_model(corner, fin, fit, trace, window=SETTLE_RECORDS if stop_early else 16,
+                           flip=flip if fin == 800 else None)
         clock.lap("model")
     clock.total()
 
 
-def compare_with_model(corner, fin, core, trace, window):
+def compare_with_model(corner, fin, core, trace, window, flip):
     """The model, fitted to this corner's block runs, on the same step from the same preset.
 
     A run ended at relock holds only SETTLE_RECORDS records after it, so its code shift is taken
     from means over that many records, an even count that averages a one-step dither exactly.
     """
     from vilstrobedll import fit, model, modelbench
-    parameters = fit.fit(corner, fin * 1e6, corner.folder / "model_fit")
+    parameters = fit.fit(corner, fin * 1e6, corner.folder / "model_fit", sweep=core["table"], flip=flip)
     records, step_time = modelbench.carry_step_trace(parameters, corner.folder / "model_step", core["band"],
                                                      core["vctrl"])
     try:

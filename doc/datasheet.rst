@@ -1,114 +1,215 @@
 Datasheet
 =========
 
-Every figure below is a schematic figure: ngspice 45 on the hand-written netlists with junction areas
-and the estimated wire loads, with the kit's models at the corner named. Nothing is drawn or extracted
-yet, and the z-domain model is not built, so no figure is marked model or extracted. Each figure names
-the bench or deck that made it. The corners are tt (1.80 V, 25 °C), ss (1.71 V, 105 °C, R and C high) and
-ff (1.89 V, -40 °C, R and C low).
+vilstrobedll aligns its output clock (ckout, into 100 fF) with a 600 to 800 MHz input clock on SKY130 at
+1.8 V ± 5% from -40 to 105 °C. Every figure below is either a schematic figure (ngspice 45 on the
+hand-written netlists with junction areas and the estimated wire loads, with the kit's models at the
+corner named) or a model figure (the z-domain model fitted at that corner to the corner's own block
+runs, with the RTL under cocotb and Icarus). Nothing is drawn or extracted yet, so no figure is an
+extracted one. Each figure names the bench or run that made it. The corners are tt (1.80 V, 25 °C),
+ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low), and the crossings
+ss_cold (ss, 1.71 V, -40 °C, low) and ff_hot (ff, 1.71 V, 105 °C, high).
+
+Ports
+-----
+
+=================================  =========  ====================================================================
+port                               direction  function
+=================================  =========  ====================================================================
+ckin_p, ckin_n                     in         input clock, complementary CMOS, 600 to 800 MHz
+ckref_p, ckref_n                   in         reference of the bang-bang detector, tied to the input clock or the system's reference
+ckout                              out        aligned output clock into the 100 fF predriver load
+sel_even[5:0], sel_odd[5:0]        in         one-hot mux selects from dll_ctrl
+therm[15:0]                        in         mixer DAC thermometer from dll_ctrl
+band[1:0], preset, pfd_en          in         core band, filter preset and PFD enable from dll_ctrl
+trim[3:0]                          in         output replica trim from the TRIM register
+clk_ctrl, clk_therm                out        input clock divided by 8, and the same retimed by one input cycle
+late_s, hi_s, lo_s, quarter_s      out        sampled detector decision and window flags for dll_ctrl
+vdd, vss                           supply     1.71 to 1.89 V
+=================================  =========  ====================================================================
+
+Registers and modes
+-------------------
+
+dll_ctrl runs on clk_ctrl (75 to 100 MHz). The register bus is ignored for the first two clk_ctrl edges
+after rst_n rises.
+
+=============  ============================================  ======  =====================================================
+register       bits                                          access  function
+=============  ============================================  ======  =====================================================
+MODE (0)       [1:0] mode, [2] restart                       rw      0 run, 1 standby hold, 2 manual code load
+TRIM (1)       [3:0] signed                                  rw      output replica trim, 0 is untrimmed
+CASH (2)       [7:0]                                         rw/ro   cash readback, and preset in manual mode
+COIN_BAND (3)  [2:0] coin, [5:4] band                        rw/ro   coin and band readback, and preset in manual mode
+STATUS (4)     [0] lock, [1] loss of lock, [2] cal_fail,     ro      loss of lock is sticky until reset or a restart write
+               [3] settled, [7:4] state
+POSITION (5)   [7:0]                                         ro      cash + coin mod 192
+=============  ============================================  ======  =====================================================
+
+After reset, or a MODE write with restart set, the sequencer searches the four bands from the fastest,
+confirms core lock over 16 control clocks, acquires in fast steps of 8 positions until the detector's
+first reversal and then in single steps, and raises settled after 8 and lock after 16 updates without
+a cash change. Standby hold keeps band, cash and coin with the PFD off, and leaving it runs a band
+trial in the kept band and core lock before single steps resume from the kept code. Manual mode loads
+cash, coin and band and makes no updates, and a write of run mode from manual mode resumes single steps
+from the loaded code at once. Every acquisition state has a watchdog that ends in failed with cal_fail.
 
 Closed loop
 -----------
 
-Loop bench (benches/loop.py), 800 MHz, 320 input cycles, 60 ps reference step at cycle 128, every analog
-block as transistors and the logic co-simulated. The figures of the other corners come from the sign-off
-run and are printed by `make test`.
+Loop bench (benches/loop.py) at 800 MHz on commit f0c72d4, every analog block as transistors and the logic
+co-simulated, schematic. The run starts in lock on the binary carry (cash 126, coin 0, band and vctrl
+preset from the corner's delay-line fit), steps the detector's reference by 60 ps at cycle 128 and
+ends once relock is shown, as in CI. Static phase error and jitter are taken at ckout into 100 fF
+against ckref over cycles 32 to 127.
 
-=========================================  ========  ========  ========  ============
+=========================================  ========  ========  ========  =====================
 figure                                     tt        ss        ff        limit
-=========================================  ========  ========  ========  ============
+=========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    6.47      15.80     0.42      at most 30
-deterministic jitter, peak to peak (ps)    11.46     12.65     12.04     at most 25
+static phase error (ps)                    2.57      0.40      3.93      at most 30
+deterministic jitter, peak to peak (ps)    9.39      11.78     8.36      at most 25
 position range, cycles 32 to 127 (steps)   1         1         1
 cash changes before the step               0         0         0         0
-code shift after the step (steps)          9         9         9         about 9.2
+code shift after the step (steps)          9         9         8         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
-relock time (ns)                           95.6      95.7      90.4
-supply power (mW)                          10.31     9.76      12.66     12 at tt
-band preset                                0         0         3
-vctrl preset (V)                           0.824     0.561     0.912
-line gain K_DL (ns/V)                      1.11      0.65      1.27
-pump up / down (uA)                        262/262   266/258   259/260
-held step 127 to 128 (ps)                  8.65      9.34      6.43
-detector flip, fb after ckref (ps)         -5.72     -9.70     -1.78
-=========================================  ========  ========  ========  ============
+relock time (ns)                           95.5      95.7      80.4
+model against transistors (%)              4.7       4.5       11.9      at most 20
+supply power (mW)                          11.92     9.52      14.54     at most 12 at tt
+band preset                                1         0         2
+vctrl preset (V)                           0.751     0.711     0.853
+line gain K_DL (ns/V)                      1.01      0.91      1.14
+core gain per cycle                        0.21      0.18      0.26      0.1 to 0.3
+held step 127 to 128 (ps)                  7.55      8.66      6.71
+detector flip, fb after ckref (ps)         2.51      5.49      1.51
+CPU minutes, whole bench                   21.0      18.8      24.1
+=========================================  ========  ========  ========  =====================
 
-These runs took 39, 34 and 45 minutes with one ngspice thread (maximum time step T/100). The static
-phase error is the mean of ckout at its 100 fF load against ckref over cycles 32 to 127; it contains the
-output path against the replica, the detector's offset against the placement and half a step of
-quantisation. The core gain per cycle at tt, from the pump current, the line gain and the whole
-capacitance on vctrl at 100 MHz, is 0.24.
+The whole 320-cycle loop at every corner (make loop-corners, on commit 3ca9c89 before the converter
+change) gave locked 1, static phase error 2.98, 0.04 and 6.11 ps, jitter 10.92, 12.09 and 11.90 ps, no
+cash change before the step and relock at tt, ss and ff, with the model comparison at 4.65, 4.47 and
+24.31% (ff missed, since mended with the converter). At tt the loop also locks and relocks at 600 and
+700 MHz (static phase error 1.13 and 2.09 ps, jitter 10.49 and 10.33 ps, model comparison 7.0 and
+19.2%). Every run, failures too, is in doc/loop_runs.rst. The supply power at tt leaves 0.6% of margin
+against the specification's 12 mW, and the logic's own power (a flow estimate, not built yet) will
+come on top of it.
+
+Model
+-----
+
+Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
+at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
+seed 7. Model figures, fitted to schematic block runs.
+
+=========================================  ========  ========  ========  ==============
+figure                                     tt        ss        ff        limit
+=========================================  ========  ========  ========  ==============
+lock from reset at 600 MHz (us)            1.09      0.88      1.09      at most 3
+relock after a 60 ps step at 600 MHz (ns)  93        93        107       at most 250
+code shift of that step (steps)            7         7         6.9
+cash changes over 10,000 locked updates    0         0         0         0
+600 to 800 MHz in 1% steps, failures       0         0         0         0
+least vctrl room over that sweep           0.195     0.019     0.241
+core gain per cycle at 800 MHz             0.24      0.19      0.28      0.1 to 0.3
+core gain per cycle at 600 MHz             0.29      0.24      0.36      0.1 to 0.3
+core bandwidth at 800 MHz (MHz)            30.1      24.7      35.1
+=========================================  ========  ========  ========  ==============
+
+The vctrl room is a share of the window. At ss a kept band can sit 0.02 of the window from its fast
+limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
+1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
+point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
+250 ns through one noise-driven carry after the step (a scratch cocotb run over eighths of a step);
+the row's own case relocks in 93 to 107 ns.
 
 Delay line
 ----------
 
-Delay-line bench (benches/delay_line.py) at 800 MHz unless stated.
+Delay-line bench (benches/delay_line.py), schematic, at 800 MHz unless stated. The window is the
+0.3125 to 0.5 share of vdd (0.5625 to 0.900 V at tt), and the bands are about 1.33 times apart.
 
-============================  ========  ========  ========  =====
-figure                        tt        ss        ff        unit
-============================  ========  ========  ========  =====
-lowest lock frequency         284.7     190.6     487.8     MHz
-highest lock frequency        1209.3    845.1     1775.5    MHz
-smallest band overlap         92.6      91.1      94.1      %
-phase spacing error           1.92      5.04      2.51      ps
-vctrl at lock                 0.830     0.561     0.912     V
-line gain K_DL                1.11      0.65      1.27      ns/V
-band at lock                  0         0         3
-============================  ========  ========  ========  =====
+====================================  ======  =====  ======  =======  ======
+figure                                tt      ss     ff      ss_cold  ff_hot
+====================================  ======  =====  ======  =======  ======
+lowest lock frequency (MHz)           313.1   226.8  482.0   174.5    376.0
+highest lock frequency (MHz)          1325.7  981.9  1879.5  955.3    1407.8
+smallest band overlap (%)             47.2    35.9   55.6    78.8     10.4
+band ratio, smallest                  1.31    1.37   1.25    1.26     1.34
+band ratio, largest                   1.38    1.42   1.36    1.35     1.43
+K_DL spread over the window           5.41    4.68   5.21    176      2.98
+smallest swing over largest           0.735   0.684  0.755   0.611    0.785
+band at 600 MHz                       2       1      3       0        2
+vctrl room at 600 MHz                 0.48    0.46   0.27    0.37     0.22
+band at 800 MHz                       1       0      2       0        1
+vctrl room at 800 MHz                 0.44    0.46   0.26    0.31     0.15
+slow limit of that band over T        0.68    0.65   0.62    1.04     0.55
+spacing error, no mismatch (ps)       2.13    5.70   1.99    5.18     1.84
+K_DL at the 800 MHz lock (ns/V)       0.99    0.90   1.14    1.42     0.79
+line supply at the 800 MHz lock (mA)  3.28    2.45   4.05    2.45     3.06
+====================================  ======  =====  ======  =======  ======
 
-At tt and 600 MHz the line locks in band 3 at vctrl 0.810 V with a spacing error of 0.88 ps and K_DL of
-1.54 ns/V. The stage draws 0.23 mA at the 800 MHz lock, and the line with its replica bias and
-converters 2.42 mA. The 10-seed mismatch run of the spacing error is made by the sign-off run.
+The vctrl room is a share of the window. The 10-seed mismatch run at tt gives a spacing error of 3.7
+to 31.5 ps (the row phase_spacing, at most 12 ps, is not met; see signoff/pending).
 
 Core loop blocks
 ----------------
 
-Block decks in benches/ at tt (make blocks), unless a corner is named.
+Block decks in benches/ and the core start-up bench (benches/core_startup.py), schematic, at tt unless a
+corner is named; the crossings are in doc/crossing_runs.rst.
 
-=======================  ===============================================================  ======================
-block                    figure                                                           deck
-=======================  ===============================================================  ======================
-bias_gen                 nbias branch 52.7 / 53.9 / 51.8 uA at tt / ss / ff               bias_gen_test.sp
-charge_pump              up 248.3 to 250.0 uA, down 242.3 to 249.8 uA, mismatch 3.1%      charge_pump_test.sp
-                         at most over 0.45 to 1.15 V
-loop_filter              1.028 pF, preset to 0.491 V within 5 mV in 29.9 ns              loop_filter_test.sp
-pfd                      gain 1.04 ps/ps at ±2 ps, offset +4.0 ps, reset width 460 ps     pfd_test.sp
-vctrl_window             hi at 1.0987 V, lo at 0.4994 V, quarter at 0.9480 V              vctrl_window_test.sp
-=======================  ===============================================================  ======================
-
-Core start-up (benches/core_startup.py, make core-startup) from the fast preset at tt: the first pump
-pulse moves vctrl towards lock at 800 and 600 MHz, and vctrl ends inside the window at both. At 600 MHz the
-line delay settles within 2% of T/2 in 22.8 ns. At 800 MHz it holds 16.5 ps long, outside the 2% band,
-which is listed in signoff/pending.
+=======================  ==================================================================  ======================
+block                    figure                                                              bench
+=======================  ==================================================================  ======================
+bias_gen                 nbias branch 52.7 uA at tt, 55.3 at ss_cold, 47.9 at ff_hot         bias_gen_test.sp
+charge_pump              up/down mismatch at most 2.5% at tt, 4.7% at ss, 2.1% at ff          charge_pump_test.sp
+loop_filter              1.03 pF, preset to 0.531 V within 5 mV in 34 ns                     loop_filter_test.sp
+pfd                      gain 1.04 ps/ps at ±2 ps, offset +4.1 ps, reset width 460 ps         pfd_test.sp
+vctrl_window             lo 0.562 V, quarter 0.814 V, hi 0.898 V, quarter share 0.250        vctrl_window_test.sp
+core start-up            first pump pulse reduces the error and vctrl settles in the         core_startup.py
+                         window in all 24 runs (tt, ss, ff; 600 and 800 MHz; fast preset,
+                         slow limit and 50 mV either side of lock)
+core offset at 800 MHz   line long by 3.3 to 5.4 ps (tt), 8.4 to 13.6 ps (ss), 1.6 to 2.2     core_startup.py
+                         ps (ff) against T/2, pfd and pump offset
+=======================  ==================================================================  ======================
 
 Interpolator
 ------------
 
-Interpolator bench (benches/interpolator.py) over positions 0 to 32, with twelve phases from the bench's
-own generator of CML stages driven through kit inverters.
+Interpolator bench (benches/interpolator.py) over positions 0 to 32 without mismatch, schematic, at
+800 MHz unless stated, with the converter of commit f0c72d4. The mixer rows hold their limits over 10 mismatch seeds on the drawn cell, which does not
+exist yet, so they are listed in signoff/pending.
 
-==================  =======  =======  =======  =======  =======  =======
-figure              tt 800   tt 600   ss 800   ss 600   ff 800   ff 600
-==================  =======  =======  =======  =======  =======  =======
-largest DNL (LSB)   0.255    0.397    0.374    0.221    0.376    0.355
-smallest DNL (LSB)  -0.223   -0.193   -0.323   -0.136   -0.633   -0.280
-monotonic           1        1        1        1        1        1
-average step (ps)   6.52     8.69     6.52     8.69     6.52     8.69
-==================  =======  =======  =======  =======  =======  =======
+=======================  =======  =======  =======  =======  =======
+figure                   tt       ss       ff       ss_cold  ff_hot
+=======================  =======  =======  =======  =======  =======
+largest DNL (LSB)        0.197    0.305    0.415    0.270    0.224
+smallest DNL (LSB)       -0.108   -0.259   -0.269   -0.145   -0.116
+largest DNL, 600 MHz     0.271    0.162    0.481    0.447    0.152
+smallest DNL, 600 MHz    -0.222   -0.094   -0.375   -0.256   -0.158
+monotonic                1        1        1        1        1
+=======================  =======  =======  =======  =======  =======
 
-The two muxes draw 250 uA each and the DAC 16 units of 20 uA.
+The converter (cml_to_cmos) switches on the mixer output at every corner and crossing with a duty of
+0.503 to 0.516 at position 0; its delay there is 184 ps at tt, 231 ps at ss, 166 ps at ff and 304 ps at
+ss_cold (a scratch copy of the interpolator deck, schematic).
 
 Output path, detector and divider
 ---------------------------------
 
-========================================  ========  ========  ========  ==========================
-figure                                    tt        ss        ff        deck
-========================================  ========  ========  ========  ==========================
-buffer delay into 100 fF, rise (ps)       221       291       166       output_buffer_test.sp
-buffer 20 to 80% rise time (ps)           53        71        39        output_buffer_test.sp
-replica minus buffer delay, rise (ps)     +0.29     +5.8      -2.5      output_replica_test.sp
-trim step, mean (ps)                      2.79      4.14      1.72      output_replica_test.sp
-detector flip point (ps)                  -0.74     +5.0      -6.8      bbpd_test.sp
-divider, 500 to 900 MHz                   divides   divides   divides   tspc_div8_test.sp
-========================================  ========  ========  ========  ==========================
+========================================  =======  =====  =====  =======  =======  ======================
+figure                                    tt       ss     ff     ss_cold  ff_hot   bench
+========================================  =======  =====  =====  =======  =======  ======================
+buffer rise delay into 100 fF (ps)        221.8                  275.9    215.4    output_buffer_test.sp
+buffer 20 to 80% rise time (ps)           53.8                   62.4     55.2     output_buffer_test.sp
+replica minus buffer delay, rise (ps)     +0.16    +5.6   -2.8   -4.3     +4.9     output_replica_test.sp
+detector flip point, ckref after fb (ps)  +1.05    -0.74  -0.35  +4.57    +0.82    bbpd_test.sp
+detector current (uA)                     100.1    102.5  97.7   85.1     103.9    bbpd_test.sp
+divider, 500 to 900 MHz                   divides                divides  divides  tspc_div8_test.sp
+========================================  =======  =====  =====  =======  =======  ======================
+
+The output buffer and divider decks were not rerun at ss and ff since the passive corners were applied to
+the block runs, so those cells are empty. The detector's flip point is taken against the mid-point of ckref_p, as the loop places it. Under the
+sign-off tool's start-up settings the block deck reads +5.74 ps at ss_cold, 0.74 ps outside the 5 ps
+budget (listed in signoff/pending).
+
+.. include:: crossing_runs.rst

@@ -78,7 +78,10 @@ Capacitance on the mixer tails
 First step at ff and 800 MHz (open)
    The first step of each interval depends on the mixer output capacitor in opposite directions at
    different corners. At ff and 800 MHz the smallest DNL is -0.63 LSB against -0.6. No single capacitor
-   value meets both ff at 800 MHz and tt at 600 MHz, so the fix needs a change of structure.
+   value meets both ff at 800 MHz and tt at 600 MHz, so the fix needs a change of structure. Part of it
+   was the converter's delay, which depended on the mixer's swing at ff: with the wider converter mirror
+   loads (see Converter) the interpolator bench reads -0.27 LSB at ff and 800 MHz without mismatch, and
+   the mismatch run is not yet repeated.
 
 Output path and detector
 ------------------------
@@ -609,13 +612,14 @@ The entries below come from the crossing runs of benches/crossings.py, recorded 
 (schematic, without mismatch). The other blocks met their targets at both crossings, and the loop
 filter has no numeric target.
 
-Converter output stuck at ss_cold (open)
+Converter output stuck at ss_cold (fixed)
    At ss_cold (ss, -40 °C, 1.71 V, resistors and capacitors low) cml_to_cmos never switches in the
    interpolator bench, so the run finds no output edge. A short run of the same deck shows mixp and mixn
    swinging from 1.35 to 1.71 V but the mirror amplifier's output aout only from 0.34 to 0.95 V, so ainv
    stays between 1.33 and 1.72 V and out stays at 0 V. The headroom of the mirror amplifier at ss and
    -40 °C has to grow. The delay-line bench, whose ref and fb also pass through converters, still locks
-   there.
+   there. The converter's mirror loads are now 4 um wide (see Converter), and it switches at every corner
+   and crossing.
 
 Line longer than the period in band 0 at ss_cold (open)
    At ss_cold band 0 is 1298 ps long at the slow limit of the window, past the 1250 ps period at

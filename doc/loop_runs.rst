@@ -470,3 +470,168 @@ CPU minutes, detector runs                            0.461 min
 CPU minutes, loop run                                 13.654 min
 CPU minutes, whole bench                              21.107 min
 ====================================================  ===========
+
+tt, 700 MHz, ended at relock (at most 320 cycles), 2026-12-21 03:21 UTC
+-----------------------------------------------------------------------
+
+Commit f0c72d46e9 with 0 changed files in the work tree, run folder build/loop/tt_700/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.0935 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.3309 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       7 steps
+expected code shift                                   8.064 steps
+relocked                                              1
+relock time after the step                            86.2693 ns
+cycles simulated                                      244.4
+supply power, locked                                  10.7559 mW
+band preset                                           1
+vctrl preset                                          0.8250 V
+core gain per cycle                                   0.2846
+step from 127 to 128                                  8.6395 ps
+detector flip point                                   2.4939 ps
+loop run, accepted time points                        36886
+loop run, rejected time points                        6238
+CPU minutes, fit                                      1.120 min
+CPU minutes, held-code runs                           3.494 min
+CPU minutes, detector runs                            0.564 min
+CPU minutes, loop run                                 12.744 min
+CPU minutes, whole bench                              21.264 min
+====================================================  ===========
+
+tt, 600 MHz, ended at relock (at most 320 cycles), 2026-12-21 03:20 UTC
+-----------------------------------------------------------------------
+
+Commit f0c72d46e9 with 0 changed files in the work tree, run folder build/loop/tt_600/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  1.1264 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.4892 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       6 steps
+expected code shift                                   6.912 steps
+relocked                                              1
+relock time after the step                            87.2180 ns
+cycles simulated                                      236.4
+supply power, locked                                  11.4559 mW
+band preset                                           2
+vctrl preset                                          0.7382 V
+core gain per cycle                                   0.2802
+step from 127 to 128                                  8.6055 ps
+detector flip point                                   1.5166 ps
+loop run, accepted time points                        37632
+loop run, rejected time points                        7140
+CPU minutes, fit                                      1.107 min
+CPU minutes, held-code runs                           3.882 min
+CPU minutes, detector runs                            0.570 min
+CPU minutes, loop run                                 13.455 min
+CPU minutes, whole bench                              22.320 min
+====================================================  ===========
+
+tt, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 03:20 UTC
+-----------------------------------------------------------------------
+
+Commit f0c72d46e9 with 0 changed files in the work tree, run folder build/work/lead/v2_tt/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.5668 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.3938 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5480 ns
+cycles simulated                                      260.5
+supply power, locked                                  11.9195 mW
+band preset                                           1
+vctrl preset                                          0.7509 V
+core gain per cycle                                   0.2118
+step from 127 to 128                                  7.5466 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        37582
+loop run, rejected time points                        5366
+CPU minutes, fit                                      1.112 min
+CPU minutes, held-code runs                           3.254 min
+CPU minutes, detector runs                            0.561 min
+CPU minutes, loop run                                 12.696 min
+CPU minutes, whole bench                              20.972 min
+====================================================  ===========
+
+ss, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 03:20 UTC
+-----------------------------------------------------------------------
+
+Commit f0c72d46e9 with 0 changed files in the work tree, run folder build/work/lead/v2_ss/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  0.4011 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.7831 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.7190 ns
+cycles simulated                                      260.6
+supply power, locked                                  9.5224 mW
+band preset                                           0
+vctrl preset                                          0.7106 V
+core gain per cycle                                   0.1754
+step from 127 to 128                                  8.6563 ps
+detector flip point                                   5.4936 ps
+loop run, accepted time points                        34596
+loop run, rejected time points                        3558
+CPU minutes, fit                                      1.088 min
+CPU minutes, held-code runs                           2.711 min
+CPU minutes, detector runs                            0.550 min
+CPU minutes, loop run                                 11.202 min
+CPU minutes, whole bench                              18.820 min
+====================================================  ===========
+
+ff, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 03:20 UTC
+-----------------------------------------------------------------------
+
+Commit f0c72d46e9 with 0 changed files in the work tree, run folder build/work/lead/v2_ff/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  3.9336 ps
+deterministic jitter, peak to peak, cycles 32 to 127  8.3552 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            80.4430 ns
+cycles simulated                                      248.4
+supply power, locked                                  14.5366 mW
+band preset                                           2
+vctrl preset                                          0.8525 V
+core gain per cycle                                   0.2595
+step from 127 to 128                                  6.7132 ps
+detector flip point                                   1.5051 ps
+loop run, accepted time points                        39780
+loop run, rejected time points                        8625
+CPU minutes, fit                                      1.348 min
+CPU minutes, held-code runs                           4.093 min
+CPU minutes, detector runs                            0.567 min
+CPU minutes, loop run                                 14.513 min
+CPU minutes, whole bench                              24.142 min
+====================================================  ===========

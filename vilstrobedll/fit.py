@@ -349,14 +349,18 @@ def detector_flip(corner, folder, period):
 
 # the whole fit
 
-def fit(corner, fin_hz, folder=None):
-    """LoopParameters of the corner from its own block runs, at input frequency fin_hz."""
+def fit(corner, fin_hz, folder=None, sweep=None, flip=None):
+    """LoopParameters of the corner from its own block runs, at input frequency fin_hz.
+
+    A caller that has run the delay-line sweep or the detector runs at 800 MHz in the same bench passes
+    their results (sweep as delay_line.sweep returns it, flip in seconds) so they are not run twice.
+    """
     folder = Path(folder or corner.folder / "fit")
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / fin_hz
 
     # line delay of every band against vctrl: the delay-line bench's sweep
-    bands = line_sweep(corner, folder / "line")
+    bands = band_table(sweep) if sweep is not None else line_sweep(corner, folder / "line")
 
     # hi, lo and quarter thresholds and the quarter flag's sense: vctrl ramped through vctrl_window
     window = window_thresholds(corner, folder / "window")
@@ -372,7 +376,8 @@ def fit(corner, fin_hz, folder=None):
     edges = interpolator_run(folder / "interpolator")
 
     # detector flip point: the loop bench's detector runs; replica and output offset: output deck
-    flip = detector_flip(corner, folder / "detector", 1e-6 / INTERPOLATOR_MHZ)
+    if flip is None:
+        flip = detector_flip(corner, folder / "detector", 1e-6 / INTERPOLATOR_MHZ)
     replica, offset = output_path(corner, folder / "output", 1e-6 / INTERPOLATOR_MHZ)
 
     return LoopParameters(

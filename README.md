@@ -22,32 +22,39 @@ while building it in doc/design_notes.rst.
 
 ## Results
 
-Figures from the closed loop at tt (1.80 V, 25 °C, 800 MHz, 320 input cycles, every analog block as
-transistors and the logic co-simulated in ngspice's d_cosim with Icarus Verilog). All are schematic
-figures: nothing is drawn or extracted yet, and the model is not built.
+The closed loop runs on transistors at tt, ss and ff with the logic co-simulated in ngspice's d_cosim
+with Icarus Verilog, and the z-domain model, fitted at each corner to the corner's own block runs, runs
+with the same RTL under cocotb. Nothing is drawn or extracted yet, so every figure is a schematic or a
+model figure. The loop figures below come from the loop bench at 800 MHz on commit f0c72d4 (ended once
+relock is shown, as in CI; recorded in doc/loop_runs.rst), the model figures from the model bench on the
+same commit.
 
-| figure | tt | limit | run |
-|---|---|---|---|
-| locked (code trace and measured phase) | 1 | 1 | loop bench, schematic |
-| static phase error, cycles 32 to 127 | 6.5 ps | at most 30 ps | loop bench, schematic |
-| deterministic jitter, peak to peak, cycles 32 to 127 | 11.5 ps | at most 25 ps | loop bench, schematic |
-| position range, cycles 32 to 127 | 1 step | at most 2 steps | loop bench, schematic |
-| cash changes before the step | 0 | 0 | loop bench, schematic |
-| code shift after the 60 ps step | 9 steps (9.2 expected) | | loop bench, schematic |
-| relocked by cycle 320 | 1, 95.6 ns after the step | 1 | loop bench, schematic |
-| supply power, locked | 10.3 mW | at most 12 mW | loop bench, schematic |
-| core gain per cycle β | 0.24 (262 µA into 1.23 pF, K_DL 1.11 ns/V) | 0.1 to 0.3 | loop bench fit runs, schematic |
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| locked on transistors | 1 | 1 | 1 | 1 | loop bench, schematic |
+| static phase error, cycles 32 to 127 | 2.57 ps | 0.40 ps | 3.93 ps | at most 30 ps | loop bench, schematic |
+| deterministic jitter, peak to peak | 9.39 ps | 11.78 ps | 8.36 ps | at most 25 ps | loop bench, schematic |
+| cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, schematic |
+| code shift after the step (9.2 expected) | 9 | 9 | 8 | at least 6 | loop bench, schematic |
+| relock after the step | 95.5 ns | 95.7 ns | 80.4 ns | relocked | loop bench, schematic |
+| supply power, locked | 11.92 mW | 9.52 mW | 14.54 mW | at most 12 mW at tt | loop bench, schematic |
+| model against transistors, same step | 4.7% | 4.5% | 11.9% | at most 20% | loop bench, model and schematic |
+| lock from reset at 600 MHz | 1.09 µs | 0.88 µs | 1.09 µs | at most 3 µs | model bench, model |
+| relock after a 60 ps step at 600 MHz | 93 ns | 93 ns | 107 ns | at most 250 ns | model bench, model |
+| cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
+| frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
+| core gain per cycle β at 800 MHz | 0.21 | 0.18 | 0.26 | 0.1 to 0.3 | loop bench fit, schematic |
 
-The loop bench (`benches/loop.py`) places the lock point on the binary carry: two runs hold the code
-at 127 and 128 (8.6 ps apart at tt), a detector run finds where the decision flips (fb 5.7 ps before
-the reference), and the reference is delayed to the midpoint. The loop then starts at cash 126, coin 0
-and dithers between 127 and 128 with the cash held. The run at tt took 39 minutes on one ngspice
-thread.
+The whole 320-cycle loop at every corner (make loop-corners) and the loop at 600, 700 and 800 MHz at tt
+(make loop FIN=...) are recorded, with the date and commit of each run, in doc/loop_runs.rst. The loop
+bench costs about 20 CPU minutes a corner, placement and the model comparison included, and prints the
+CPU minutes of each of its runs.
 
 ![lock transient at tt](doc/lock_transient.png)
 
 The figures of every row at every corner, and what is not met yet, are printed by `make test` (the
-sign-off run) and listed in signoff/pending.
+sign-off run) and listed in signoff/pending. The datasheet (doc/datasheet.rst) has the block figures,
+the crossings of the ranges (doc/crossing_runs.rst) and the measured misses.
 
 ## Set-up and use
 
@@ -58,9 +65,12 @@ make loop    # the closed loop at tt on transistors; writes doc/lock_transient.p
 make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-Both install the Python packages in requirements.txt first. `make delay-line`, `make interpolator`,
-`make core-startup` and `make blocks` run the block benches and decks at one corner (CORNER=tt, ss or
-ff) and write their results to build/.
+Both install the Python packages in requirements.txt first (cocotb is pinned there). `make loop FIN=600`
+runs the loop at another input frequency, and `make loop-corners` runs the whole 320 cycles at tt, ss and
+ff; both append their figures, failures too, to doc/loop_runs.rst. `make delay-line`, `make
+interpolator`, `make core-startup` and `make blocks` run the block benches and decks at one corner
+(CORNER=tt, ss, ff, ss_cold or ff_hot) and write their results to build/. `make crossings` runs every
+block's shortest bench at the crossings ss_cold and ff_hot beside tt and writes doc/crossing_runs.rst.
 
 ## Tools
 
@@ -68,6 +78,7 @@ ff) and write their results to build/.
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Icarus Verilog 13 with libvvp (ivlng) | the logic in the loop and its tests |
+| cocotb 2.1 (PyPI) | the logic closed around the model |
 | Yosys with read_slang | synthesis check of the logic |
 | SKY130 PDK at $PDK_ROOT (sky130A) | device models and sky130_fd_sc_hd cells as transistors |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | benches, measurements and tests |
@@ -82,9 +93,9 @@ everything that failed is on the pending list.
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the levels delay_line, dll_core and dll_top |
-| rtl/ | escalator_counter, phase_decoder, dll_regs and dll_ctrl in SystemVerilog |
-| benches/ | the loop, delay-line, interpolator, core start-up and logic benches, block test decks, the co-simulation wrapper and the behavioural top |
-| vilstrobedll/ | measurement library and ngspice helpers used by the benches |
+| rtl/ | escalator_counter, phase_decoder, startup_seq, lock_detect, dll_regs and dll_ctrl in SystemVerilog |
+| benches/ | the loop and model bench, delay-line, interpolator, core start-up, logic and crossing benches, block test decks, the co-simulation wrapper, the cocotb test modules and the behavioural top |
+| vilstrobedll/ | measurement library, ngspice helpers, the z-domain model, its fit and the cocotb closed loop |
 | tests/ | pytest for the measurements and the logic (Icarus) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (vilstrobedll, and phase_interp ahead of its layout), the locked limits and the pending list |
 | doc/ | architecture, design review, design notes, datasheet and plots |
