@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll import measure  # noqa: E402
 from vilstrobedll.model import ModelError  # noqa: E402
-from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, run, measured, run_statistics  # noqa: E402
+from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, run, run_statistics  # noqa: E402
 
 FULL_CYCLES = 320
 STEP_CYCLE = 128
@@ -250,56 +250,12 @@ def core_fit(corner, fin):
     table = delay_line.sweep(corner.vdd, str(folder))
     fit = delay_line.lock_point(table, corner.vdd, str(folder), fin)
     fit["table"] = table
-    log = run(pump_deck(corner, fit["vctrl"], fit["band"]), folder, "pump")
-    idle = measured(log, "idle_current")
-    fit["pump_up"] = measured(log, "up_current") - idle
-    fit["pump_down"] = idle - measured(log, "down_current")
-    fit["capacitance"] = measured(log, "vctrl_c")
+    from vilstrobedll.fit import pump_and_filter
+    pump = pump_and_filter(corner, folder / "pump", fit["vctrl"], fit["band"])
+    fit["pump_up"], fit["pump_down"], fit["capacitance"] = pump["pump_up"], pump["pump_down"], pump["capacitance"]
     current = (fit["pump_up"] + fit["pump_down"]) / 2
     fit["beta"] = current * fit["kdl"] / fit["capacitance"]
     return fit
-
-
-def pump_deck(corner, vctrl, band):
-    """Pump currents at the lock point, and the whole capacitance on vctrl in the core at 100 MHz."""
-    high = corner.vdd
-    band1, band0 = (high if band & 2 else 0), (high if band & 1 else 0)
-    phases = " ".join(f"ph{k}" for k in range(12))
-    return f"""pump current and vctrl capacitance at the lock point
-{corner.includes("delay_line", "dll_core", stdcells=True)}
-vdd vdd 0 {high}
-xbias nbias pbias vdd 0 bias_gen
-vup up 0 0
-vdn dn 0 0
-vout out 0 {vctrl:.4f}
-xpump up dn out nbias vdd 0 charge_pump
-vckin_p ckin_p 0 0
-vckin_n ckin_n 0 {high}
-vband1 band1 0 {band1}
-vband0 band0 0 {band0}
-vctrl vctrl 0 {vctrl:.4f} ac 1
-xcore ckin_p ckin_n {phases} vctrl band1 band0 0 0 0 hi lo quarter corenbias vdd 0 dll_core
-.control
-set num_threads=1
-op
-let current = i(vout)
-echo "idle_current = $&current"
-alter vup dc={high}
-op
-let current = i(vout)
-echo "up_current = $&current"
-alter vup dc=0
-alter vdn dc={high}
-op
-let current = i(vout)
-echo "down_current = $&current"
-alter vdn dc=0
-ac lin 1 100meg 100meg
-let capacitance = -imag(i(vctrl)) / (2 * pi * 100e6)
-echo "vctrl_c = $&capacitance"
-.endc
-.end
-"""
 
 
 def input_mhz():

@@ -80,7 +80,7 @@ First review
      - degrades margin
      - Keep a band only when vctrl settles at least a quarter of the window inside the slow limit.
      - The model bench sweeps 600 to 800 MHz in 1% steps at each corner with the logic: no frequency
-       fails to lock (row model_frequency_sweep), but the least room at ss is 0.005 of the window, which
+       fails to lock (row model_frequency_sweep), but the least room at ss is 0.02 of the window, which
        is listed in signoff/pending.
 
 Second review
