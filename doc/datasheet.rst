@@ -176,8 +176,10 @@ Interpolator
 ------------
 
 Interpolator bench (benches/interpolator.py) over positions 0 to 32 without mismatch, schematic, at
-800 MHz unless stated, with the converter of commit f0c72d4. The mixer rows hold their limits over 10 mismatch seeds on the drawn cell, which does not
-exist yet, so they are listed in signoff/pending.
+800 MHz unless stated, with the converter of commit f0c72d4. Over the 10-seed mismatch run of the sign-off's interpolator bench (tt, ss and ff at 600 and
+800 MHz), the smallest DNL is -0.449 LSB and every sample is monotonic, while the largest DNL misses in 3
+of the 20 samples at ff (up to 0.654 LSB, listed in signoff/pending). The rows are to be judged on the
+drawn cell's extracted netlist once it exists.
 
 =======================  =======  =======  =======  =======  =======
 figure                   tt       ss       ff       ss_cold  ff_hot

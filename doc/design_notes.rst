@@ -145,6 +145,9 @@ Interpolator under mismatch at ff (open)
    With 10 mismatch seeds at ff the first step of an interval reaches -1.24 LSB at 800 MHz and four seeds
    are not monotonic at 600 MHz. The unit current sources (w=1.6 l=1, 20 uA) and the minimum steering
    switches set the unit match, and the first step is already marginal without mismatch.
+   With the wider converter mirror (see Converter) the 10-seed run over tt, ss and ff at 600 and 800 MHz
+   (signoff sim, interpolator bench) gives a smallest DNL of -0.449 LSB, every sample monotonic, and a
+   largest DNL over 0.6 LSB in 3 of the 20 samples at ff (0.617, 0.636 and 0.654 LSB), which stays open.
 
 Logic
 -----
