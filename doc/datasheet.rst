@@ -85,7 +85,7 @@ detector flip, fb after ckref (ps)         2.51      5.49      1.51
 CPU minutes, whole bench                   21.0      18.8      24.1
 =========================================  ========  ========  ========  =====================
 
-The whole 320-cycle loop at every corner (make loop-corners, on commit 3ca9c89 before the converter
+The whole 320-cycle loop at every corner (make loop-corners, on commit 9c67149 before the converter
 change) gave locked 1, static phase error 2.98, 0.04 and 6.11 ps, jitter 10.92, 12.09 and 11.90 ps, no
 cash change before the step and relock at tt, ss and ff, with the model comparison at 4.65, 4.47 and
 24.31% (ff missed, since mended with the converter). At tt the loop also locks and relocks at 600 and
@@ -99,7 +99,7 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7. Model figures, fitted to schematic block runs.
+seed 7, on commit f0c72d4. Model figures, fitted to schematic block runs; the sign-off run gives the same.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
@@ -125,7 +125,8 @@ the row's own case relocks in 93 to 107 ns.
 Delay line
 ----------
 
-Delay-line bench (benches/delay_line.py), schematic, at 800 MHz unless stated. The window is the
+Delay-line bench (benches/delay_line.py), schematic, at 800 MHz unless stated, on the line of commit
+6bdf010, before the converter change (which moved the spacing error by at most 1 ps at tt and ss_cold). The window is the
 0.3125 to 0.5 share of vdd (0.5625 to 0.900 V at tt), and the bands are about 1.33 times apart.
 
 ====================================  ======  =====  ======  =======  ======

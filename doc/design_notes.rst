@@ -253,6 +253,16 @@ Loop bench over its CI budget
    cycle 30 went the other way and put position 129 inside the window. trtol=10 did not change the
    step count.
 
+Model comparison on a run ended at relock
+   The loop run in CI ends eight records after relock, and the first comparison with the model asked
+   for 16-record means and 24 records after the step. At 600 MHz the 60 ps step is only 7 steps, the run
+   held 15 records after the step, and the comparison's error ended the whole bench, so no loop figure
+   was printed (make loop FIN=600 on commit 3ca9c89, recorded in doc/loop_runs.rst). A run that ends at
+   relock now takes its code shift from 8-record means, an even count that averages a one-step dither
+   exactly, the comparison needs only the records of its means, and a comparison that cannot be made
+   leaves model_error_pct unprinted, which fails its row, while the other figures stand. The 320-cycle
+   runs of make loop-corners keep the 16-record means.
+
 Time reversal in the co-simulation
    d_cosim added 10 ps to every logic output while the analog step reached a hundredth of a period
    (12.5 ps at 800 MHz, 16.7 ps at 600 MHz). When the logic changes an output more than that delay
