@@ -7,18 +7,26 @@ LOOP_OUT := build/loop/tt_$(FIN)
 LOOP_PLOT := $(if $(filter 800,$(FIN)),doc/lock_transient.png,build/loop/lock_transient_$(FIN).png)
 LOOP_CORNERS_OUT := build/loop/corners
 
-.PHONY: all deps build loop loop-corners test pytest signoff pending blocks delay-line interpolator core-startup clean
+.PHONY: all deps build layout layout-plot loop loop-corners test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: deps
+build: deps layout
 	mkdir -p build/rtl
 	cp tests/cases/loop_program_example.vh build/rtl/loop_program.vh
 	iverilog -g2012 -o build/rtl/loop_cosim.vvp -I build/rtl benches/loop_cosim.sv rtl/*.sv
 	yosys -q -p "read_slang -top dll_ctrl rtl/*.sv; synth -top dll_ctrl; stat" > build/rtl/synth.log
+
+# phase_interp drawn by its script into build/layout (GDS, never committed)
+layout:
+	$(PYTHON) layout/phase_interp.py
+
+# the committed picture of the layout, from the GDS through KLayout
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py build/layout/phase_interp.gds doc/phase_interp_layout.png
 
 # closed loop at tt on transistors (FIN=600 to 800), ended once relock is shown; the run is
 # appended to doc/loop_runs.rst whether it passes or fails, and the exit status is signoff's

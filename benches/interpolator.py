@@ -120,15 +120,16 @@ def main():
     run_dir.mkdir(parents=True, exist_ok=True)
     pdk_root = environment("PDK_ROOT")
 
-    for block in ("phase_mux", "mixer_dac", "phase_mixer", "cml_to_cmos"):
-        if not defines(netlist, block):
-            fail(f"{block} is not in {netlist}")
+    if not defines(netlist, "phase_interp"):
+        fail(f"phase_interp is not in {netlist}")
+    # the drawn cell's own configuration holds phase_interp alone, so its converter load comes from the schematic
+    converter = "" if defines(netlist, "cml_to_cmos") else f".include {existing_file(ROOT / 'circuits' / 'cml_to_cmos.sp')}"
 
     vdd = supply_voltage(header)
     period = 1e-6 / fin_mhz
     deck = TEMPLATE.read_text()
     deck = deck.replace(".include header.spice", f".include {header}")
-    deck = deck.replace(".include cells.spice", f".include {netlist}")
+    deck = deck.replace(".include cells.spice", f".include {netlist}\n{converter}")
     deck = deck.replace("$PDK_ROOT", pdk_root)
     deck = deck.replace(".param fin_mhz=800", f".param fin_mhz={fin_mhz:g}")
     output = run_dir / "output.txt"
@@ -140,6 +141,8 @@ def main():
     deck_path.write_text(deck)
 
     print(f"corner {corner}, fin {fin_mhz:g} MHz, vdd {vdd:g} V")
+    if converter:
+        print("converter load: the cml_to_cmos schematic with its wire loads")
     print("phases from the bench generator, not the delay line: six square-wave pairs through kit inverters into CML stages of 0.7 V swing")
     started = time.time()
     log = run_dir / "interpolator.log"
@@ -173,6 +176,7 @@ def main():
     print(f"largest change of an edge over the last cycle of a position {1e12 * max(settling):.2f} ps")
     print(f"dnl_max_lsb = {dnl_max:.4f}")
     print(f"dnl_min_lsb = {dnl_min:.4f}")
+    print(f"dnl_abs_max_lsb = {max(abs(dnl_max), abs(dnl_min)):.4f}")
     print(f"monotonic = {benchmath.monotonic(times)}")
     print(f"step_ps = {1e12 * benchmath.average_step(times):.4f}")
 

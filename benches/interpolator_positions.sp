@@ -109,16 +109,13 @@ rloadn5 vdd ph11 {rload}
 cloadp5 ph5 0 {cload}
 cloadn5 ph11 0 {cload}
 
-* muxes
-xmuxeven ph0 ph6 ph2 ph8 ph4 ph10 ph6 ph0 ph8 ph2 ph10 ph4 seleven0 seleven1 seleven2 seleven3 seleven4 seleven5 evp evn nbias vdd vss phase_mux
-xmuxodd ph1 ph7 ph3 ph9 ph5 ph11 ph7 ph1 ph9 ph3 ph11 ph5 selodd0 selodd1 selodd2 selodd3 selodd4 selodd5 odp odn nbias vdd vss phase_mux
-
 * code lines
 * code sources
 
-* dac, mixer and converter
-xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ieven iodd nbias vdd vss mixer_dac
-xmixer evp evn odp odn ieven iodd mixp mixn vdd vss phase_mixer
+* interpolator and converter
+xinterp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11
++ seleven0 seleven1 seleven2 seleven3 seleven4 seleven5 selodd0 selodd1 selodd2 selodd3 selodd4 selodd5
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 nbias mixp mixn vdd vss phase_interp
 xconverter mixp mixn out vdd vss cml_to_cmos
 
 * first stages of output_buffer and output_replica, each about an inv_1

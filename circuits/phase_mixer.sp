@@ -26,6 +26,4 @@ xneutodn outn odn outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF gives about 150 ps with the load resistors, which balances the end steps against the middle
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ same as xcp
 
-cw_outp outp vss 3f $ wire load, 20 um of met1 to the converter
-cw_outn outn vss 3f $ wire load, as outp
 .ends phase_mixer

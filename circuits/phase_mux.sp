@@ -33,13 +33,4 @@ xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xtail0
 xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xtail0
 
-cw_outp outp vss 6f $ wire load, 40 um of met1 along the pairs and on to the mixer
-cw_outn outn vss 6f $ wire load, as outp
-cw_source0 source0 vss 0.5f $ wire load, 3 um of met1
-cw_source1 source1 vss 0.5f $ wire load, 3 um of met1
-cw_source2 source2 vss 0.5f $ wire load, 3 um of met1
-cw_source3 source3 vss 0.5f $ wire load, 3 um of met1
-cw_source4 source4 vss 0.5f $ wire load, 3 um of met1
-cw_source5 source5 vss 0.5f $ wire load, 3 um of met1
-cw_tail tail vss 2.5f $ wire load, 15 um of met1 under the switches
 .ends phase_mux
