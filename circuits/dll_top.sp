@@ -70,12 +70,6 @@ xsamplequarter samp quarter vss vss vdd vdd quarter_s sky130_fd_sc_hd__dfxtp_1 $
 xthermclock ckin_p clk_ctrl vss vss vdd vdd clk_therm sky130_fd_sc_hd__dfxtp_1 $ one input cycle after clk_ctrl
 
 * wire loads
-cw_evp evp vss 4f $ wire load, 25 um mux to mixer
-cw_evn evn vss 4f $ wire load, 25 um mux to mixer
-cw_odp odp vss 4f $ wire load, 25 um mux to mixer
-cw_odn odn vss 4f $ wire load, 25 um mux to mixer
-cw_ieven ieven vss 8f $ wire load, 40 um dac to mixer tails
-cw_iodd iodd vss 8f $ wire load, 40 um dac to mixer tails
 cw_mixp mixp vss 3f $ wire load, mixer to converter
 cw_mixn mixn vss 3f $ wire load, mixer to converter
 cw_mixout mixout vss 5f $ wire load, converter to buffer and replica
