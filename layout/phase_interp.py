@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -197,7 +198,7 @@ taps_outer, taps_inner = [TAP1], [TAP1]
 channels = [BOTTOM]
 
 
-def mux(pairs, selects, outputs):
+def mux(pairs, selects):
     """one phase_mux in the frame of the left-hand copy; pairs are (p, n) input phases"""
     x0 = 1.5
     ch1 = Channel(ROW1 + 4, ["tail"] + selects)
@@ -257,11 +258,7 @@ def mux(pairs, selects, outputs):
 
 
 def draw():
-    top_edge = 36.4
-    chy_holder = {}
-
     # DAC
-    dac_x = {}
     left = [CENTRE - 4.8 - 4.2 * (3 - c) for c in range(4)]
     right = [CENTRE + 1.0 + 4.2 * (c - 4) for c in range(4, 8)]
     columns = left + right
@@ -279,6 +276,7 @@ def draw():
         a, b = 2 * pair, 2 * pair + 1
         chain(xc + 0.285, ROW1, 1.6, 1, [f"d{a}", "vss", f"d{b}"], [("nbias", "down")] * 2, up=ch1, down=BOTTOM,
               sd=["up", "tap", "up"], tap_y=TAP1)
+        # the strips alternate which tail they end on, so ieven and iodd carry the same diffusion
         if column % 2 == 0:
             segs = ["ieven", f"d{a}", "iodd", f"d{b}", "ieven"]
             gates = [(f"tb{a}", "up"), (f"t{a}", "up"), (f"t{b}", "up"), (f"tb{b}", "up")]
@@ -312,9 +310,8 @@ def draw():
             via2(drop, y)
             rect("m3", drop - 0.165, 0, drop + 0.165, y)
             label(net, "m3", drop, 0.2)
-            dac_x[net] = drop
 
-    # dummy current sources at both ends of the row
+    # dummy current sources at both ends of the row, so the outer units have the same neighbours
     for x in (columns[0] - 0.5 - 1.82, columns[-1] + 3.8 + 0.5):
         chain(x, ROW1, 1.6, 1, ["vss", "vss"], [("vss", "down")], sd="tap", tap_y=TAP1)
     tap(CENTRE - 20.6, CENTRE + 20.6, row3 - 1.0)
@@ -329,6 +326,7 @@ def draw():
     mix2 = chy.top + 1.25
     chz = Channel(mix2 + 2 + 0.35, ["outp", "outn"])
     channels.extend([chx, chy, chz])
+    # the two pairs mirror each other about the centre, with their outp pieces inside
     jump("ieven", CENTRE - 0.4, ch1, chx)
     jump("iodd", CENTRE + 0.4, ch1, chx)
     chain(CENTRE - 0.5 - 1.53, mix1, 4, 0.15, ["outn", "ieven", "outp"], [("evp", "up"), ("evn", "up")],
@@ -386,7 +384,7 @@ def draw():
     for sign, pairs, selects, outputs in ((1, even_pairs, [f"even{k}" for k in range(6)], ("evp", "evn")),
                                          (-1, odd_pairs, [f"odd{k}" for k in range(6)], ("odp", "odn"))):
         frame["origin"], frame["sign"] = (0.0, 1) if sign == 1 else (2 * CENTRE, -1)
-        ch2m = mux(pairs, selects, outputs)
+        ch2m = mux(pairs, selects)
         jump(outputs[0], 14.25, ch2m, chy, lower_net="outp")
         jump(outputs[1], 14.9, ch2m, chy, lower_net="outn")
 
@@ -410,7 +408,7 @@ def draw():
     return top_edge
 
 
-def magic_script(gds, top_edge):
+def magic_script(gds):
     lines = ["load phase_interp -force", "snap internal"]
     for layer in ORDER:
         for x1, y1, x2, y2 in shapes[layer]:
@@ -437,8 +435,8 @@ def main():
     # magic's load reads an old phase_interp.mag and paints over it
     for old in (gds, OUT / "phase_interp.mag"):
         old.unlink(missing_ok=True)
-    script.write_text(magic_script(gds, top_edge))
-    rc = Path(__import__("os").environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    script.write_text(magic_script(gds))
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=OUT,
                             capture_output=True, text=True)
     log = OUT / "magic.log"
