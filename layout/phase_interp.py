@@ -339,8 +339,9 @@ def draw():
     # neutralization devices, the outp pair in the middle and the outn ones outside it
     chain(CENTRE - 1.11, mix2, 2, 0.15, ["outp"] * 3, [("evp", "down"), ("odp", "down")], up=chz, down=chy,
           seg=MIXED)
-    chain(CENTRE - 3.085, mix2, 2, 0.15, ["outn"] * 2, [("evn", "down")], up=chz, down=chy)
-    chain(CENTRE + 2.115, mix2, 2, 0.15, ["outn"] * 2, [("odn", "down")], up=chz, down=chy)
+    # the outn pieces are narrower, so both outputs carry the same diffusion
+    chain(CENTRE - 3.155, mix2, 2, 0.15, ["outn"] * 2, [("evn", "down")], up=chz, down=chy, seg=0.48)
+    chain(CENTRE + 2.045, mix2, 2, 0.15, ["outn"] * 2, [("odn", "down")], up=chz, down=chy, seg=0.48)
     tap(CENTRE - 20.6, CENTRE + 20.6, mix2 - 1.0)
     taps_inner.append(mix2 - 1.0)
 
@@ -357,6 +358,10 @@ def draw():
     for x, net, port in ((CENTRE - 0.315, "outp", "mixp"), (CENTRE + 0.315, "outn", "mixn")):
         y1 = chx.land(net, x)
         y2 = chz.land(net, x)
+        # tracks of equal length on both outputs
+        extend(chx, net, CENTRE - 1.825)
+        extend(chx, net, CENTRE + 1.825)
+        extend(chz, net, CENTRE + (2.915 if net == "outp" else -2.915))
         via2(x, y1)
         via2(x, y2)
         rect("m3", x - 0.165, y1, x + 0.165, top_edge)
