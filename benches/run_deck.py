@@ -67,7 +67,10 @@ def prepare(name, corner, out=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     leaves = [p for p in sorted((ROOT / "circuits").glob("*.sp")) if p.stem not in LEVELS]
-    (folder / "cells.spice").write_text("\n".join(p.read_text() for p in leaves))
+    # every leaf is written out, so an .include of a sibling (phase_interp's) would define it twice
+    text = "\n".join(p.read_text() for p in leaves)
+    text = re.sub(r"^\.include \S+\.sp[ \t]*$", "", text, flags=re.M)
+    (folder / "cells.spice").write_text(text)
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
     return folder
 

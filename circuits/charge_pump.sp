@@ -40,8 +40,8 @@ xmpcopy sink_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 a
 xmsinkgate sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l=2 for output resistance
 
 * current sources
-xmsource up_source source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=5 ad=27.8 as=27.8 pd=194 ps=194 $ five times xmsourcegate, 250 uA
-xmsink dn_sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=5 ad=7 as=7 pd=50 ps=50 $ five times xmsinkgate, 250 uA
+xmsource up_source source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=2 ad=11.1 as=11.1 pd=77 ps=77 $ twice xmsourcegate, 100 uA
+xmsink dn_sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.8 as=2.8 pd=20 ps=20 $ twice xmsinkgate, 100 uA
 
 * steering switches
 xmupout vctrl upbar up_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 50 mV drop at 250 uA
@@ -55,8 +55,8 @@ xmina stage_out vctrl tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=
 xminb stage_diode dummy tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmina
 xmloada stage_out stage_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 25 uA
 xmloadb stage_diode stage_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 25 uA
-xmdrive dummy stage_out vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=4.1 as=4.1 pd=30 ps=30 $ twelve times the load for 300 uA at zero systematic offset
-xmpullup dummy source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=6 ad=32.5 as=32.5 pd=226 ps=226 $ 300 uA, must exceed the 250 uA it sources while up is on
+xmdrive dummy stage_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.0 as=2.0 pd=15 ps=15 $ six times the load for 150 uA at zero systematic offset
+xmpullup dummy source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=3 ad=16.3 as=16.3 pd=113 ps=113 $ 150 uA, must exceed the 100 uA it sources while up is on
 xcmiller stage_out dummy sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF miller, about 300 MHz unity gain
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, limits the dummy step when only one side switches
 
