@@ -53,8 +53,8 @@ Operation
 The PFD compares the input stage's converted output (ref) against the converted complement of stage 6
 (fb), which rises one period after ref when the line spans half a period. Up raises vctrl and slows the
 line. The PFD is enabled on a falling input edge, half a period from both compared edges, so the first
-comparison pairs the right edges for any line delay between 0 and T. The pump delivers 250 uA into about
-1 pF, which with the measured line gain gives a core gain per cycle near 0.27 at tt (loop bench, printed
+comparison pairs the right edges for any line delay between 0 and T. The pump delivers 100 uA into about
+0.5 pF, which with the measured line gain gives a core gain per cycle near 0.2 at tt (loop bench, printed
 as beta).
 
 The code position is (cash + coin) mod 192. Position / 16 names the interval i, which uses phases i and
@@ -128,3 +128,28 @@ selects and the thermometer as the hardware decodes them, with the interpolator'
 bang-bang decision compares it with the reference through the measured flip point and a seeded normal
 noise of 1 ps rms. vilstrobedll/fit.py measures every parameter at the corner of the run, and the RTL
 itself closes the loop under cocotb and Icarus (vilstrobedll/closed_loop.py).
+
+Layout
+------
+
+phase_interp, the level that holds both muxes, the DAC and the mixer (circuits/phase_interp.sp), is the
+drawn block. layout/phase_interp.py paints it into Magic from the kit's layers and writes
+build/layout/phase_interp.gds; signoff/phase_interp.toml checks it (DRC in Magic and in the kit's KLayout
+deck, netgen LVS against the schematic, extraction of capacitance) and runs the mixer bench on its
+extracted netlist. The models configuration simulates the same extraction in every bench that holds
+the interpolator, while the other blocks stay schematic with their wire-load estimates.
+
+The even mux is on the left and the odd mux is its mirror image on the right, so both mux outputs reach
+the mixer over the same wiring. Each mux has three rows: the five tail units in one strip, the select
+switches under the pairs they feed, and the twelve input devices in two strips that each end on outn and
+on outp. The DAC's 16 units sit below the mixer in eight columns of two. The pairs fill the columns from
+the centre outwards in thermometer order, so a linear gradient cancels pair by pair, and a dummy current
+source closes each end of the row. The switch strips alternate the tail they end on, so ieven and iodd
+carry the same diffusion. The mixer's even and odd pairs mirror each other about the centre line, its
+outputs run up that line as a pair of met3 lines to the ports, and the two 72 fF MIM loads lie over the
+mixer on met3 and met4.
+
+Devices are drawn as strips of shared diffusion with vertical gates. Each source, drain and gate contact
+is strapped in met1 to a met2 track in the channel between rows, and met3 carries the runs that cross a
+row and the thermometer inputs from the bottom edge. The phases and selects enter on met2 at the outer
+edges, the thermometer on met3 at the bottom, and mixp and mixn leave on met3 at the top.

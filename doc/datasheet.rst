@@ -2,11 +2,14 @@ Datasheet
 =========
 
 vilstrobedll aligns its output clock (ckout, into 100 fF) with a 600 to 800 MHz input clock on SKY130 at
-1.8 V ± 5% from -40 to 105 °C. Every figure below is either a schematic figure (ngspice 45 on the
+1.8 V ± 5% from -40 to 105 °C. Every figure below is a schematic figure (ngspice 45 on the
 hand-written netlists with junction areas and the estimated wire loads, with the kit's models at the
-corner named) or a model figure (the z-domain model fitted at that corner to the corner's own block
-runs, with the RTL under cocotb and Icarus). Nothing is drawn or extracted yet, so no figure is an
-extracted one. Each figure names the bench or run that made it. The corners are tt (1.80 V, 25 °C),
+corner named), an extracted figure (the same with the drawn phase_interp cell simulated from its
+Magic extraction, capacitance only) or a model figure (the z-domain model fitted at that corner to the
+corner's own block runs, with the RTL under cocotb and Icarus). phase_interp (both muxes, the DAC and
+the mixer) is the only drawn block. Every other block is still a schematic, so an extracted figure means
+the extracted interpolator inside otherwise schematic blocks. Each figure names the bench or run that
+made it. The corners are tt (1.80 V, 25 °C),
 ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low), and the crossings
 ss_cold (ss, 1.71 V, -40 °C, low) and ff_hot (ff, 1.71 V, 105 °C, high).
 
@@ -57,41 +60,47 @@ from the loaded code at once. Every acquisition state has a watchdog that ends i
 Closed loop
 -----------
 
-Loop bench (benches/loop.py) at 800 MHz on commit f0c72d4, every analog block as transistors and the logic
-co-simulated, schematic. The run starts in lock on the binary carry (cash 126, coin 0, band and vctrl
-preset from the corner's delay-line fit), steps the detector's reference by 60 ps at cycle 128 and
-ends once relock is shown, as in CI. Static phase error and jitter are taken at ckout into 100 fF
-against ckref over cycles 32 to 127.
+Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
+with the drawn phase_interp from its extraction (make loop-corners on commit 3cd374a, recorded in
+doc/loop_runs.rst). The run starts in lock on the binary carry (cash 126, coin 0, band and vctrl preset
+from the corner's delay-line fit), steps the detector's reference by 60 ps at cycle 128 and ends once
+relock is shown, as in CI. Static phase error and jitter are taken at ckout into 100 fF against ckref
+over cycles 32 to 127.
 
 =========================================  ========  ========  ========  =====================
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    2.57      0.40      3.93      at most 30
-deterministic jitter, peak to peak (ps)    9.39      11.78     8.36      at most 25
+static phase error (ps)                    0.94      2.85      2.99      at most 30
+deterministic jitter, peak to peak (ps)    9.12      11.68     9.51      at most 25
 position range, cycles 32 to 127 (steps)   1         1         1
 cash changes before the step               0         0         0         0
-code shift after the step (steps)          9         9         8         at least 6 (9.2 ideal)
+code shift after the step (steps)          9         10        9         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
-relock time (ns)                           95.5      95.7      80.4
-model against transistors (%)              4.7       4.5       11.9      at most 20
-supply power (mW)                          11.92     9.52      14.54     at most 12 at tt
-band preset                                1         0         2
-vctrl preset (V)                           0.751     0.711     0.853
-line gain K_DL (ns/V)                      1.01      0.91      1.14
-core gain per cycle                        0.21      0.18      0.26      0.1 to 0.3
-held step 127 to 128 (ps)                  7.55      8.66      6.71
-detector flip, fb after ckref (ps)         2.51      5.49      1.51
-CPU minutes, whole bench                   21.0      18.8      24.1
+relock time (ns)                           95.6      105.7     90.5
+model against transistors (%)              4.65      4.05      10.56     at most 20
+supply power (mW)                          11.85     9.45      14.47     at most 12 at tt
+pump current, up (uA)                      105.4     107.0     103.8
+capacitance on vctrl (pF)                  0.524     0.555     0.497
+core gain per cycle                        0.20      0.17      0.24      0.1 to 0.3
+CPU minutes, whole bench                   13.6      12.8      16.2
 =========================================  ========  ========  ========  =====================
 
-The whole 320-cycle loop at every corner (make loop-corners, on commit 9c67149 before the converter
-change) gave locked 1, static phase error 2.98, 0.04 and 6.11 ps, jitter 10.92, 12.09 and 11.90 ps, no
-cash change before the step and relock at tt, ss and ff, with the model comparison at 4.65, 4.47 and
-24.31% (ff missed, since mended with the converter). At tt the loop also locks and relocks at 600 and
-700 MHz (static phase error 1.13 and 2.09 ps, jitter 10.49 and 10.33 ps, model comparison 7.0 and
-19.2%). Every run, failures too, is in doc/loop_runs.rst. The supply power at tt leaves 0.6% of margin
-against the specification's 12 mW, and the logic's own power (a flow estimate, not built yet) will
+Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
+
+=========================================================  =============  =============  =============
+run                                                        tt             ss             ff
+=========================================================  =============  =============  =============
+schematic, 250 uA pump (commit f0c72d4)                    2.57, 9.39     0.40, 11.78    3.93, 8.36
+extracted phase_interp, 250 uA pump (commit 590b64a)       1.78, 8.80     1.93, 10.50    3.83, 8.13
+extracted phase_interp, 100 uA pump (commit 3cd374a)       0.94, 9.12     2.85, 11.68    2.99, 9.51
+=========================================================  =============  =============  =============
+
+The drawn cell adds 2.3 to 3.5 fF to each phase, and the locked line pays for it in current, so the
+extracted run with the 250 uA pump drew 12.41 mW at tt against 11.92 mW on the schematic and its model
+comparison at ff read 24.31% (the model placed its dither one update later). The pump and filter were
+then scaled to 100 uA and 0.29 pF with the same core gain (see the design notes, Power on the extracted
+cell), which leaves 1.2% of margin at tt. The logic's own power (a flow estimate, not built yet) will
 come on top of it.
 
 Model
@@ -99,23 +108,24 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, on commit f0c72d4. Model figures, fitted to schematic block runs; the sign-off run gives the same.
+seed 7, on commit 3cd374a. Model figures, fitted to block runs with the extracted phase_interp and the
+100 uA pump.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)            1.09      0.88      1.09      at most 3
-relock after a 60 ps step at 600 MHz (ns)  93        93        107       at most 250
-code shift of that step (steps)            7         7         6.9
+lock from reset at 600 MHz (us)            1.09      0.88      1.00      at most 3
+relock after a 60 ps step at 600 MHz (ns)  93        107       93        at most 250
+code shift of that step (steps)            6.6       7.6       6.6
 cash changes over 10,000 locked updates    0         0         0         0
 600 to 800 MHz in 1% steps, failures       0         0         0         0
-least vctrl room over that sweep           0.195     0.019     0.241
-core gain per cycle at 800 MHz             0.24      0.19      0.28      0.1 to 0.3
-core gain per cycle at 600 MHz             0.29      0.24      0.36      0.1 to 0.3
-core bandwidth at 800 MHz (MHz)            30.1      24.7      35.1
+least vctrl room over that sweep           0.195     0.015     0.246
+core gain per cycle at 800 MHz             0.23      0.19      0.25      0.1 to 0.3
+core gain per cycle at 600 MHz             0.28      0.24      0.33      0.1 to 0.3
+core bandwidth at 800 MHz (MHz)            28.7      24.3      32.2
 =========================================  ========  ========  ========  ==============
 
-The vctrl room is a share of the window. At ss a kept band can sit 0.02 of the window from its fast
+The vctrl room is a share of the window. At ss a kept band can sit 0.015 of the window from its fast
 limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
 1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
@@ -162,25 +172,40 @@ corner is named; the crossings are in doc/crossing_runs.rst.
 block                    figure                                                              bench
 =======================  ==================================================================  ======================
 bias_gen                 nbias branch 52.7 uA at tt, 55.3 at ss_cold, 47.9 at ff_hot         bias_gen_test.sp
-charge_pump              up/down mismatch at most 2.5% at tt, 4.7% at ss, 2.1% at ff          charge_pump_test.sp
-loop_filter              1.03 pF, preset to 0.531 V within 5 mV in 34 ns                     loop_filter_test.sp
+charge_pump              100 uA, up/down mismatch at most 2.3% at tt, 3.3% at ss, 2.0% at ff  charge_pump_test.sp
+loop_filter              0.31 pF, preset to 0.531 V within 5 mV in 13 ns                     loop_filter_test.sp
 pfd                      gain 1.04 ps/ps at ±2 ps, offset +4.1 ps, reset width 460 ps         pfd_test.sp
 vctrl_window             lo 0.562 V, quarter 0.814 V, hi 0.898 V, quarter share 0.250        vctrl_window_test.sp
-core start-up            first pump pulse reduces the error and vctrl settles in the         core_startup.py
-                         window in all 24 runs (tt, ss, ff; 600 and 800 MHz; fast preset,
-                         slow limit and 50 mV either side of lock)
-core offset at 800 MHz   line long by 3.3 to 5.4 ps (tt), 8.4 to 13.6 ps (ss), 1.6 to 2.2     core_startup.py
-                         ps (ff) against T/2, pfd and pump offset
+core start-up            the first pump pulse reduces the error and vctrl ends in the        core_startup.py
+                         window in all 24 runs (tt, ss, ff at 600 and 800 MHz, from the fast
+                         preset, the slow limit and 50 mV either side of lock), and 23 settle
+                         within the bench's run (at ss and 800 MHz the start from the slow
+                         limit is still 18 ps out at its end)
+core gain from start-up  0.077 (tt), 0.055 (ss), 0.074 (ff) at 800 MHz, against 0.1 to 0.3    core_startup.py
+core offset at 800 MHz   line long by 0.05 to 6.7 ps (tt), 0.5 to 11 ps (ss, settled runs),  core_startup.py
+                         0.4 to 5.2 ps (ff) against T/2, pfd and pump offset
 =======================  ==================================================================  ======================
 
 Interpolator
 ------------
 
-Interpolator bench (benches/interpolator.py) over positions 0 to 32 without mismatch, schematic, at
-800 MHz unless stated, with the converter of commit f0c72d4. Over the 10-seed mismatch run of the sign-off's interpolator bench (tt, ss and ff at 600 and
-800 MHz), the smallest DNL is -0.449 LSB and every sample is monotonic, while the largest DNL misses in 3
-of the 20 samples at ff (up to 0.654 LSB, listed in signoff/pending). The rows are to be judged on the
-drawn cell's extracted netlist once it exists.
+The interpolator bench (benches/interpolator.py) steps positions 0 to 32, two intervals and their mux
+changes, on the extracted phase_interp driven by twelve phases with real edges and loaded by the
+converter (commit 590b64a). Over its 10-seed mismatch run at tt, ss and ff, 600 and 800 MHz:
+
+=======================  ==================  ==================  ==================  ==============
+figure                   tt                  ss                  ff                  limit
+=======================  ==================  ==================  ==================  ==============
+largest DNL (LSB)        0.231 to 0.412      0.285 to 0.507      0.375 to 0.602      at most 0.6
+smallest DNL (LSB)       -0.377 to -0.106    -0.536 to -0.200    -0.298 to -0.135    at least -0.6
+monotonic                every sample        every sample        every sample        1
+step (ps), 800 MHz       6.38 to 6.69        6.35 to 6.70        6.39 to 6.68
+=======================  ==================  ==================  ==================  ==============
+
+One ff sample at 800 MHz reads 0.602 LSB, which is listed in signoff/pending with the attempts of the
+design notes (Interpolator DNL at ff). Without mismatch the extracted cell gives 0.433 and -0.121 LSB at
+ff and 800 MHz against 0.415 and -0.269 LSB on the schematic. The schematic figures of the table below
+(commit f0c72d4, without mismatch) cover the crossings, which the extracted cell has not been run at.
 
 =======================  =======  =======  =======  =======  =======
 figure                   tt       ss       ff       ss_cold  ff_hot
@@ -192,9 +217,38 @@ smallest DNL, 600 MHz    -0.222   -0.094   -0.375   -0.256   -0.158
 monotonic                1        1        1        1        1
 =======================  =======  =======  =======  =======  =======
 
+The dither bench (benches/dither.py) on the extracted cell at 800 MHz drives the code lines through kit
+flip-flops and buffers and dithers across 127, 128, 129 and 15, 16, 17. 7, 6 and 1 of 97 edges at tt, ss
+and ff fall outside the settled edges of their two codes, by up to 2.6, 4.9 and 1.6 ps (listed in
+signoff/pending as review_r6_dither).
+
 The converter (cml_to_cmos) switches on the mixer output at every corner and crossing with a duty of
 0.503 to 0.516 at position 0; its delay there is 184 ps at tt, 231 ps at ss, 166 ps at ff and 304 ps at
 ss_cold (a scratch copy of the interpolator deck, schematic).
+
+Phase interpolator layout
+-------------------------
+
+phase_interp is drawn by layout/phase_interp.py in Magic and signed off by ``signoff run
+signoff/phase_interp.toml``: DRC clean in Magic and in the kit's KLayout deck, netgen LVS matched, and its
+row met on the extracted cell (mixer bench, 0.433 LSB at ff, 800 MHz, without mismatch, against 0.6).
+
+=======================================  ==========================================================
+figure                                   value
+=======================================  ==========================================================
+size                                     73.4 by 36.1 um, 2650 um2 (goal at most 6000 um2)
+devices                                  144, of which two dummy current sources
+ports                                    phases and selects on met2 at the left (even) and right
+                                         (odd) edges, t0 to t15 on met3 at the bottom, mixp and mixn
+                                         on met3 at the top, nbias on met2, vdd and vss on met1 rails
+MIM loads                                2 x 72 fF over the mixer
+wire capacitance, ieven and iodd         12.7 and 14.4 fF
+wire capacitance, mux outputs            11.7 to 12.6 fF
+wire capacitance, mixer outputs          13.3 and 14.8 fF
+wire capacitance, each phase input       2.3 to 3.5 fF
+=======================================  ==========================================================
+
+.. image:: phase_interp_layout.png
 
 Output path, detector and divider
 ---------------------------------

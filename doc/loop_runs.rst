@@ -635,3 +635,282 @@ CPU minutes, detector runs                            0.567 min
 CPU minutes, loop run                                 14.513 min
 CPU minutes, whole bench                              24.142 min
 ====================================================  ===========
+
+ff, 800 MHz, 320 cycles, 2026-12-21 05:45 UTC
+---------------------------------------------
+
+Commit f45295f610 with 3 changed files in the work tree, run folder build/loop/corners/spec/loop/ff.
+
+The bench failed: ``loop bench failed: ngspice exited 1 on /work/main/build/loop/corners/spec/loop/ff/hold127/loop.sp; see /work/main/build/loop/corners/spec/loop/ff/hold127/loop.log``
+
+===================  =========
+figure               value
+===================  =========
+band preset          2
+vctrl preset         0.8525 V
+core gain per cycle  0.2595
+CPU minutes, fit     1.532 min
+===================  =========
+
+ss, 800 MHz, 320 cycles, 2026-12-21 05:45 UTC
+---------------------------------------------
+
+Commit f45295f610 with 3 changed files in the work tree, run folder build/loop/corners/spec/loop/ss.
+
+The bench failed: ``loop bench failed: ngspice exited 1 on /work/main/build/loop/corners/spec/loop/ss/hold127/loop.sp; see /work/main/build/loop/corners/spec/loop/ss/hold127/loop.log``
+
+===================  =========
+figure               value
+===================  =========
+band preset          0
+vctrl preset         0.7106 V
+core gain per cycle  0.1754
+CPU minutes, fit     1.054 min
+===================  =========
+
+tt, 800 MHz, 320 cycles, 2026-12-21 05:45 UTC
+---------------------------------------------
+
+Commit f45295f610 with 3 changed files in the work tree, run folder build/loop/corners/spec/loop/tt.
+
+The bench failed: ``loop bench failed: ngspice exited 1 on /work/main/build/loop/corners/spec/loop/tt/hold127/loop.sp; see /work/main/build/loop/corners/spec/loop/tt/hold127/loop.log``
+
+===================  =========
+figure               value
+===================  =========
+band preset          1
+vctrl preset         0.7509 V
+core gain per cycle  0.2118
+CPU minutes, fit     1.119 min
+===================  =========
+
+ff, 800 MHz, 320 cycles, 2026-12-21 05:59 UTC
+---------------------------------------------
+
+Commit 590b64a3cb with 3 changed files in the work tree, run folder build/loop/corners/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  3.8286 ps
+deterministic jitter, peak to peak, cycles 32 to 127  8.1295 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            80.4440 ns
+cycles simulated                                      320.0
+supply power, locked                                  15.0028 mW
+band preset                                           2
+vctrl preset                                          0.8525 V
+core gain per cycle                                   0.2595
+step from 127 to 128                                  6.2300 ps
+detector flip point                                   1.5051 ps
+loop run, accepted time points                        50859
+loop run, rejected time points                        9843
+CPU minutes, fit                                      1.303 min
+CPU minutes, held-code runs                           2.580 min
+CPU minutes, detector runs                            0.378 min
+CPU minutes, loop run                                 13.888 min
+CPU minutes, whole bench                              20.242 min
+====================================================  ===========
+
+ss, 800 MHz, 320 cycles, 2026-12-21 05:59 UTC
+---------------------------------------------
+
+Commit 590b64a3cb with 3 changed files in the work tree, run folder build/loop/corners/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  1.9285 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.4974 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       10 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            105.7130 ns
+cycles simulated                                      320.0
+supply power, locked                                  9.9914 mW
+band preset                                           0
+vctrl preset                                          0.7106 V
+core gain per cycle                                   0.1754
+step from 127 to 128                                  8.2713 ps
+detector flip point                                   5.4936 ps
+loop run, accepted time points                        47821
+loop run, rejected time points                        4093
+CPU minutes, fit                                      0.982 min
+CPU minutes, held-code runs                           1.717 min
+CPU minutes, detector runs                            0.343 min
+CPU minutes, loop run                                 10.766 min
+CPU minutes, whole bench                              15.681 min
+====================================================  ===========
+
+tt, 800 MHz, 320 cycles, 2026-12-21 05:59 UTC
+---------------------------------------------
+
+Commit 590b64a3cb with 3 changed files in the work tree, run folder build/loop/corners/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  1.7780 ps
+deterministic jitter, peak to peak, cycles 32 to 127  8.8018 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5540 ns
+cycles simulated                                      320.0
+supply power, locked                                  12.4102 mW
+band preset                                           1
+vctrl preset                                          0.7509 V
+core gain per cycle                                   0.2118
+step from 127 to 128                                  7.3999 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        46164
+loop run, rejected time points                        6771
+CPU minutes, fit                                      0.988 min
+CPU minutes, held-code runs                           2.094 min
+CPU minutes, detector runs                            0.327 min
+CPU minutes, loop run                                 11.377 min
+CPU minutes, whole bench                              16.749 min
+====================================================  ===========
+
+ff, 800 MHz, 320 cycles, 2026-12-21 06:56 UTC
+---------------------------------------------
+
+Commit 3cd374ab00 with 0 changed files in the work tree, run folder build/loop/corners/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.9935 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.5141 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            90.4500 ns
+cycles simulated                                      320.0
+supply power, locked                                  14.4741 mW
+band preset                                           2
+vctrl preset                                          0.8525 V
+core gain per cycle                                   0.2382
+step from 127 to 128                                  6.3331 ps
+detector flip point                                   1.5051 ps
+loop run, accepted time points                        50876
+loop run, rejected time points                        10099
+CPU minutes, fit                                      1.098 min
+CPU minutes, held-code runs                           2.739 min
+CPU minutes, detector runs                            0.332 min
+CPU minutes, loop run                                 10.578 min
+CPU minutes, whole bench                              16.222 min
+====================================================  ===========
+
+ss, 800 MHz, 320 cycles, 2026-12-21 06:56 UTC
+---------------------------------------------
+
+Commit 3cd374ab00 with 0 changed files in the work tree, run folder build/loop/corners/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.8543 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.6789 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       10 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            105.7150 ns
+cycles simulated                                      320.0
+supply power, locked                                  9.4508 mW
+band preset                                           0
+vctrl preset                                          0.7106 V
+core gain per cycle                                   0.1736
+step from 127 to 128                                  8.3425 ps
+detector flip point                                   5.4936 ps
+loop run, accepted time points                        47539
+loop run, rejected time points                        3620
+CPU minutes, fit                                      0.774 min
+CPU minutes, held-code runs                           1.875 min
+CPU minutes, detector runs                            0.374 min
+CPU minutes, loop run                                 8.438 min
+CPU minutes, whole bench                              12.805 min
+====================================================  ===========
+
+tt, 800 MHz, 320 cycles, 2026-12-21 06:56 UTC
+---------------------------------------------
+
+Commit 3cd374ab00 with 0 changed files in the work tree, run folder build/loop/corners/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  0.9438 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.1195 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5560 ns
+cycles simulated                                      320.0
+supply power, locked                                  11.8529 mW
+band preset                                           1
+vctrl preset                                          0.7509 V
+core gain per cycle                                   0.2023
+step from 127 to 128                                  7.4031 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        46171
+loop run, rejected time points                        6305
+CPU minutes, fit                                      0.810 min
+CPU minutes, held-code runs                           2.168 min
+CPU minutes, detector runs                            0.322 min
+CPU minutes, loop run                                 8.933 min
+CPU minutes, whole bench                              13.572 min
+====================================================  ===========
+
+tt, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 07:18 UTC
+-----------------------------------------------------------------------
+
+Commit 3cd374ab00 with 0 changed files in the work tree, run folder build/loop/tt_800/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  0.9438 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.1195 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5560 ns
+cycles simulated                                      260.5
+supply power, locked                                  11.8529 mW
+band preset                                           1
+vctrl preset                                          0.7509 V
+core gain per cycle                                   0.2023
+step from 127 to 128                                  7.4031 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        37609
+loop run, rejected time points                        5121
+CPU minutes, fit                                      0.639 min
+CPU minutes, held-code runs                           1.388 min
+CPU minutes, detector runs                            0.203 min
+CPU minutes, loop run                                 5.053 min
+CPU minutes, whole bench                              8.358 min
+====================================================  ===========

@@ -24,33 +24,37 @@ while building it in doc/design_notes.rst.
 
 The closed loop runs on transistors at tt, ss and ff with the logic co-simulated in ngspice's d_cosim
 with Icarus Verilog, and the z-domain model, fitted at each corner to the corner's own block runs, runs
-with the same RTL under cocotb. Nothing is drawn or extracted yet, so every figure is a schematic or a
-model figure. The loop figures below come from the loop bench at 800 MHz on commit f0c72d4 (ended once
-relock is shown, as in CI; recorded in doc/loop_runs.rst), the model figures from the model bench on the
-same commit.
+with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
+simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is still a
+schematic. The loop figures below come from make loop-corners on commit 3cd374a (ended once relock is
+shown, as in CI; recorded in doc/loop_runs.rst), the model figures from the model bench on the same
+commit.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| locked on transistors | 1 | 1 | 1 | 1 | loop bench, schematic |
-| static phase error, cycles 32 to 127 | 2.57 ps | 0.40 ps | 3.93 ps | at most 30 ps | loop bench, schematic |
-| deterministic jitter, peak to peak | 9.39 ps | 11.78 ps | 8.36 ps | at most 25 ps | loop bench, schematic |
-| cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, schematic |
-| code shift after the step (9.2 expected) | 9 | 9 | 8 | at least 6 | loop bench, schematic |
-| relock after the step | 95.5 ns | 95.7 ns | 80.4 ns | relocked | loop bench, schematic |
-| supply power, locked | 11.92 mW | 9.52 mW | 14.54 mW | at most 12 mW at tt | loop bench, schematic |
-| model against transistors, same step | 4.7% | 4.5% | 11.9% | at most 20% | loop bench, model and schematic |
-| lock from reset at 600 MHz | 1.09 µs | 0.88 µs | 1.09 µs | at most 3 µs | model bench, model |
-| relock after a 60 ps step at 600 MHz | 93 ns | 93 ns | 107 ns | at most 250 ns | model bench, model |
+| locked on transistors | 1 | 1 | 1 | 1 | loop bench, extracted interpolator |
+| static phase error, cycles 32 to 127 | 0.94 ps | 2.85 ps | 2.99 ps | at most 30 ps | loop bench, extracted interpolator |
+| deterministic jitter, peak to peak | 9.12 ps | 11.68 ps | 9.51 ps | at most 25 ps | loop bench, extracted interpolator |
+| cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, extracted interpolator |
+| code shift after the step (9.2 expected) | 9 | 10 | 9 | at least 6 | loop bench, extracted interpolator |
+| relock after the step | 95.6 ns | 105.7 ns | 90.5 ns | relocked | loop bench, extracted interpolator |
+| supply power, locked | 11.85 mW | 9.45 mW | 14.47 mW | at most 12 mW at tt | loop bench, extracted interpolator |
+| model against transistors, same step | 4.7% | 4.1% | 10.6% | at most 20% | loop bench, model and extracted interpolator |
+| lock from reset at 600 MHz | 1.09 µs | 0.88 µs | 1.00 µs | at most 3 µs | model bench, model |
+| relock after a 60 ps step at 600 MHz | 93 ns | 107 ns | 93 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
-| core gain per cycle β at 800 MHz | 0.21 | 0.18 | 0.26 | 0.1 to 0.3 | loop bench fit, schematic |
+| core gain per cycle β at 800 MHz | 0.20 | 0.17 | 0.24 | 0.1 to 0.3 | loop bench fit, schematic |
+| interpolator DNL over 10 seeds, 600 and 800 MHz | 0.41, -0.38 | 0.51, -0.54 | 0.60, -0.30 | ±0.6 LSB | interpolator bench, extracted |
 
 The whole 320-cycle loop at every corner (make loop-corners) and the loop at 600, 700 and 800 MHz at tt
 (make loop FIN=...) are recorded, with the date and commit of each run, in doc/loop_runs.rst. The loop
-bench costs about 20 CPU minutes a corner, placement and the model comparison included, and prints the
+bench costs 13 to 16 CPU minutes a corner, placement and the model comparison included, and prints the
 CPU minutes of each of its runs.
 
 ![lock transient at tt](doc/lock_transient.png)
+
+![phase_interp layout](doc/phase_interp_layout.png)
 
 The figures of every row at every corner, and what is not met yet, are printed by `make test` (the
 sign-off run) and listed in signoff/pending. The datasheet (doc/datasheet.rst) has the block figures,
@@ -65,7 +69,9 @@ make loop    # the closed loop at tt on transistors; writes doc/lock_transient.p
 make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-Both install the Python packages in requirements.txt first (cocotb is pinned there). `make loop FIN=600`
+Both install the Python packages in requirements.txt first (cocotb is pinned there). `make layout` draws
+phase_interp into build/layout (every build does), and `make layout-plot` redraws
+doc/phase_interp_layout.png. `make loop FIN=600`
 runs the loop at another input frequency, and `make loop-corners` runs the whole 320 cycles at tt, ss and
 ff; both append their figures, failures too, to doc/loop_runs.rst. `make delay-line`, `make
 interpolator`, `make core-startup` and `make blocks` run the block benches and decks at one corner
@@ -81,6 +87,8 @@ block's shortest bench at the crossings ss_cold and ff_hot beside tt and writes 
 | cocotb 2.1 (PyPI) | the logic closed around the model |
 | Yosys with read_slang | synthesis check of the logic |
 | SKY130 PDK at $PDK_ROOT (sky130A) | device models and sky130_fd_sc_hd cells as transistors |
+| Magic 8.3 | draws phase_interp from layout/phase_interp.py and writes its GDS |
+| KLayout Python module ($PYTHON_EXE) | the layout picture |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | benches, measurements and tests |
 | `signoff` | the sign-off command |
 
@@ -92,10 +100,11 @@ everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and the levels delay_line, dll_core and dll_top |
+| circuits/ | one hand-written SPICE subcircuit a block, and the levels phase_interp, delay_line, dll_core and dll_top |
+| layout/ | the script that draws phase_interp in Magic, and the script of its picture |
 | rtl/ | escalator_counter, phase_decoder, startup_seq, lock_detect, dll_regs and dll_ctrl in SystemVerilog |
 | benches/ | the loop and model bench, delay-line, interpolator, core start-up, logic and crossing benches, block test decks, the co-simulation wrapper, the cocotb test modules and the behavioural top |
 | vilstrobedll/ | measurement library, ngspice helpers, the z-domain model, its fit and the cocotb closed loop |
 | tests/ | pytest for the measurements and the logic (Icarus) |
-| signoff/ | the sign-off configurations (vilstrobedll, and phase_interp ahead of its layout), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (vilstrobedll, and phase_interp for the drawn cell), the locked limits and the pending list |
 | doc/ | architecture, design review, design notes, datasheet and plots |
