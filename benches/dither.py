@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll.dither import bracket_excursions, edges_outside  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from vilstrobedll.spice import bench_corner  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().with_name("dither_positions.sp")
 SETS = ((127, 128, 129), (15, 16, 17))
@@ -35,30 +36,6 @@ SETTLED_DRIFT = 0.25e-12
 def fail(message):
     print(f"dither: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
-
-
-def existing_file(path):
-    if not Path(path).is_file():
-        fail(f"missing file {path}")
-    return Path(path).resolve()
-
-
-def supply_voltage(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), re.M | re.I)
-    if not match:
-        fail(f"no .param vdd in {header}")
-    return float(match.group(1))
-
-
-def defines(netlist, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\s", netlist.read_text(), re.M | re.I) is not None
 
 
 def decode(position, even_select, odd_select):
@@ -217,18 +194,13 @@ def report(codes_set, codes, updates, stop, period, edges, settled, excursions):
 
 
 def main():
-    header = existing_file(environment("SIGNOFF_HEADER"))
-    netlist = existing_file(environment("SIGNOFF_NETLIST"))
-    run_dir = Path(environment("SIGNOFF_DIR")).resolve()
-    corner = environment("SIGNOFF_CORNER")
-    pdk_root = environment("PDK_ROOT")
+    bench = bench_corner("dither", TEMPLATE)
+    header, netlist, run_dir, corner, vdd = bench.header, bench.netlist, bench.folder.resolve(), bench.name, bench.vdd
+    pdk_root = os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")
     fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ") or 800)
-    existing_file(TEMPLATE)
-    run_dir.mkdir(parents=True, exist_ok=True)
     for block in ("phase_interp", "cml_to_cmos"):
-        if not defines(netlist, block):
+        if not bench.defines(block):
             fail(f"{block} is not in {netlist}")
-    vdd = supply_voltage(header)
     period = 1e-6 / fin_mhz
     print(f"corner {corner}, fin {fin_mhz:g} MHz, vdd {vdd:g} V")
     print("phases from the bench generator, not the delay line")

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll import benchmath  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from vilstrobedll.spice import bench_corner  # noqa: E402
 
 POSITIONS = 33
 SETTLE_CYCLES = 2
@@ -26,31 +27,6 @@ TEMPLATE = ROOT / "benches" / "interpolator_positions.sp"
 def fail(message):
     print(f"interpolator: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
-
-
-def existing_file(path):
-    if not Path(path).is_file():
-        fail(f"missing file {path}")
-    return Path(path).resolve()
-
-
-def supply_voltage(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), re.M | re.I)
-    if not match:
-        fail(f"no .param vdd in {header}")
-    return float(match.group(1))
-
-
-def defines(netlist, name):
-    pattern = rf"^\s*\.subckt\s+{name}\s"
-    return re.search(pattern, netlist.read_text(), re.M | re.I) is not None
 
 
 def code(position):
@@ -111,21 +87,17 @@ def analysis(period, output):
 
 
 def main():
-    header = existing_file(environment("SIGNOFF_HEADER"))
-    netlist = existing_file(environment("SIGNOFF_NETLIST"))
-    run_dir = Path(environment("SIGNOFF_DIR")).resolve()
-    corner = environment("SIGNOFF_CORNER")
+    converter_schematic = ROOT / "circuits" / "cml_to_cmos.sp"
+    bench = bench_corner("interpolator", TEMPLATE, converter_schematic)
+    header, netlist, run_dir, corner, vdd = bench.header, bench.netlist, bench.folder.resolve(), bench.name, bench.vdd
     fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ") or 800)
-    existing_file(TEMPLATE)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    pdk_root = environment("PDK_ROOT")
+    pdk_root = os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")
 
-    if not defines(netlist, "phase_interp"):
+    if not bench.defines("phase_interp"):
         fail(f"phase_interp is not in {netlist}")
     # the drawn cell's own configuration holds phase_interp alone, so its converter load comes from the schematic
-    converter = "" if defines(netlist, "cml_to_cmos") else f".include {existing_file(ROOT / 'circuits' / 'cml_to_cmos.sp')}"
+    converter = "" if bench.defines("cml_to_cmos") else f".include {converter_schematic}"
 
-    vdd = supply_voltage(header)
     period = 1e-6 / fin_mhz
     deck = TEMPLATE.read_text()
     deck = deck.replace(".include header.spice", f".include {header}")

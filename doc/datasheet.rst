@@ -203,7 +203,7 @@ step (ps), 800 MHz       6.38 to 6.69        6.35 to 6.70        6.39 to 6.68
 =======================  ==================  ==================  ==================  ==============
 
 One ff sample at 800 MHz reads 0.602 LSB, which is listed in signoff/pending with the attempts of the
-design notes (Interpolator DNL at ff). Without mismatch the extracted cell gives 0.433 and -0.121 LSB at
+design notes (Interpolator DNL at ff). Without mismatch the extracted cell gives 0.397 and -0.123 LSB at
 ff and 800 MHz against 0.415 and -0.269 LSB on the schematic. The schematic figures of the table below
 (commit f0c72d4, without mismatch) cover the crossings, which the extracted cell has not been run at.
 
@@ -231,7 +231,7 @@ Phase interpolator layout
 
 phase_interp is drawn by layout/phase_interp.py in Magic and signed off by ``signoff run
 signoff/phase_interp.toml``: DRC clean in Magic and in the kit's KLayout deck, netgen LVS matched, and its
-row met on the extracted cell (mixer bench, 0.433 LSB at ff, 800 MHz, without mismatch, against 0.6).
+row met on the extracted cell (mixer bench, 0.397 LSB at ff, 800 MHz, without mismatch, against 0.6).
 
 =======================================  ==========================================================
 figure                                   value

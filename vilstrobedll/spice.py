@@ -31,6 +31,10 @@ class Corner:
                 raise SimulationError(f"missing file {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
 
+    def defines(self, name):
+        """True when the cells netlist holds a subcircuit of that name."""
+        return re.search(rf"^\s*\.subckt\s+{name}\s", self.netlist.read_text(), re.M | re.I) is not None
+
     def includes(self, *levels, stdcells=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         if stdcells:
