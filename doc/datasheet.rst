@@ -250,6 +250,8 @@ wire capacitance, each phase input       2.3 to 3.5 fF
 
 .. image:: phase_interp_layout.png
 
+The picture is generated from the GDS by layout/plot_layout.py (make layout-plot).
+
 Output path, detector and divider
 ---------------------------------
 
