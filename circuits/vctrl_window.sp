@@ -65,15 +65,17 @@ xrladder61 ladder60 ladder61 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder62 ladder61 ladder62 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder63 ladder62 ladder63 vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
 xrladder64 ladder63 vdd vss sky130_fd_pr__res_high_po w=1 l=5.5 $ unit
-xcfast ref_fast vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the tap within a few mV of its kickback at each decision
-xcquarter ref_quarter vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, as xcfast
-xcslow ref_slow vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, as xcfast
+xcfast ref_fast vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, equal to xcsense so both inputs take the same kickback at each decision
+xcquarter ref_quarter vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, as xcfast
+xcslow ref_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, as xcfast
 
 * vctrl input filter
 * The comparators kick a few fC each onto their inputs at every clock edge. This RC keeps that charge off
-* the loop filter, where it rippled the line by 15 ps, and gives the vctrl side the same 0.5 pF as each tap.
-xrsense vctrl sense vss sky130_fd_pr__res_high_po w=0.35 l=22 $ about 21 kohm, 10 ns with xcsense, short against the 32 control clocks before a read
-xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, matches the tap capacitors
+* the loop filter, where it rippled the line by 15 ps, and gives the vctrl side the same 0.1 pF as each tap.
+* The capacitor is kept at 0.1 pF because the pump charges it through the resistor during acquisition. At 0.5 pF
+* it took up to half the pump charge of a start-up and left a slow tail after lock.
+xrsense vctrl sense vss sky130_fd_pr__res_high_po w=0.35 l=110 $ about 105 kohm, 10 ns with xcsense, short against the 32 control clocks before a read
+xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, matches the tap capacitors
 
 * clock
 xmclkinvn clkbar clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives three tails and twelve reset gates
