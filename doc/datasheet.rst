@@ -108,24 +108,23 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, on commit 3cd374a. Model figures, fitted to block runs with the extracted phase_interp and the
-100 uA pump.
+seed 7, with the extracted phase_interp, the 100 uA pump and the 0.1 pF window filter. Model figures.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)            1.09      0.88      1.00      at most 3
+lock from reset at 600 MHz (us)            0.93      0.88      1.00      at most 3
 relock after a 60 ps step at 600 MHz (ns)  93        107       93        at most 250
-code shift of that step (steps)            6.6       7.6       6.6
+code shift of that step (steps)            6.75      7.6       6.75
 cash changes over 10,000 locked updates    0         0         0         0
 600 to 800 MHz in 1% steps, failures       0         0         0         0
-least vctrl room over that sweep           0.195     0.015     0.246
-core gain per cycle at 800 MHz             0.23      0.19      0.25      0.1 to 0.3
+least vctrl room over that sweep           0.187     0.019     0.235
+core gain per cycle at 800 MHz             0.23      0.19      0.26      0.1 to 0.3
 core gain per cycle at 600 MHz             0.28      0.24      0.33      0.1 to 0.3
-core bandwidth at 800 MHz (MHz)            28.7      24.3      32.2
+core bandwidth at 800 MHz (MHz)            29.1      24.5      32.8
 =========================================  ========  ========  ========  ==============
 
-The vctrl room is a share of the window. At ss a kept band can sit 0.015 of the window from its fast
+The vctrl room is a share of the window. At ss a kept band can sit 0.019 of the window from its fast
 limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
 1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
@@ -168,23 +167,21 @@ Core loop blocks
 Block decks in benches/ and the core start-up bench (benches/core_startup.py), schematic, at tt unless a
 corner is named; the crossings are in doc/crossing_runs.rst.
 
-=======================  ==================================================================  ======================
-block                    figure                                                              bench
-=======================  ==================================================================  ======================
-bias_gen                 nbias branch 52.7 uA at tt, 55.3 at ss_cold, 47.9 at ff_hot         bias_gen_test.sp
-charge_pump              100 uA, up/down mismatch at most 2.3% at tt, 3.3% at ss, 2.0% at ff  charge_pump_test.sp
-loop_filter              0.31 pF, preset to 0.531 V within 5 mV in 13 ns                     loop_filter_test.sp
+=======================  ===================================================================  ====================
+block                    figure                                                               bench
+=======================  ===================================================================  ====================
+bias_gen                 nbias branch 52.7 uA at tt, 55.3 at ss_cold, 47.9 at ff_hot          bias_gen_test.sp
+charge_pump              100 uA, up and down within 2.3% at tt, 3.3% at ss, 2.0% at ff        charge_pump_test.sp
+loop_filter              0.31 pF, preset to 0.531 V within 5 mV in 13 ns                      loop_filter_test.sp
 pfd                      gain 1.04 ps/ps at ±2 ps, offset +4.1 ps, reset width 460 ps         pfd_test.sp
-vctrl_window             lo 0.562 V, quarter 0.814 V, hi 0.898 V, quarter share 0.250        vctrl_window_test.sp
-core start-up            the first pump pulse reduces the error and vctrl ends in the        core_startup.py
+vctrl_window             lo 0.558 V, quarter 0.807 V, hi 0.891 V, quarter share 0.252         vctrl_window_test.sp
+core start-up            the first pump pulse reduces the error and vctrl settles in the      core_startup.py
                          window in all 24 runs (tt, ss, ff at 600 and 800 MHz, from the fast
-                         preset, the slow limit and 50 mV either side of lock), and 23 settle
-                         within the bench's run (at ss and 800 MHz the start from the slow
-                         limit is still 18 ps out at its end)
-core gain from start-up  0.077 (tt), 0.055 (ss), 0.074 (ff) at 800 MHz, against 0.1 to 0.3    core_startup.py
-core offset at 800 MHz   line long by 0.05 to 6.7 ps (tt), 0.5 to 11 ps (ss, settled runs),  core_startup.py
-                         0.4 to 5.2 ps (ff) against T/2, pfd and pump offset
-=======================  ==================================================================  ======================
+                         preset, the slow limit and 50 mV either side of lock)
+core gain from start-up  0.126 (tt), 0.082 (ss), 0.133 (ff) at 800 MHz, against 0.1 to 0.3    core_startup.py
+core offset at 800 MHz   line long by 1.9 to 3.0 ps (tt), 7.7 to 10.4 ps (ss), 1.8 to 2.3     core_startup.py
+                         ps (ff) against T/2, pfd and pump offset
+=======================  ===================================================================  ====================
 
 Interpolator
 ------------

@@ -914,3 +914,102 @@ CPU minutes, detector runs                            0.203 min
 CPU minutes, loop run                                 5.053 min
 CPU minutes, whole bench                              8.358 min
 ====================================================  ===========
+
+ff, 800 MHz, 320 cycles, 2026-12-21 08:03 UTC
+---------------------------------------------
+
+Commit d3cef336ed with 1 changed files in the work tree, run folder build/loop/corners/spec/loop/ff.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  3.6202 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.4857 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8.5 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            90.4430 ns
+cycles simulated                                      320.0
+supply power, locked                                  14.4762 mW
+band preset                                           2
+vctrl preset                                          0.8525 V
+core gain per cycle                                   0.2430
+step from 127 to 128                                  6.4061 ps
+detector flip point                                   1.5051 ps
+loop run, accepted time points                        50906
+loop run, rejected time points                        9865
+CPU minutes, fit                                      1.033 min
+CPU minutes, held-code runs                           2.183 min
+CPU minutes, detector runs                            0.262 min
+CPU minutes, loop run                                 10.648 min
+CPU minutes, whole bench                              15.552 min
+====================================================  ===========
+
+ss, 800 MHz, 320 cycles, 2026-12-21 08:03 UTC
+---------------------------------------------
+
+Commit d3cef336ed with 1 changed files in the work tree, run folder build/loop/corners/spec/loop/ss.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  1.0053 ps
+deterministic jitter, peak to peak, cycles 32 to 127  10.9807 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       10 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            105.7130 ns
+cycles simulated                                      320.0
+supply power, locked                                  9.4587 mW
+band preset                                           0
+vctrl preset                                          0.7106 V
+core gain per cycle                                   0.1746
+step from 127 to 128                                  8.1858 ps
+detector flip point                                   5.4936 ps
+loop run, accepted time points                        46610
+loop run, rejected time points                        3437
+CPU minutes, fit                                      0.731 min
+CPU minutes, held-code runs                           1.417 min
+CPU minutes, detector runs                            0.245 min
+CPU minutes, loop run                                 7.470 min
+CPU minutes, whole bench                              11.342 min
+====================================================  ===========
+
+tt, 800 MHz, 320 cycles, 2026-12-21 08:03 UTC
+---------------------------------------------
+
+Commit d3cef336ed with 1 changed files in the work tree, run folder build/loop/corners/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.1177 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.4288 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5530 ns
+cycles simulated                                      320.0
+supply power, locked                                  11.8567 mW
+band preset                                           1
+vctrl preset                                          0.7509 V
+core gain per cycle                                   0.2045
+step from 127 to 128                                  7.3005 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        45924
+loop run, rejected time points                        6182
+CPU minutes, fit                                      0.765 min
+CPU minutes, held-code runs                           1.634 min
+CPU minutes, detector runs                            0.287 min
+CPU minutes, loop run                                 8.202 min
+CPU minutes, whole bench                              12.645 min
+====================================================  ===========
