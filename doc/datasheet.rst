@@ -61,54 +61,56 @@ Closed loop
 -----------
 
 Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
-with the drawn phase_interp from its extraction (make loop-corners on commit 3cd374a, recorded in
-doc/loop_runs.rst). The run starts in lock on the binary carry (cash 126, coin 0, band and vctrl preset
-from the corner's delay-line fit), steps the detector's reference by 60 ps at cycle 128 and ends once
-relock is shown, as in CI. Static phase error and jitter are taken at ckout into 100 fF against ckref
-over cycles 32 to 127.
+with the drawn phase_interp from its extraction (make loop-corners of 2026-12-21 08:03 UTC on commit
+d3cef33 with the window filter of commit 3447f72, recorded in doc/loop_runs.rst). The run starts in lock
+on the binary carry (cash 126, coin 0, band and vctrl preset from the corner's delay-line fit), steps the
+detector's reference by 60 ps at cycle 128 and ends once relock is shown, as in CI. Static phase error
+and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127.
 
 =========================================  ========  ========  ========  =====================
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    0.94      2.85      2.99      at most 30
-deterministic jitter, peak to peak (ps)    9.12      11.68     9.51      at most 25
+static phase error (ps)                    2.12      1.01      3.62      at most 30
+deterministic jitter, peak to peak (ps)    9.43      10.98     9.49      at most 25
 position range, cycles 32 to 127 (steps)   1         1         1
 cash changes before the step               0         0         0         0
-code shift after the step (steps)          9         10        9         at least 6 (9.2 ideal)
+code shift after the step (steps)          9         10        8.5       at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
-relock time (ns)                           95.6      105.7     90.5
-model against transistors (%)              4.65      4.05      10.56     at most 20
-supply power (mW)                          11.85     9.45      14.47     at most 12 at tt
+relock time (ns)                           95.6      105.7     90.4
+model against transistors (%)              4.65      4.06      10.57     at most 20
+supply power (mW)                          11.86     9.46      14.48     at most 12 at tt
 pump current, up (uA)                      105.4     107.0     103.8
-capacitance on vctrl (pF)                  0.524     0.555     0.497
+capacitance on vctrl (pF)                  0.519     0.552     0.487
 core gain per cycle                        0.20      0.17      0.24      0.1 to 0.3
-CPU minutes, whole bench                   13.6      12.8      16.2
+CPU minutes, whole bench                   12.6      11.3      15.6
 =========================================  ========  ========  ========  =====================
 
 Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
 
-=========================================================  =============  =============  =============
-run                                                        tt             ss             ff
-=========================================================  =============  =============  =============
-schematic, 250 uA pump (commit f0c72d4)                    2.57, 9.39     0.40, 11.78    3.93, 8.36
-extracted phase_interp, 250 uA pump (commit 590b64a)       1.78, 8.80     1.93, 10.50    3.83, 8.13
-extracted phase_interp, 100 uA pump (commit 3cd374a)       0.94, 9.12     2.85, 11.68    2.99, 9.51
-=========================================================  =============  =============  =============
+=====================================================================  ============  ============  ============
+run                                                                    tt            ss            ff
+=====================================================================  ============  ============  ============
+schematic, 250 uA pump (commit f0c72d4)                                2.57, 9.39    0.40, 11.78   3.93, 8.36
+extracted phase_interp, 250 uA pump (commit 590b64a)                   1.78, 8.80    1.93, 10.50   3.83, 8.13
+extracted, 100 uA pump (commit 3cd374a)                                0.94, 9.12    2.85, 11.68   2.99, 9.51
+extracted, 100 uA pump, 0.1 pF window filter (commit 3447f72)          2.12, 9.43    1.01, 10.98   3.62, 9.49
+=====================================================================  ============  ============  ============
 
 The drawn cell adds 2.3 to 3.5 fF to each phase, and the locked line pays for it in current, so the
 extracted run with the 250 uA pump drew 12.41 mW at tt against 11.92 mW on the schematic and its model
 comparison at ff read 24.31% (the model placed its dither one update later). The pump and filter were
-then scaled to 100 uA and 0.29 pF with the same core gain (see the design notes, Power on the extracted
-cell), which leaves 1.2% of margin at tt. The logic's own power (a flow estimate, not built yet) will
-come on top of it.
+then scaled to 100 uA and 0.29 pF with the same core gain, and the window comparator's input filter to
+0.1 pF (see the design notes, Power on the extracted cell), which leaves 1.2% of power margin at tt. The
+logic's own power (a flow estimate, not built yet) will come on top of it.
 
 Model
 -----
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, with the extracted phase_interp, the 100 uA pump and the 0.1 pF window filter. Model figures.
+seed 7, on commit 3447f72 (the extracted phase_interp, the 100 uA pump and the 0.1 pF window filter).
+Model figures.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit

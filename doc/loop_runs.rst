@@ -1013,3 +1013,36 @@ CPU minutes, detector runs                            0.287 min
 CPU minutes, loop run                                 8.202 min
 CPU minutes, whole bench                              12.645 min
 ====================================================  ===========
+
+tt, 800 MHz, ended at relock (at most 320 cycles), 2026-12-21 08:24 UTC
+-----------------------------------------------------------------------
+
+Commit 2524c2253a with 0 changed files in the work tree, run folder build/loop/tt_800/spec/loop/tt.
+
+====================================================  ===========
+figure                                                value
+====================================================  ===========
+locked                                                1
+static phase error, cycles 32 to 127                  2.1177 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.4288 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            95.5530 ns
+cycles simulated                                      260.5
+supply power, locked                                  11.8567 mW
+band preset                                           1
+vctrl preset                                          0.7509 V
+core gain per cycle                                   0.2045
+step from 127 to 128                                  7.3005 ps
+detector flip point                                   2.5123 ps
+loop run, accepted time points                        37437
+loop run, rejected time points                        5019
+CPU minutes, fit                                      0.659 min
+CPU minutes, held-code runs                           1.414 min
+CPU minutes, detector runs                            0.210 min
+CPU minutes, loop run                                 5.559 min
+CPU minutes, whole bench                              9.032 min
+====================================================  ===========

@@ -26,21 +26,21 @@ The closed loop runs on transistors at tt, ss and ff with the logic co-simulated
 with Icarus Verilog, and the z-domain model, fitted at each corner to the corner's own block runs, runs
 with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
 simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is still a
-schematic. The loop figures below come from make loop-corners on commit 3cd374a (ended once relock is
+schematic. The loop figures below come from make loop-corners on commit 3447f72 (ended once relock is
 shown, as in CI; recorded in doc/loop_runs.rst), the model figures from the model bench on the same
 commit.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | locked on transistors | 1 | 1 | 1 | 1 | loop bench, extracted interpolator |
-| static phase error, cycles 32 to 127 | 0.94 ps | 2.85 ps | 2.99 ps | at most 30 ps | loop bench, extracted interpolator |
-| deterministic jitter, peak to peak | 9.12 ps | 11.68 ps | 9.51 ps | at most 25 ps | loop bench, extracted interpolator |
+| static phase error, cycles 32 to 127 | 2.12 ps | 1.01 ps | 3.62 ps | at most 30 ps | loop bench, extracted interpolator |
+| deterministic jitter, peak to peak | 9.43 ps | 10.98 ps | 9.49 ps | at most 25 ps | loop bench, extracted interpolator |
 | cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, extracted interpolator |
-| code shift after the step (9.2 expected) | 9 | 10 | 9 | at least 6 | loop bench, extracted interpolator |
-| relock after the step | 95.6 ns | 105.7 ns | 90.5 ns | relocked | loop bench, extracted interpolator |
-| supply power, locked | 11.85 mW | 9.45 mW | 14.47 mW | at most 12 mW at tt | loop bench, extracted interpolator |
+| code shift after the step (9.2 expected) | 9 | 10 | 8.5 | at least 6 | loop bench, extracted interpolator |
+| relock after the step | 95.6 ns | 105.7 ns | 90.4 ns | relocked | loop bench, extracted interpolator |
+| supply power, locked | 11.86 mW | 9.46 mW | 14.48 mW | at most 12 mW at tt | loop bench, extracted interpolator |
 | model against transistors, same step | 4.7% | 4.1% | 10.6% | at most 20% | loop bench, model and extracted interpolator |
-| lock from reset at 600 MHz | 1.09 µs | 0.88 µs | 1.00 µs | at most 3 µs | model bench, model |
+| lock from reset at 600 MHz | 0.93 µs | 0.88 µs | 1.00 µs | at most 3 µs | model bench, model |
 | relock after a 60 ps step at 600 MHz | 93 ns | 107 ns | 93 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
@@ -49,7 +49,7 @@ commit.
 
 The whole 320-cycle loop at every corner (make loop-corners) and the loop at 600, 700 and 800 MHz at tt
 (make loop FIN=...) are recorded, with the date and commit of each run, in doc/loop_runs.rst. The loop
-bench costs 13 to 16 CPU minutes a corner, placement and the model comparison included, and prints the
+bench costs 11 to 16 CPU minutes a corner, placement and the model comparison included, and prints the
 CPU minutes of each of its runs.
 
 ![lock transient at tt](doc/lock_transient.png)
