@@ -44,9 +44,9 @@ xmsource up_source source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=2 ad=
 xmsink dn_sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.8 as=2.8 pd=20 ps=20 $ twice xmsinkgate, 100 uA
 
 * steering switches
-xmupout vctrl upbar up_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 50 mV drop at 250 uA
+xmupout vctrl upbar up_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 20 mV drop at 100 uA, kept at the 250 uA size so the switching overlap stays as tuned
 xmupdummy dummy up_true up_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmupout
-xmdnout vctrl dn_true dn_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 50 mV drop at 250 uA
+xmdnout vctrl dn_true dn_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 mV drop at 100 uA, kept at the 250 uA size as xmupout
 xmdndummy dummy dnbar dn_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmdnout
 
 * dummy follower

@@ -1,6 +1,6 @@
 .subckt loop_filter vctrl preset vdd vss
 
-xcfilter vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF at 2 fF/um2, with the core's own 0.2 pF about 0.4 of the capacitance the 250 uA pump had, as the pump current
+xcfilter vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF at 2 fF/um2, so with the core's own 0.23 pF vctrl carries 0.4 of its capacitance with the 250 uA pump, in step with the current
 
 * preset switch
 xmpresetinvn presetbar preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
