@@ -7,7 +7,7 @@ LOOP_OUT := build/loop/tt_$(FIN)
 LOOP_PLOT := $(if $(filter 800,$(FIN)),doc/lock_transient.png,build/loop/lock_transient_$(FIN).png)
 LOOP_CORNERS_OUT := build/loop/corners
 
-.PHONY: all deps build layout layout-plot loop loop-corners test pytest signoff pending blocks delay-line interpolator core-startup clean
+.PHONY: all deps build layout layout-plot loop loop-corners tuning test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
@@ -45,6 +45,15 @@ loop-corners: build
 	status=0; LOOP_CYCLES=320 signoff sim $(CONFIG) loop --corner tt,ss,ff --out $(LOOP_CORNERS_OUT) \
 	  | tee build/loop/corners.log || status=$$?; \
 	$(PYTHON) benches/loop_record.py $(LOOP_CORNERS_OUT) || status=1; \
+	exit $$status
+
+# delay-line sweep at tt, ss and ff on one core, drawn into doc/tuning_curves.png even when a row
+# misses; the exit status is signoff's
+tuning:
+	mkdir -p build
+	status=0; signoff sim $(CONFIG) delay_line --corner tt,ss,ff --samples 0 -j 1 --out build/tuning \
+	  | tee build/tuning.log || status=$$?; \
+	$(PYTHON) benches/plot_tuning.py build/tuning doc/tuning_curves.png || status=1; \
 	exit $$status
 
 test: build pytest signoff pending

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import resource
 import subprocess
@@ -171,6 +172,24 @@ def measured_sweep(vdd, folder):
     return table, swings
 
 
+def write_sweep(table, swings, vdd, folder):
+    """The measured sweep as delay_line_sweep.json in the run folder, for the tuning-curve plot."""
+    fast, slow = window(vdd)
+    points = sweep_points(vdd)
+    bands = []
+    for band in range(BANDS):
+        bands.append({
+            "band": band,
+            "vctrl_v": points,
+            "delay_ps": [round(table[(band, v)] * 1e12, 2) for v in points],
+            "swing_v": [round(swings[(band, v)], 4) for v in points],
+        })
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": vdd, "window_v": [fast, slow],
+              "sweep_mhz": SWEEP_MHZ, "bands": bands}
+    with open(os.path.join(folder, "delay_line_sweep.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
 def sweep(vdd, folder):
     """Line delay in s for each (band, vctrl) of sweep_points(vdd)."""
     return measured_sweep(vdd, folder)[0]
@@ -273,6 +292,7 @@ def main():
     fin_mhz, vdd, folder = environment()
 
     table, swings = measured_sweep(vdd, folder)
+    write_sweep(table, swings, vdd, folder)
     points = sweep_points(vdd)
     for band in range(BANDS):
         print("band %d: line delay %s ps, swing %s V" % (band, " ".join(
