@@ -854,8 +854,33 @@ buffers as the decoder does, and dithers across 127, 128, 129 and 15, 16, 17. At
 0.4 V above the working one, so the first unit that lands on it spends about 300 ps pulling the tail
 down and that cycle's edge comes 2 to 5 ps late. Changing the select of a weightless mux moves the next
 edge by 0.5 to 2 ps, and a unit leaving a pair overshoots by 0.5 to 0.8 ps. The architecture's timing of
-the selects and the thermometer is in place and does not cover the floating tail. No design change has
-been tried yet, and the row review_r6_dither is pending.
+the selects and the thermometer is in place and does not cover the floating tail.
+
+Three changes were tried on the schematic with the dither bench at 800 MHz and the interpolator bench
+without mismatch at 600 and 800 MHz (scratch worktree, one run at a time):
+
+==================================================  ===========  ===========  ===========  ================
+change                                              tt           ss           ff           dnl_max, ss 800
+==================================================  ===========  ===========  ===========  ================
+none                                                7, 2.10 ps   not run      not run      0.214
+1: 1.4 uA trickle on each mixer tail (w=0.42 l=4)   2, 0.78 ps   5, 1.13 ps   2, 1.28 ps   0.397
+2: trickle on the idle pair only, idle mux muted    4, 3.50 ps   not run      not run      not run
+3: change 1 and a 6 kohm filter on each mux's bias  2, 0.85 ps   3, 0.75 ps   1, 1.15 ps   0.419
+==================================================  ===========  ===========  ===========  ================
+
+The trickle removed the late landing, but it carries the idle pair's phase, which jumps two phase
+spacings at a mux change, so the last step of an interval grew from 7.9 to 9.1 ps at ss and 800 MHz. The
+extracted cell already reaches 0.507 LSB there over the ten seeds and cannot afford that. A tail can only
+be held near the working level by current through the idle pair, and that current costs about 0.1 LSB
+for each uA unless the pair's gates are equal. Muting the idle mux with a pfet across its outputs avoids
+the cost, but the mute then switches on the same thermometer edge as the unit and made the overshoot on
+leaving a pair 3.5 ps. The bias filter removed the edge shift that a weightless select change couples
+through the shared nbias (1.1 ps at ss). What remains in attempt 3 is the tail charge, about 15 to 20 fF
+of mixer pair and switch drain, that drains through a pair when its last unit leaves, and it hardly
+changes with the trickle (0.92 ps without it, 0.66 ps with it at tt). Removing it needs the thermometer
+to change away from the output crossing, for example retimed to the interpolator's own output, which is
+a change of the decoder timing outside phase_interp and has not been tried. No change was kept, and the
+row review_r6_dither is pending.
 
 Power on the extracted cell
 ---------------------------
