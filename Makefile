@@ -7,7 +7,7 @@ LOOP_OUT := build/loop/tt_$(FIN)
 LOOP_PLOT := $(if $(filter 800,$(FIN)),doc/lock_transient.png,build/loop/lock_transient_$(FIN).png)
 LOOP_CORNERS_OUT := build/loop/corners
 
-.PHONY: all deps build layout layout-plot loop loop-corners tuning test pytest signoff pending blocks delay-line interpolator core-startup clean
+.PHONY: all deps build layout layout-plot loop loop-corners tuning noise-plot test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
@@ -55,6 +55,11 @@ tuning:
 	  | tee build/tuning.log || status=$$?; \
 	$(PYTHON) benches/plot_tuning.py build/tuning doc/tuning_curves.png || status=1; \
 	exit $$status
+
+# phase noise by source at tt from the noise bench, an estimate from kick sensitivities and .noise
+noise-plot:
+	signoff sim $(CONFIG) noise --corner tt --out build/noise/tt
+	$(PYTHON) benches/plot_noise.py build/noise/tt/spec/noise/tt doc/phase_noise_sources.png
 
 test: build pytest signoff pending
 
