@@ -426,6 +426,26 @@ Phase spacing under mismatch, second attempt (open)
    and this duty-cycle error adds up stage by stage on the edge the loop does not hold. Halving it
    needs four times the load area at the same overdrive, which the power budget above does not allow.
 
+Phase spacing under mismatch, third attempt (open)
+   An offset on each device of stage 3 at the 800 MHz lock at tt moves the rise-to-fall skew of its
+   output by about 3 ps for 10 mV on an input device, 2.3 ps on a bias load and 1.2 ps on a diode load,
+   and the skew reaches phase 5 undamped. With the matching constants of the SKY130 device models
+   (3.36 mV um for nfet_01v8 and 10.89 mV um for pfet_01v8_lvt) this is 3.8 ps a stage, three quarters
+   of it from the loads, against 3.7 ps measured at 800 MHz and 4.8 ps at 600 MHz in the 10-seed run.
+   The locked falling edge carries the offset between the ref and fb converters instead, 4.2 ps by the
+   same constants and 5 to 8 ps measured. Pair and loads at four times the width (tail, replica, dummy
+   and band capacitors scaled, 60 fF of fill on each output) halve the skew of each stage as expected,
+   but the 10-seed run at tt (delay-line bench, schematic, scratch worktree) still gives 2.2 to 23.0 ps
+   with 8 of 20 values over 12 ps, and the line draws 12.1 mA at the 800 MHz lock against 3.3 mA.
+   Doubling both w and l at the same current leaves no band fast enough for either test frequency. A
+   cross-coupled pair with a quarter of the tail in every stage leaves the skew of each stage unchanged
+   (3.9 against 3.8 ps by the same offsets) and no longer reaches 800 MHz at ss. The same run of the
+   unchanged line gives 3.3 to 30.9 ps with 11 of 20 over. Meeting 12 ps over ten seeds would take
+   converters of four times the area and about ten times the stage area and current, some 45 mW above
+   the present line against a power row with 0.14 mW of room. A duty-cycle correction loop, nmos
+   loads with their better matching constant, or a trim of each stage at start-up would change the
+   architecture and were not built.
+
 Slow limit of band 0 beyond T at ss_cold (open)
    At ss_cold the lvt loads are starved towards the slow limit, band 0 rises 2.4 times over the window,
    and its slow limit is 1298 ps, 1.04 T at 800 MHz, where band 0 is kept with vctrl 0.632 V. A drift
