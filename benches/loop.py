@@ -24,6 +24,11 @@ START_CASH, START_COIN = 126, 0
 HOLD_CYCLES = 32
 HOLD_WINDOW = 8
 SETTLE_RECORDS = 8
+SUPPLY_SETTLE = 32
+SUPPLY_QUIET = 32
+SUPPLY_WINDOW = 160
+RIPPLE_V = 0.020
+RIPPLE_HZ = 10e6
 
 LOGIC_OUTPUTS = ([f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
                  + [f"therm{k}" for k in range(16)] + ["band0", "band1", "preset", "pfd_en"]
@@ -75,7 +80,8 @@ def compile_logic(folder, cash, coin, band, run_at, settle_after=None):
     return trace
 
 
-def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, vctrl0, max_step, stop=False):
+def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, vctrl0, max_step, stop=False,
+              ripple=None):
     vdd = corner.vdd
     edge = 60e-12
     input_edges = clock_edges(period, cycles, period)
@@ -95,12 +101,18 @@ def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_a
     analog_out = " ".join(LOGIC_OUTPUTS)
     ports = " ".join(TOP_PORTS)
     header = f".include {corner.header}\n.include {STDCELLS}\n" if behavioural else ""
+    supply = f"{vdd}"
+    probes = "v(ckin_p) v(ckref_p) v(ckout) v(fb) v(vctrl) i(vdut)"
+    if ripple is not None:
+        amplitude, frequency, start = ripple
+        supply = f"dc {vdd} sin({vdd} {amplitude:.4g} {frequency:.4g} {start * 1e9:.4f}n)"
+        probes += " v(vdd_dut)"
     return f"""loop bench
 {header}{levels}
 {top}
 .include {ROOT / 'benches/loop_clocks.sp'}
 
-vdut vdd_dut 0 {vdd}
+vdut vdd_dut 0 {supply}
 vbench vdd_bench 0 {vdd}
 
 {pwl_clock('vsrc_p', 'src_p', input_edges, period, vdd, edge, True)}
@@ -134,7 +146,7 @@ tran {max_step * 1e12:.3f}p {(cycles + 1) * period * 1e9:.4f}n 0 {max_step * 1e1
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(ckin_p) v(ckref_p) v(ckout) v(fb) v(vctrl) i(vdut)
+wrdata waves.txt {probes}
 .endc
 .end
 """
@@ -213,14 +225,15 @@ def detector_flip(corner, folder, period):
 
 
 def run_loop(corner, folder, *, behavioural, period, cycles, ref_offset, step_at, cash, coin, band, run_at,
-             vctrl0, max_step, settle_after=None):
+             vctrl0, max_step, settle_after=None, ripple=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     trace = compile_logic(folder, cash, coin, band, run_at, settle_after)
     deck = loop_deck(corner, folder, behavioural=behavioural, period=period, cycles=cycles, ref_offset=ref_offset,
-                     step_at=step_at, vctrl0=vctrl0, max_step=max_step, stop=settle_after is not None)
+                     step_at=step_at, vctrl0=vctrl0, max_step=max_step, stop=settle_after is not None,
+                     ripple=ripple)
     run(deck, folder, "loop")
     waves = measure.read_wrdata(folder / "waves.txt")
     return waves, measure.read_trace(trace)
@@ -329,19 +342,24 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", action="store_true", help="behavioural top instead of transistors")
     parser.add_argument("--model", action="store_true", help="the block runs, the fit and the model runs alone")
+    parser.add_argument("--supply", action="store_true", help="supply ripple on the settled loop in place of the step")
     args = parser.parse_args()
+    if args.model and args.supply:
+        parser.error("--model and --supply are separate benches")
     if args.model:
         from vilstrobedll import modelbench
         modelbench.main()
         return
     corner = Corner()
     fin = input_mhz()
-    cycles, stop_early = loop_cycles()
+    if not args.supply:
+        cycles, stop_early = loop_cycles()
     period = 1e-6 / fin
     vdd = corner.vdd
     clock = CpuClock()
     print(f"fin_mhz = {fin:g}")
-    write_provenance(corner.folder, fin, cycles, stop_early)
+    if not args.supply:
+        write_provenance(corner.folder, fin, cycles, stop_early)
 
     # presets from the corner's own block runs
     if args.behavioural:
@@ -378,6 +396,12 @@ def main():
     if not 0 < step_127_128 < 4 * period / 192:
         raise SimulationError(f"step from 127 to 128 is {step_127_128 * 1e12:.2f} ps, not a single positive step")
 
+    if args.supply:
+        supply_ripple(corner, period, fit, ref_offset, behavioural=args.behavioural)
+        clock.lap("supply")
+        clock.total()
+        return
+
     # closed loop with the step
     waves, trace = run_loop(corner, corner.folder / "loop", behavioural=args.behavioural, period=period,
                             cycles=cycles, ref_offset=ref_offset, step_at=STEP_CYCLE + 1, cash=START_CASH,
@@ -391,6 +415,58 @@ def main():
                            flip=flip if fin == 800 else None)
         clock.lap("model")
     clock.total()
+
+
+def supply_ripple(corner, period, fit, ref_offset, *, behavioural):
+    """Ripple on the IP's supply once the loop has settled, with no reference step.
+
+    The jitter of the ripple window is set against that of a short quiet window just before the
+    ripple starts, in the same run; the quiet jitter repeats every 16 cycles in lock.
+    """
+    vdd = corner.vdd
+    quiet = (SUPPLY_SETTLE * period, (SUPPLY_SETTLE + SUPPLY_QUIET) * period)
+    rippled = (quiet[1], quiet[1] + SUPPLY_WINDOW * period)
+    folder = corner.folder / "supply"
+    waves, trace = run_loop(corner, folder, behavioural=behavioural, period=period,
+                            cycles=SUPPLY_SETTLE + SUPPLY_QUIET + SUPPLY_WINDOW, ref_offset=ref_offset, step_at=None,
+                            cash=START_CASH, coin=START_COIN, band=fit["band"], run_at=1, vctrl0=fit["vctrl"],
+                            max_step=period / 100, ripple=(RIPPLE_V, RIPPLE_HZ, rippled[0]))
+    print_statistics("loop", folder)
+
+    # the ripple as applied
+    time, supply = waves["time"], waves["v(vdd_dut)"]
+    inside = (time >= rippled[0]) & (time < rippled[1])
+    before = (time >= quiet[0]) & (time < quiet[1])
+    amplitude = measure.tone_amplitude(time[inside], supply[inside], RIPPLE_HZ)
+    if abs(amplitude - RIPPLE_V) > 0.05 * RIPPLE_V:
+        raise SimulationError(f"supply ripple measures {amplitude * 1e3:.2f} mV, not {RIPPLE_V * 1e3:g} mV")
+    if np.ptp(supply[before]) > 1e-3 * RIPPLE_V:
+        raise SimulationError("supply moves before the ripple starts")
+    print(f"ripple_mhz = {RIPPLE_HZ * 1e-6:g}")
+    print(f"ripple_amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"ripple_pp_mv = {2 * amplitude * 1e3:.2f}")
+
+    # ckout against ckref, before and during the ripple
+    out = edge_times(waves, "ckout", vdd)
+    ref = edge_times(waves, "ckref_p", vdd)
+    ripple_period = 1 / RIPPLE_HZ
+    quiet_pp = np.ptp(measure.paired_offsets(out, ref, period, *quiet))
+    ripple_pp = measure.ripple_jitter_pp(out, ref, period, *rippled, ripple_period)
+    offsets = measure.paired_offsets(out, ref, period, *rippled)
+    reference = ref[(ref >= rippled[0]) & (ref < rippled[1])]
+    tone = measure.tone_amplitude(reference, offsets, RIPPLE_HZ)
+    quiet_ps = tuple(t * 1e12 for t in quiet)
+    rippled_ps = tuple(t * 1e12 for t in rippled)
+    locked = measure.loop_locked(trace, measure.paired_offsets(out, ref, period, *quiet) * 1e12, *quiet_ps,
+                                 coin_span=3, max_offset_pp=4 * period / 192 * 1e12)
+    print(f"locked_before_ripple = {locked}")
+    print(f"no_ripple_jitter_pp_ps = {quiet_pp * 1e12:.4f}")
+    print(f"ripple_jitter_pp_ps = {ripple_pp * 1e12:.4f}")
+    print(f"ripple_tone_pp_ps = {2 * tone * 1e12:.4f}")
+    print(f"no_ripple_position_range_steps = {measure.position_range(trace, *quiet_ps):g}")
+    print(f"ripple_position_range_steps = {measure.position_range(trace, *rippled_ps):g}")
+    print(f"ripple_cash_changes = {measure.cash_changes(trace, *rippled_ps)}")
+    print(f"loop_cycles = {float(time[-1]) / period - 1:.1f}")
 
 
 def compare_with_model(corner, fin, core, trace, window, flip):

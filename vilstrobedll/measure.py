@@ -399,3 +399,68 @@ def loop_locked(trace, offsets, t_start, t_stop, coin_span=3, *, max_offset_pp):
     dithers = set(np.unique(trace["late"][index]).tolist()) == {0, 1}
     quiet = jitter_pp(offsets) <= limit
     return int(holds and dithers and quiet)
+
+
+# supply ripple
+
+def paired_offsets(edges, ref_edges, period, t_start, t_stop):
+    """Each edge minus its own reference edge, for the reference edges in [t_start, t_stop).
+
+    Every reference edge must have exactly one edge in [-period/2, period/2) about it, and the
+    reference edges must follow one another a period apart, so a missing or doubled edge on either
+    side fails instead of being paired with a neighbour.
+    """
+    edges = _scale("edges", edges, least=1)
+    ref_edges = _scale("ref_edges", ref_edges, least=1)
+    period = _number("period", period)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    start, stop = _window_order(t_start, t_stop)
+
+    reference = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
+    if reference.size == 0:
+        raise MeasureError(f"no reference edge in [{start}, {stop})")
+    if reference[0] - start >= period or stop - reference[-1] > period:
+        raise MeasureError(f"reference edges from {reference[0]} to {reference[-1]} do not fill [{start}, {stop})")
+    gaps = np.diff(reference)
+    if gaps.size and (gaps.max() > 1.5 * period or gaps.min() < 0.5 * period):
+        raise MeasureError("reference edges are not one period apart")
+
+    low = np.searchsorted(edges, reference - period / 2, side="left")
+    high = np.searchsorted(edges, reference + period / 2, side="left")
+    count = high - low
+    if np.any(count != 1):
+        bad = int(np.argmax(count != 1))
+        raise MeasureError(f"reference edge at {reference[bad]} has {count[bad]} edges within half a period")
+    return edges[low] - reference
+
+
+def ripple_jitter_pp(edges, ref_edges, period, t_start, t_stop, ripple_period, least_periods=2):
+    """Peak-to-peak of the paired offsets over a window of at least least_periods ripple periods."""
+    ripple_period = _number("ripple_period", ripple_period)
+    if ripple_period <= 0:
+        raise MeasureError(f"ripple_period must be positive, got {ripple_period}")
+    least_periods = _count("least_periods", least_periods, 1)
+    start, stop = _window_order(t_start, t_stop)
+    if stop - start < least_periods * ripple_period * (1 - 1e-9):
+        raise MeasureError(f"window of {stop - start} s is shorter than {least_periods} ripple periods")
+    return jitter_pp(paired_offsets(edges, ref_edges, period, start, stop))
+
+
+def tone_amplitude(t, values, frequency):
+    """Peak amplitude of the component of values at frequency, by a least-squares fit with an offset.
+
+    The samples must span at least one period of the tone, and may be spaced unevenly.
+    """
+    t = _scale("t", t, least=4)
+    values = _vector("values", values, t.size)
+    frequency = _number("frequency", frequency)
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, got {frequency}")
+    if (t[-1] - t[0]) * frequency < 1 - 1e-9:
+        raise MeasureError("samples span less than one period of the tone")
+
+    phase = 2 * np.pi * frequency * (t - t[0])
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(sine, cosine))
