@@ -7,7 +7,7 @@ LOOP_OUT := build/loop/tt_$(FIN)
 LOOP_PLOT := $(if $(filter 800,$(FIN)),doc/lock_transient.png,build/loop/lock_transient_$(FIN).png)
 LOOP_CORNERS_OUT := build/loop/corners
 
-.PHONY: all deps build layout layout-plot loop loop-corners tuning noise-plot test pytest signoff pending blocks delay-line interpolator core-startup clean
+.PHONY: all deps build layout layout-plot loop loop-corners tuning noise-plot flow test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
@@ -60,6 +60,11 @@ tuning:
 noise-plot:
 	signoff sim $(CONFIG) noise --corner tt --out build/noise/tt
 	$(PYTHON) benches/plot_noise.py build/noise/tt/spec/noise/tt doc/phase_noise_sources.png
+
+# the logic through the stock OpenROAD flow into build/flow, timing at slow and fast, power from a
+# gate-level run in lock; the flow's own make lvs fails as installed and is not called
+flow:
+	$(PYTHON) benches/flow.py
 
 test: build pytest signoff pending
 

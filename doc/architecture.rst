@@ -96,13 +96,19 @@ detector (lock_detect) and the register block. It runs on clk_ctrl with an async
 reset that is released through a two-stage synchroniser, so the register bus is ignored for the first
 two clk_ctrl edges after rst_n rises.
 
+late and the window readings (vc_hi, vc_lo, vc_quarter) are registered on clk_ctrl at the input of
+dll_ctrl, so startup_seq and lock_detect act on each reading one update after it is sampled. Only
+escalator_counter and phase_decoder take late as it arrives, and there it drives just the final 2:1
+select between their precomputed up and down next states, because the decision arrives with about
+2.5 ns of the control period left (review case S2).
+
 =====  ===========  ======  ======  ==========================================================================
 state  name         preset  pfd_en  action
 =====  ===========  ======  ======  ==========================================================================
 0      reset        1       0       after reset or a restart write, goes to a band trial of band 0
 1      preset       1       0       2 clocks with vctrl pulled to the fast end of the kept band
-2      settle       0       1       up to 16 clocks, then the band-trial table; two hi readings in a row end it early
-3      core_lock    0       1       16 clocks in a row with vctrl inside the window
+2      settle       0       1       up to 17 clocks, then the band-trial table; two hi readings in a row end it early
+3      core_lock    0       1       16 readings in a row with vctrl inside the window, judged a clock later
 4      fast_step    0       1       the cash moves by 8 a update, coin untouched, until late first reverses
 5      single_step  0       1       one step a update; settled after 8 and lock after 16 updates without a cash change
 6      locked       0       1       tracking, watching for loss of lock

@@ -57,6 +57,40 @@ trial in the kept band and core lock before single steps resume from the kept co
 cash, coin and band and makes no updates, and a write of run mode from manual mode resumes single steps
 from the loaded code at once. Every acquisition state has a watchdog that ends in failed with cal_fail.
 
+The timing of each mode is set by the RTL in clk_ctrl periods (one update a period, 10 ns at 800 MHz
+and 13.3 ns at 600 MHz):
+
+==========================  ======================================  ================================
+step                        length                                  watchdog to failed
+==========================  ======================================  ================================
+reset synchroniser          2 clocks after rst_n rises
+band trial                  2 clocks of preset, then up to 17       40 clocks a trial
+                            clocks of settling, at most five trials
+core lock                   16 readings in a row with vctrl inside  64 clocks
+                            the window, judged one clock later
+fast steps                  8 positions an update until the first   32 updates
+                            reversal of late, seen one update later
+single steps                1 position an update                    256 updates to lock
+settled, lock               one clock after the 8th and 16th
+                            update without a cash change
+loss of lock                vctrl outside the window, or 12
+                            positions of travel in 16 updates
+standby exit                one band trial in the kept band, core
+                            lock, then single steps
+manual to run               single steps from the loaded code at
+                            the next update
+register write              sampled with reg_we on the next
+                            clk_ctrl edge (mode 3, cash above 191
+                            and coin above 3 are ignored)
+==========================  ======================================  ================================
+
+late, hi, lo and quarter are sampled six input cycles into each control period. The code path takes
+late on the next clk_ctrl edge (no update of latency), and the sequencer and lock detector take the
+readings one clock later.
+
+The model bench measures lock from reset at 600 MHz in 0.88 to 1.00 us over the three corners against
+the 3 us of the specification (see Model below).
+
 Closed loop
 -----------
 

@@ -932,3 +932,60 @@ and the held-code run gives 11.86 mW. A pump at 150 uA with 0.51 pF gave 12.06 m
    The window's input capacitor and its three tap capacitors are now 0.1 pF, with 105 kohm for the same
    10 ns. The start-up bench then gives 0.126 (tt), 0.082 (ss), 0.133 (ff) and 0.085 (ff_hot), and every
    start settles. The window thresholds move by 4 to 10 mV and the quarter share stays at 0.250 to 0.255.
+
+Logic timing at the slow corner
+-------------------------------
+
+The sampled decision and window readings reach dll_ctrl 8.35 ns after clk_ctrl at the slow corner
+(review case S2). The first flow run missed setup by 2.51 ns, because they also ran through the
+sequencer and the lock detector. Recasting the whole sequencer as next states for all eight readings
+followed by a select reached -0.32 ns, but doubled the cells (2422) and the vectorless power, and was
+dropped. late, vc_hi, vc_lo and vc_quarter are now registered on clk_ctrl at the input of dll_ctrl.
+Only escalator_counter and phase_decoder take late as it arrives, through the final 2:1 select of their
+precomputed up and down next states (rtl/code_select.sv, kept whole by synthesis, because otherwise
+late was folded into the decode and missed by 0.32 ns). The sequencer and the lock detector judge the
+same readings one clock later, so a band trial lasts up to 19 clocks and core lock 17, the fast-step
+reversal is seen one update late and costs one more fast step back, and settled and lock rise one clock
+after their 8th and 16th quiet update. The lock detector keeps a running count of its 16-update
+excursion window, because an adder tree over the window missed by 2.06 ns. The therm registers take
+their data one input cycle after clk_ctrl, and clk_therm's tree came out 0.30 ns shorter than
+clk_ctrl's, so a post-tree hook (flow/balance_therm_clock.tcl) adds kit clock buffers at the clk_therm
+root until it is no earlier than clk_ctrl at the slow corner. The clock-tree tool had used clkbuf_16
+throughout, and clkbuf_4 and clkbuf_8 took the clock power from 0.73 to 0.54 mW.
+
+=================================================  ===========  ==========  ========  ==============
+run of the flow bench                              setup slow   hold fast   power     cells, flops
+=================================================  ===========  ==========  ========  ==============
+original RTL                                       -2.51 ns     0.02 ns     3.98 mW*  1171
+readings registered                                -2.06 ns     0.075 ns    1.45 mW   1091, 123
+running count, registered candidates, select kept  -0.108 ns    0.146 ns    1.62 mW   1087, 130
+clk_therm balanced after the clock tree            +0.273 ns    0.149 ns    1.64 mW   1090, 130
+clock buffers limited to clkbuf_4 and clkbuf_8     +0.183 ns    0.124 ns    1.44 mW   1094, 130
+=================================================  ===========  ==========  ========  ==============
+
+The power marked * is OpenSTA's vectorless propagation, which lets every register toggle. The others
+come from a gate-level Icarus run of the routed netlist (flow/power_tb.sv) over 256 updates of locked
+dither, read into OpenSTA with read_vcd at the typical corner. In the model bench at tt, lock from reset
+now takes 1.12 us (0.93 us before) and relock 107 ns (93 ns, the step meeting the other half of the
+dither), with no held cash change and no sweep failure.
+
+Power of the whole IP
+---------------------
+
+The goal total_power_mw adds the routed logic's 1.44 mW (flow bench) to the 11.86 mW of the transistor
+blocks at tt (loop bench), 13.30 mW against 12. The logic's share is sequential 0.61, clock 0.54 and
+combinational 0.29 mW for 130 flops at 100 MHz, against the 0.6 mW of the plan's budget.
+
+A held-code run of the loop deck at tt with an ammeter in every block's supply showed 0.96 mA in the
+three converters, against the 0.5 mA of the budget, and 0.36 mA in the output replica. Converter tails of
+l=1 in place of 0.5 take about a third less current at every corner, with the restoring inverters' pfets
+at 3.5 um to keep the duty at 0.495 to 0.522 over tt, ss, ff, ss_cold and ff_hot. The output replica can
+drive half the load from half the output stage, with the other half on s3 to keep the buffer's gate load,
+and gives the same out-to-fb mismatch at every corner with 0.28 mA. Together they brought the loop bench
+to 11.25 mW at tt with every row met at tt and ss, but at ff the transistor loop then relocked one update
+earlier (80.4 against 90.4 ns) and the model comparison read 24.3% against 20, so the change was not
+kept. Two more cuts were dropped: charge-pump references at 25 uA (up and down mismatch 7.7% at tt and
+10.1% at ss_cold) and the bias generator's pbias branch at a quarter (a narrow-width effect cut its
+current by a fifth). The goal is listed in signoff/pending. Meeting it needs about 1.3 mW, for example
+clock gating of the logic's registers that hold in lock together with the converter and replica cut and
+a model that follows the ff relock.

@@ -71,6 +71,35 @@ module dll_ctrl (
     .load_band_value (load_band_value)
   );
 
+  // readings for the sequencer and the lock detector
+  // Only the code path takes late as it arrives. The sequencer and the lock detector see the
+  // readings, the decision and its cash change one clock later, which keeps the sampled inputs off
+  // their long next-state paths. Both cash-change candidates are registered and late_seen picks
+  // one, so late reaches only its own flop here.
+  logic late_seen, hi_seen, lo_seen, quarter_seen;
+  logic cash_change_if_up, cash_change_if_down, change_if_up_seen, change_if_down_seen;
+  logic cash_change_seen;
+
+  always_ff @(posedge clk_ctrl or negedge reset_n) begin
+    if (!reset_n) begin
+      late_seen           <= 1'b0;
+      hi_seen             <= 1'b0;
+      lo_seen             <= 1'b0;
+      quarter_seen        <= 1'b0;
+      change_if_up_seen   <= 1'b0;
+      change_if_down_seen <= 1'b0;
+    end else begin
+      late_seen           <= late;
+      hi_seen             <= vc_hi;
+      lo_seen             <= vc_lo;
+      quarter_seen        <= vc_quarter;
+      change_if_up_seen   <= cash_change_if_up;
+      change_if_down_seen <= cash_change_if_down;
+    end
+  end
+
+  assign cash_change_seen = late_seen ? change_if_down_seen : change_if_up_seen;
+
   // sequencer
   logic hold, fast, stepping, stepping_next, locked, locked_next;
   logic lock_ready, window_lost, excursion;
@@ -80,10 +109,10 @@ module dll_ctrl (
     .rst_n           (reset_n),
     .mode_next       (mode_next),
     .restart         (restart),
-    .vc_hi           (vc_hi),
-    .vc_lo           (vc_lo),
-    .vc_quarter      (vc_quarter),
-    .late            (late),
+    .vc_hi           (hi_seen),
+    .vc_lo           (lo_seen),
+    .vc_quarter      (quarter_seen),
+    .late            (late_seen),
     .lock_ready      (lock_ready),
     .window_lost     (window_lost),
     .excursion       (excursion),
@@ -141,11 +170,8 @@ module dll_ctrl (
   );
 
   // settled, lock and loss of lock
-  logic cash_change, cash_change_if_up, cash_change_if_down;
-
   assign cash_change_if_up   = cash_if_up != cash;
   assign cash_change_if_down = cash_if_down != cash;
-  assign cash_change         = late ? cash_change_if_down : cash_change_if_up;
 
   lock_detect detector (
     .clk           (clk_ctrl),
@@ -155,10 +181,10 @@ module dll_ctrl (
     .locked        (locked),
     .locked_next   (locked_next),
     .clear         (restart),
-    .late          (late),
-    .cash_change   (cash_change),
-    .vc_hi         (vc_hi),
-    .vc_lo         (vc_lo),
+    .late          (late_seen),
+    .cash_change   (cash_change_seen),
+    .vc_hi         (hi_seen),
+    .vc_lo         (lo_seen),
     .lock_ready    (lock_ready),
     .window_lost   (window_lost),
     .excursion     (excursion),

@@ -23,15 +23,19 @@ module lock_detect (
   localparam int unsigned EXCURSION_WINDOW = 16;
   localparam int unsigned EXCURSION_STEPS  = 12;
 
+  // late and cash_change arrive one clock after the update that they describe; stepped is set
+  // when that update was made in single steps or in lock
+  logic stepped;
+
   // updates without a cash change
   logic [4:0] quiet, quiet_next;
 
-  assign lock_ready = stepping && !cash_change && quiet >= 5'(LOCK_UPDATES - 1);
+  assign lock_ready = stepping && stepped && !cash_change && quiet >= 5'(LOCK_UPDATES - 1);
 
   always_comb begin
-    if (!stepping_next || (stepping && cash_change))    quiet_next = '0;
-    else if (stepping && quiet != 5'(LOCK_UPDATES))     quiet_next = quiet + 5'd1;
-    else                                                quiet_next = quiet;
+    if (!stepping_next || (stepped && cash_change))    quiet_next = '0;
+    else if (stepped && quiet != 5'(LOCK_UPDATES))     quiet_next = quiet + 5'd1;
+    else                                               quiet_next = quiet;
   end
 
   // vctrl out of the window on two successive samples
@@ -41,18 +45,18 @@ module lock_detect (
   assign window_lost = outside && outside_before;
 
   // net movement over the last 16 single-step updates, from the decisions that made them;
-  // the history starts balanced so a fresh entry never reads as an excursion, and both outcomes
-  // are counted ahead so late only selects between them
+  // the history starts balanced so a fresh entry never reads as an excursion
+  localparam logic [EXCURSION_WINDOW-1:0] BALANCED = {(EXCURSION_WINDOW / 2){2'b01}};
+
   logic [EXCURSION_WINDOW-1:0] ups, ups_next;
-  int unsigned kept_ups;
-  logic        excursion_if_up, excursion_if_down;
+  logic [4:0]                  up_count, kept_ups;
+  logic                        excursion_if_up, excursion_if_down;
 
   assign ups_next = {ups[EXCURSION_WINDOW-2:0], !late};
 
-  always_comb begin
-    kept_ups = 0;
-    for (int k = 0; k < EXCURSION_WINDOW - 1; k++) kept_ups += ups[k];
-  end
+  // up_count follows the ones in ups as they shift, because an adder tree over the window is too
+  // slow ahead of the sequencer at the slow corner
+  assign kept_ups = up_count - 5'(ups[EXCURSION_WINDOW-1]);
 
   assign excursion_if_up   = 2 * (kept_ups + 1) > EXCURSION_WINDOW + EXCURSION_STEPS;
   assign excursion_if_down = 2 * kept_ups + EXCURSION_STEPS < EXCURSION_WINDOW;
@@ -60,17 +64,25 @@ module lock_detect (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      stepped        <= 1'b0;
       quiet          <= '0;
       outside_before <= 1'b0;
-      ups            <= {(EXCURSION_WINDOW / 2){2'b01}};
+      ups            <= BALANCED;
+      up_count       <= 5'(EXCURSION_WINDOW / 2);
       settled        <= 1'b0;
       lock           <= 1'b0;
       loss_of_lock   <= 1'b0;
     end else begin
+      stepped        <= stepping;
       quiet          <= quiet_next;
       outside_before <= outside;
-      if (!stepping_next) ups <= {(EXCURSION_WINDOW / 2){2'b01}};
-      else if (stepping)  ups <= ups_next;
+      if (!stepping_next) begin
+        ups      <= BALANCED;
+        up_count <= 5'(EXCURSION_WINDOW / 2);
+      end else if (stepped) begin
+        ups      <= ups_next;
+        up_count <= kept_ups + 5'(!late);
+      end
       settled        <= stepping_next && quiet_next >= 5'(SETTLED_UPDATES);
       lock           <= locked_next && !outside;
       loss_of_lock   <= !clear && (loss_of_lock || (locked && (window_lost || excursion)));

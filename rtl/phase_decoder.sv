@@ -45,7 +45,13 @@ module phase_decoder (
 
   assign code_if_up   = decode(position_if_up, sel_even, sel_odd);
   assign code_if_down = decode(position_if_down, sel_even, sel_odd);
-  assign code_next    = down ? code_if_down : code_if_up;
+
+  code_select select (
+    .down         (down),
+    .code_if_up   (code_if_up),
+    .code_if_down (code_if_down),
+    .code_next    (code_next)
+  );
 
   always_ff @(posedge clk_ctrl or negedge rst_n) begin
     if (!rst_n) begin

@@ -52,6 +52,11 @@ module startup_seq (
   localparam int unsigned FAST_LIMIT       = 32;
   localparam int unsigned SINGLE_LIMIT     = 256;
 
+  // late and the window readings arrive registered, one clock after they were sampled. Each
+  // judgement waits that clock, so a band trial still judges the reading taken 16 clocks after the
+  // preset and core lock counts only readings taken in core lock.
+  localparam int unsigned READING_DELAY    = 1;
+
   // count holds the edges spent in the present state (or band trial) before this one
   logic [3:0] state_next;
   logic [1:0] band_next;
@@ -68,8 +73,8 @@ module startup_seq (
 
   // hi and lo together is no reading; the trial waits for a valid one until its watchdog
   assign valid = !(vc_hi && vc_lo);
-  assign judge = valid && (count >= 9'(PRESET_CLOCKS + SETTLE_CLOCKS - 1)
-                           || (count > 9'(PRESET_CLOCKS) && vc_hi && hi_before));
+  assign judge = valid && (count >= 9'(PRESET_CLOCKS + SETTLE_CLOCKS - 1 + READING_DELAY)
+                           || (count > 9'(PRESET_CLOCKS + READING_DELAY) && vc_hi && hi_before));
 
   // band-trial result
   logic [3:0] judged_state;
@@ -185,14 +190,15 @@ module startup_seq (
           end
         end
 
-        // the reversing update is still a fast step, so single steps start on the right side
+        // the reversal is seen one update late, so one more fast step goes back past the lock
+        // point and single steps start from there
         STATE_FAST_STEP: begin
           if (window_lost) begin
             state_next          = STATE_PRESET;
             trial_next          = TRIAL_SEARCH;
             moved_for_room_next = 1'b0;
             resume_next         = 1'b1;
-          end else if (count != '0 && late != late_before) begin
+          end else if (count > 9'(READING_DELAY) && late != late_before) begin
             state_next = STATE_SINGLE_STEP;
           end else if (count == 9'(FAST_LIMIT - 1)) begin
             state_next = STATE_FAILED;
@@ -235,8 +241,10 @@ module startup_seq (
 
   always_comb begin
     count_next = fresh ? '0 : (count == '1 ? count : count + 9'd1);
-    if (state_next != STATE_CORE_LOCK || state != STATE_CORE_LOCK || !in_range) in_window_next = '0;
-    else                                                                     in_window_next = in_window + 5'd1;
+    if (state_next != STATE_CORE_LOCK || state != STATE_CORE_LOCK || !in_range || count < 9'(READING_DELAY))
+      in_window_next = '0;
+    else
+      in_window_next = in_window + 5'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -34,7 +34,7 @@ def run_icarus(tmp_path, sources, name, include_dirs=()):
 
 @pytest.mark.parametrize("bench, sources", [
     ("escalator_counter", ["rtl/escalator_counter.sv"]),
-    ("phase_decoder", ["rtl/phase_decoder.sv"]),
+    ("phase_decoder", ["rtl/phase_decoder.sv", "rtl/code_select.sv"]),
     ("zero_latency", RTL),
     ("registers", RTL),
     ("sequencer", RTL),

@@ -44,6 +44,12 @@
     if (errors <= 20) $display("FAIL %s", message);
   endtask
 
+  // the running count of the excursion window against the window itself
+  always @(negedge clk_ctrl)
+    if (!$isunknown(dut.detector.ups) && dut.detector.up_count !== 5'($countones(dut.detector.ups)))
+      fail($sformatf("excursion count %0d over a window of %0d ups", dut.detector.up_count,
+                     $countones(dut.detector.ups)));
+
   // reset held over the first clk_ctrl edge and released just after an edge
   task automatic reset_dut();
     #1 rst_n = 1'b0;

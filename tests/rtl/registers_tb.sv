@@ -98,7 +98,7 @@ module registers_tb;
       if (dut.position != position_kept) fail("code moved before core lock");
     end
     $display("standby_exit_edges = %0d", exit_edges);
-    if (exit_edges != 2 + 16 + 16) fail("standby exit did not take preset, settle and core lock");
+    if (exit_edges != 2 + 17 + 17) fail("standby exit did not take preset, settle and core lock");
     if (pfd_en !== 1'b1 || preset !== 1'b0 || band !== 2'd3) fail("pfd_en, preset or band after standby exit");
     update(1'b1);
     if (dut.position != position_kept - 1) fail("run did not resume from the kept code");

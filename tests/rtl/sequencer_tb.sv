@@ -134,11 +134,12 @@ module sequencer_tb;
     if (count != 2) fail($sformatf("preset lasted %0d clocks", count));
     expect_state(STATE_SETTLE, "after preset");
     if (preset !== 1'b0 || pfd_en !== 1'b1) fail("settle: preset or pfd_en");
+    // the readings reach the sequencer one clock late, so both judgements wait one clock more
     time_state(count);
-    if (count != 16) fail($sformatf("settle lasted %0d clocks", count));
+    if (count != 17) fail($sformatf("settle lasted %0d clocks", count));
     expect_state(STATE_CORE_LOCK, "after settle");
     time_state(count);
-    if (count != 16) fail($sformatf("core lock took %0d clocks", count));
+    if (count != 17) fail($sformatf("core lock took %0d clocks", count));
     expect_state(STATE_FAST_STEP, "after core lock");
     start_position = dut.position;
     count = 0;
@@ -154,14 +155,16 @@ module sequencer_tb;
     end
     $display("fast_updates = %0d", count);
     expect_state(STATE_SINGLE_STEP, "after the reversal");
-    if (count != 14 || dut.position != 96) fail($sformatf("fast steps ended at %0d after %0d updates", dut.position, count));
+    // the reversal at 104 is seen one update late, after one more step back up from 96
+    if (count != 15 || dut.position != 104) fail($sformatf("fast steps ended at %0d after %0d updates", dut.position, count));
     wait_state(STATE_LOCKED, 60, edges);
     $display("single_updates_to_lock = %0d", edges);
     if (edges < 16 || edges > 24) fail($sformatf("single steps to lock took %0d updates", edges));
     if (dut.position < 99 || dut.position > 101) fail($sformatf("locked at %0d", dut.position));
     expect_status(8'h69, 8'hff, "locked");
 
-    // settled after 8 updates without a cash change, lock after 16
+    // settled after 8 updates without a cash change, lock after 16, each flag one clock after the
+    // update that completes its count
     begin_case("settled and lock counts", IN_WINDOW, IN_WINDOW, IN_WINDOW, IN_WINDOW);
     wait_state(STATE_SINGLE_STEP, 200, edges);
     count = 0;
@@ -175,9 +178,9 @@ module sequencer_tb;
       end else begin
         count++;
       end
-      if (settled !== (count >= 8)) fail($sformatf("settled %b after %0d quiet updates", settled, count));
+      if (settled !== (count >= 9)) fail($sformatf("settled %b after %0d quiet updates", settled, count));
     end
-    if (count != 16) fail($sformatf("lock after %0d quiet updates", count));
+    if (count != 17) fail($sformatf("lock after %0d quiet updates", count));
 
     // band search table
     begin_case("hi moves up, quarter moves up, inside keeps", HIGH, QUARTER, IN_WINDOW, IN_WINDOW);
@@ -191,14 +194,14 @@ module sequencer_tb;
     time_state(count);
     time_state(count);
     $display("hi_trial_settle_clocks = %0d", count);
-    if (count != rise_clocks + 2) fail($sformatf("hi trial settled %0d clocks", count));
+    if (count != rise_clocks + 3) fail($sformatf("hi trial settled %0d clocks", count));
     if (band !== 2'd1) fail("no move to band 1 on hi");
 
     begin_case("one hi reading does not move", IN_WINDOW, IN_WINDOW, IN_WINDOW, IN_WINDOW);
     glitch_clock = 7;
     time_state(count);
     time_state(count);
-    if (count != 16 || dut.state != STATE_CORE_LOCK || band !== 2'd0) fail("a single hi reading moved the trial");
+    if (count != 17 || dut.state != STATE_CORE_LOCK || band !== 2'd0) fail("a single hi reading moved the trial");
 
     begin_case("return to the previous band", QUARTER, LOW, IN_WINDOW, IN_WINDOW);
     follow_search(band_trail);
@@ -279,7 +282,7 @@ module sequencer_tb;
     result[0] = IN_WINDOW;
     time_state(count);
     expect_state(STATE_CORE_LOCK, "late valid reading");
-    if (count != 1 || band !== 2'd0) fail($sformatf("late judgement after %0d more clocks", count));
+    if (count != 2 || band !== 2'd0) fail($sformatf("late judgement after %0d more clocks", count));
 
     begin_case("core lock watchdog", IN_WINDOW, IN_WINDOW, IN_WINDOW, IN_WINDOW);
     flicker_period = 10;
@@ -311,13 +314,17 @@ module sequencer_tb;
     begin_case("loss of lock on vctrl", IN_WINDOW, IN_WINDOW, IN_WINDOW, IN_WINDOW);
     reach_lock("before the excursion");
     repeat (4) @(posedge clk_ctrl);
+    // the lock detector sees each reading one clock after it is sampled
     wait_setup_point();
     forced = HIGH;
     @(posedge clk_ctrl);
     #10;
-    if (lock !== 1'b0) fail("lock flag kept with vctrl out of the window");
+    if (lock !== 1'b1) fail("lock flag dropped before the hi reading reached the lock detector");
     wait_setup_point();
     forced = -1;
+    @(posedge clk_ctrl);
+    #10;
+    if (lock !== 1'b0) fail("lock flag kept with vctrl out of the window");
     @(posedge clk_ctrl);
     #10;
     if (dut.state != STATE_LOCKED) fail("one hi sample lost lock");
@@ -331,6 +338,8 @@ module sequencer_tb;
     #10;
     wait_setup_point();
     forced = -1;
+    @(posedge clk_ctrl);
+    #10;
     expect_state(STATE_PRESET, "two hi samples");
     expect_status(8'h02, 8'h03, "loss of lock flagged");
     if (band !== kept_band) fail("band search did not restart from the kept band");
@@ -367,6 +376,8 @@ module sequencer_tb;
     repeat (2) @(posedge clk_ctrl);
     #10;
     forced = -1;
+    @(posedge clk_ctrl);
+    #10;
     expect_state(STATE_PRESET, "window lost in fast steps");
     kept_position = dut.position;
     wait_state(STATE_CORE_LOCK, 60, edges);
@@ -383,6 +394,8 @@ module sequencer_tb;
     repeat (2) @(posedge clk_ctrl);
     #10;
     forced = -1;
+    @(posedge clk_ctrl);
+    #10;
     expect_state(STATE_PRESET, "window lost in single steps");
     reach_lock("after window lost in single steps");
 
@@ -410,7 +423,7 @@ module sequencer_tb;
     expect_state(STATE_PRESET, "standby exit");
     if (preset !== 1'b1 || band !== kept_band) fail("standby exit: no preset in the kept band");
     wait_state(STATE_CORE_LOCK, 30, edges);
-    if (edges != 18) fail($sformatf("exit trial took %0d clocks", edges));
+    if (edges != 19) fail($sformatf("exit trial took %0d clocks", edges));
     time_state(count);
     expect_state(STATE_SINGLE_STEP, "standby exit resumes single steps");
     if (dut.position != kept_position) fail("code moved before single steps resumed");

@@ -115,7 +115,8 @@ module zero_latency_tb;
     $display("first_settled_update = %0d", first_settled);
     $display("first_lock_update = %0d", first_lock);
     if (high - low != 1 || cash_changes != 0) fail("alternating late is not a one-step dither with the cash held");
-    if (first_settled != 8 || first_lock != 16) fail("settled or lock not after 8 and 16 updates");
+    // each flag rises one clock after the update that completes its count
+    if (first_settled != 9 || first_lock != 17) fail("settled or lock not one clock after 8 and 16 updates");
 
     // closed loop with the decision flipping between 127 and 128, from 126 (1.5 steps away)
     write_register(ADDR_MODE, 8'd2);
@@ -137,11 +138,12 @@ module zero_latency_tb;
     if (low != 127 || high != 128 || cash_changes != 0) fail("closed loop does not dither one step at the carry");
     if (!lock || !settled) fail("no lock in the closed loop");
 
-    // lock needs vctrl inside the window
+    // lock needs vctrl inside the window, read one clock after its sample
     vc_hi = 1'b1;
     update(dut.position >= 128);
-    if (lock || !settled) fail("lock held with vctrl at the slow limit");
     vc_hi = 1'b0;
+    update(dut.position >= 128);
+    if (lock || !settled) fail("lock held with vctrl at the slow limit");
     update(dut.position >= 128);
     if (!lock) fail("lock did not return with vctrl in the window");
 
