@@ -961,7 +961,18 @@ readings registered                                -2.06 ns     0.075 ns    1.45
 running count, registered candidates, select kept  -0.108 ns    0.146 ns    1.62 mW   1087, 130
 clk_therm balanced after the clock tree            +0.273 ns    0.149 ns    1.64 mW   1090, 130
 clock buffers limited to clkbuf_4 and clkbuf_8     +0.183 ns    0.124 ns    1.44 mW   1094, 130
+window loss judged only on tracking readings       +0.117 ns    0.101 ns    1.41 mW   1116, 131
 =================================================  ===========  ==========  ========  ==============
+
+With the readings registered, the closed-loop transistor bench at tt no longer dithered: the code
+stopped at 127 after the first update and the core was preset, which took ckout 87 ps away from the
+reference. The window comparator reads outside the window for the first control clock of the run, while
+the logic is still in manual mode, and the registered copy of that reading reached the lock detector one
+update later, after single steps had begun, where it made the second of two outside samples. The lock
+detector now judges a window loss only on readings taken while the code was tracking (fast steps, single
+steps or lock), as core lock already ignored the reading left over from the settle. An Icarus run of the
+bench's logic with vc_lo high for the first two clocks reproduced the preset before the change and
+dithers after it.
 
 The power marked * is OpenSTA's vectorless propagation, which lets every register toggle. The others
 come from a gate-level Icarus run of the routed netlist (flow/power_tb.sv) over 256 updates of locked
@@ -972,9 +983,9 @@ dither), with no held cash change and no sweep failure.
 Power of the whole IP
 ---------------------
 
-The goal total_power_mw adds the routed logic's 1.44 mW (flow bench) to the 11.86 mW of the transistor
-blocks at tt (loop bench), 13.30 mW against 12. The logic's share is sequential 0.61, clock 0.54 and
-combinational 0.29 mW for 130 flops at 100 MHz, against the 0.6 mW of the plan's budget.
+The goal total_power_mw adds the routed logic's 1.41 mW (flow bench) to the 11.86 mW of the transistor
+blocks at tt (loop bench), 13.27 mW against 12. The logic's share is sequential 0.62, clock 0.47 and
+combinational 0.32 mW for 131 flops at 100 MHz, against the 0.6 mW of the plan's budget.
 
 A held-code run of the loop deck at tt with an ammeter in every block's supply showed 0.96 mA in the
 three converters, against the 0.5 mA of the budget, and 0.36 mA in the output replica. Converter tails of

@@ -66,8 +66,9 @@ First review
      - A mux with no weight keeps its select until the update that gives it weight, and the thermometer is
        registered on clk_therm, one input cycle after the selects.
      - Icarus test phase_decoder (select changes only at zero weight, thermometer one clk_therm edge
-       later): passes. The interpolator transient across 127, 128, 129 and 15, 16, 17 is listed in
-       signoff/pending.
+       later): passes. Dither bench (row review_r6_dither) across 127, 128, 129 and 15, 16, 17 on the
+       extracted cell: 7, 6 and 1 of 97 edges outside at tt, ss and ff, from the tail of a weightless
+       mixer pair; three recorded attempts, listed in signoff/pending.
    * - R7
      - With 100 uA into 1 pF the core gain per cycle was 0.04 to 0.12, so the core bandwidth was well below
        the intended 20 MHz.
@@ -109,9 +110,11 @@ Second review
        gives late no arrival time.
      - blocks slow-corner timing
      - The up and down next states of counter, selects and thermometer are decoded ahead, so late drives only
-       the final 2:1 selects.
-     - The flow run with late constrained to arrive 7.5 ns after the clock plus the sampling flop's delay is
-       not built and is listed in signoff/pending.
+       the final 2:1 selects. The sequencer and lock detector take the readings registered, one update
+       later.
+     - Flow bench (stock OpenROAD flow, slow and fast with a 5% derate), late, hi, lo and quarter
+       arriving 8.35 ns after clk_ctrl: setup and hold met at both corners (rows flow_setup_slow,
+       flow_hold_slow, flow_setup_fast, flow_hold_fast).
    * - S3
      - After a long standby vctrl can drift to the slow rail, past one period of line delay, where the PFD
        pairs the wrong edges and the core locks to 3T/2 or sticks.
@@ -187,8 +190,9 @@ the next revision.
      - degrades spacing and mixer margin
      - fb's converter carries the same load as ref's, and the core start-up bench measures as the PFD
        compares. The rest, PFD and pump offset, is carried in the spacing budget.
-     - Core start-up bench at tt, ss and ff: 3.3 to 5.4 ps at tt, 8.4 to 13.6 ps at ss, 1.6 to 2.2 ps
-       at ff; the ss figure is listed in signoff/pending.
+     - Core start-up bench at tt, ss and ff with the 100 uA pump: the line long by 1.9 to 3.0 ps at tt,
+       7.7 to 10.4 ps at ss and 1.8 to 2.3 ps at ff, inside the 12.5 ps settle band and carried in the
+       spacing budget.
    * - L5
      - The co-simulation could abort with 'time reversal in Icarus Shim VPI' at some input frequencies.
      - blocks the loop at some frequencies

@@ -176,6 +176,7 @@ module dll_ctrl (
   lock_detect detector (
     .clk           (clk_ctrl),
     .rst_n         (reset_n),
+    .tracking      (fast || stepping),
     .stepping      (stepping),
     .stepping_next (stepping_next),
     .locked        (locked),

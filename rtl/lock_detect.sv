@@ -1,6 +1,7 @@
 module lock_detect (
   input  logic clk,
   input  logic rst_n,
+  input  logic tracking,
   input  logic stepping,
   input  logic stepping_next,
   input  logic locked,
@@ -38,11 +39,12 @@ module lock_detect (
     else                                               quiet_next = quiet;
   end
 
-  // vctrl out of the window on two successive samples
-  logic outside, outside_before;
+  // vctrl out of the window on two successive samples, both taken while the code was tracking;
+  // a reading left over from manual, standby or a band trial is not judged
+  logic tracked, outside, outside_before;
 
   assign outside     = vc_hi || vc_lo;
-  assign window_lost = outside && outside_before;
+  assign window_lost = tracked && outside && outside_before;
 
   // net movement over the last 16 single-step updates, from the decisions that made them;
   // the history starts balanced so a fresh entry never reads as an excursion
@@ -65,6 +67,7 @@ module lock_detect (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stepped        <= 1'b0;
+      tracked        <= 1'b0;
       quiet          <= '0;
       outside_before <= 1'b0;
       ups            <= BALANCED;
@@ -74,8 +77,9 @@ module lock_detect (
       loss_of_lock   <= 1'b0;
     end else begin
       stepped        <= stepping;
+      tracked        <= tracking;
       quiet          <= quiet_next;
-      outside_before <= outside;
+      outside_before <= tracked && outside;
       if (!stepping_next) begin
         ups      <= BALANCED;
         up_count <= 5'(EXCURSION_WINDOW / 2);

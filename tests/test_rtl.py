@@ -234,3 +234,13 @@ def test_logic_bench_stops_when_cocotb_cannot_run(tmp_path):
     assert ran.returncode != 0
     assert "cocotb" in ran.stderr
     assert "failures =" not in ran.stdout
+
+
+def test_loop_cosim_start_outside_window(tmp_path):
+    """A window reading taken before the run write must not stop the dither."""
+    program = (CASES / "loop_program_example.vh").read_text().replace("PROGRAM_RUN_AT 12", "PROGRAM_RUN_AT 1")
+    assert "PROGRAM_RUN_AT 1\n" in program
+    program += "`define START_OUTSIDE_EDGES 2\n"
+    (tmp_path / "loop_program.vh").write_text(program)
+    sources = [ROOT / "benches" / "loop_cosim.sv", BENCHES / "loop_cosim_tb.sv", *RTL]
+    run_icarus(tmp_path, sources, "loop_cosim", include_dirs=[tmp_path])

@@ -2,6 +2,9 @@
 `ifndef PROGRAM_CASH
 `include "loop_program.vh"
 `endif
+`ifndef START_OUTSIDE_EDGES
+`define START_OUTSIDE_EDGES 0
+`endif
 module loop_cosim_tb;
 
   localparam int INPUT_PERIOD = 1250;
@@ -29,6 +32,16 @@ module loop_cosim_tb;
     cycle++;
     clk_ctrl  <= (cycle % 8) < 4;
     clk_therm <= ((cycle + 7) % 8) < 4;
+  end
+
+  // the window comparator reads outside the window over the first control clocks, as at a bench start
+  initial begin
+    if (`START_OUTSIDE_EDGES > 0) begin
+      vc_lo = 1'b1;
+      repeat (`START_OUTSIDE_EDGES) @(posedge clk_ctrl);
+      #(5 * INPUT_PERIOD);
+      vc_lo = 1'b0;
+    end
   end
 
   // zero-latency bang-bang decision about six input cycles into the period
@@ -101,7 +114,9 @@ module loop_cosim_tb;
       $display("loaded_at_edge = %0d", loaded_at);
       $display("cash_changes_after_run = %0d", cash_changes_after_run);
       if (lines != edges) fail($sformatf("%0d trace lines for %0d edges", lines, edges));
-      if (loaded_at < 0 || loaded_at >= `PROGRAM_RUN_AT) fail("code not loaded before the run write");
+      // with the run write on the first edge, as the loop bench starts, the first trace line holds the load
+      if (loaded_at < 0 || (`PROGRAM_RUN_AT > 1 ? loaded_at >= `PROGRAM_RUN_AT : loaded_at != 1))
+        fail("code not loaded before the run write");
       if (cash_changes_after_run != 0) fail("cash changed while dithering at the lock point");
       if (held_program && last_position != (`PROGRAM_CASH + `PROGRAM_COIN) % 192) fail("held code moved");
     end
