@@ -864,6 +864,33 @@ LSB of the low limit there, so the 72 fF capacitors were kept. The step at the m
 the phase spacing over corners rather than a fixed capacitor, for example mux loads that track the line's
 replica bias; that was not tried, because the interpolator bench drives the muxes from a fixed generator.
 
+Two structural changes were then tried in a scratch worktree (interpolator bench, without mismatch
+unless stated, dnl_max and dnl_min in LSB):
+
+===============================================  ==============  ==============  ==============  ==============
+change                                           ff 800          ff 600          ss 800          ss 600
+===============================================  ==============  ==============  ==============  ==============
+mux loads as pfet_lvt symmetric loads on vbp     0.276, -0.276   0.422, -0.374   0.473, -0.242   0.250, -0.115
+band capacitors on the mixer outputs             0.189, -0.152   0.159, -0.145   0.240, -0.218   0.242, -0.137
+the same, drawn and extracted, over ten seeds    0.335 to 0.506  0.267 to 0.452  0.454 to 0.616  0.397 to 0.525
+===============================================  ==============  ==============  ==============  ==============
+
+The mux loads biased from the line's vbp do not track, because the line holds the product of load and
+band capacitance, not the load: at lock the loads drop 0.46 V at ff against 0.69 V at ss, a wider spread
+than the poly resistor's, and the step at the mux change at ss grew to 9.6 ps. The mixer's output time
+constant is what differs between the corners (10 to 90% edges of 240 to 278 ps at ff against 352 to
+359 ps at ss, mostly from the passives), so the second change gave each mixer output the line's band
+capacitors scaled by 2.3 (30, 67 and 37 fF, switched as in band_cap), with band1 and band0 as new ports
+of phase_interp. The band the line picks follows the device corner and the input period together, and on
+the schematic every corner and frequency came to 0.16 to 0.24 LSB (0.158 to 0.246 over ten seeds at ff
+and 800 MHz). Drawn inside the cell's outline (mixp and mixn wiring from 13.3 and 14.8 fF to 22.7 and
+24.2 fF), it passed DRC, LVS and the cell's own sign-off, and the extracted ten-seed runs met ff (0.506)
+and tt (0.498), but at ss and 800 MHz, where the line locks in band 0 with every band capacitor off, one
+seed read 0.616 and another -0.622. The plates that are off still load the outputs through their
+wiring and switch drains, which are drawn larger than in the schematic. The change was not kept,
+because it moves the miss from ff to ss and adds one on the low side. Smaller switch drains and shorter
+plate tracks are the next step.
+
 Dither across an interval boundary
 ----------------------------------
 
