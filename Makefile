@@ -7,7 +7,7 @@ LOOP_OUT := build/loop/tt_$(FIN)
 LOOP_PLOT := $(if $(filter 800,$(FIN)),doc/lock_transient.png,build/loop/lock_transient_$(FIN).png)
 LOOP_CORNERS_OUT := build/loop/corners
 
-.PHONY: all deps build layout layout-plot loop loop-corners tuning noise-plot flow test pytest signoff pending blocks delay-line interpolator core-startup clean
+.PHONY: all deps build layout layout-plot loop loop-corners tuning noise-plot flow datasheet-table test pytest signoff pending blocks delay-line interpolator core-startup clean
 
 all: build
 
@@ -65,6 +65,11 @@ noise-plot:
 # gate-level run in lock; the flow's own make lvs fails as installed and is not called
 flow:
 	$(PYTHON) benches/flow.py
+
+# the datasheet's results table from the last whole sign-off run in build/signoff (RUN names it)
+RUN ?= the last whole run
+datasheet-table:
+	$(PYTHON) -m vilstrobedll.datasheet $(CONFIG) build/signoff/vilstrobedll doc/results_table.rst "$(RUN)"
 
 test: build pytest signoff pending
 

@@ -77,6 +77,10 @@ ff; both append their figures, failures too, to doc/loop_runs.rst. `make delay-l
 interpolator`, `make core-startup` and `make blocks` run the block benches and decks at one corner
 (CORNER=tt, ss, ff, ss_cold or ff_hot) and write their results to build/. `make crossings` runs every
 block's shortest bench at the crossings ss_cold and ff_hot beside tt and writes doc/crossing_runs.rst.
+`make flow` runs the logic through the stock OpenROAD flow into build/flow (the flow's own `make lvs`
+fails as installed and is not called), `make tuning` and `make noise-plot` redraw doc/tuning_curves.png
+and doc/phase_noise_sources.png, and `make datasheet-table` writes doc/results_table.rst from the last
+whole sign-off run in build/signoff.
 
 ## Tools
 
@@ -86,6 +90,7 @@ block's shortest bench at the crossings ss_cold and ff_hot beside tt and writes 
 | Icarus Verilog 13 with libvvp (ivlng) | the logic in the loop and its tests |
 | cocotb 2.1 (PyPI) | the logic closed around the model |
 | Yosys with read_slang | synthesis check of the logic |
+| OpenROAD flow scripts at $FLOW_HOME with OpenROAD | the logic through the kit's stock flow on sky130hd, its timing and power |
 | SKY130 PDK at $PDK_ROOT (sky130A) | device models and sky130_fd_sc_hd cells as transistors |
 | Magic 8.3 | draws phase_interp from layout/phase_interp.py and writes its GDS |
 | KLayout Python module ($PYTHON_EXE) | the layout picture |
@@ -102,9 +107,10 @@ everything that failed is on the pending list.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the levels phase_interp, delay_line, dll_core and dll_top |
 | layout/ | the script that draws phase_interp in Magic, and the script of its picture |
-| rtl/ | escalator_counter, phase_decoder, startup_seq, lock_detect, dll_regs and dll_ctrl in SystemVerilog |
-| benches/ | the loop and model bench, delay-line, interpolator, core start-up, logic and crossing benches, block test decks, the co-simulation wrapper, the cocotb test modules and the behavioural top |
+| rtl/ | escalator_counter, phase_decoder, code_select, startup_seq, lock_detect, dll_regs and dll_ctrl in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for dll_ctrl, and its gate-level power testbench |
+| benches/ | the loop, supply and model bench, delay-line, interpolator, dither, noise, flow, core start-up, logic and crossing benches, block test decks, the co-simulation wrapper, the cocotb test modules and the behavioural top |
 | vilstrobedll/ | measurement library, ngspice helpers, the z-domain model, its fit and the cocotb closed loop |
-| tests/ | pytest for the measurements and the logic (Icarus) |
+| tests/ | pytest for the measurements and the logic (Icarus), and the four fault patches |
 | signoff/ | the sign-off configurations (vilstrobedll, and phase_interp for the drawn cell), the locked limits and the pending list |
 | doc/ | architecture, design review, design notes, datasheet and plots |
