@@ -376,9 +376,12 @@ def main():
         clock.lap("fit")
 
     # lock point on the binary carry: code held at 127 and at 128
+    # The supply run needs the lock near the carry, not on it, so it holds 127 alone and adds half a
+    # nominal step.
     never = 1 << 20
     held = {}
-    for position, (cash, coin) in ((127, (126, 1)), (128, (126, 2))):
+    holds = ((127, (126, 1)),) if args.supply else ((127, (126, 1)), (128, (126, 2)))
+    for position, (cash, coin) in holds:
         folder = corner.folder / f"hold{position}"
         waves, _ = run_loop(corner, folder, behavioural=args.behavioural, period=period, cycles=HOLD_CYCLES,
                             ref_offset=0.0, step_at=None, cash=cash, coin=coin, band=fit["band"], run_at=never,
@@ -386,21 +389,24 @@ def main():
         held[position] = hold_offset(waves, vdd, period, HOLD_CYCLES)
         print_statistics("loop", folder)
     clock.lap("hold")
-    step_127_128 = held[128] - held[127]
     flip = 0.0 if args.behavioural else detector_flip(corner, corner.folder / "detector", period)
     clock.lap("detector")
+    if args.supply:
+        ref_offset = held[127] + period / 384 - flip
+        print(f"detector_flip_ps = {flip * 1e12:.4f}")
+        print(f"ref_offset_ps = {ref_offset * 1e12:.4f}")
+        supply_ripple(corner, period, fit, ref_offset, behavioural=args.behavioural)
+        clock.lap("supply")
+        clock.total()
+        return
+
+    step_127_128 = held[128] - held[127]
     ref_offset = (held[127] + held[128]) / 2 - flip
     print(f"hold_step_ps = {step_127_128 * 1e12:.4f}")
     print(f"detector_flip_ps = {flip * 1e12:.4f}")
     print(f"ref_offset_ps = {ref_offset * 1e12:.4f}")
     if not 0 < step_127_128 < 4 * period / 192:
         raise SimulationError(f"step from 127 to 128 is {step_127_128 * 1e12:.2f} ps, not a single positive step")
-
-    if args.supply:
-        supply_ripple(corner, period, fit, ref_offset, behavioural=args.behavioural)
-        clock.lap("supply")
-        clock.total()
-        return
 
     # closed loop with the step
     waves, trace = run_loop(corner, corner.folder / "loop", behavioural=args.behavioural, period=period,

@@ -65,11 +65,11 @@ step                        length                                  watchdog to 
 ==========================  ======================================  ================================
 reset synchroniser          2 clocks after rst_n rises
 band trial                  2 clocks of preset, then up to 17       40 clocks a trial
-                            clocks of settling, at most five trials
+                            settling clocks, at most five trials
 core lock                   16 readings in a row with vctrl inside  64 clocks
                             the window, judged one clock later
 fast steps                  8 positions an update until the first   32 updates
-                            reversal of late, seen one update later
+                            reversal, seen one update later
 single steps                1 position an update                    256 updates to lock
 settled, lock               one clock after the 8th and 16th
                             update without a cash change
@@ -88,7 +88,7 @@ late, hi, lo and quarter are sampled six input cycles into each control period. 
 late on the next clk_ctrl edge (no update of latency), and the sequencer and lock detector take the
 readings one clock later.
 
-The model bench measures lock from reset at 600 MHz in 0.88 to 1.00 us over the three corners against
+The model bench measures lock from reset at 600 MHz in 1.01 to 1.12 us over the three corners against
 the 3 us of the specification (see Model below).
 
 Results
@@ -161,6 +161,10 @@ core gain per cycle                        0.20      0.17      0.24      0.1 to 
 CPU minutes, whole bench                   12.6      11.3      15.6
 =========================================  ========  ========  ========  =====================
 
+The sign-off run of commit 6172b43, with the logic's readings registered, gives the same figures
+within 0.07 ps (ff jitter 9.43 ps, static phase error 3.62 ps), because the code path still takes late
+with no update of latency.
+
 Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
 
 =====================================================================  ============  ============  ============
@@ -177,7 +181,7 @@ extracted run with the 250 uA pump drew 12.41 mW at tt against 11.92 mW on the s
 comparison at ff read 24.31% (the model placed its dither one update later). The pump and filter were
 then scaled to 100 uA and 0.29 pF with the same core gain, and the window comparator's input filter to
 0.1 pF (see the design notes, Power on the extracted cell), which leaves 1.2% of power margin at tt. The
-logic's own power (a flow estimate, not built yet) will come on top of it.
+logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
 
 Random jitter and supply ripple
 -------------------------------
@@ -215,7 +219,20 @@ the harder of the two readings of 20 mV of ripple) on the supply of the whole IP
 clock sources stay clean. Jitter is the peak-to-peak time error of each ckout rising edge against its
 reference edge.
 
-SUPPLY_TABLE
+=====================================================  ========  ========  ========  ============
+supply bench at 800 MHz, extracted interpolator         tt        ss        ff        limit
+=====================================================  ========  ========  ========  ============
+jitter p-p with 20 mV of 10 MHz ripple (ps)            25.02     43.12     20.95     at most 15
+jitter p-p on the clean supply, same run (ps)           9.26      10.84     9.42
+10 MHz part of the error, peak to peak (ps)            20.72     32.12     12.25
+position range with ripple (steps)                     5         6         4
+cash changes during the ripple                         7         8         3
+=====================================================  ========  ========  ========  ============
+
+These figures come from the sign-off run of commit 6172b43 (signoff run --release), which placed the
+lock point with held-code runs at 127 and 128 as the loop bench does. The bench now holds 127 alone
+and adds half a nominal step, which saves one held-code run a corner, and gives 24.97 and 20.99 ps at
+tt and ff that way (9.41 and 9.44 ps on the clean supply).
 
 vctrl follows the supply by about 20 mV, and the code follows the ripple too slowly to cancel it,
 because it updates once every 10 ns while the ripple moves the edge by about 8 ps in that time. The
@@ -226,15 +243,15 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, on commit 3447f72 (the extracted phase_interp, the 100 uA pump and the 0.1 pF window filter).
-Model figures.
+seed 7, in the sign-off run of commit 6172b43 (the extracted phase_interp, the 100 uA pump, the 0.1 pF
+window filter and the logic with its readings registered). Model figures.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)            0.93      0.88      1.00      at most 3
-relock after a 60 ps step at 600 MHz (ns)  93        107       93        at most 250
-code shift of that step (steps)            6.75      7.6       6.75
+lock from reset at 600 MHz (us)            1.12      1.01      1.12      at most 3
+relock after a 60 ps step at 600 MHz (ns)  107       133       107       at most 250
+code shift of that step (steps)            6.75      7.75      6.88
 cash changes over 10,000 locked updates    0         0         0         0
 600 to 800 MHz in 1% steps, failures       0         0         0         0
 least vctrl room over that sweep           0.187     0.019     0.235
@@ -243,12 +260,16 @@ core gain per cycle at 600 MHz             0.28      0.24      0.33      0.1 to 
 core bandwidth at 800 MHz (MHz)            29.1      24.5      32.8
 =========================================  ========  ========  ========  ==============
 
+With the readings registered, lock from reset takes 0.13 to 0.19 us longer than before (0.93, 0.88 and
+1.00 us), because every band trial and core lock take one clock more and the fast-step reversal costs
+one more fast step back.
+
 The vctrl room is a share of the window. At ss a kept band can sit 0.019 of the window from its fast
 limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
 1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
 250 ns through one noise-driven carry after the step (a scratch cocotb run over eighths of a step);
-the row's own case relocks in 93 to 107 ns.
+the row's own case relocks in 107 to 133 ns.
 
 Logic
 -----
@@ -258,9 +279,25 @@ dll_ctrl goes through the stock OpenROAD flow on sky130hd (flow/run_flow.sh, mak
 100 MHz, clk_therm one 800 MHz input cycle later, and late, hi, lo and quarter arriving 8.35 ns after
 clk_ctrl (six input cycles plus the sampling flop's slow clock-to-output delay). Its power is read at the
 typical corner with the activity of a gate-level Icarus run of the routed netlist over 256 updates of
-locked dither.
+locked dither. The figures below come from the flow bench in the sign-off run of commit 6172b43.
 
-FLOW_TABLE
+=================================================  ==============================================
+figure                                             value
+=================================================  ==============================================
+detailed-route violations                          0 (at most 0)
+worst setup slack, slow / fast                     +0.117 / +0.933 ns (at least 0)
+worst hold slack, slow / fast                      +0.376 / +0.101 ns (at least 0)
+power at 100 MHz, typical corner, in lock          1.41 mW (sequential 0.62, clock 0.47,
+                                                   combinational 0.32)
+power by vectorless propagation                    3.04 mW
+cells, flops, cell area                            1116, 131, 10624 um2
+flow time                                          6.2 minutes, 8.8 CPU minutes
+=================================================  ==============================================
+
+The least setup margin at the slow corner is the recovery of the therm registers from the internal
+reset, which is released on clk_ctrl and checked against clk_therm one input cycle later. The logic's 1.41 mW is
+more than the 0.6 mW of the plan's budget and takes the whole IP to 13.26 mW at tt against the goal of
+12 mW (see the design notes, Power of the whole IP).
 
 Delay line
 ----------
@@ -409,13 +446,13 @@ Faults
 
 Four deliberate slips, each a patch applied to a copy by the sign-off run, must be caught:
 
-=============================================  ===============================================  ====================
-patch                                          slip                                             caught by
-=============================================  ===============================================  ====================
-tests/faults/pump_mirror_ratio.patch           the pump's up source drawn at w=6.4, not 64      lock_from_reset
-tests/faults/band_switch_gate_bit.patch        a band switch gate on band0 instead of band1     band_overlap
-tests/faults/logic_carry_second_coin.patch     the carry taken from the second coin unit        logic_bench
-tests/faults/layout_dac_source_open.patch      a DAC source strap left out in every column      LVS of phase_interp
-=============================================  ===============================================  ====================
+==========================================  ===========================================  ====================
+patch                                       slip                                         caught by
+==========================================  ===========================================  ====================
+tests/faults/pump_mirror_ratio.patch        the pump's up source drawn at w=6.4, not 64  lock_from_reset
+tests/faults/window_quarter_tap.patch       the quarter tap one ladder unit off          window_quarter_point
+tests/faults/logic_carry_second_coin.patch  the carry taken from the second coin unit    logic_bench
+tests/faults/layout_dac_source_open.patch   a DAC source strap left out in every column  LVS of phase_interp
+==========================================  ===========================================  ====================
 
 .. include:: crossing_runs.rst

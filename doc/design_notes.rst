@@ -1027,3 +1027,28 @@ kept. Two more cuts were dropped: charge-pump references at 25 uA (up and down m
 current by a fifth). The goal is listed in signoff/pending. Meeting it needs about 1.3 mW, for example
 clock gating of the logic's registers that hold in lock together with the converter and replica cut and
 a model that follows the ff relock.
+
+Supply ripple
+-------------
+
+The supply bench puts 20 mV of 10 MHz sine on the whole IP's supply once the loop has settled. In the
+sign-off run of commit 6172b43 the peak-to-peak error of ckout against the reference grows from 9.3,
+10.8 and 9.4 ps on the clean supply to 25.0, 43.1 and 21.0 ps at tt, ss and ff (36.6, 42.6 and 32.0 ps in
+an earlier version of the bench that started the ripple 200 cycles in). vctrl follows the supply by
+about 20 mV through the replica bias, so the line's delay and the output path move together, and the
+10 MHz part of the error alone is 20.7 ps peak to peak at tt. The peripheral loop follows the ripple one step every 10 ns, too
+slowly to cancel a disturbance that moves the edge by about 8 ps in that time, and it lets the cash
+change seven times over the two ripple periods. A supply-independent reference for the replica bias
+and a regulated supply for the output buffer would be the cures; neither has been tried, and the
+stretch row supply_ripple_jitter is missed.
+
+Circuit fault on a short bench
+------------------------------
+
+The second circuit fault was first a band switch gate wired to band0 instead of band1, which the
+delay-line bench caught through band_overlap at every corner (-79.6, -134.7 and -46.5% at tt, ss and
+ff). The sign-off run simulates its faults one after another once the rows are done, and the delay-line
+bench at three corners added about 200 s to that tail, which took the whole CI run past 40 minutes. The
+fault is now the quarter reference of vctrl_window tapped one ladder unit off, which the window deck
+catches through window_quarter_point in a few seconds (quarter share 0.169 to 0.174 against 0.22 to 0.28
+at tt, ss and ff).

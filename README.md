@@ -25,40 +25,48 @@ while building it in doc/design_notes.rst.
 The closed loop runs on transistors at tt, ss and ff with the logic co-simulated in ngspice's d_cosim
 with Icarus Verilog, and the z-domain model, fitted at each corner to the corner's own block runs, runs
 with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
-simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is still a
-schematic. The loop figures below come from make loop-corners on commit 3447f72 (ended once relock is
-shown, as in CI; recorded in doc/loop_runs.rst), the model figures from the model bench on the same
-commit.
+simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is a schematic.
+The logic goes through the kit's stock OpenROAD flow. The figures below come from the sign-off run of
+commit 6172b43 (signoff run --release), and the loop figures equal make loop-corners on commit 3447f72
+(recorded in doc/loop_runs.rst) within 0.07 ps.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | locked on transistors | 1 | 1 | 1 | 1 | loop bench, extracted interpolator |
 | static phase error, cycles 32 to 127 | 2.12 ps | 1.01 ps | 3.62 ps | at most 30 ps | loop bench, extracted interpolator |
-| deterministic jitter, peak to peak | 9.43 ps | 10.98 ps | 9.49 ps | at most 25 ps | loop bench, extracted interpolator |
+| deterministic jitter, peak to peak | 9.43 ps | 10.98 ps | 9.43 ps | at most 25 ps | loop bench, extracted interpolator |
 | cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, extracted interpolator |
 | code shift after the step (9.2 expected) | 9 | 10 | 8.5 | at least 6 | loop bench, extracted interpolator |
-| relock after the step | 95.6 ns | 105.7 ns | 90.4 ns | relocked | loop bench, extracted interpolator |
-| supply power, locked | 11.86 mW | 9.46 mW | 14.48 mW | at most 12 mW at tt | loop bench, extracted interpolator |
+| supply power, locked | 11.86 mW | | | at most 12 mW at tt | loop bench, extracted interpolator |
 | model against transistors, same step | 4.7% | 4.1% | 10.6% | at most 20% | loop bench, model and extracted interpolator |
-| lock from reset at 600 MHz | 0.93 µs | 0.88 µs | 1.00 µs | at most 3 µs | model bench, model |
-| relock after a 60 ps step at 600 MHz | 93 ns | 107 ns | 93 ns | at most 250 ns | model bench, model |
+| lock from reset at 600 MHz | 1.12 µs | 1.01 µs | 1.12 µs | at most 3 µs | model bench, model |
+| relock after a 60 ps step at 600 MHz | 107 ns | 133 ns | 107 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
-| core gain per cycle β at 800 MHz | 0.20 | 0.17 | 0.24 | 0.1 to 0.3 | loop bench fit, schematic |
-| interpolator DNL over 10 seeds, 600 and 800 MHz | 0.41, -0.38 | 0.51, -0.54 | 0.60, -0.30 | ±0.6 LSB | interpolator bench, extracted |
+| lock range of the line (MHz) | 313 to 1340 | 227 to 984 | 482 to 1885 | 600 to 800 | delay-line bench, schematic |
+| phase spacing over 10 seeds | 3.3 to 30.9 ps | | | at most 12 ps (missed) | delay-line bench, schematic |
+| interpolator DNL over 10 seeds, 600 and 800 MHz | 0.41, -0.38 | 0.51, -0.54 | 0.60, -0.30 | ±0.6 LSB (missed by 0.002 in one sample) | interpolator bench, extracted |
+| logic: route violations, setup and hold slack | 0, +0.117 ns and +0.376 ns at slow, +0.933 ns and +0.101 ns at fast | | | 0, at least 0 | flow bench, routed logic |
+| logic power at 100 MHz, in lock | 1.41 mW | | | | flow bench, gate-level activity |
+| whole IP power (goal) | 13.26 mW | | | at most 12 mW (missed) | loop and flow benches |
+| random jitter, estimate | 0.65 ps | 0.78 ps | 0.68 ps | at most 2 ps (stretch) | noise bench, sensitivities and .noise |
+| jitter with 20 mV of 10 MHz supply ripple | 25.0 ps | 43.1 ps | 21.0 ps | at most 15 ps (stretch, missed) | supply bench, extracted interpolator |
 
-The whole 320-cycle loop at every corner (make loop-corners) and the loop at 600, 700 and 800 MHz at tt
-(make loop FIN=...) are recorded, with the date and commit of each run, in doc/loop_runs.rst. The loop
-bench costs 11 to 16 CPU minutes a corner, placement and the model comparison included, and prints the
-CPU minutes of each of its runs.
+The datasheet (doc/datasheet.rst) holds every row at every corner with its margin, generated from that
+sign-off run, and the rows not met with their attempts. The whole 320-cycle loop at every corner (make
+loop-corners) and the loop at 600, 700 and 800 MHz at tt (make loop FIN=...) are recorded, with the date
+and commit of each run, in doc/loop_runs.rst.
 
 ![lock transient at tt](doc/lock_transient.png)
+
+![tuning curves](doc/tuning_curves.png)
+
+![phase noise by source](doc/phase_noise_sources.png)
 
 ![phase_interp layout](doc/phase_interp_layout.png)
 
 The figures of every row at every corner, and what is not met yet, are printed by `make test` (the
-sign-off run) and listed in signoff/pending. The datasheet (doc/datasheet.rst) has the block figures,
-the crossings of the ranges (doc/crossing_runs.rst) and the measured misses.
+sign-off run) and listed in signoff/pending.
 
 ## Set-up and use
 
