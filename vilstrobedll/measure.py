@@ -159,8 +159,8 @@ def differential_crossings(t, vp, vn, edge, hysteresis=0.0):
     return crossings(t, vp - vn, 0.0, edge, hysteresis)
 
 
-def phase_offsets(edges, ref_edges, period, t_start, t_stop):
-    """Nearest edge minus each reference edge in [t_start, t_stop), wrapped into [-period/2, period/2)."""
+def _edges_in_window(edges, ref_edges, period, t_start, t_stop):
+    """Checked edges, the reference edges in [t_start, t_stop), the period and the window."""
     edges = _scale("edges", edges, least=1)
     ref_edges = _scale("ref_edges", ref_edges, least=1)
     period = _number("period", period)
@@ -171,6 +171,12 @@ def phase_offsets(edges, ref_edges, period, t_start, t_stop):
     reference = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
     if reference.size == 0:
         raise MeasureError(f"no reference edge in [{start}, {stop})")
+    return edges, reference, period, start, stop
+
+
+def phase_offsets(edges, ref_edges, period, t_start, t_stop):
+    """Nearest edge minus each reference edge in [t_start, t_stop), wrapped into [-period/2, period/2)."""
+    edges, reference, period, start, stop = _edges_in_window(edges, ref_edges, period, t_start, t_stop)
     index = np.searchsorted(edges, reference)
     before = edges[np.clip(index - 1, 0, edges.size - 1)]
     after = edges[np.clip(index, 0, edges.size - 1)]
@@ -410,16 +416,7 @@ def paired_offsets(edges, ref_edges, period, t_start, t_stop):
     reference edges must follow one another a period apart, so a missing or doubled edge on either
     side fails instead of being paired with a neighbour.
     """
-    edges = _scale("edges", edges, least=1)
-    ref_edges = _scale("ref_edges", ref_edges, least=1)
-    period = _number("period", period)
-    if period <= 0:
-        raise MeasureError(f"period must be positive, got {period}")
-    start, stop = _window_order(t_start, t_stop)
-
-    reference = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
-    if reference.size == 0:
-        raise MeasureError(f"no reference edge in [{start}, {stop})")
+    edges, reference, period, start, stop = _edges_in_window(edges, ref_edges, period, t_start, t_stop)
     if reference[0] - start >= period or stop - reference[-1] > period:
         raise MeasureError(f"reference edges from {reference[0]} to {reference[-1]} do not fill [{start}, {stop})")
     gaps = np.diff(reference)
