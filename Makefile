@@ -76,11 +76,24 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn cells' configurations are short, so they run on two cores beside the main one, each into
+# its own log, printed once the main run has ended
+SIDE_CORES ?= 2
 signoff:
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@status=0; sides=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  name=$$(basename $$config .toml); sides="$$sides $$name"; rm -f build/signoff_$$name.status; \
+	  ( signoff run -j $(SIDE_CORES) $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for name in $$sides; do \
+	  cat build/signoff_$$name.log; \
+	  [ "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run of $$name failed" >&2; status=1; }; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

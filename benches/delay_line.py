@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import json
 import os
 import resource
@@ -24,6 +25,7 @@ LADDER_UNITS = 64
 FAST_TAP = 20
 SLOW_TAP = 32
 SWEEP_SHARES = [0.0, 0.1, 0.25, 0.5, 0.75, 0.9, 1.0]
+SEARCH_SHARES = (0.0, 0.5, 1.0)
 TEST_MHZ = (600, 800)
 BANDS = 4
 SWEEP_MHZ = 300.0
@@ -45,7 +47,7 @@ def environment():
         fin = float(fin)
     except ValueError:
         fail("SIGNOFF_FIN_MHZ is not a number: " + fin)
-    return fin, corner.vdd, str(corner.folder)
+    return fin, corner.vdd, str(corner.folder), corner.seed
 
 
 def window(vdd):
@@ -120,31 +122,31 @@ def band_levels(band, vdd):
     return (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
 
 
-def measured_sweep(vdd, folder):
-    """Line delay and single-ended swing of phase 0 at each band and sweep point."""
-    points = sweep_points(vdd)
+def plateau_run(vdd, folder, plateaus, name):
+    """Waves of the line at SWEEP_MHZ through the (band, vctrl) plateaus, with each plateau's measuring span."""
     period = 1e-6 / SWEEP_MHZ
     plateau = SETTLE_NS * 1e-9 + MEASURE_CYCLES * period
     ramp = 1e-9
-    vctrl_pwl, band1_pwl, band0_pwl, plateaus = [], [], [], []
+    vctrl_pwl, band1_pwl, band0_pwl, spans = [], [], [], []
     t = 0.0
-    for band in range(BANDS):
-        order = points if band % 2 == 0 else list(reversed(points))
+    for band, group in itertools.groupby(plateaus, key=lambda pair: pair[0]):
         bit1, bit0 = band_levels(band, vdd)
-        band1_pwl += ["%.6gn %.4g" % (t * 1e9 + 0.1, bit1), "%.6gn %.4g" % ((t + plateau) * 1e9, bit1)]
-        band0_pwl += ["%.6gn %.4g" % (t * 1e9 + 0.1, bit0), "%.6gn %.4g" % ((t + plateau) * 1e9, bit0)]
-        for v in order:
+        band1_pwl.append("%.6gn %.4g" % (t * 1e9 + 0.1, bit1))
+        band0_pwl.append("%.6gn %.4g" % (t * 1e9 + 0.1, bit0))
+        for _, v in group:
             vctrl_pwl += ["%.6gn %.5g" % (t * 1e9 + ramp * 1e9, v)]
             t += plateau
             vctrl_pwl += ["%.6gn %.5g" % (t * 1e9, v)]
-            plateaus.append((band, v, t - MEASURE_CYCLES * period, t))
-        band1_pwl[-1] = "%.6gn %.4g" % (t * 1e9, bit1)
-        band0_pwl[-1] = "%.6gn %.4g" % (t * 1e9, bit0)
-    vctrl_pwl[0] = "0 %.5g" % points[0]
-    band1_pwl[0] = "0 0"
-    band0_pwl[0] = "0 0"
-    out = os.path.join(folder, "delay_line_sweep.txt")
-    deck = os.path.join(folder, "delay_line_sweep.sp")
+            spans.append((band, v, t - MEASURE_CYCLES * period, t))
+        band1_pwl.append("%.6gn %.4g" % (t * 1e9, bit1))
+        band0_pwl.append("%.6gn %.4g" % (t * 1e9, bit0))
+    first_band, first_v = plateaus[0]
+    bit1, bit0 = band_levels(first_band, vdd)
+    vctrl_pwl[0] = "0 %.5g" % first_v
+    band1_pwl[0] = "0 %.4g" % bit1
+    band0_pwl[0] = "0 %.4g" % bit0
+    out = os.path.join(folder, name + ".txt")
+    deck = os.path.join(folder, name + ".sp")
     fields = common_fields(period)
     fields.update({
         "VCTRL_PWL": " ".join(vctrl_pwl),
@@ -154,14 +156,28 @@ def measured_sweep(vdd, folder):
         "OUT": out,
     })
     render("delay_line_sweep.sp", fields, deck)
-    ngspice(deck, os.path.join(folder, "delay_line_sweep.log"))
-    waves = read_wrdata(out)
-    table, swings = {}, {}
-    for band, v, start, stop in plateaus:
+    ngspice(deck, os.path.join(folder, name + ".log"))
+    return read_wrdata(out), spans
+
+
+def plateau_delays(waves, vdd, spans):
+    period = 1e-6 / SWEEP_MHZ
+    table = {}
+    for band, v, start, stop in spans:
         # the fb rise of a reference rise comes up to 1.5 periods later, inside the plateau
         delays = locked_delays(waves, vdd, start, stop - 1.5 * period, period)
         table[(band, v)] = float(np.mean(delays))
-        swings[(band, v)] = benchmath.peak_to_peak(waves["time"], waves["v(ph0)"], start, stop)
+    return table
+
+
+def measured_sweep(vdd, folder):
+    """Line delay and single-ended swing of phase 0 at each band and sweep point."""
+    points = sweep_points(vdd)
+    plateaus = [(band, v) for band in range(BANDS) for v in (points if band % 2 == 0 else reversed(points))]
+    waves, spans = plateau_run(vdd, folder, plateaus, "delay_line_sweep")
+    table = plateau_delays(waves, vdd, spans)
+    swings = {(band, v): benchmath.peak_to_peak(waves["time"], waves["v(ph0)"], start, stop)
+              for band, v, start, stop in spans}
 
     # the sweep clock is slow enough that a delay past one period means a broken line
     for band in range(BANDS):
@@ -224,13 +240,10 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag):
     return float(np.mean(delays)), error, current
 
 
-def lock_point(table, vdd, folder, fin_mhz):
-    """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
+def lock_refine(vdd, folder, fin_mhz, band, v, slope):
+    """Lock vctrl after two refinements on the line itself, with the spacing error and supply current."""
     target = 0.5 / (fin_mhz * 1e6)
     fast, slow = window(vdd)
-    band, v, slope = benchmath.lock_band(table, sweep_points(vdd), target, 0.5 * (fast + slow))
-
-    # two refinements on the line itself, then a neighbour for the gain
     delay, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first")
     v_next = min(max(v + (target - delay) / slope, fast - 0.05), slow + 0.05)
     delay_next, error, current = lock_run(vdd, folder, fin_mhz, band, v_next, "second")
@@ -238,12 +251,65 @@ def lock_point(table, vdd, folder, fin_mhz):
         slope = (delay_next - delay) / (v_next - v)
     v_lock = v_next + (target - delay_next) / slope
     delay_lock, error, current = lock_run(vdd, folder, fin_mhz, band, v_lock, "lock")
-    delay_gain, _, _ = lock_run(vdd, folder, fin_mhz, band, v_lock + KDL_STEP_V, "gain")
-    kdl = (delay_gain - delay_lock) / KDL_STEP_V
     print("lock: band %d vctrl %.4f V line delay %.1f ps against %.1f ps, supply %.3f mA" % (
         band, v_lock, delay_lock * 1e12, target * 1e12, current * 1e3), file=sys.stderr)
-    return {"band": band, "vctrl": v_lock, "kdl": kdl, "error": error, "current": current,
+    return {"band": band, "vctrl": v_lock, "delay": delay_lock, "error": error, "current": current,
             "lock_error": abs(delay_lock - target)}
+
+
+def lock_point(table, vdd, folder, fin_mhz):
+    """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
+    target = 0.5 / (fin_mhz * 1e6)
+    fast, slow = window(vdd)
+    band, v, slope = benchmath.lock_band(table, sweep_points(vdd), target, 0.5 * (fast + slow))
+    result = lock_refine(vdd, folder, fin_mhz, band, v, slope)
+    delay_gain, _, _ = lock_run(vdd, folder, fin_mhz, band, result["vctrl"] + KDL_STEP_V, "gain")
+    result["kdl"] = (delay_gain - result["delay"]) / KDL_STEP_V
+    return result
+
+
+def search_points(vdd):
+    """Window ends and middle, the sweep points that set the band and preset of a mismatch sample."""
+    points = sweep_points(vdd)
+    return [points[SWEEP_SHARES.index(share)] for share in SEARCH_SHARES]
+
+
+def lock_search(measure, vctrls, target, middle):
+    """Band, vctrl and gain for the first lock run from the delays of every band at vctrls alone.
+
+    measure takes a list of (band, vctrl) pairs and returns their delays keyed by the pair. Band and
+    vctrl are those of lock_band on these delays.
+    """
+    plateaus = [(band, v) for band in range(BANDS) for v in (vctrls if band % 2 == 0 else vctrls[::-1])]
+    table = measure(plateaus)
+    for band in range(BANDS):
+        delays = [table[(band, v)] for v in vctrls]
+        if not benchmath.monotonic(delays):
+            raise MeasureError("band %d delay is not monotonic in vctrl: %s ps" % (
+                band, " ".join("%.0f" % (d * 1e12) for d in delays)))
+    band, vctrl, chord = benchmath.lock_band(table, vctrls, target, middle)
+
+    # the chord over half a window misses the line's gain at the preset by up to 40 %, and the lock
+    # run then lands further off than from the whole sweep. The gain is taken from a parabola through
+    # the log delays instead, or from the chord where that parabola falls.
+    curve = np.polyfit(vctrls, np.log([table[(band, v)] for v in vctrls]), 2)
+    gain = target * float(np.polyval(np.polyder(curve), vctrl))
+    return band, vctrl, (gain if gain > 0 else chord)
+
+
+def search_point(vdd, folder, fin_mhz):
+    """Band, vctrl and gain for the first lock run from one short sweep of the window ends and middle."""
+    def measure(plateaus):
+        waves, spans = plateau_run(vdd, folder, plateaus, "delay_line_search")
+        table = plateau_delays(waves, vdd, spans)
+        for band in range(BANDS):
+            print("band %d: line delay %s ps" % (band, " ".join(
+                "%.0f" % (table[(band, v)] * 1e12) for v in vctrls)), file=sys.stderr)
+        return table
+
+    vctrls = search_points(vdd)
+    fast, slow = window(vdd)
+    return lock_search(measure, vctrls, 0.5 / (fin_mhz * 1e6), 0.5 * (fast + slow))
 
 
 def range_figures(table, swings, vdd, fin_mhz):
@@ -287,10 +353,7 @@ def range_figures(table, swings, vdd, fin_mhz):
     return rows
 
 
-def main():
-    began = time.time()
-    fin_mhz, vdd, folder = environment()
-
+def nominal_figures(vdd, folder, fin_mhz):
     table, swings = measured_sweep(vdd, folder)
     write_sweep(table, swings, vdd, folder)
     points = sweep_points(vdd)
@@ -305,18 +368,45 @@ def main():
     result = lock_point(table, vdd, folder, fin_mhz)
     fast, slow = window(vdd)
     slow_limit = table[(result["band"], points[-1])]
+    return [
+        ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
+        ("vctrl_lock_v", result["vctrl"], "%.4f"),
+        ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),
+        ("kdl_ns_per_v", result["kdl"] * 1e9, "%.3f"),
+        ("band_lock", result["band"], "%d"),
+        ("slow_limit_share", slow_limit * fin_mhz * 1e6, "%.3f"),
+        ("lock_error_ps", result["lock_error"] * 1e12, "%.2f"),
+        ("supply_ma", result["current"] * 1e3, "%.3f"),
+    ]
+
+
+def sample_figures(vdd, folder, fin_mhz):
+    """Figures of a mismatch sample, which is judged on the spacing alone, without the band plan and gain."""
+    band, v, slope = search_point(vdd, folder, fin_mhz)
+    result = lock_refine(vdd, folder, fin_mhz, band, v, slope)
+    fast, slow = window(vdd)
+    return [
+        ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
+        ("vctrl_lock_v", result["vctrl"], "%.4f"),
+        ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),
+        ("band_lock", result["band"], "%d"),
+        ("lock_error_ps", result["lock_error"] * 1e12, "%.2f"),
+        ("supply_ma", result["current"] * 1e3, "%.3f"),
+    ]
+
+
+def main():
+    began = time.time()
+    fin_mhz, vdd, folder, seed = environment()
+    if seed:
+        rows = sample_figures(vdd, folder, fin_mhz)
+    else:
+        rows = nominal_figures(vdd, folder, fin_mhz)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("runtime %.0f s, ngspice cpu %.0f s" % (time.time() - began, used.ru_utime + used.ru_stime),
           file=sys.stderr)
-
-    print("spacing_error_ps = %.2f" % (result["error"] * 1e12))
-    print("vctrl_lock_v = %.4f" % result["vctrl"])
-    print("vctrl_room = %.3f" % benchmath.room(result["vctrl"], fast, slow))
-    print("kdl_ns_per_v = %.3f" % (result["kdl"] * 1e9))
-    print("band_lock = %d" % result["band"])
-    print("slow_limit_share = %.3f" % (slow_limit * fin_mhz * 1e6))
-    print("lock_error_ps = %.2f" % (result["lock_error"] * 1e12))
-    print("supply_ma = %.3f" % (result["current"] * 1e3))
+    for name, value, form in rows:
+        print(("%s = " + form) % (name, value))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ from vilstrobedll.spice import bench_corner  # noqa: E402
 
 POSITIONS = 33
 SETTLE_CYCLES = 2
-CYCLES_PER_POSITION = 3
+CYCLES_PER_POSITION = 2
+SLOW_CYCLES_PER_POSITION = 3
 UPDATE_PHASE = 0.9
 THERMOMETER_LAG = 0.5
 CODE_EDGE = 50e-12
@@ -37,8 +38,26 @@ def code(position):
     return even_phase // 2, (odd_phase - 1) // 2, odd_weight
 
 
+def slow_position(position):
+    # A select that moves after the thermometer, or the first unit on a pair that carried none, leaves the
+    # second edge up to 0.76 ps off the third at ss and 800 MHz, so these positions keep a third cycle.
+    # Elsewhere the second edge lies within 0.14 ps of a fourth.
+    if position == 0:
+        return False
+    even_before, odd_before, weight_before = code(position - 1)
+    even_select, odd_select, weight = code(position)
+    late_select = (weight == 16 and even_select != even_before) or (weight == 0 and odd_select != odd_before)
+    first_unit = weight_before in (0, 16) and weight != weight_before
+    return late_select or first_unit
+
+
+def cycles(position):
+    return SLOW_CYCLES_PER_POSITION if slow_position(position) else CYCLES_PER_POSITION
+
+
 def update_time(position, period):
-    return SOURCE_START + (SETTLE_CYCLES + CYCLES_PER_POSITION * position + UPDATE_PHASE) * period
+    elapsed = sum(cycles(earlier) for earlier in range(position))
+    return SOURCE_START + (SETTLE_CYCLES + elapsed + UPDATE_PHASE) * period
 
 
 def code_sources(vdd, period):
@@ -86,6 +105,27 @@ def analysis(period, output):
     return f"tran {step:.4e} {stop:.6e} {begin:.6e} {step:.4e}\nwrdata {output} v(out)"
 
 
+def settled_edges(edges, period):
+    """The settled edge of each position, timed from the update phase of its last cycle, and the largest change over the last cycle of a slow position."""
+    # The last edge before each update is the settled one. In a slow position the edge a cycle earlier
+    # shows the settling, while in the others it lies within a quarter cycle of the thermometer edge.
+    times = []
+    settling = []
+    for position in range(POSITIONS):
+        update = update_time(position, period)
+        last = update + (cycles(position) - 1) * period
+        settled = edges[(edges > last) & (edges <= last + period)]
+        earlier = edges[(edges > last - period) & (edges <= last)]
+        if settled.size != 1 or earlier.size != 1:
+            raise MeasureError(f"expected one output edge a cycle at position {position}, found {earlier.size} and {settled.size}")
+        if settled[0] - last < 0.15 * period or settled[0] - last > 0.95 * period:
+            raise MeasureError(f"the output edge at position {position} lies too close to a code update")
+        times.append(settled[0] - last)
+        if slow_position(position):
+            settling.append(abs(settled[0] - earlier[0] - period))
+    return times, max(settling)
+
+
 def main():
     converter_schematic = ROOT / "circuits" / "cml_to_cmos.sp"
     bench = bench_corner("interpolator", TEMPLATE, converter_schematic)
@@ -125,27 +165,14 @@ def main():
         fail(f"ngspice failed, see {log}")
     print(f"simulation {time.time() - started:.0f} s")
 
-    # the last edge before each update is the settled one; the edge a cycle earlier shows the settling
     waves = read_wrdata(output)
     edges = crossings(waves["time"], waves["v(out)"], vdd / 2, "rise")
-    times = []
-    settling = []
-    for position in range(POSITIONS):
-        update = update_time(position, period)
-        last = update + (CYCLES_PER_POSITION - 1) * period
-        settled = edges[(edges > last) & (edges <= last + period)]
-        earlier = edges[(edges > last - period) & (edges <= last)]
-        if settled.size != 1 or earlier.size != 1:
-            fail(f"expected one output edge a cycle at position {position}, found {earlier.size} and {settled.size}")
-        if settled[0] - last < 0.15 * period or settled[0] - last > 0.95 * period:
-            fail(f"the output edge at position {position} lies too close to a code update")
-        times.append(settled[0] - (update - update_time(0, period)))
-        settling.append(abs(settled[0] - earlier[0] - period))
+    times, settling = settled_edges(edges, period)
 
     dnl_max, dnl_min = benchmath.dnl_extremes(times)
     for position in range(POSITIONS):
         print(f"position {position:2d} edge {1e12 * (times[position] - times[0]):8.2f} ps", file=sys.stderr)
-    print(f"largest change of an edge over the last cycle of a position {1e12 * max(settling):.2f} ps")
+    print(f"settling_ps = {1e12 * settling:.4f}")
     print(f"dnl_max_lsb = {dnl_max:.4f}")
     print(f"dnl_min_lsb = {dnl_min:.4f}")
     print(f"dnl_abs_max_lsb = {max(abs(dnl_max), abs(dnl_min)):.4f}")
