@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +25,12 @@ START_CASH, START_COIN = 126, 0
 HOLD_CYCLES = 32
 HOLD_WINDOW = 8
 SETTLE_RECORDS = 8
+# from the preset the loop is in its 127/128 dither by cycle 23, and the quiet window holds one repeat
+# of the dither's 16-cycle pattern. Change the two only by whole repeats, because the ripple response
+# depends on the dither phase at which the ripple starts: a start one control period away gives 34 ps in
+# place of 25 ps at tt.
 SUPPLY_SETTLE = 32
-SUPPLY_QUIET = 32
+SUPPLY_QUIET = 16
 SUPPLY_WINDOW = 160
 RIPPLE_V = 0.020
 RIPPLE_HZ = 10e6
@@ -379,15 +384,20 @@ def main():
     # The supply run needs the lock near the carry, not on it, so it holds 127 alone and adds half a
     # nominal step.
     never = 1 << 20
-    held = {}
     holds = ((127, (126, 1)),) if args.supply else ((127, (126, 1)), (128, (126, 2)))
-    for position, (cash, coin) in holds:
-        folder = corner.folder / f"hold{position}"
-        waves, _ = run_loop(corner, folder, behavioural=args.behavioural, period=period, cycles=HOLD_CYCLES,
-                            ref_offset=0.0, step_at=None, cash=cash, coin=coin, band=fit["band"], run_at=never,
-                            vctrl0=fit["vctrl"], max_step=period / 100)
-        held[position] = hold_offset(waves, vdd, period, HOLD_CYCLES)
-        print_statistics("loop", folder)
+
+    def hold(position, cash, coin):
+        waves, _ = run_loop(corner, corner.folder / f"hold{position}", behavioural=args.behavioural, period=period,
+                            cycles=HOLD_CYCLES, ref_offset=0.0, step_at=None, cash=cash, coin=coin,
+                            band=fit["band"], run_at=never, vctrl0=fit["vctrl"], max_step=period / 100)
+        return hold_offset(waves, vdd, period, HOLD_CYCLES)
+
+    # the held-code runs share nothing, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(holds)) as pool:
+        jobs = {position: pool.submit(hold, position, cash, coin) for position, (cash, coin) in holds}
+    held = {position: job.result() for position, job in jobs.items()}
+    for position in held:
+        print_statistics("loop", corner.folder / f"hold{position}")
     clock.lap("hold")
     flip = 0.0 if args.behavioural else detector_flip(corner, corner.folder / "detector", period)
     clock.lap("detector")

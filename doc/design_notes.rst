@@ -1050,5 +1050,104 @@ delay-line bench caught through band_overlap at every corner (-79.6, -134.7 and 
 ff). The sign-off run simulates its faults one after another once the rows are done, and the delay-line
 bench at three corners added about 200 s to that tail, which took the whole CI run past 40 minutes. The
 fault is now the quarter reference of vctrl_window tapped one ladder unit off, which the window deck
-catches through window_quarter_point in a few seconds (quarter share 0.169 to 0.174 against 0.22 to 0.28
-at tt, ss and ff).
+catches through window_quarter_point (quarter share 0.169 to 0.174 against 0.22 to 0.28 at tt, ss and
+ff). The window deck is short next to the delay-line bench but not a few seconds: its 3.8 us ramp at a
+100 ps step takes about 70 CPU s a corner.
+
+CI run time
+-----------
+
+The whole CI run took 54 minutes and 299.5 CPU minutes once the supply, noise and flow benches were in,
+against 40 minutes and 200 CPU minutes. Profiles of each bench at tt, each run alone through signoff sim,
+put the interpolator bench's 60 mismatch runs first (about 1.7 CPU minutes a run), then the supply bench
+(23.7 CPU minutes at tt: fit 1.6, held-code run 2.7, detector 0.5, rippled run 18.9), the loop bench,
+the 23 delay-line runs (about 1.1 minutes each) and the model bench, whose fit and whose pump fault at
+three corners each take about 4 minutes a corner. The entries below are the changes made for the CPU
+time and the wall time, then the ones tried and not kept.
+
+Interpolator bench cycles
+   Most of the 0.2 to 0.5 ps that an edge moved over the last cycle of a position is the scatter of the
+   5.5 ps time step, which moves each edge by about 0.1 ps with the time grid. In runs with a 2 ps step
+   and four cycles a position (ff seed 3 and ss seeds 3 and 8 at 800 MHz, with nbias from bias_gen as in
+   the next entry), the second edge after an update lies within 0.14 ps of the fourth everywhere but at
+   four positions: 16 and 32, where the mux that lost its weight changes its select half a cycle after
+   the thermometer (0.23 to 0.75 ps), and 1 and 17, where the first unit lands on a pair that carried
+   none (0.01 to 0.33 ps). There the third edge is within 0.12 ps of the fourth. Each position now gets
+   two cycles and those four get three, 72 cycles in place of 101, and the bench prints settling_ps, the
+   change over the last cycle of the four. Two cycles everywhere were rejected, because in the same
+   runs they raised dnl_max by 0.027 LSB on average at ff and 0.062 at ss, 800 MHz.
+
+   The 60-run set with the change (signoff sim, all corners, 10 seeds, run hyb_old) gave the worst
+   figures below, with the same seeds and bias as the sign-off run of commit 6172b43. settling_ps is
+   0.15 to 0.76 ps, the largest at ss and 800 MHz.
+
+   ============  ====================  ====================  ====================
+   corner        dnl_max (LSB)         dnl_min (LSB)         monotonic
+   ============  ====================  ====================  ====================
+   tt            0.412 / 0.425         -0.377 / -0.372       1 / 1
+   ss            0.507 / 0.514         -0.536 / -0.531       1 / 1
+   ff            0.602 / 0.635         -0.298 / -0.300       1 / 1
+   ============  ====================  ====================  ====================
+
+   Each cell is before / after. The ff sample at 800 MHz that read 0.602 now reads 0.635. Its largest
+   step is the first one, position 0 to 1, which moved by 0.23 ps. The other steps of that sample moved
+   by -0.25 to +0.29 ps, the scatter of the time grid, which shifts when the positions change length.
+   A run costs 45 CPU s in place of about 60 on a quiet machine (43 and 53 s at 800 and 600 MHz at tt),
+   and the 60 runs took 45.5 CPU minutes in all, run seven at a time.
+
+Interpolator bench bias (open)
+   The bench feeds nbias from an ideal 50 uA into one diode. The product feeds it from bias_gen, with
+   its 200 fF MIM, 40 fF of wire in dll_core and dll_top and the charge pump's reference mirror on the
+   net. At ss this has about three times the diode's impedance at low frequency (11.8 against 4.0 kohm
+   at 1 MHz, from the generator's loop) and an eighth of it at 800 MHz (0.46 against 3.8 kohm). With
+   the product's bias in the bench, the generator's devices come first in the deck, so every seed draws
+   another mismatch sample and the figures move by up to 0.2 LSB seed by seed. With the old draws kept
+   in a scratch deck, the generator alone moved dnl_min at ss and 800 MHz by -0.015 to -0.053 LSB, and
+   without mismatch it raised dnl_abs_max on the drawn cell at ss from 0.417 to 0.458 LSB. The 60-run
+   set with the product's bias and the new draws read -0.605 LSB at ss, 800 MHz, seed 8 (mixer_dnl_low)
+   and 0.628 and 0.632 at ss and ff (mixer_dnl_high). The bench keeps the ideal bias until the mixer has
+   that margin, and the gap is listed in signoff/pending.
+
+Delay-line mismatch runs
+   Each of the 20 mismatch runs of phase_spacing ran the whole band plan of the nominal run, a
+   28-plateau sweep at 300 MHz and four lock runs, although its only judged figure is the spacing error
+   of the lock run. A mismatch run now measures every band at the window ends and middle only (12
+   plateaus in one deck), picks the band and the vctrl preset from them as the whole sweep would, and
+   makes the same first, second and lock runs on its own line. It stops with an error when no band
+   reaches the target inside the window. A first version took the preset gain from the chord of half a
+   window, which misses the line's gain by up to 40%, so its lock runs ended up to 0.54 ps off and the
+   spacing moved by up to 0.41 ps. The gain now comes from a parabola through the log delays at the
+   three points. Every seed's spacing error is within 0.15 ps of its value from the whole sweep (3.30 to
+   30.84 ps against 3.32 to 30.87, 11 of 20 over 12 ps either way), the lock error is 0.17 ps at most,
+   and the nominal runs are unchanged. A mismatch run costs 35 CPU s in place of 60.
+
+Supply bench quiet window
+   The quiet window before the ripple is 16 cycles in place of 32, one repeat of the 16-cycle dither.
+   From the preset the loop reaches its 127/128 dither by cycle 23 at tt and ss and 19 at ff, so the 32
+   cycles of settling stay. The ripple response depends on the phase of the dither at which the ripple
+   starts: a start one control period earlier gave 34.4 ps in place of 25.0 ps at tt. The settle and
+   quiet windows therefore move only by whole 16-cycle repeats, and the bench samples one of the two
+   phases. The row's figure is the one the bench's phase gives, and the other phase is 9 ps worse at tt.
+
+Runs side by side inside a bench
+   The loop bench's two held-code runs share nothing and now run side by side, and so do the block runs
+   of the model fit (line sweep, window, interpolator, detector and output path first, then pump and
+   offset charge, which need the window's middle). The CPU time is the same, and the model bench at one
+   corner now ends in about a minute in place of five, which shortens the pump fault's reruns at the end
+   of the sign-off run. The drawn cell's configuration runs on two cores beside the main one.
+
+Tried and not kept
+   Clocks without PWL breakpoints (the tanh square waves of the interpolator bench, with the 60 ps
+   reference step as a cosine ramp of the phase on the clock's flat top) cut the loop run by 6% and the
+   rippled run by 7% of its iterations. Their 10-90% edge is 66 ps against the ramp's 48 ps, and the
+   detector's flip point, found in 1 ps steps, moved from 2.51 to 3.52 ps at tt. The loop's static phase
+   error moved from 2.12 to 3.14 ps and the model's relock at 600 MHz from 107 to 200 ns, one flip step
+   apart, so the PWL clocks stay. device bypass (option bypass=1) cut a held-code run's analysis by 23%
+   but moved its fb offset by 5.3 ps and its power by 1%.
+
+Machine speed
+   The CPU time of one deck varies by half on this machine: the same 16-cycle held-code deck took 38 to
+   57 CPU s within an hour, and the loop run at tt took 22.4 CPU minutes against 5.6 in the make loop run
+   of 2026-12-21 08:24 UTC, with the same 37,440 time points. The CPU figures of a CI run are therefore
+   given with the run that made them.
+

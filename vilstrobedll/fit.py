@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ BENCHES = ROOT / "benches"
 INTERPOLATOR_MHZ = 800.0
 COMPLIANCE_SHARE = 0.5
 DETECTOR_NOISE_RMS = 1e-12
+FIT_RUNS = 5
 
 
 def _benches_on_path():
@@ -358,27 +360,36 @@ def fit(corner, fin_hz, folder=None, sweep=None, flip=None):
     folder = Path(folder or corner.folder / "fit")
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / fin_hz
+    _benches_on_path()
+    import delay_line  # noqa: F401
+    import loop  # noqa: F401
 
-    # line delay of every band against vctrl: the delay-line bench's sweep
-    bands = band_table(sweep) if sweep is not None else line_sweep(corner, folder / "line")
+    # the block runs share nothing but the window's middle, so they run side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=FIT_RUNS) as pool:
+        # line delay of every band against vctrl: the delay-line bench's sweep
+        bands = pool.submit(line_sweep, corner, folder / "line") if sweep is None else None
 
-    # hi, lo and quarter thresholds and the quarter flag's sense: vctrl ramped through vctrl_window
-    window = window_thresholds(corner, folder / "window")
+        # hi, lo and quarter thresholds and the quarter flag's sense: vctrl ramped through vctrl_window
+        window = pool.submit(window_thresholds, corner, folder / "window")
 
-    # pump currents, compliance and preset voltage: pump deck; capacitance on vctrl: the core at 100 MHz
-    middle = 0.5 * (window["v_lo"] + window["v_hi"])
-    pump = pump_and_filter(corner, folder / "pump", middle, 0)
+        # interpolator steps: the interpolator bench at 800 MHz
+        edges = pool.submit(interpolator_run, folder / "interpolator")
 
-    # offset charge per cycle: PFD and pump at zero phase error
-    charge = offset_charge(corner, folder / "offset", middle, period)
+        # detector flip point: the loop bench's detector runs; replica and output offset: output deck
+        if flip is None:
+            flip = pool.submit(detector_flip, corner, folder / "detector", 1e-6 / INTERPOLATOR_MHZ)
+        output = pool.submit(output_path, corner, folder / "output", 1e-6 / INTERPOLATOR_MHZ)
 
-    # interpolator steps: the interpolator bench at 800 MHz
-    edges = interpolator_run(folder / "interpolator")
+        # pump currents, compliance and preset voltage: pump deck; capacitance on vctrl: the core at
+        # 100 MHz; offset charge per cycle: PFD and pump at zero phase error
+        middle = 0.5 * (window.result()["v_lo"] + window.result()["v_hi"])
+        pump = pool.submit(pump_and_filter, corner, folder / "pump", middle, 0)
+        charge = pool.submit(offset_charge, corner, folder / "offset", middle, period)
 
-    # detector flip point: the loop bench's detector runs; replica and output offset: output deck
-    if flip is None:
-        flip = detector_flip(corner, folder / "detector", 1e-6 / INTERPOLATOR_MHZ)
-    replica, offset = output_path(corner, folder / "output", 1e-6 / INTERPOLATOR_MHZ)
+    bands = band_table(sweep) if bands is None else bands.result()
+    window, edges, output, pump, charge = (job.result() for job in (window, edges, output, pump, charge))
+    flip = flip.result() if isinstance(flip, Future) else flip
+    replica, offset = output
 
     return LoopParameters(
         fin_hz=fin_hz, band_delay=bands, pump_up=pump["pump_up"], pump_down=pump["pump_down"],
