@@ -117,7 +117,7 @@ phase_spacing             3.3 to 30.9 ps over ten seeds at tt, 11 of 20 over   t
                           12 ps (delay-line bench, schematic)                  re-ranged line, four times the
                                                                                stage width); about ten times the
                                                                                stage area and current are needed
-mixer_dnl_high            0.602 LSB in one of 60 samples at ff and 800 MHz     nine on the schematic and two
+mixer_dnl_high            0.635 LSB in one of 60 samples at ff and 800 MHz     nine on the schematic and two
                           (interpolator bench, extracted)                      drawn, each trading ff against ss
 review_r6_dither          7, 6 and 1 of 97 edges outside at tt, ss, ff, by     three on the schematic
                           up to 2.6, 4.9 and 1.6 ps (dither bench, extracted)
@@ -161,9 +161,9 @@ core gain per cycle                        0.20      0.17      0.24      0.1 to 
 CPU minutes, whole bench                   12.6      11.3      15.6
 =========================================  ========  ========  ========  =====================
 
-The sign-off run of commit 6172b43, with the logic's readings registered, gives the same figures
-within 0.07 ps (ff jitter 9.43 ps, static phase error 3.62 ps), because the code path still takes late
-with no update of latency.
+The CI run of commit 2a09f71, with the logic's readings registered, gives the same figures within
+0.07 ps (ff jitter 9.43 ps, static phase error 3.62 ps), because the code path still takes late with no
+update of latency. That run took 14.5, 14.2 and 18.4 CPU minutes for the whole bench at tt, ss and ff.
 
 Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
 
@@ -213,8 +213,8 @@ The picture comes from the tt run (make noise-plot). The group shares add in qua
 sensitivity is sampled at two to six kick times, so a group's share is good to about 30%.
 
 The supply bench (benches/loop.py --supply) runs the loop bench's closed loop at 800 MHz with the same
-deck, placement and logic and no reference step. After 32 cycles it runs 32 cycles on a clean supply and
-then 160 cycles (200 ns, two ripple periods) with a 10 MHz sine of 20 mV amplitude (40 mV peak to peak,
+deck, placement and logic and no reference step. After 32 cycles it runs 16 cycles, one repeat of the
+locked dither, on a clean supply and then 160 cycles (200 ns, two ripple periods) with a 10 MHz sine of 20 mV amplitude (40 mV peak to peak,
 the harder of the two readings of 20 mV of ripple) on the supply of the whole IP, while the bench's own
 clock sources stay clean. Jitter is the peak-to-peak time error of each ckout rising edge against its
 reference edge.
@@ -222,17 +222,17 @@ reference edge.
 =====================================================  ========  ========  ========  ============
 supply bench at 800 MHz, extracted interpolator         tt        ss        ff        limit
 =====================================================  ========  ========  ========  ============
-jitter p-p with 20 mV of 10 MHz ripple (ps)            25.02     43.12     20.95     at most 15
-jitter p-p on the clean supply, same run (ps)           9.26      10.84     9.42
-10 MHz part of the error, peak to peak (ps)            20.72     32.12     12.25
+jitter p-p with 20 mV of 10 MHz ripple (ps)            24.97     43.11     20.99     at most 15
+jitter p-p on the clean supply, same run (ps)           9.04      10.65     9.27
+10 MHz part of the error, peak to peak (ps)            19.01     32.11     12.25
 position range with ripple (steps)                     5         6         4
-cash changes during the ripple                         7         8         3
+cash changes during the ripple                         5         8         3
 =====================================================  ========  ========  ========  ============
 
-These figures come from the sign-off run of commit 6172b43 (signoff run --release), which placed the
-lock point with held-code runs at 127 and 128 as the loop bench does. The bench now holds 127 alone
-and adds half a nominal step, which saves one held-code run a corner, and gives 24.97 and 20.99 ps at
-tt and ff that way (9.41 and 9.44 ps on the clean supply).
+These figures come from the CI run of commit 2a09f71. The bench places the lock point with one
+held-code run at 127 and adds half a nominal step. The ripple response depends on the phase of the
+16-cycle locked dither at which the ripple starts, and a start one control period earlier gave 34.4 ps
+at tt (see the design notes, Supply bench quiet window).
 
 vctrl follows the supply by about 20 mV, and the code follows the ripple too slowly to cancel it,
 because it updates once every 10 ns while the ripple moves the edge by about 8 ps in that time. The
@@ -243,15 +243,15 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, in the sign-off run of commit 6172b43 (the extracted phase_interp, the 100 uA pump, the 0.1 pF
+seed 7, in the CI run of commit 2a09f71 (the extracted phase_interp, the 100 uA pump, the 0.1 pF
 window filter and the logic with its readings registered). Model figures.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  ==============
 lock from reset at 600 MHz (us)            1.12      1.01      1.12      at most 3
-relock after a 60 ps step at 600 MHz (ns)  107       133       107       at most 250
-code shift of that step (steps)            6.75      7.75      6.88
+relock after a 60 ps step at 600 MHz (ns)  107       107       107       at most 250
+code shift of that step (steps)            6.75      7.88      6.88
 cash changes over 10,000 locked updates    0         0         0         0
 600 to 800 MHz in 1% steps, failures       0         0         0         0
 least vctrl room over that sweep           0.187     0.019     0.235
@@ -269,7 +269,8 @@ limit, because the bands there are 1.37 to 1.42 times apart while the middle hal
 1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
 250 ns through one noise-driven carry after the step (a scratch cocotb run over eighths of a step);
-the row's own case relocks in 107 to 133 ns.
+the row's own case relocks in 107 ns at every corner (133 ns at ss with the interpolator edges
+of the bench's earlier three cycles a position).
 
 Logic
 -----
@@ -279,7 +280,7 @@ dll_ctrl goes through the stock OpenROAD flow on sky130hd (flow/run_flow.sh, mak
 100 MHz, clk_therm one 800 MHz input cycle later, and late, hi, lo and quarter arriving 8.35 ns after
 clk_ctrl (six input cycles plus the sampling flop's slow clock-to-output delay). Its power is read at the
 typical corner with the activity of a gate-level Icarus run of the routed netlist over 256 updates of
-locked dither. The figures below come from the flow bench in the sign-off run of commit 6172b43.
+locked dither. The figures below come from the flow bench in the CI run of commit 2a09f71.
 
 =================================================  ==============================================
 figure                                             value
@@ -291,7 +292,7 @@ power at 100 MHz, typical corner, in lock          1.41 mW (sequential 0.62, clo
                                                    combinational 0.32)
 power by vectorless propagation                    3.04 mW
 cells, flops, cell area                            1116, 131, 10624 um2
-flow time                                          6.2 minutes, 8.8 CPU minutes
+flow time                                          5.0 minutes, 6.0 CPU minutes
 =================================================  ==============================================
 
 The least setup margin at the slow corner is the recovery of the therm registers from the internal
@@ -366,14 +367,20 @@ converter (commit 590b64a). Over its 10-seed mismatch run at tt, ss and ff, 600 
 =======================  ==================  ==================  ==================  ==============
 figure                   tt                  ss                  ff                  limit
 =======================  ==================  ==================  ==================  ==============
-largest DNL (LSB)        0.231 to 0.412      0.285 to 0.507      0.375 to 0.602      at most 0.6
-smallest DNL (LSB)       -0.377 to -0.106    -0.536 to -0.200    -0.298 to -0.135    at least -0.6
+largest DNL (LSB)        0.232 to 0.425      0.287 to 0.514      0.375 to 0.635      at most 0.6
+smallest DNL (LSB)       -0.372 to -0.109    -0.531 to -0.200    -0.300 to -0.120    at least -0.6
 monotonic                every sample        every sample        every sample        1
-step (ps), 800 MHz       6.38 to 6.69        6.35 to 6.70        6.39 to 6.68
+step (ps), 800 MHz       6.38 to 6.69        6.35 to 6.71        6.40 to 6.68
+settling (ps)            0.31 to 0.52        0.41 to 0.76        0.15 to 0.46
 =======================  ==================  ==================  ==================  ==============
 
-One ff sample at 800 MHz reads 0.602 LSB, which is listed in signoff/pending with the attempts of the
-design notes (Interpolator DNL at ff). Without mismatch the extracted cell gives 0.397 and -0.123 LSB at
+The figures come from the CI run of commit 2a09f71. Each position is held two cycles, and the four
+where a select moves after the thermometer or a pair takes its first unit are held three. settling is
+the change of the edge over the last cycle of those four. One ff sample at 800 MHz reads 0.635 LSB
+(0.602 with three cycles at every position, within the 0.2 ps scatter that the 5.5 ps time step puts on
+each step), which is listed in signoff/pending with the attempts of the design notes (Interpolator DNL
+at ff). The bench feeds nbias from an ideal source into one diode, and with the product's bias_gen in
+its place the ss figures move by up to 0.05 LSB the wrong way (design notes, Interpolator bench bias). Without mismatch the extracted cell gives 0.397 and -0.123 LSB at
 ff and 800 MHz against 0.415 and -0.269 LSB on the schematic. The schematic figures of the table below
 (commit f0c72d4, without mismatch) cover the crossings, which the extracted cell has not been run at.
 

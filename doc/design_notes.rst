@@ -1063,7 +1063,11 @@ put the interpolator bench's 60 mismatch runs first (about 1.7 CPU minutes a run
 (23.7 CPU minutes at tt: fit 1.6, held-code run 2.7, detector 0.5, rippled run 18.9), the loop bench,
 the 23 delay-line runs (about 1.1 minutes each) and the model bench, whose fit and whose pump fault at
 three corners each take about 4 minutes a corner. The entries below are the changes made for the CPU
-time and the wall time, then the ones tried and not kept.
+time and the wall time, then the ones tried and not kept. With them the CI run of commit 2a09f71 took 27
+minutes and 174.7 CPU minutes on 8 cores (user 10,341 s and system 142 s for the whole run, from
+/usr/bin/time, in a fresh clone with an empty HOME). In that run the 60 interpolator runs took 46.5 CPU
+minutes, the loop bench 47.1 (14.5, 14.2 and 18.4 at tt, ss and ff), the supply bench 32.3, the model
+bench 7.3 and the flow 6.0, and the three faults 110 s of wall time in place of 505 s.
 
 Interpolator bench cycles
    Most of the 0.2 to 0.5 ps that an edge moved over the last cycle of a position is the scatter of the

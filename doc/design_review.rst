@@ -164,7 +164,9 @@ the next revision.
        CI run ends at the control edge that shows relock; make loop-corners keeps the 320 cycles. The
        whole loop stays in CI, so the two-run split is not built.
      - The loop bench prints the CPU minutes of each run. The bench at one corner, placement included,
-       takes about 16 CPU minutes at tt, ss and ff; .ci/run prints the CPU time of the whole run.
+       took 14.5, 14.2 and 18.4 CPU minutes at tt, ss and ff in the CI run of commit 2a09f71, which took
+       27 minutes and 175 CPU minutes in all on 8 cores (design notes, CI run time); .ci/run prints the
+       CPU time of the whole run.
    * - L2
      - The bands carried almost none of the range (92% overlap at tt, K_DL 0.45 to 2.9 ns/V within a
        band), the line at the slow limit of band 0 was a period at 800 MHz, and the mismatch run gave up

@@ -26,9 +26,9 @@ The closed loop runs on transistors at tt, ss and ff with the logic co-simulated
 with Icarus Verilog, and the z-domain model, fitted at each corner to the corner's own block runs, runs
 with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
 simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is a schematic.
-The logic goes through the kit's stock OpenROAD flow. The figures below come from the sign-off run of
-commit 6172b43 (signoff run --release), and the loop figures equal make loop-corners on commit 3447f72
-(recorded in doc/loop_runs.rst) within 0.07 ps.
+The logic goes through the kit's stock OpenROAD flow. The figures below come from the CI run of commit
+2a09f71, and the loop figures equal make loop-corners on commit 3447f72 (recorded in doc/loop_runs.rst)
+within 0.07 ps.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -40,12 +40,12 @@ commit 6172b43 (signoff run --release), and the loop figures equal make loop-cor
 | supply power, locked | 11.86 mW | | | at most 12 mW at tt | loop bench, extracted interpolator |
 | model against transistors, same step | 4.7% | 4.1% | 10.6% | at most 20% | loop bench, model and extracted interpolator |
 | lock from reset at 600 MHz | 1.12 µs | 1.01 µs | 1.12 µs | at most 3 µs | model bench, model |
-| relock after a 60 ps step at 600 MHz | 107 ns | 133 ns | 107 ns | at most 250 ns | model bench, model |
+| relock after a 60 ps step at 600 MHz | 107 ns | 107 ns | 107 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
 | lock range of the line (MHz) | 313 to 1340 | 227 to 984 | 482 to 1885 | 600 to 800 | delay-line bench, schematic |
-| phase spacing over 10 seeds | 3.3 to 30.9 ps | | | at most 12 ps (missed) | delay-line bench, schematic |
-| interpolator DNL over 10 seeds, 600 and 800 MHz | 0.41, -0.38 | 0.51, -0.54 | 0.60, -0.30 | ±0.6 LSB (missed by 0.002 in one sample) | interpolator bench, extracted |
+| phase spacing over 10 seeds | 3.3 to 30.8 ps | | | at most 12 ps (missed) | delay-line bench, schematic |
+| interpolator DNL over 10 seeds, 600 and 800 MHz | 0.43, -0.37 | 0.51, -0.53 | 0.64, -0.30 | ±0.6 LSB (missed by 0.035 in one sample) | interpolator bench, extracted |
 | logic: route violations, setup and hold slack | 0, +0.117 ns and +0.376 ns at slow, +0.933 ns and +0.101 ns at fast | | | 0, at least 0 | flow bench, routed logic |
 | logic power at 100 MHz, in lock | 1.41 mW | | | | flow bench, gate-level activity |
 | whole IP power (goal) | 13.26 mW | | | at most 12 mW (missed) | loop and flow benches |
@@ -53,7 +53,7 @@ commit 6172b43 (signoff run --release), and the loop figures equal make loop-cor
 | jitter with 20 mV of 10 MHz supply ripple | 25.0 ps | 43.1 ps | 21.0 ps | at most 15 ps (stretch, missed) | supply bench, extracted interpolator |
 
 The datasheet (doc/datasheet.rst) holds every row at every corner with its margin, generated from that
-sign-off run, and the rows not met with their attempts. The whole 320-cycle loop at every corner (make
+run, and the rows not met with their attempts. The whole 320-cycle loop at every corner (make
 loop-corners) and the loop at 600, 700 and 800 MHz at tt (make loop FIN=...) are recorded, with the date
 and commit of each run, in doc/loop_runs.rst.
 
@@ -77,7 +77,10 @@ make loop    # the closed loop at tt on transistors; writes doc/lock_transient.p
 make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-Both install the Python packages in requirements.txt first (cocotb is pinned there). `make layout` draws
+Both install the Python packages in requirements.txt first (cocotb is pinned there). The drawn cell's
+configuration (signoff/phase_interp.toml) runs on two cores beside the main one, and its log is printed
+once the main run ends. In the CI run of commit 2a09f71, `make test` took 27 minutes and 175 CPU
+minutes on 8 cores. `make layout` draws
 phase_interp into build/layout (every build does), and `make layout-plot` redraws
 doc/phase_interp_layout.png. `make loop FIN=600`
 runs the loop at another input frequency, and `make loop-corners` runs the whole 320 cycles at tt, ss and
