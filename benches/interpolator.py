@@ -39,9 +39,9 @@ def code(position):
 
 
 def slow_position(position):
-    # A select that moves after the thermometer, or the first unit on a pair that carried none, leaves the
-    # second edge up to 0.76 ps off the third at ss and 800 MHz, so these positions keep a third cycle.
-    # Elsewhere the second edge lies within 0.14 ps of a fourth.
+    # A select that moves after the thermometer, or the first unit on a pair that carried none, settles
+    # slower than a plain unit step (up to 0.76 ps over the third cycle at ss and 800 MHz), so these
+    # positions keep a third cycle.
     if position == 0:
         return False
     even_before, odd_before, weight_before = code(position - 1)

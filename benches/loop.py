@@ -27,8 +27,8 @@ HOLD_WINDOW = 8
 SETTLE_RECORDS = 8
 # from the preset the loop is in its 127/128 dither by cycle 23, and the quiet window holds one repeat
 # of the dither's 16-cycle pattern. Change the two only by whole repeats, because the ripple response
-# depends on the dither phase at which the ripple starts: a start one control period away gives 34 ps in
-# place of 25 ps at tt.
+# depends on the dither phase at which the ripple starts (34 ps in place of 25 ps at tt for a start one
+# control period earlier, in a run with tanh bench clocks).
 SUPPLY_SETTLE = 32
 SUPPLY_QUIET = 16
 SUPPLY_WINDOW = 160

@@ -232,7 +232,7 @@ cash changes during the ripple                         5         8         3
 These figures come from the CI run of commit 2a09f71. The bench places the lock point with one
 held-code run at 127 and adds half a nominal step. The ripple response depends on the phase of the
 16-cycle locked dither at which the ripple starts, and a start one control period earlier gave 34.4 ps
-at tt (see the design notes, Supply bench quiet window).
+at tt in a run with tanh bench clocks (see the design notes, Supply bench quiet window).
 
 vctrl follows the supply by about 20 mV, and the code follows the ripple too slowly to cancel it,
 because it updates once every 10 ns while the ripple moves the edge by about 8 ps in that time. The

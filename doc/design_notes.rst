@@ -1081,9 +1081,10 @@ Interpolator bench cycles
    change over the last cycle of the four. Two cycles everywhere were rejected, because in the same
    runs they raised dnl_max by 0.027 LSB on average at ff and 0.062 at ss, 800 MHz.
 
-   The 60-run set with the change (signoff sim, all corners, 10 seeds, run hyb_old) gave the worst
-   figures below, with the same seeds and bias as the sign-off run of commit 6172b43. settling_ps is
-   0.15 to 0.76 ps, the largest at ss and 800 MHz.
+   The 60-run set with the change, in the CI run of commit 2a09f71 on the extracted phase_interp, gave
+   the worst figures below, with the same seeds and bias as the sign-off run of commit 6172b43. A
+   signoff sim of the same set before that commit gave the same figures. settling_ps is 0.15 to
+   0.76 ps, the largest at ss and 800 MHz.
 
    ============  ====================  ====================  ====================
    corner        dnl_max (LSB)         dnl_min (LSB)         monotonic
@@ -1129,7 +1130,10 @@ Supply bench quiet window
    The quiet window before the ripple is 16 cycles in place of 32, one repeat of the 16-cycle dither.
    From the preset the loop reaches its 127/128 dither by cycle 23 at tt and ss and 19 at ff, so the 32
    cycles of settling stay. The ripple response depends on the phase of the dither at which the ripple
-   starts: a start one control period earlier gave 34.4 ps in place of 25.0 ps at tt. The settle and
+   starts: a start one control period earlier gave 34.4 ps in place of 25.0 ps at tt. These three
+   figures come from runs with the tanh bench clocks that were tried and not kept (below). With the
+   PWL clocks the 16-cycle quiet window gave 24.97, 43.11 and 20.99 ps at tt, ss and ff in the CI run
+   of commit 2a09f71, against 25.02, 43.12 and 20.95 ps with 32 cycles. The settle and
    quiet windows therefore move only by whole 16-cycle repeats, and the bench samples one of the two
    phases. The row's figure is the one the bench's phase gives, and the other phase is 9 ps worse at tt.
 

@@ -360,6 +360,7 @@ def fit(corner, fin_hz, folder=None, sweep=None, flip=None):
     folder = Path(folder or corner.folder / "fit")
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / fin_hz
+    # imported here, once, so no two threads import them at the same time
     _benches_on_path()
     import delay_line  # noqa: F401
     import loop  # noqa: F401
