@@ -47,6 +47,18 @@ loop-corners: build
 	$(PYTHON) benches/loop_record.py $(LOOP_CORNERS_OUT) || status=1; \
 	exit $$status
 
+# closed loop at tt with the input's duty at 45 and at 55 %, one run each, recorded as make loop records
+LOOP_DUTIES := 45 55
+.PHONY: loop-duty
+loop-duty: build
+	mkdir -p build/loop
+	status=0; for duty in $(LOOP_DUTIES); do \
+	  SIGNOFF_FIN_MHZ=$(FIN) SIGNOFF_DUTY_PCT=$$duty signoff sim $(CONFIG) loop --corner tt \
+	    --out build/loop/tt_$(FIN)_duty$$duty | tee build/loop/tt_$(FIN)_duty$$duty.log || status=$$?; \
+	  $(PYTHON) benches/loop_record.py build/loop/tt_$(FIN)_duty$$duty || status=1; \
+	done; \
+	exit $$status
+
 # delay-line sweep at tt, ss and ff on one core, drawn into doc/tuning_curves.png even when a row
 # misses; the exit status is signoff's
 tuning:
@@ -126,3 +138,11 @@ CROSSING_JOBS ?= 1
 .PHONY: crossings
 crossings:
 	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)
+
+# mean supply current of each block in a held-code run of the loop deck at tt (FIN=600 to 800),
+# schematic phase_interp, table and figures in build/ammeter
+.PHONY: ammeter
+ammeter:
+	mkdir -p build/ammeter
+	SIGNOFF_FIN_MHZ=$(FIN) $(PYTHON) benches/run_deck.py --out build/ammeter/tt_$(FIN) --command tt \
+	  $(PYTHON) benches/ammeter.py | tee build/ammeter/tt_$(FIN).log

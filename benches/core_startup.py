@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
-from vilstrobedll.spice import bench_corner  # noqa: E402
+from vilstrobedll.spice import SimulationError, bench_corner, input_duty  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, phase_offsets, read_wrdata  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -40,15 +40,33 @@ def fail(message):
 
 def environment():
     corner = bench_corner("core_startup", LINE, LOADS, CELLS)
+    try:
+        duty = input_duty()
+    except SimulationError as error:
+        fail(str(error))
     setting = os.environ.get("SIGNOFF_FIN_MHZ")
     if setting:
         try:
             frequencies = [int(round(float(setting)))]
         except ValueError:
             fail("SIGNOFF_FIN_MHZ is not a number: " + setting)
+    elif duty != 0.5:
+        frequencies = [800]
     else:
         frequencies = [800, 600]
-    return frequencies, corner.vdd, str(corner.folder), bool(setting)
+    return frequencies, corner.vdd, str(corner.folder), bool(setting), duty
+
+
+def searched_bands(vdd, folder, frequencies):
+    """Band of each frequency from the three-point search of the delay-line bench."""
+    search_folder = os.path.join(folder, "fit")
+    os.makedirs(search_folder, exist_ok=True)
+    bands = {}
+    for fin in frequencies:
+        band, vctrl, _ = delay_line.search_point(vdd, search_folder, fin)
+        bands[fin] = band
+        print("%d MHz: band %d from the search, vctrl %.3f V" % (fin, band, vctrl), file=sys.stderr)
+    return bands
 
 
 def fitted_bands(vdd, folder, frequencies):
@@ -78,8 +96,8 @@ vband1 band1 0 {band1}
 vband0 band0 0 {band0}
 
 * input clock through kit inverters
-vclockp clockp 0 pulse(0 {{vdd}} 0.1n 30p 30p {half}n {period}n)
-vclockn clockn 0 pulse({{vdd}} 0 0.1n 30p 30p {half}n {period}n)
+vclockp clockp 0 pulse(0 {{vdd}} 0.1n 30p 30p {high}n {period}n)
+vclockn clockn 0 pulse({{vdd}} 0 0.1n 30p 30p {high}n {period}n)
 xdrivep clockn 0 0 vdd vdd ckin_p sky130_fd_sc_hd__inv_2
 xdriven clockp 0 0 vdd vdd ckin_n sky130_fd_sc_hd__inv_2
 
@@ -93,7 +111,7 @@ xpresetinv presetsource 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 venablesource enablesource 0 pwl(0 {{vdd}} {enable}n {{vdd}} {enable_edge}n 0)
 xenableinv enablesource 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-xbias nbias pbias vdd 0 bias_gen
+xbias nbias vdd 0 bias_gen
 xreplica vctrl vbp vbn vdd 0 replica_bias
 xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
 xmuxloads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vdd 0 phase_loads
@@ -138,7 +156,7 @@ def run(case, fin, band, vstart, preset, cycles, vdd, folder):
             case=case, fin=fin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
             line=LINE, loads=LOADS, cells=CELLS,
             band1=vdd if band & 2 else 0, band0=vdd if band & 1 else 0,
-            half="%.6g" % (period_ns / 2 - 0.03), period="%.6g" % period_ns,
+            high="%.6g" % (input_duty() * period_ns - 0.03), period="%.6g" % period_ns,
             control_half="%.6g" % (4 * period_ns - 0.05), control_period="%.6g" % (8 * period_ns),
             preset_level=0 if preset else "{vdd}",
             preset="%.6g" % PRESET_NS, preset_edge="%.6g" % (PRESET_NS + 0.02),
@@ -242,12 +260,19 @@ def run(case, fin, band, vstart, preset, cycles, vdd, folder):
 
 def main():
     began = time.time()
-    frequencies, vdd, folder, single = environment()
-    bands = fitted_bands(vdd, folder, frequencies)
+    frequencies, vdd, folder, single, duty = environment()
+
+    # an input duty off 50 % is judged on the preset case alone, so its band comes from the short search
+    if duty != 0.5:
+        bands = searched_bands(vdd, folder, frequencies)
+        cases = CASES[:1]
+    else:
+        bands = fitted_bands(vdd, folder, frequencies)
+        cases = CASES
     fast, slow = delay_line.window(vdd)
     for fin in frequencies:
         lock = None
-        for case, start, preset, cycles in CASES:
+        for case, start, preset, cycles in cases:
             if start == "fast":
                 vstart = fast
             elif start == "slow":
@@ -269,5 +294,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, SimulationError) as error:
         fail(str(error))

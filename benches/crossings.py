@@ -99,7 +99,7 @@ def deck(name, show, targets=(), may_fail=()):
 
 # shortest bench of every block, with the limits and first-cut targets that apply
 RUNS = [
-    deck("bias_gen", ["nbias_current_ua", "pbias_current_ua", "startup_ns"],
+    deck("bias_gen", ["nbias_current_ua", "supply_current_ua", "startup_ns"],
          [Target("nbias_current_ua", "near_tt", high=0.2)]),
     deck("charge_pump", ["up_min_ua", "up_max_ua", "dn_min_ua", "dn_max_ua"],
          [Target("mismatch_max_pct", "max", high=5)]),

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
-from vilstrobedll.spice import bench_corner  # noqa: E402
+from vilstrobedll.spice import SimulationError, bench_corner, input_duty  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 BENCHES = os.path.join(ROOT, "benches")
@@ -47,7 +47,11 @@ def environment():
         fin = float(fin)
     except ValueError:
         fail("SIGNOFF_FIN_MHZ is not a number: " + fin)
-    return fin, corner.vdd, str(corner.folder), corner.seed
+    try:
+        duty = input_duty()
+    except SimulationError as error:
+        fail(str(error))
+    return fin, corner.vdd, str(corner.folder), corner.seed, duty
 
 
 def window(vdd):
@@ -67,7 +71,7 @@ def within(times, start, stop):
 
 
 def locked_delays(waves, vdd, start, stop, period):
-    """Time from half a period after each reference rise to the next feedback rise.
+    """Time from the input's fall, its high time after each reference rise, to the next feedback rise.
 
     This is the line delay as the pfd compares it. The pfd pairs a rising fb edge with the
     next rising ref edge, so both converters pass a rising edge and their rise and fall
@@ -78,7 +82,12 @@ def locked_delays(waves, vdd, start, stop, period):
     if ref_rise.size == 0:
         raise MeasureError("no reference rise in [%.4g, %.4g] s" % (start, stop))
     fb_rise = crossings(waves["time"], waves["v(fb)"], half, "rise")
-    return benchmath.delays_to_next(ref_rise + 0.5 * period, fb_rise, period)
+    return benchmath.delays_to_next(ref_rise + input_duty() * period, fb_rise, period)
+
+
+def lock_target(fin_mhz):
+    """Line delay at which the pfd aligns fb with ref: the period less the input's high time."""
+    return (1 - input_duty()) / (fin_mhz * 1e6)
 
 
 # ngspice runs
@@ -106,6 +115,8 @@ def ngspice(deck, log):
 
 
 def common_fields(period):
+    # clockn's pulse is the high time of ckin_p after its kit inverter, and the two 30 ps edges add
+    # 30 ps to a pulse at mid swing
     return {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
@@ -113,7 +124,7 @@ def common_fields(period):
         "CELLS": CELLS,
         "LOADS": os.path.join(BENCHES, "phase_loads.sp"),
         "PERIOD": "%.6gn" % (period * 1e9),
-        "HALF_WIDTH": "%.6gn" % ((period / 2 - 30e-12) * 1e9),
+        "HIGH_WIDTH": "%.6gn" % ((input_duty() * period - 30e-12) * 1e9),
         "STEP": "%.4gp" % (period / 100 * 1e12),
     }
 
@@ -234,36 +245,41 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag):
     edges = [crossings(times, waves[name], 0.0, "rise") for name in names]
     edges += [crossings(times, waves[name], 0.0, "fall") for name in names]
     error, worst = benchmath.spacing_error(starts, edges, period)
-    print("%s: phase errors %s ps" % (tag, " ".join("%.1f" % (w * 1e12) for w in worst)), file=sys.stderr)
+
+    # phase 5 rises to phase 6, the fall of phase 0: the interval that wraps to the falling half
+    gap = benchmath.gap_error(edges[5], edges[6], starts[0], starts[-1] + period, period / 12, period)
+    print("%s: phase errors %s ps, gap 5 to 6 %.1f ps against %.1f ps" % (
+        tag, " ".join("%.1f" % (w * 1e12) for w in worst), (period / 12 + gap) * 1e12, period / 12 * 1e12),
+        file=sys.stderr)
 
     current = benchmath.time_average(times, waves["supply"], *span)
-    return float(np.mean(delays)), error, current
+    return float(np.mean(delays)), error, current, gap
 
 
 def lock_refine(vdd, folder, fin_mhz, band, v, slope):
     """Lock vctrl after two refinements on the line itself, with the spacing error and supply current."""
-    target = 0.5 / (fin_mhz * 1e6)
+    target = lock_target(fin_mhz)
     fast, slow = window(vdd)
-    delay, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first")
+    delay, _, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first")
     v_next = min(max(v + (target - delay) / slope, fast - 0.05), slow + 0.05)
-    delay_next, error, current = lock_run(vdd, folder, fin_mhz, band, v_next, "second")
+    delay_next, _, _, _ = lock_run(vdd, folder, fin_mhz, band, v_next, "second")
     if abs(v_next - v) > 1e-4 and delay_next != delay:
         slope = (delay_next - delay) / (v_next - v)
     v_lock = v_next + (target - delay_next) / slope
-    delay_lock, error, current = lock_run(vdd, folder, fin_mhz, band, v_lock, "lock")
+    delay_lock, error, current, gap = lock_run(vdd, folder, fin_mhz, band, v_lock, "lock")
     print("lock: band %d vctrl %.4f V line delay %.1f ps against %.1f ps, supply %.3f mA" % (
         band, v_lock, delay_lock * 1e12, target * 1e12, current * 1e3), file=sys.stderr)
     return {"band": band, "vctrl": v_lock, "delay": delay_lock, "error": error, "current": current,
-            "lock_error": abs(delay_lock - target)}
+            "lock_error": abs(delay_lock - target), "gap_error": gap}
 
 
 def lock_point(table, vdd, folder, fin_mhz):
     """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
-    target = 0.5 / (fin_mhz * 1e6)
+    target = lock_target(fin_mhz)
     fast, slow = window(vdd)
     band, v, slope = benchmath.lock_band(table, sweep_points(vdd), target, 0.5 * (fast + slow))
     result = lock_refine(vdd, folder, fin_mhz, band, v, slope)
-    delay_gain, _, _ = lock_run(vdd, folder, fin_mhz, band, result["vctrl"] + KDL_STEP_V, "gain")
+    delay_gain, _, _, _ = lock_run(vdd, folder, fin_mhz, band, result["vctrl"] + KDL_STEP_V, "gain")
     result["kdl"] = (delay_gain - result["delay"]) / KDL_STEP_V
     return result
 
@@ -309,7 +325,7 @@ def search_point(vdd, folder, fin_mhz):
 
     vctrls = search_points(vdd)
     fast, slow = window(vdd)
-    return lock_search(measure, vctrls, 0.5 / (fin_mhz * 1e6), 0.5 * (fast + slow))
+    return lock_search(measure, vctrls, lock_target(fin_mhz), 0.5 * (fast + slow))
 
 
 def range_figures(table, swings, vdd, fin_mhz):
@@ -370,6 +386,7 @@ def nominal_figures(vdd, folder, fin_mhz):
     slow_limit = table[(result["band"], points[-1])]
     return [
         ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
+        ("gap_5_6_error_ps", result["gap_error"] * 1e12, "%.2f"),
         ("vctrl_lock_v", result["vctrl"], "%.4f"),
         ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),
         ("kdl_ns_per_v", result["kdl"] * 1e9, "%.3f"),
@@ -381,12 +398,14 @@ def nominal_figures(vdd, folder, fin_mhz):
 
 
 def sample_figures(vdd, folder, fin_mhz):
-    """Figures of a mismatch sample, which is judged on the spacing alone, without the band plan and gain."""
+    """Figures of a mismatch sample or an input duty off 50 %, which are judged on the spacing alone,
+    without the band plan and gain."""
     band, v, slope = search_point(vdd, folder, fin_mhz)
     result = lock_refine(vdd, folder, fin_mhz, band, v, slope)
     fast, slow = window(vdd)
     return [
         ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
+        ("gap_5_6_error_ps", result["gap_error"] * 1e12, "%.2f"),
         ("vctrl_lock_v", result["vctrl"], "%.4f"),
         ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),
         ("band_lock", result["band"], "%d"),
@@ -397,8 +416,8 @@ def sample_figures(vdd, folder, fin_mhz):
 
 def main():
     began = time.time()
-    fin_mhz, vdd, folder, seed = environment()
-    if seed:
+    fin_mhz, vdd, folder, seed, duty = environment()
+    if seed or duty != 0.5:
         rows = sample_figures(vdd, folder, fin_mhz)
     else:
         rows = nominal_figures(vdd, folder, fin_mhz)
@@ -412,5 +431,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, SimulationError) as error:
         fail(str(error))

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll import measure  # noqa: E402
 from vilstrobedll.model import ModelError  # noqa: E402
-from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, run, run_statistics  # noqa: E402
+from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, input_duty, run, run_statistics  # noqa: E402
 
 FULL_CYCLES = 320
 STEP_CYCLE = 128
@@ -54,12 +54,12 @@ def clock_edges(period, cycles, offset, step_at=None, step=0.0):
     return edges
 
 
-def pwl_clock(name, node, edges, period, vdd, edge_time, invert):
-    """A PWL source with real edges, high for half of each period."""
+def pwl_clock(name, node, edges, period, vdd, edge_time, invert, width=None):
+    """A PWL source with real edges, with a pulse of width (half a period when not given) from each edge."""
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
     points = [(0.0, low)]
     for rise in edges:
-        fall = rise + period / 2
+        fall = rise + (period / 2 if width is None else width)
         points += [(rise - edge_time / 2, low), (rise + edge_time / 2, high),
                    (fall - edge_time / 2, high), (fall + edge_time / 2, low)]
     points = [p for p in points if p[0] >= 0.0]
@@ -89,6 +89,7 @@ def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_a
               ripple=None):
     vdd = corner.vdd
     edge = 60e-12
+    width = input_duty() * period
     input_edges = clock_edges(period, cycles, period)
     ref_edges = clock_edges(period, cycles, period + ref_offset, step_at, STEP_PS * 1e-12)
     if behavioural:
@@ -120,8 +121,8 @@ def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_a
 vdut vdd_dut 0 {supply}
 vbench vdd_bench 0 {vdd}
 
-{pwl_clock('vsrc_p', 'src_p', input_edges, period, vdd, edge, True)}
-{pwl_clock('vsrc_n', 'src_n', input_edges, period, vdd, edge, False)}
+{pwl_clock('vsrc_p', 'src_p', input_edges, period, vdd, edge, True, width)}
+{pwl_clock('vsrc_n', 'src_n', input_edges, period, vdd, edge, False, width)}
 {pwl_clock('vref_p', 'rsrc_p', ref_edges, period, vdd, edge, True)}
 {pwl_clock('vref_n', 'rsrc_n', ref_edges, period, vdd, edge, False)}
 xck_p src_p ckin_p vdd_bench clock_driver
@@ -330,7 +331,7 @@ def print_statistics(name, folder):
     print(f"{Path(folder).name}_iterations = {statistics['iterations']}")
 
 
-def write_provenance(folder, fin, cycles, stop_early):
+def write_provenance(folder, fin, duty, cycles, stop_early):
     """Date, commit and work-tree state of this run, for the run record."""
     def git(*words):
         result = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
@@ -340,7 +341,8 @@ def write_provenance(folder, fin, cycles, stop_early):
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     (Path(folder) / "provenance.txt").write_text(
         f"date = {date}\ncommit = {commit}\nchanged = {len(changed.splitlines())}\n"
-        f"fin_mhz = {fin:g}\ncycles = {cycles}\nends = {'relock' if stop_early else 'full'}\n")
+        f"fin_mhz = {fin:g}\nduty_pct = {100 * duty:g}\ncycles = {cycles}\n"
+        f"ends = {'relock' if stop_early else 'full'}\n")
 
 
 def main():
@@ -357,14 +359,16 @@ def main():
         return
     corner = Corner()
     fin = input_mhz()
+    duty = input_duty()
     if not args.supply:
         cycles, stop_early = loop_cycles()
     period = 1e-6 / fin
     vdd = corner.vdd
     clock = CpuClock()
     print(f"fin_mhz = {fin:g}")
+    print(f"duty_pct = {100 * duty:g}")
     if not args.supply:
-        write_provenance(corner.folder, fin, cycles, stop_early)
+        write_provenance(corner.folder, fin, duty, cycles, stop_early)
 
     # presets from the corner's own block runs
     if args.behavioural:

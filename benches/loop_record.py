@@ -11,11 +11,11 @@ TITLE = """Loop runs
 =========
 
 Every section below is one run of the loop bench (benches/loop.py) on schematic netlists, with every
-analog block as transistors and the logic co-simulated in d_cosim. ``make loop`` and ``make loop-corners``
-append a section for each run through benches/loop_record.py, which writes this file, so it is not
-edited by hand. A run whose bench failed is recorded with the error it printed. The commit is the one
-the work tree stood on, and the number of changed files counts the files under circuits, rtl, benches
-and vilstrobedll that differed from it or were not in it yet.
+analog block as transistors and the logic co-simulated in d_cosim. ``make loop``, ``make loop-corners``
+and ``make loop-duty`` append a section for each run through benches/loop_record.py, which writes this
+file, so it is not edited by hand. A run whose bench failed is recorded with the error it printed. The
+commit is the one the work tree stood on, and the number of changed files counts the files under
+circuits, rtl, benches and vilstrobedll that differed from it or were not in it yet.
 """
 
 FIGURES = [
@@ -30,6 +30,9 @@ FIGURES = [
     ("relock_ns", "relock time after the step", "ns"),
     ("loop_cycles", "cycles simulated", ""),
     ("power_mw", "supply power, locked", "mW"),
+    ("model_relock_ns", "model relock time after the step", "ns"),
+    ("model_code_shift_steps", "model code shift after the step", "steps"),
+    ("model_error_pct", "model against transistors, larger difference", "%"),
     ("band_preset", "band preset", ""),
     ("vctrl_preset_v", "vctrl preset", "V"),
     ("beta", "core gain per cycle", ""),
@@ -95,11 +98,13 @@ def section(point):
     found = values(text)
     corner = point.name.split("_")[0]
     fin = run.get("fin_mhz", found.get("fin_mhz", "unknown"))
+    duty = run.get("duty_pct", found.get("duty_pct"))
+    duty = f"{duty}% input duty" if duty else "input duty not recorded"
     if run.get("ends") == "relock":
         length = f"ended at relock (at most {run.get('cycles', 'unknown')} cycles)"
     else:
         length = f"{run.get('cycles', 'unknown')} cycles"
-    heading = f"{corner}, {fin} MHz, {length}, {run.get('date', 'date unknown')}"
+    heading = f"{corner}, {fin} MHz, {duty}, {length}, {run.get('date', 'date unknown')}"
     where = point.relative_to(ROOT) if point.is_relative_to(ROOT) else point
     lines = [heading, "-" * len(heading), "",
              f"Commit {run.get('commit', 'unknown')} with {run.get('changed', 'an unknown number of')} changed files "
@@ -107,6 +112,9 @@ def section(point):
     error = failure(text)
     if error:
         lines += [f"The bench failed: ``{error}``", ""]
+    skipped = [line.strip() for line in text.splitlines() if line.startswith("no model comparison:")]
+    if skipped:
+        lines += [f"The model comparison was not made: ``{skipped[0]}``", ""]
     rows = []
     for key, name, unit in FIGURES:
         if key in found:

@@ -194,13 +194,12 @@ xbias vctrl vbp vbn vdd 0 replica_bias
 xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
 xrefload ref 0 0 vdd_bench vdd_bench refload sky130_fd_sc_hd__inv_1
 xfbload fb 0 0 vdd_bench vdd_bench fbload sky130_fd_sc_hd__inv_1
-xbiasgen nbias pbias vdd 0 bias_gen
+xbiasgen nbias vdd 0 bias_gen
 cw_vbp vbp 0 15f
 cw_vbn vbn 0 15f
 cw_ref ref 0 3f
 cw_fb fb 0 3f
 cw_nbias nbias 0 40f
-cw_pbias pbias 0 2f
 
 * position {POSITION}
 {code_lines(vdd)}

@@ -2,7 +2,7 @@
 + band1 band0 preset pfd_en clk_ctrl hi lo quarter nbias vdd vss
 
 * bias
-xbias nbias pbias vdd vss bias_gen
+xbias nbias vdd vss bias_gen
 xreplica vctrl vbp vbn vdd vss replica_bias
 
 * line
@@ -22,5 +22,4 @@ cw_up up vss 2f $ wire load, pfd to pump
 cw_dn dn vss 2f $ wire load, pfd to pump
 cw_vctrl vctrl vss 10f $ wire load, filter to replica bias and window
 cw_nbias nbias vss 20f $ wire load, bias distribution across the core
-cw_pbias pbias vss 2f $ wire load, local
 .ends

@@ -7,8 +7,10 @@ xm2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 p
 xm2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2.3x the nfet for equal edges
 xm3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.04 pd=4.18 ps=8.36 $ fanout about 3, also drives the trim bank
 xm3p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ 2.2x the nfet for equal edges
-xm4n fb s3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=11.2 ps=16.7 $ 100 fF falling edge about 42 ps at tt
-xm4p fb s3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ rising edge about 53 ps at tt, 71 ps at ss
+xm4n fb s3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ half of the buffer's last stage into half its load, the same edges at half the current
+xm4p fb s3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ half of the buffer's last stage, the same finger width
+xm4spn spare s3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ other half on s3, so s3 carries the buffer's gate load and its Miller share
+xm4spp spare s3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ other half on s3
 
 * trim bank
 * Units on = 8 + code, so code 0 keeps the sign group on. output_buffer holds the same bank at code 0.
@@ -57,8 +59,8 @@ xd3bn trim3_high trim3_low vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad
 xd3bp trim3_high trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.974 as=1.46 pd=7.88 ps=11.8 $ 2x the nfet
 
 * load copy
-* The bbpd clock pin hangs on fb and is part of the 100 fF, so no stage follows the copy and fb is the equivalent of out.
-xcl fb vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ 100 fF less the bbpd clock pin and the fb wire
+* The bbpd clock pin hangs on fb and is part of the 50 fF, so no stage follows the copy and fb is the equivalent of out.
+xcl fb vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ about 50 fF less the bbpd clock pin and the fb wire, sized so out less fb stays that of the full-size copy at tt, ss and ff
 
 * wire loads
 cw_in in vss 0.5f $ wire load, 4 um of met1 from the pin
@@ -70,6 +72,7 @@ cw_b1 b1 vss 0.3f $ wire load, 2 um of met1
 cw_b2 b2 vss 0.5f $ wire load, 3 um of met1
 cw_b3 b3 vss 0.8f $ wire load, 5 um of met1
 cw_fb fb vss 3f $ wire load, 20 um of met2 to the bbpd
+cw_spare spare vss 0.5f $ wire load, 3 um of met1, the spare half's drains
 cw_trim0_low trim0_low vss 0.5f $ wire load, 4 um of met1
 cw_trim0_high trim0_high vss 0.5f $ wire load, 4 um of met1
 cw_trim1_low trim1_low vss 0.5f $ wire load, 4 um of met1

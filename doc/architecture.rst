@@ -88,6 +88,17 @@ each block mirrors it with long devices of its own.
 The thermometer clock clk_therm is made by a kit flip-flop clocked by the input clock that samples
 clk_ctrl, and the sampling clock by a kit NOR gate on two divider taps.
 
+The line has no duty-cycle servo yet. The core locks the line to the period less the input's high time,
+so phases 6 to 11 follow the input's duty, and each stage's rise-to-fall skew adds up on the rising
+phases. The servo block, duty_servo (outp, outn, nbias, preset), reads the sign of a stage's
+differential output through a limiting pair, integrates its average and steers a sink pair on the
+stage's outputs, and preset holds it at zero correction. It is designed and run in a scratch line
+(design notes, Duty-cycle servo and the sections after it) but is not in the line, because the line
+with it draws more than the power row allows.
+
+The supply current of each block is measured, not planned: the ammeter run (make ammeter) gives it at
+tt for 600, 700 and 800 MHz, and the datasheet lists it.
+
 Sequencer
 ---------
 

@@ -335,6 +335,20 @@ to 31.5 ps (the row phase_spacing, at most 12 ps, is not met; see signoff/pendin
 The tuning curves are the delay-line bench's own sweep at tt, ss and ff (make tuning, schematic), the
 line delay against vctrl in each band with each corner's window and the half periods at 600 and 800 MHz.
 
+Input clock duty
+----------------
+
+The line has no duty-cycle correction yet. The core locks the line to the period less the input's high
+time, so the phases follow the input's duty. The IP locks with an input duty of 45 to 55%: the core
+start-up bench (schematic, 800 MHz, from the fast preset) settles within 2% of its lock point with vctrl
+inside the window at tt, ss and ff at 45 and at 55% (rows startup_duty_settled and startup_duty_window).
+The phase spacing holds only near 50%. At 47 and 53% the delay-line bench (schematic, nominal devices,
+800 MHz) gives a spacing error of 49.3 and 43.7 ps at tt, 49.6 and 42.0 ps at ss and 49.3 and 43.9 ps at
+ff, and the gap from phase 5 to phase 6 moves by -80 and +76 ps (row phase_spacing_duty, not met). The
+error grows by about 16 ps for each 1% of duty, so the 12 ps of the spacing row is kept for an input of
+50 ± 0.6% only, a figure read from these runs, not one the benches show. The loop with the input at 45
+and at 55% at tt is recorded in doc/loop_runs.rst (make loop-duty).
+
 Core loop blocks
 ----------------
 

@@ -1026,7 +1026,8 @@ kept. Two more cuts were dropped: charge-pump references at 25 uA (up and down m
 10.1% at ss_cold) and the bias generator's pbias branch at a quarter (a narrow-width effect cut its
 current by a fifth). The goal is listed in signoff/pending. Meeting it needs about 1.3 mW, for example
 clock gating of the logic's registers that hold in lock together with the converter and replica cut and
-a model that follows the ff relock.
+a model that follows the ff relock. The cut was later kept with the model's interpolator steps taken from
+the corner's own line, and the pbias branch removed (Power margin).
 
 Supply ripple
 -------------
@@ -1159,3 +1160,842 @@ Machine speed
    of 2026-12-21 08:24 UTC, with the same 37,440 time points. The CPU figures of a CI run are therefore
    given with the run that made them.
 
+
+Input duty cycle
+----------------
+
+The line is locked on one edge polarity: ref is the rising edge of the input stage and fb rises on the
+input's falling edge plus the line, so the core locks the line to T - tCH and the input's duty sets half
+the phases (review E1). With tCH = T/2 + d, rising phase k (ph_k against ph_k+6, k = 0 to 5) is off by
+-(k+1)d/6, falling phase 6 + j by (5 - j)d/6, and the gap from phase 5 to phase 6 by 11d/6. At 800 MHz
+an input of 47% (d = -37.5 ps) puts 37.5 ps on phase 5 and -68.8 ps on the gap.
+
+The delay-line, core start-up and loop benches take the input's duty from SIGNOFF_DUTY_PCT (50% when
+unset, 40 to 60% allowed); the loop bench moves the input pair alone and keeps the detector's reference
+pair at 50%. Off 50% the delay-line bench locks from the three-point search, as a mismatch sample does,
+and the core start-up bench runs the preset case alone at 800 MHz with its band from the same search.
+The delay-line bench times the line delay from the input's fall and locks it to T - tCH, which is the
+point where the pfd aligns fb with ref. It prints gap_5_6_error_ps, the rising phase-5 crossing to the
+falling phase-0 crossing less T/12, beside spacing_error_ps. At 50% every deck is unchanged.
+
+Present line at tt
+   Lock runs of the delay-line bench at tt and 800 MHz, on the schematic with the circuits of commit
+   5f2d90c, through ``benches/run_deck.py --command tt python3 benches/delay_line.py`` with
+   SIGNOFF_DUTY_PCT at 47 and 53, and unset for the 50% run (the full sweep). Errors are in ps against
+   (k+1)T/12, with the review's prediction in brackets.
+
+   ==================  ==============  ======  ==============
+   phase               47%             50%     53%
+   ==================  ==============  ======  ==============
+   0, rising           8.2 (6.3)       0.3     -6.9 (-6.3)
+   1, rising           16.1 (12.5)     0.0     -14.5 (-12.5)
+   2, rising           24.1 (18.8)     -0.2    -21.8 (-18.8)
+   3, rising           32.4 (25.0)     0.1     -28.8 (-25.0)
+   4, rising           41.6 (31.3)     0.4     -35.7 (-31.3)
+   5, rising           49.3 (37.5)     0.3     -43.7 (-37.5)
+   6, falling          -31.0 (-31.3)   0.7     32.5 (31.3)
+   7, falling          -24.5 (-25.0)   0.7     26.4 (25.0)
+   8, falling          -18.1 (-18.8)   0.8     20.5 (18.8)
+   9, falling          -11.5 (-12.5)   1.3     14.6 (12.5)
+   10, falling         -4.6 (-6.3)     1.8     8.7 (6.3)
+   11, falling         2.2 (0)         2.1     2.5 (0)
+   gap 5 to 6          24.0            104.6   180.3
+   gap_5_6_error_ps    -80.14 (-68.8)  0.44    76.16 (68.8)
+   spacing_error_ps    49.27           2.10    43.69
+   vctrl at lock (V)   0.7938          0.7509  0.7059
+   ==================  ==============  ======  ==============
+
+   The measurement agrees with the review in sign and shape. The falling phases, which the pfd holds
+   through the input's falling edge, agree with the prediction within 1 ps once the 50% run's own
+   errors are taken off. The rising phases and the gap come out 10 to 31% larger: 49.3 ps against
+   37.5 ps on phase 5 and -80.1 ps against -68.8 ps on the gap at 47%, -43.7 ps and 76.2 ps against
+   -37.5 ps and 68.8 ps at 53%. The run at 47% matches the review's own (48.7 ps, phase 6 at -30.1 ps)
+   within 1 ps.
+
+   The excess is a duty error that the line adds. The taps' high time, read from the same runs, moves
+   further from 50% along the line: at 47% it is 585.8 ps at phase 0 and 577.9 ps at phase 5 against
+   587.5 ps at the input, and at 53% it is 664.4 ps and 671.2 ps against 662.5 ps. So each stage
+   shortens the shorter half of the cycle by about 1.5 ps. At 50% both halves are equal and nothing
+   adds up. The lock point's vctrl is not the cause, because the bench's gain run at 50% (vctrl 20 mV
+   above lock) moves the rising and falling stage delays alike (3.4 and 3.6 ps a stage). Stage outputs
+   that have not fully settled by the end of the shorter half would give this, but the cause was not
+   isolated. A servo that holds each tap at 50% removes both parts.
+
+Corners
+   The same runs at ss and ff (SIGNOFF_DUTY_PCT 47 and 53, same bench path, schematic) give the same
+   picture. Figures in ps:
+
+   ======  ================  ================  ================  ================
+   corner  spacing, 47%      gap error, 47%    spacing, 53%      gap error, 53%
+   ======  ================  ================  ================  ================
+   tt      49.27             -80.14            43.69             76.16
+   ss      49.55             -79.01            42.04             76.12
+   ff      49.32             -81.30            43.92             75.31
+   ======  ================  ================  ================  ================
+
+   The spacing row at 47 to 53% (12 ps) is missed by about four times at every corner until the line
+   has its duty-cycle servo.
+
+Core start-up at 45 and 55%
+   The core start-up bench's preset case at tt and 800 MHz (run_deck.py with SIGNOFF_DUTY_PCT 45 and
+   55, schematic, band from the three-point search) settles at both duties. The pfd sees the same
+   small residual as at 50%, because the core aligns fb with ref whatever the duty.
+
+   ==========================  ======  ======
+   figure                      45%     55%
+   ==========================  ======  ======
+   band_800                    1       1
+   settled_800                 1       1
+   settle_ns_800               23.47   20.82
+   static_error_ps_800         0.64    3.78
+   pfd_error_ps_800            0.63    3.78
+   wrap_error_ps_800           2.37    5.50
+   vctrl_final_v_800           0.8266  0.6811
+   beta_800                    0.148   0.100
+   ==========================  ======  ======
+
+   The two lock points lie 76 mV above and 70 mV below the delay-line bench's 50% lock (0.7509 V),
+   which probably accounts for the change in beta; the line's gain at those points was not measured.
+
+Run time of the duty runs
+   Off 50% the delay-line bench takes 20 to 25 CPU s a run (21 s at tt) against 43 s for the full
+   sweep at 50%, and the core start-up bench takes 61 and 64 CPU s at tt.
+
+Model
+   The model places phases 6 to 11 at the taps' high time (LoopParameters.tap_high) plus the line's
+   steps, and its core locks the line to T - tap_high. At another input frequency tap_high keeps its
+   share of the period. The fit sets tap_high to the input's duty times the period, or to a measured
+   high time passed as fit(..., tap_high=...). At 47% phase 6 moves by -3% of T and the lock delay by
+   +3% of T. At 50% the model's numbers are unchanged.
+
+Duty-cycle servo
+----------------
+
+Figures in this section are schematic, at tt and 800 MHz without mismatch unless a corner is named. They
+come from a scratch deck of the delay-line bench's lock run (the line with its replica bias, bias_gen
+for nbias, the mux stand-ins and the pfd's inverter inputs, input through kit inverters, preset for
+the first cycles, then 40 to 60 cycles), with vctrl set twice from the measured line delay so that the
+fb rise lands one period after the ref rise, as the pfd locks it. Phase errors are against (k+1)T/12
+from the input stage's rising crossing. The line without servos reads 2.07 ps there at 3.30 mA.
+
+Each stage's skew is a shift of its two output crossings in opposite directions, and a differential
+current into the stage's outputs moves them the same way. A DC current into one output of the input
+stage moves its duty by 0.59% for every 10 uA, linearly up to 80 uA (4.8% at 80 uA, 9.4% at 160 uA).
+
+Sensing the average of the outputs
+   The first servo filtered each output through 20 to 60 kohm and 30 fF, compared the two averages in
+   a five-transistor amplifier and integrated the difference on a capacitor that steered a sink pair
+   on the stage's outputs. The correction current moves the stage's levels as well as its crossings,
+   and the average sees the level shift in full, so the loop nulled the average with half the duty
+   error left: a 47% input ended at 48.4% on the input stage. A load mismatch moves the low level of
+   one output as well, which the average reads as about 0.23% of duty per 9 mV, against about 0.45 ps
+   of crossing shift. The average of the outputs is the wrong quantity.
+
+Source and sink pairs
+   A source pair from vdd beside the sink pair would have kept the common mode still, but the outputs
+   rise to vdd, where a pmos source has no headroom, and the two pairs need gate levels 0.4 V apart
+   that one amplifier output cannot give. It was dropped.
+
+Limiter, preamplifier and integrator
+   The first and second versions sense the sign of the differential output. A limiting nfet pair on the outputs
+   steers 5 uA into two 90 kohm loads, so its averaged outputs carry only the duty. A resistor-loaded
+   preamplifier (gain about 3.6) ahead of the integrating amplifier divides the pmos mirror's offset,
+   because pfet_01v8_lvt matches poorly (10.89 mV um in the kit's mismatch model against 3.36 mV um
+   for nfet_01v8). The integrator drives an nfet_01v8_lvt sink pair on the stage outputs, from a larger tail on the input
+   stage and stage 6 in the first version and from 15 uA on every stage in the second.
+   With a 130 fF integrating capacitor alone the seven servos rang for over 100 ns; a 150 kohm zero in
+   series with it settles every servo within about 35 cycles at 800 MHz. The reset holds the
+   integrator and the limiter's outputs shorted while preset is high.
+
+   With the second version on every stage (50%, tt, 800 MHz) the spacing error is 3.06 ps, and 8.75 ps
+   at ss and 1.53 ps at ff. The line draws 3.70 mA against 3.30 mA: 0.11 mA in the sink tails, 0.06 mA in
+   the limiters and amplifiers, and the rest because the servo's gates and drains slow the line, so
+   it locks about 14 mV lower in vctrl.
+
+Input duty at 47 and 53%
+   The input stage must take the whole duty error of the input, 37.5 ps at 800 MHz for 3%, or about
+   50 uA of fully steered correction. With 15 uA the input stage ends at 47.8 and 52.2% (spacing
+   17.7 and 23.4 ps). A 45 to 60 uA tail on the input stage alone left a 3 to 8 ps spread between the
+   stages, because its larger common-mode current moves the ref converter against the fb converter,
+   and the same tail on stage 6 to match them made stage 6 about 2 ps faster than stages 1 to 5 (47%:
+   3.21 ps, 53%: 14.72 ps, 50%: 7.77 ps, at 3.90 mA). A first sink pair of w=1 l=0.5 was in strong
+   inversion at 45 uA and steered only 38 against 8 uA within the integrator's 0.3 V range.
+
+Second version under mismatch
+   The line with the second version on each of its seven stages, in a scratch copy of the project (delay-line
+   bench with bias_gen for nbias, preset for the first 3 cycles and lock runs of 50 cycles),
+   through signoff sim with ``--samples 10 --at fin_mhz=600,800`` at tt: nominal 2.45 ps at 600 MHz
+   and 2.90 ps at 800 MHz at 3.57 mA, and 14 samples of 5.6 to 33.4 ps, 7 over 12 ps, against 3.3 to
+   30.8 ps with 11 of 20 over for the line without servos in the CI run of commit 2a09f71. In two samples the lock
+   refinement missed by 20 and 30 ps, because one servo sat at a rail for a whole run (+292 mV and
+   -1280 mV of correction, a false operating point of the xhigh_po loads, see Duty-cycle servo, kept
+   version), and in most samples the corrections were still ramping at cycle 50 of a
+   600 MHz run.
+
+   The limiter's loads are the cause of most of it. The kit's mismatch model gives
+   sky130_fd_pr__res_xhigh_po 4.64 %um over the root of its area, about 1.0% for each 0.69 by 31 um
+   load, and the null of the limiter is d = Rp/(Rp + Rn), so the loads alone leave about 0.35% of
+   duty, 4.4 ps at 800 MHz, on every tap, more than the 3.8 ps skew of a stage that the servo was to
+   remove. The preamplifier's loads (1.9% each) and the integrator's pfet_01v8_lvt mirror add about
+   2 mV more at the preamplifier's input. The next servo needs loads matched to about 0.2% (for
+   example res_high_po at 2.06 %um over about 70 um2 each), a better matched mirror or more gain
+   ahead of it, and no xhigh_po resistor.
+
+Duty-cycle servos on the delay line, first version
+--------------------------------------------------
+
+Figures in this section are schematic figures from the delay-line bench (benches/delay_line.py
+through signoff sim) on two scratch copies of commit 5f2d90c with the input duty parameter
+SIGNOFF_DUTY_PCT. One copy has a duty_servo on each of the seven stage outputs, in its first version (a sink tail of
+4 units on the input stage and stage 6 and 2 on the others, w=1 sink pair), fed from a bias_gen on its own bench supply, so supply_ma
+leaves out the shared generator. The servos are held in reset through the sweep, and each lock run
+holds them for 3 input cycles and then runs 50 cycles, measured over the last 3. The other copy
+keeps the committed line, with lock runs of 10 cycles. Runs servo_nominal, servo_duty and
+servo_mismatch are the servo copy, and head_nominal, head_duty and head_mismatch the committed line.
+
+Nominal figures
+   Runs servo_nominal and head_nominal, 800 MHz:
+
+   ===================================  ======  ======  ======  ======  ======  ======
+   figure                               tt      tt      ss      ss      ff      ff
+                                        servo   head    servo   head    servo   head
+   ===================================  ======  ======  ======  ======  ======  ======
+   spacing error (ps)                   3.86    2.10    10.66   7.05    1.47    1.52
+   gap 5 to 6 error (ps)                -1.18   0.44    -2.80   0.52    -0.84   -0.11
+   lowest lock frequency (MHz)          308.4   313.3   225.4   227.1   472.3   482.2
+   highest lock frequency (MHz)         1260.7  1339.8  921.9   984.4   1823.4  1885.0
+   smallest band overlap (%)            51.3    48.3    39.9    36.2    58.0    55.8
+   vctrl at lock (V)                    0.7300  0.7509  0.6748  0.7106  0.8418  0.8525
+   vctrl room (windows)                 0.496   0.442   0.438   0.450   0.291   0.261
+   K_DL (ns/V)                          0.919   1.008   0.808   0.906   1.082   1.139
+   slow limit of the band over T        0.706   0.680   0.692   0.649   0.637   0.614
+   line supply at lock (mA)             3.643   3.319   2.822   2.463   4.403   4.130
+   ===================================  ======  ======  ======  ======  ======  ======
+
+   The servos load each stage output and slow the line by about 7 % (slow limit of band 0 at tt 660
+   against 616 ps), and the line draws 0.27 to 0.36 mA more at the lock. Without mismatch they make the spacing worse at tt
+   and ss. At ss every phase lags, by 4.3 ps at phase 0 rising to 10.2 ps at phase 4 and 7.7 ps at
+   phase 5, against 1.6, 4.3 and 2.0 ps without the servos. At 600 MHz and tt the spacing error is
+   3.73 ps with the servos and 1.88 ps without (runs servo_mismatch and head_mismatch, nominal part).
+
+Settling
+   At tt and 800 MHz without mismatch, each servo's correction v(xline.xservoN.control) -
+   v(xline.xservoN.mirror), averaged over one cycle every 5 cycles, moves by less than 1 mV between
+   cycles 40 and 50, and the corrections at cycle 50 are 0.3 to 8.8 mV (run servo_nominal). Corrections
+   of 50 to 430 mV are slower. Under mismatch every one of the 20 samples has a servo still moving by
+   more than 3 mV in the last 5 cycles, and with the input at 47 or 53 % servo 0 still ramps by 9 to
+   22 mV every 5 cycles at cycle 50 (runs servo_mismatch and servo_duty). Lock runs of 200 cycles at
+   the same vctrl (scratch reruns of the saved decks) still move at cycle 200:
+
+   =========================  ===========  ============
+   run                        spacing at   spacing at
+                              50 cycles    200 cycles
+                              (ps)         (ps)
+   =========================  ===========  ============
+   sample 5, 600 MHz          15.56        17.37
+   sample 8, 600 MHz          15.34        15.92
+   sample 1, 800 MHz          13.59        13.10
+   sample 8, 800 MHz          12.94        12.94
+   duty 47 %, tt, 800 MHz     9.76         6.73
+   duty 53 %, ss, 800 MHz     22.66        15.81
+   =========================  ===========  ============
+
+   With the input duty off, servo 0 settles at -430 mV after about 175 cycles at tt.
+
+Phase spacing under mismatch with the servos (open)
+   The 10-seed run at tt (runs servo_mismatch and head_mismatch) gives:
+
+   ======  ==========  ==========  ==========  ==========
+   seed    600 MHz     600 MHz     800 MHz     800 MHz
+           servo (ps)  head (ps)   servo (ps)  head (ps)
+   ======  ==========  ==========  ==========  ==========
+   1       14.80       4.85        13.59       3.30
+   2       7.20        12.54       5.76        10.45
+   3       7.07        16.46       7.59        14.70
+   4       6.79        30.84       5.05        23.28
+   5       15.56       9.32        12.63       6.42
+   6       11.37       7.08        9.77        6.16
+   7       27.21       7.79        8.00        6.88
+   8       15.34       26.70       12.94       20.52
+   9       7.81        26.78       7.87        20.69
+   10      10.06       14.90       9.62        13.45
+   ======  ==========  ==========  ==========  ==========
+
+   Seed 7 at 600 MHz is void (see the next entry). With the servos 6 of the 19 valid values are over
+   12 ps and the worst is 15.56 ps, against 11 of 20 and 30.84 ps without. The phase errors of the
+   worst seeds, rising edges of phases 0 to 5 and then falling edges, are:
+
+   =====================  =========================================================
+   seed                   phase errors (ps)
+   =====================  =========================================================
+   5, 600 MHz             2.7 5.8 9.0 11.3 15.3 15.6 12.5 10.7 9.3 9.3 8.4 7.7
+   8, 600 MHz             1.6 4.7 2.9 1.5 2.8 9.6 14.2 11.3 13.9 15.3 15.0 8.6
+   1, 800 MHz             1.2 3.1 3.4 7.9 12.9 13.6 1.7 3.2 6.2 6.6 6.2 8.2
+   8, 800 MHz             1.4 3.9 2.8 1.9 3.2 7.7 10.8 9.0 11.3 12.6 12.9 8.4
+   =====================  =========================================================
+
+   The servos halve the worst case but add an error of their own, and seeds that were good
+   without them get worse (seed 1 from 4.85 to 14.80 ps at 600 MHz). The residual is larger at 600
+   than at 800 MHz, as a duty offset in each servo's detector would be. By the kit's matching
+   constant for xhigh_po (4.64 % um), the limiter's two load resistors (w=0.69 l=31) differ by
+   1.4 % sigma, which sets the duty the servo holds by about 0.35 % sigma, 4.4 ps at 800 MHz and 5.9
+   ps at 600 MHz. This is an estimate by hand and was not simulated. The servos settle too slowly to
+   be judged at 50 cycles, and 200 cycles do not bring the worst seeds under 12 ps.
+
+Preamplifier at 1.3 kV
+   In mismatch seed 7 at 600 MHz the first two lock runs of the refinement start from an operating
+   point with v(xline.xservo6.preampp) at 1.25 kV and v(xline.xservo6.preampn) at 1.43 kV. The
+   servo is then dead, its correction runs to -1.14 V by cycle 50, v(xline.xservo6.control) goes to
+   -0.44 V and v(xline.xservo6.mirror) to 2.05 V, while the line still runs. The kit's xhigh_po body
+   resistance has a voltage term that turns negative above about 200 V across a w=0.35 l=17.5
+   load, and the operating point lands there. The lock run, at a vctrl 0.08 mV away, starts
+   correctly, but the refinement had taken its slope from the two dead runs, so the line locked
+   19.6 ps short and gave 27.21 ps. The scratch bench then measured the peak of each preamplifier node and failed a run with a node
+   above the supply, naming it (seed 7 at 600 MHz then failed in its first lock run, and seed 1 at
+   800 MHz gave the same 13.59 ps). The final lock runs of
+   servo_nominal, servo_duty and servo_mismatch, rerun with peak measures on every servo node, all
+   stay between -0.1 and 1.95 V. An .ic of 1.6 V on the 14 preamplifier nodes avoids the state in the failing deck;
+   .nodeset does not.
+
+Saved decks need the run's .spiceinit
+   A saved lock deck rerun by hand without SPICE_USERINIT_DIR pointing at the run's spice folder
+   (which sets ngbehavior=hsa) gave preamplifier nodes at 750 V and 1.2 kV and other figures than
+   the bench. Reruns of saved decks set SPICE_USERINIT_DIR.
+
+Input duty with the servos
+   Runs servo_duty and head_duty, 800 MHz, input high for 47 or 53 % of the period:
+
+   ======  ============  ============  ==============  ==============
+   corner  spacing       spacing       gap 5 to 6      gap 5 to 6
+           servo (ps)    head (ps)     servo (ps)      head (ps)
+   ======  ============  ============  ==============  ==============
+   tt 47   9.76          49.27         -8.64           -80.14
+   tt 53   16.76         43.69         7.49            76.16
+   ss 47   10.29         49.55         -12.00          -79.01
+   ss 53   22.66         42.04         7.99            76.12
+   ff 47   11.62         49.32         -10.70          -81.30
+   ff 53   15.57         43.92         10.37           75.31
+   ======  ============  ============  ==============  ==============
+
+   Servos 0 and 1 take most of the 37.5 ps input error and have not settled at cycle 50 (at tt and
+   47 %, -303 and -218 mV and still ramping), so these figures are those of an unsettled line.
+
+Bench run time
+   One nominal run with the servos takes 177 to 203 s of ngspice CPU, against 42 to 49 s for the
+   committed line, and a mismatch or duty run 115 to 132 s against 20 to 29 s. A lock run of 50
+   cycles costs about 30 s. The whole 10-seed run at two frequencies took 47.5 CPU minutes and 23.8
+   minutes on two cores with the servos (with its two nominal runs), against 9.3 CPU minutes and 4.8
+   minutes without.
+
+Duty-cycle servo, kept version
+------------------------------
+
+All figures in this section are schematic. Three kinds of run made them.
+
+- Signoff runs: ``signoff sim signoff/vilstrobedll.toml delay_line --corner tt --samples 10 --at
+  fin_mhz=600,800 -j 2`` (mismatch seeds 1 to 10 and the nominal run at each frequency), and the same
+  command with ``--corner ss`` or ``--corner ff`` and ``--samples 0``.
+- Line bench: a scratch copy of the delay-line lock deck at a fixed vctrl (band 1 at 0.7378 V for
+  800 MHz), preset for the first 3 cycles, 40 to 80 cycles in all. It reports each tap's high-time
+  error over its last four cycles and the delay from the input stage to phase 5.
+- Loop bench: eight servos on ideal outputs whose duty follows the servo's own correction current
+  at 0.06 % per uA, with a crossing slope of 6.7 mV/ps as on the line, at 800 MHz for 100 cycles. It
+  shows the error that the servo's own mismatch leaves, without the line.
+
+Servos held at a rail
+   In the second version's mismatch run, one servo sat at +292 mV and another at -1280 mV for the
+   whole lock run. Neither was a latch in the circuit. The operating point had put the node between
+   the integrating capacitor and its series resistor at -7.6e14 V, and in another sample a
+   preamplifier output at 814 V. The transient kept these values. The kit's xhigh_po model multiplies
+   the body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2). That factor reaches zero and
+   turns negative at a few hundred volts across the resistor, so the operating point has a false
+   solution that gmin stepping can find. The servo now uses only high_po resistors, whose model is
+   linear, and the series resistor sits on the ground side of the capacitor. No servo has sat at a
+   rail since, in the 20 signoff samples or in any scratch run. The loop filter
+   (circuits/loop_filter.sp) still uses xhigh_po.
+
+Release step and ringing
+   With the servos held, the line settles within 3 cycles and its taps stay within 1.7 ps of 50 %.
+   When the servos were released, each one stepped by 15 to 80 mV. The seven loops in series turned
+   these steps into a ring of up to 25 ps at the last tap, with a period near 60 cycles. The step
+   came from amplifier nodes that preset did not hold. The preamplifier's outputs still carried the
+   limiter's state from the operating point, where the input is static. The servo now also shorts
+   the preamplifier's outputs during preset. The switch across the limiter's drains is wider, and
+   the switch across the integrator is the minimum size. These changes removed the step of the input
+   stage's servo, but not of the others. In the signoff lock runs, servos 3 to 5 still reach 50 to
+   80 mV in cycles 6 to 10. Their cause is not found. Nominally they settle within about 30 cycles.
+
+   The loop sets how long the ring lasts. A zero resistor twice the final value rang for more than
+   80 cycles, and so did a faster integrator. In both cases the preamplifier's and the mirror's poles
+   sit near the crossover. Each loop then peaks a little, and seven loops in series multiply that
+   peak. The loop bench shows the same ring when its eight loops are chained.
+
+Slow tail under mismatch
+   With a 400 to 800 fF integrating capacitor, the nominal runs settled within 40 cycles. Under
+   mismatch, though, a servo that needed 100 mV of correction ramped for more than 200 cycles. A
+   weak-inversion sense pair is linear over only about 70 mV, so the integrator slewed. The sense pair
+   now runs in strong inversion (w=0.42 l=2 at 2.7 uA, linear to about 0.3 V) with a 220 fF
+   capacitor.
+
+Correction range
+   With the servos held, the stages' own high-time errors at 800 MHz reach 11.7 ps (seeds 1 and 8),
+   about 5.5 ps sigma per stage. The sink tail is now 26 uA, which gives about 15 ps of high time at
+   800 MHz when fully steered. At ss, a 15 uA tail gives 9.51 ps of nominal spacing at 800 MHz
+   against 10.67 ps with 26 uA, and 0.09 mA less supply. At fixed vctrl, the tail current does not
+   change the line delay.
+
+Offset of the servo alone
+   On the loop bench (seeds 1 to 4, 32 servos), the final servo leaves 3.2 ps sigma of high time at
+   800 MHz. With a 0.3 um2 limiter pair (the second version's size), it leaves 5.1 ps. The limiter pair
+   therefore accounts for about 2.3 ps, and the rest of the servo for about 2.3 ps. In the table
+   below, each row makes one part very large (seeds 1 and 2, 16 servos):
+
+   ========================================  ============
+   part made large                           sigma (ps)
+   ========================================  ============
+   none                                      3.5
+   limiter pair, 1.2 to 12 um2               2.4
+   limiter loads, 275 to 4500 um2            3.5
+   preamplifier pair and loads, 6x area      3.8
+   sense pair and mirror, 16x area           3.1
+   ========================================  ============
+
+   The limiter pair's gates sit on the phase nodes. The line bench gives the delay from the input
+   stage to phase 5 at 800 MHz and a fixed vctrl:
+
+   ===============================  ==========  ==========
+   servo                            delay (ps)  supply (mA)
+   ===============================  ==========  ==========
+   second version                      628.6       3.566
+   final, limiter 0.3 um2           633.2       3.691
+   final, limiter 1.2 um2           667.0       3.687
+   final, limiter 2 um2             691.9       3.684
+   ===============================  ==========  ==========
+
+   An error near 1 ps would take a limiter of more than 8 um2, which the phase nodes cannot carry.
+
+Results
+   Line bench at 800 MHz (seeds 1 to 10, 60 cycles), rms high-time error over all taps: 4.4 ps with
+   the second version and 3.3 ps with the final servo.
+
+   Signoff run at tt, mismatch seeds 1 to 10. The high-time error of a tap is the fall error minus
+   the rise error of its phase, as the bench's log gives them. The second version's 800 MHz run had
+   finished 4 samples.
+
+   ======================  ============  ============  ============  ============
+   figure                  second, 600   final, 600    second, 800   final, 800
+   ======================  ============  ============  ============  ============
+   spacing_error_ps        7.79-33.42    5.89-11.63    5.63-14.84    4.55-10.89
+   samples over 12 ps      6 of 10       0 of 10       1 of 4        0 of 10
+   lock_error_ps, largest  30.27         0.53          6.54          0.40
+   high time, sigma (ps)   7.9           4.6           4.8           3.5
+   ======================  ============  ============  ============  ============
+
+   Nominal runs with the final servo:
+
+   ==========  ========  ==========  ========  ========  ==========
+   corner      fin MHz   spacing ps  supply    vctrl V   lock high
+   ==========  ========  ==========  ========  ========  ==========
+   tt          600       3.84        3.945     0.6974    1183.8
+   tt          800       3.54        4.015     0.6939    1183.8
+   ss          600       11.04       3.211     0.6125    866.7
+   ss          800       10.67       3.235     0.6178    866.7
+   ff          600       1.67        4.607     0.8271    1691.8
+   ff          800       1.62        4.710     0.8200    1691.8
+   ==========  ========  ==========  ========  ========  ==========
+
+   The second version gave 2.45 and 2.90 ps at tt, with 3.579 and 3.565 mA, vctrl 0.7300 and 0.7378 V,
+   and lock_high_mhz 1290.1. At ss, rise and fall errors are equal within 1 ps at every tap. The
+   spacing error there is a delay error that grows along the line, not a duty error. The final servo
+   draws 0.37 to 0.45 mA more at tt. Of that, 0.14 mA is the servos' own current (17.6 uA each plus
+   the 26 uA sink tail, against 8.9 uA plus 15 uA); the rest is the slower line, which locks lower in
+   vctrl. vctrl_room at tt falls from 0.46 to 0.35 at 600 MHz and from 0.47 to 0.33 at 800 MHz.
+
+   Over the last 10 of the 50 cycles of the signoff lock runs, the corrections still moved by 2.5 mV
+   at the median, 7.2 mV at the 90th percentile and 11.9 mV at most (0.2, 0.5 and 0.9 ps). With the
+   second version these were 7.4, 19.1 and 37.1 mV. A sample takes 81 to 86 s of ngspice time and a
+   nominal run 127 to 128 s. The whole tt mismatch run took 16 minutes at -j 2.
+
+Open
+   The servo leaves about 0.27 % of the period as high-time error (3.5 ps sigma at 800 MHz), against
+   a goal of 0.08 %. Half of it is the limiter pair's offset, and a larger pair slows the line. A
+   servo that swapped the limiter's inputs and the integrator's sign on each control clock would
+   cancel the offsets of every part. That needs a clock input and four small switches on each pair
+   of phase nodes.
+
+   The kept version is circuits/duty_servo.sp. Its block deck (benches/duty_servo_test.sp, an
+   input-like stage with and without the servo into a next stage, 47% input, 60 ns, schematic) gives
+   48.1, 48.9 and 47.4% at tt, ss and ff against 47.0, 46.9 and 47.0% without it, and 17.1, 16.6 and
+   17.9 uA of the servo's own current besides its sink tail. The servo is not in the line yet: it
+   meets the spacing row at tt under mismatch, but the 0.4 mA it adds at tt (0.7 mA against the line
+   without servos) does not fit the power row, and a sample of the delay-line bench costs 81 to 86 s
+   against 35 s.
+
+Converters for ref and fb
+-------------------------
+
+Figures in this section are schematic. Offset sensitivities come from a scratch deck that drives
+one converter per device from the input-stage (startp, startn) or stage-6 (ph11, ph5) waveforms
+recorded in the delay-line bench's lock run at tt and 800 MHz, with ideal sources, two kit inv_1
+and 3 fF on each output. Each copy has a 10 mV source in series with the gate of one device,
+raising its threshold magnitude, and the shift of the rising output edge at vdd/2 is the mean over
+the last three cycles against a copy without offset. Line figures come from the delay-line bench
+(signoff sim on a scratch copy of the project; ``--samples 10 --at fin_mhz=800`` for mismatch,
+``--samples 0`` at tt, ss and ff for the nominal runs).
+
+Kit mismatch of short nfets
+   The nfet_01v8 model multiplies its whole threshold shift, mismatch included, by
+   (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999), so 3.36 mV um holds only for large
+   devices. At w=1 l=0.15 the sigma is 20.4 mV against 8.7 mV from the constant alone, and an
+   operating-point deck of 200 diode-connected devices at 20 uA with the header of sample 3
+   of the mismatch run gives 21.0 mV. pfet_01v8 (5.856 mV um), pfet_01v8_lvt (10.89 mV um) and
+   pfet_01v8_hvt (5.5 mV um) have no such term. With it the offset of two cml_to_cmos is 5.65 ps
+   sigma instead of 4.5 ps, against the 5 to 8 ps seen in the mismatch runs.
+
+Converter offset by device
+   In cml_to_cmos the rising edge of out comes from aout rising, which waits for the pfet mirror to
+   turn on from cut-off, so a threshold error on either mirror device moves it by the mirror node's
+   slew time, not by the gain-referred offset. Rising-edge shift for +10 mV on each device and its
+   share of the sigma:
+
+   ============  ==========  =====  ================  ========  ================
+   device        size (um)   model  shift (ps/10mV)   sigma     sigma (ps)
+                                    stage 6, input    (mV)      stage 6, input
+   ============  ==========  =====  ================  ========  ================
+   xapairp       2 / 0.15    n      1.76, 1.82        11.21     1.98, 2.04
+   xapairn       2 / 0.15    n      -0.92, -0.93      11.21     1.03, 1.04
+   xamirror      4 / 0.15    p      -2.27, -2.32      7.56      1.72, 1.75
+   xamirrorout   4 / 0.15    p      2.84, 2.89        7.56      2.15, 2.18
+   xatail        1 / 0.5     n      0.21, 0.21        7.15      0.15, 0.15
+   xainvn        1 / 0.15    n      0.75, 0.75        20.41     1.54, 1.54
+   xainvp        2.5 / 0.15  p      -0.11, -0.11      9.56      0.11, 0.11
+   xoutp         2 / 0.15    p      0.51, 0.50        10.69     0.54, 0.54
+   B half (7)                       0.01 to 0.40                0.02 to 0.45
+   cross pair                       0.00 to 0.13                0.01 to 0.22
+   others                           0.02 or less                0.03 or less
+   one converter                                                3.96, 4.03
+   ============  ==========  =====  ================  ========  ================
+
+   The two converters together give 5.65 ps, and the mirror devices alone 3.9 ps of it.
+
+Mirror loads and preamplifiers
+   Area does not help a mirror turning on from cut-off: its sigma falls with the root of the area
+   while its node capacitance grows with the area. Each attempt was run on the stage-6 drive:
+
+   ==========================================================  =================  ==========
+   attempt                                                     one converter      supply
+                                                               (ps sigma)         (uA)
+   ==========================================================  =================  ==========
+   cml_to_cmos as it is                                        3.96               276
+   input pairs l=1                                             6.36               228
+   input pairs l=0.5                                           4.74               249
+   one mirror amplifier, pair l=0.5 or 1, mirror l=0.15 or 0.5  5.0 to 7.7         102 to 120
+   the same taking the falling edge of the amplifier           3.3 to 3.5         118 to 145
+   the same with bleed currents keeping the mirror on          12.1               206
+   stage-6 drive made twice as steep, cml_to_cmos as it is     3.09               277
+   ==========================================================  =================  ==========
+
+   A steeper drive, which is what a preamplifier gives, shrinks the pair's share but not the
+   mirror's. Resistive (grounded-gate pfet) loads, pull-ups gated by the inputs and cross-coupled
+   pfet loads either did not switch with the self-biased tail or gave 8 to 11 ps. Precharged drains
+   read by nand gates reached 2.1 ps for one converter, but the ratioed nand let set linger, the
+   latch reset 660 to 760 ps after the falling input crossing, and one sizing lost its state. An
+   nfet clamp holding the drains above 0.8 V sits at the threshold of the sense inverter and gave
+   9 ps.
+
+Line converter
+   A low-offset converter for ref and fb, line_converter, was built in a scratch copy of the project and
+   is not in the line. It has one nfet pair (w=2 l=0.5) whose drains are precharged to vdd by pfets and
+   left floating before the edge, so the drain falls with nothing pulling it up. A sense inverter
+   (pfet w=6 l=0.15 against a weak nfet) takes the fall at about 0.97 V, and a nor latch holds the
+   state and turns the precharge of the drain that has just fallen back on. Shift for +10 mV and
+   sigma share, the largest terms:
+
+   ===========  ==========  =====  ================  ========  ================
+   device       size (um)   model  shift (ps/10mV)   sigma     sigma (ps)
+                                   stage 6, input    (mV)      stage 6, input
+   ===========  ==========  =====  ================  ========  ================
+   xinputp      2 / 0.5     n      2.51, 2.49        4.31      1.08, 1.08
+   xinputn      2 / 0.5     n      -1.08, -1.04      4.31      0.47, 0.45
+   xsetp        6 / 0.15    p      1.17, 1.17        6.17      0.72, 0.72
+   xqbarsetn    3 / 0.3     n      0.77, 0.77        4.74      0.37, 0.37
+   xoutp        4 / 0.15    p      0.48, 0.48        7.56      0.36, 0.36
+   xsetn        0.6 / 0.2   n      -0.04, -0.04      25.58     0.11, 0.11
+   xtail        2.5 / 1.6   n      0.53, 0.53        1.86      0.10, 0.10
+   others                          0.10 or less                0.08 or less
+   one converter                                               1.49, 1.48
+   ===========  ==========  =====  ================  ========  ================
+
+   The two together give 2.10 ps sigma, against 5.65 ps. The rising delay is 269 and 272 ps, the
+   10 to 90% rise 47 ps, and one converter draws 276 uA at tt (cml_to_cmos 276 uA in the same
+   deck), 231 uA at ss and 352 uA at ff, with a tail current of 121, 78 and 192 uA on average. At
+   ss the latch clears set 105 ps before the falling input crossing and out is low for about 490 ps
+   before each rising edge at 800 MHz. The input pair's share is larger than its threshold over the
+   drive's slope (1.5 ps for 10 mV) because the tail is a resistor: once the pair has switched, a
+   threshold error on the conducting device moves the tail node and so the current that
+   discharges the drain. A pair of w=2 l=1 gives 1.3 to 1.4 ps for one converter but loads the
+   phase node too much (next entry).
+
+Live converter input heavier than its dummy
+   With a w=2 l=1 input pair, stage 6 ran 9.7 ps slower than stages 1 to 5 at tt, because the
+   pair of the live fb converter enters triode as its drain falls 1.4 V and couples its channel to
+   the drain, which the idle dummies with their drains at vdd do not. Trims of 9.2 fF on stages 1 to
+   5 turned it to -1.9 ps, but the line then drew 3.89 mA at the 800 MHz lock against 3.32 mA and
+   reached only 1159 MHz. At w=2 l=0.5 the excess is 1.9 ps with the 2.6 fF trims unchanged. Larger trims
+   (4.2 fF) remove it but cost 0.12 mA and leave the spacing error at 4.0 ps, so they were not kept.
+   With it, the dummy on each phase node of stages 1 to 5 is one nfet w=2 l=0.5 (ad=as=0.58,
+   pd=ps=4.58) with its drain at vdd; the two of a stage share a source held by a w=2.5 l=1.6 nfet
+   with its gate at vss.
+
+Phase spacing with the line converter (open)
+   The 10-seed mismatch run at tt and 800 MHz before and after. The error of phase 11 is the
+   offset between the two converters, since the bench locks the fb rise to the ref rise:
+
+   ====  ==============  ==============  ===============  ===============
+   seed  spacing error   spacing error   phase 11 error   phase 11 error
+         before (ps)     after (ps)      before (ps)      after (ps)
+   ====  ==============  ==============  ===============  ===============
+   1     3.30            4.92            -1.1             4.2
+   2     10.45           9.60            8.5              5.7
+   3     14.70           5.07            12.6             2.9
+   4     23.28           19.00           5.3              1.3
+   5     6.42            8.67            2.3              -0.2
+   6     6.16            4.71            4.1              2.7
+   7     6.88            5.76            6.9              5.8
+   8     20.52           17.37           -1.6             1.7
+   9     20.69           12.59           -4.2             4.8
+   10    13.45           10.76           5.2              1.9
+   ====  ==============  ==============  ===============  ===============
+
+   Phase 11 spreads by 5.09 ps sigma before and 2.00 ps after, as the sensitivity tables predict,
+   and 5 of 10 seeds miss 12 ps before against 3 after. The largest falling-edge error of a seed
+   averages 5.9 ps before and 4.0 ps after. The misses are the rising edges of the stages' own
+   skew, for example seed 4 after: 2.4 6.2 6.5 11.8 13.4 19.0 (rising) and 2.2 -0.9 -0.2 -2.4
+   -0.4 1.3 (falling), and seed 8 after: -4.4 -2.9 -6.4 -10.6 -16.4 -17.4 and 2.1 -3.4 -3.5 -3.5
+   0.4 1.7 ps. Seed 2 after keeps 8.5 ps on phase 6, the input stage's own duty.
+
+   Nominal runs, before and after:
+
+   ====================  ==============  ==============  ==============
+   figure                tt              ss              ff
+   ====================  ==============  ==============  ==============
+   spacing_error_ps      2.10, 3.72      7.05, 6.86      1.52, 2.10
+   phase 11 error (ps)   2.1, 3.7        5.3, 6.9        0.8, 1.4
+   supply_ma             3.319, 3.264    2.463, 2.466    4.130, 3.961
+   lock_low_mhz          313.3, 315.3    227.1, 228.7    482.2, 487.8
+   lock_high_mhz         1339.8, 1365.6  984.4, 997.4    1885.0, 1956.3
+   band_overlap_pct      48.3, 48.6      36.2, 33.5      55.8, 53.8
+   vctrl_room_600        0.494, 0.472    0.430, 0.452    0.288, 0.273
+   vctrl_room_800        0.461, 0.440    0.454, 0.428    0.283, 0.257
+   ====================  ==============  ==============  ==============
+
+   The nominal phase 11 error grows by 1.6 ps at tt and ss and 0.6 ps at ff: the new converter is
+   slower (270 ps) and its delay follows the edge of its drive more, and the input stage and
+   stage 6 edges differ.
+   kdl_spread at ff rose from 5.29 to 11.73, from band 0, whose three fastest sweep points (256,
+   267, 276 ps) flatten the fitted curve at the fast end; bands 1 to 3 moved by 0.9 at most.
+
+Power margin
+------------
+
+Figures in this section are schematic figures on commit 5f2d90c with the changes below, from scratch runs: block decks and the interpolator bench through benches/run_deck.py with nominal devices
+(schematic phase_interp), the loop and model benches through signoff sim (drawn phase_interp,
+extracted). "Before" is the CI run of commit 2a09f71 (build/signoff/vilstrobedll), whose circuits are
+those of 5f2d90c, or a run of 5f2d90c itself where named.
+
+Bias generator's idle pbias branch (fixed)
+   The pbias branch of bias_gen (xmout, xmpdiode, xcp and its wire load) drove nothing and drew about
+   50 uA. It is gone, with the pbias port, from bias_gen, dll_core and every deck that instanced it.
+   In the block deck (benches/bias_gen_test.sp, runs bias_before_* and bias_after_*) nbias and the
+   start-up do not move:
+
+   ======  ============  ==============  ================================
+   corner  nbias (uA)    start-up (ns)   deck supply (uA), before, after
+   ======  ============  ==============  ================================
+   tt      52.72         846.4           206.6, 107.3
+   ss      53.90         869.2, 869.1    207.1, 109.4
+   ff      51.70         822.4           204.8, 105.8
+   ======  ============  ==============  ================================
+
+   The supply before includes the deck's own 50 uA pbias mirror, which went with the branch; the
+   generator itself draws 0.158 mA before and 0.108 mA after in the ammeter runs below. The bias_gen
+   row of benches/crossings.py shows supply_current_ua in place of pbias_current_ua.
+
+Converter and output replica cut (kept)
+   The cut of "Power of the whole IP" is back: converter tails at l=1 in place of 0.5 with the
+   restoring inverters' pfets at 3.5 um, and an output replica whose last stage is half the buffer's
+   (w=5 nf=2 and w=12 nf=3) into half the load, with the other half on s3 into its own drains only, so
+   s3 keeps the buffer's gate load. With the load cap at w=4.4 (about 50 fF with the bbpd pin and the
+   wires) fb came 3.0, 4.1 and 2.0 ps later than before at tt, ss and ff (rise), because the half
+   stage's own drains do not halve with the load. At w=4.1 out less fb stays within 0.8 ps of the
+   full-size replica (benches/output_replica_test.sp, runs replica_before_* and replica_after_*):
+
+   ======  ============================  ================  ======================
+   corner  mismatch rise, fall (ps)      replica delay     replica current (uA)
+           before / after                (ps), before /    before / after
+                                         after
+   ======  ============================  ================  ======================
+   tt      0.16, 0.58 / -0.35, 1.16      227.9 / 227.3     358 / 279
+   ss      5.60, 5.54 / 4.82, 5.82       303.5 / 302.8     374 / 289
+   ff      -2.79, -2.20 / -3.08, -1.51   174.4 / 174.1     343 / 271
+   ======  ============================  ================  ======================
+
+   The trim step is 2.79, 3.85 and 1.92 ps against 2.83, 3.93 and 1.94. The converter alone ran on a
+   scratch deck (two square waves through 1 kohm RC filters, 0.4 V
+   and 150 ps for a mixer-like drive, 1.0 V and 60 ps for a line-like drive, two kit inv_1 loads,
+   800 MHz; runs conv_before_* and conv_after_*):
+
+   ======  ========================  ==========================  ==========================
+   corner  duty, mixer and line      rise delay (ps), mixer and  current (uA), mixer and
+           before / after            line, before / after        line, before / after
+   ======  ========================  ==========================  ==========================
+   tt      0.507, 0.509 /            205, 144 / 214, 181         402, 284 / 264, 214
+           0.509, 0.512
+   ss      0.516, 0.513 /            240, 205 / 279, 265         269, 207 / 190, 168
+           0.521, 0.515
+   ff      0.502, 0.505 /            187, 105 / 170, 128         616, 420 / 388, 295
+           0.502, 0.506
+   ======  ========================  ==========================  ==========================
+
+   The line-like edges are 26% slower at tt and 29% at ss. The ref and fb converters of the line are
+   alike, so the PFD does not see it. The dummy converter tails in delay_line stay at l=0.5; they are
+   held off and set only the capacitance of a tail node. Interpolator bench (runs interp_before_* and
+   interp_after_*), dnl_max and dnl_min in LSB, every run monotonic:
+
+   ======  ================  ================  ================  ================
+   corner  800 MHz before    800 MHz after     600 MHz before    600 MHz after
+   ======  ================  ================  ================  ================
+   tt      0.209, -0.136     0.165, -0.148     0.296, -0.239     0.235, -0.246
+   ss      0.206, -0.197     0.168, -0.164     0.121, -0.121     0.117, -0.133
+   ff      0.456, -0.277     0.316, -0.298     0.482, -0.389     0.409, -0.386
+   ======  ================  ================  ================  ================
+
+   dnl_max falls by 0.04 to 0.14 LSB everywhere but ss at 600 MHz (0.004). dnl_min moves by more than
+   0.02 LSB at two points: +0.033 at ss and 800 MHz, the point of the mismatch set's worst -0.531, and
+   -0.021 at ff and 800 MHz, where the mismatch set's worst was -0.300. The mismatch set was not rerun.
+
+Ammeter
+   benches/ammeter.py (make ammeter, FIN=600 to 800) runs the loop deck at tt with the code held at 127,
+   from the delay-line bench's lock point, with a zero-volt source in every block's supply, and prints
+   each block's mean current over cycles 16 to 32. The three levels are copied with each instance's vdd
+   taken to its block's node; the run fails when the blocks do not add up to the supply within 0.1% or
+   an instance belongs to no block. Every block is schematic there, phase_interp included, and the code
+   does not dither, so the total lies about 0.45 mW under the loop bench's power_mw.
+
+   ===============================  ========  ========  ========  ========
+   block (mA)                       800       800       700       600
+                                    before    after     after     after
+   ===============================  ========  ========  ========  ========
+   line and replica bias            2.740     2.736     2.242     2.837
+   converters (three)               0.956     0.696     0.667     0.625
+   phase_interp                     0.823     0.823     0.822     0.819
+   charge pump                      0.624     0.623     0.595     0.571
+   output buffer                    0.355     0.355     0.311     0.267
+   output replica                   0.364     0.286     0.250     0.214
+   bias_gen                         0.158     0.108     0.108     0.108
+   pfd                              0.148     0.148     0.137     0.119
+   bbpd                             0.075     0.075     0.066     0.057
+   divider                          0.044     0.044     0.038     0.033
+   vctrl window                     0.033     0.033     0.030     0.028
+   sampling flops and clock buffer  0.020     0.020     0.017     0.015
+   loop filter, logic buffers       0.000     0.000     0.000     0.000
+   total (mW)                       11.410    10.702    9.511     10.242
+   ===============================  ========  ========  ========  ========
+
+   (runs ammeter_before_800, ammeter_after_800, ammeter_after_700 and ammeter_after_600.) The line
+   draws more at 600 MHz than at 700 because 600 MHz locks in band 2. A run costs about 2.5 CPU minutes.
+
+Model on the ff relock after the cut (fixed)
+   With the cut, the transistor loop at ff relocked in 80.4 ns against 90.4 ns, and the model comparison
+   read 24.31% (run loop_ff). After the 60 ps step the loop climbs one position an update from 128 and
+   stops where a position falls late of the detector's boundary. The fb phases of the run itself (mean
+   over cycles 3.5 to 8 of each update, against the input) put the boundary 63.2 ps above position 127
+   after the step and position 136 at 63.5 ps, so the climb stops at 136 on cash 133 (code shift 8) and
+   the cash settles one update earlier. Before the cut (CI run) 136 lay 0.2 to 0.45 ps early of the
+   boundary; the climb went on to 137, set cash 134, and came back to the same 135 and 136. The model
+   put 136 at 61.9 ps, 1.5 ps early of its own boundary, climbed to 137 and settled on cash 134 (code
+   shift 9).
+
+   The model takes its interpolator steps from the interpolator bench, whose phase generator has a
+   fixed 0.7 V swing and edge rate and runs at 800 MHz whatever the loop's frequency. Against the loop's
+   own fb phases, the model's positions 129 to 137 lay up to 1.6, 1.8 and 2.2 ps early at ff, tt and ss
+   at 800 MHz and 6.1 ps early at tt and 600 MHz. The fit now runs the bench's positions with the
+   corner's own delay line in place of the generator, at the fit's own frequency, in the band and at
+   the vctrl where the delay-line bench presets the loop (from the sweep, on the band's monotone cubic),
+   with the extracted phase_interp from the bench's netlist. Those positions lie within 0.8 ps of the
+   loop's at tt, ss and ff at 800 MHz and within 1.3 ps at 600 and 700 MHz, and the model's code after
+   the step matches the transistors' at every corner and frequency run:
+
+   ================  ============  ============  ============  ============  ============
+   relock, shift     tt 800        ss 800        ff 800        tt 700        tt 600
+   ================  ============  ============  ============  ============  ============
+   transistors       95.55 ns, 9   95.71 ns, 9   80.45 ns, 8   97.69 ns, 8   87.22 ns, 6
+   model before      100 ns, 9     110 ns, 10    100 ns, 9     102.9 ns, 8   106.7 ns, 7
+   model after       100 ns, 9     100 ns, 9     90 ns, 8      102.9 ns, 8   93.3 ns, 6
+   error before      4.66%         14.93%        24.31%        5.29%         22.30%
+   error after       4.66%         4.48%         11.88%        5.29%         7.01%
+   ================  ============  ============  ============  ============  ============
+
+   The transistor figures are the loop runs with the cut (loop_tt, loop_ss, loop_ff, loop700,
+   loop600). "Model after" is the comparison of those same runs redone with the new fit (refit2, refit3,
+   refit4), and at ff also the whole loop bench with it (loop_ff3, 11.88%). A first version took the
+   band whose lock lay nearest the middle of the window deck's thresholds; at 700 MHz that was band 2
+   while the loop runs in band 1, and the comparison read 12.50% (code shift 7 against 8, loop700), so
+   the band now comes from the delay-line bench's own rule. The model bench meets its rows at tt, ss and
+   ff with the new fit (model4_tt, model4_ss, model4_ff):
+
+   ======================  ==========================  ==========================
+   figure                  CI run, tt / ss / ff        new fit, tt / ss / ff
+   ======================  ==========================  ==========================
+   lock_time_us            1.120 / 1.013 / 1.120       1.080 / 1.053 / 1.107
+   relock_ns               106.7 / 106.7 / 106.7       93.3 / 106.7 / 93.3
+   held_cash_changes       0 / 0 / 0                   0 / 0 / 0
+   sweep_lock_failures     0 / 0 / 0                   0 / 0 / 0
+   sweep_room_v            0.0629 / 0.0059 / 0.0829    0.0635 / 0.0006 / 0.0802
+   fit CPU minutes         2.17 / 2.11 / 2.44          2.67 / 2.62 / 2.99
+   ======================  ==========================  ==========================
+
+   The line in the fit's run is set from the sweep, which holds the phase_mux stand-ins, while the run
+   carries the phase_interp itself, so it runs 3 to 7% slow (mean step 6.78, 6.98 and 6.70 ps at tt,
+   ss and ff against 6.51 at 800 MHz, 8.97 ps against 8.68 at tt and 600 MHz). The model takes only
+   each interval's shares from it, and the positions above still agree within 0.8 ps at 800 MHz and
+   1.3 ps at 600 and 700 MHz; a refinement run on the loaded line would remove the offset (open).
+
+Model one update late after the step (open)
+   The model still relocks one update after the transistors at every corner. In the loop bench the
+   first record is the edge that writes run mode, and the 60 ps step comes 16 updates later. The model
+   bench's carry_step writes run mode on the edge of the period before its first record, so its step
+   comes after 17 updates and its dither stands at 127 where the transistors' stands at 128. A start one
+   period earlier in carry_step (vilstrobedll/modelbench.py, tried and not kept) gives
+   80 ns and 0.55% at ff, but 90 ns and 5.81% at tt, because the transistors' control edges fall 0.45 ns
+   after the step at ff and 5.55 ns after it at tt and ss (the divider's start state), while the model's
+   fall on it.
+
+Loop figures with the cut
+   ==========================  =========  ==============  =========  ==============  =========  ==============
+   figure                      tt before  tt after        ss before  ss after        ff before  ff after
+   ==========================  =========  ==============  =========  ==============  =========  ==============
+   power_mw                    11.857     11.159          9.459      8.972           14.476     13.361
+   static_phase_error_ps       2.120      0.871           1.005      1.184           3.619      2.713
+   jitter_pp_ps                9.429      9.248           10.981     10.862          9.425      9.297
+   relock_ns                   95.55      95.55           105.71     95.71           90.44      80.45
+   code_shift_steps            9          9               10         9               8.5        8
+   model_error_pct             4.65       4.66 (4.66)     4.06       14.93 (4.48)    10.57      24.31 (11.88)
+   ==========================  =========  ==============  =========  ==============  =========  ==============
+
+   After is loop_tt, loop_ss and loop_ff, with the old fit; the figure in brackets is the comparison
+   with the new fit. Every row is met at every corner with the new fit. At ss the cut moved the code
+   after the step from 10 to 9 positions, so the loop relocks one update earlier there too. At tt the
+   loop with the cut
+   gives 10.60 mW, 0.87 ps, 12.21 ps and 87.22 ns at 600 MHz (loop600) and 9.88 mW, 0.71 ps, 10.48 ps
+   and 97.69 ns at 700 MHz (loop700). The power row stands at 11.16 mW against 12, 7.0% of margin
+   before the duty servo.
+
+Model agreement in the loop record
+   make loop FIN=600 and FIN=700 printed model_error_pct (the bench prints it at every frequency unless
+   the comparison raises), but benches/loop_record.py listed no model figure, so doc/loop_runs.rst never
+   held it at any frequency. The record now carries the model's relock, its code shift and
+   model_error_pct, and says when the comparison was not made. The loop bench at 600 and 700 MHz
+   (loop600 and loop700, the make target's command without the plot) printed model_error_pct = 22.30
+   and 12.50 with the fits of that time, and loop_record.py on their folders recorded them beside the
+   other figures.

@@ -249,3 +249,90 @@ Review of the next phase's plan
      - Logic bench (standby exit with vctrl at each rail, and with a line reaching 3T/2 in the window)
        and core start-up bench (start at the slow limit of the window) at tt, ss and ff. Open at ss_cold,
        where band 0's slow limit is 1.04 T.
+
+Review of the extracted design
+------------------------------
+
+The design with phase_interp drawn and extracted, the fitted model, the sequencer and the flow was read
+as a whole, with a short run of the divider and the detector's strobe at tt and at ss at -40 °C. Each
+finding is a repair for the work that builds the next part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - E1
+     - ref is the rising edge of the input stage and fb rises on the input's falling edge plus the
+       line, so the core locks the line to T - tCH and phases 6 to 11 carry the input's duty error.
+       Every bench drove an ideal 50% clock and the model placed phase 6 at T/2.
+     - blocks phase spacing and mixer linearity for any real input clock
+     - The delay-line, core start-up and loop benches take the input's duty (SIGNOFF_DUTY_PCT), and
+       the model places phases 6 to 11 at the taps' high time. A duty-cycle servo on each stage is
+       designed (circuits/duty_servo.sp) but not yet in the line.
+     - Delay-line bench at 47 and 53%, nominal devices: 49.3 and 43.7 ps of spacing error at tt, 49.6
+       and 42.0 ps at ss, 49.3 and 43.9 ps at ff, the gap from phase 5 to phase 6 off by -80 and
+       +76 ps (row phase_spacing_duty, open). Core start-up bench at 45 and 55%: the core settles
+       and vctrl stays in the window at tt, ss and ff (rows startup_duty_settled and
+       startup_duty_window, met). Loop at tt with 45 and 55% (make loop-duty, doc/loop_runs.rst).
+   * - E2
+     - Phase spacing under mismatch, 3.3 to 30.9 ps against 12 (11 of 20 over). Load mismatch gives
+       each stage about 3.8 ps of rise-to-fall skew, which adds up on the polarity the PFD does not
+       hold, and the ref and fb converters add their offset to the lock edge.
+     - blocks the binding row phase_spacing
+     - A duty-cycle servo on each stage and low-offset ref and fb converters. Both were built and run
+       in a scratch line, and neither is in the line yet (design notes, Duty-cycle servo, Converters
+       for ref and fb).
+     - Fourth attempt on phase_spacing, 10-seed run at tt: the servo line 5.6 to 33.4 ps (7 of 14
+       over), because the limiter loads' mismatch (xhigh_po, 1.0% each) leaves 4.4 ps of duty on
+       every tap; the line converter takes the ref to fb offset from 5.65 to 2.10 ps sigma and the
+       seeds over 12 ps at 800 MHz from 5 to 3 of 10. Open, in signoff/pending.
+   * - E3
+     - The loop-filter capacitor is tied from vctrl to vss while the delay is set by vdd - vctrl, so
+       above the core bandwidth the whole supply ripple lands across the loads. The supply bench's
+       25.0, 43.1 and 21.0 ps at tt, ss and ff follow 1/beta.
+     - blocks the stretch row supply_ripple_jitter, degrades lock under supply noise
+     - The filter capacitor between vctrl and vdd, the window's filter, taps and thresholds referenced
+       to vdd, and the converters and output path on a replica bias or local regulator if needed.
+     - Open, not yet built: supply bench at tt, ss and ff, window deck with the supply stepped by 5%.
+   * - E4
+     - The detector's strobe, a NOR of q2 and div8, rises four input cycles into the control period,
+       not six, and carries a 0.44 to 0.50 V runt 90 to 200 ps before each clk_ctrl edge, so the
+       decision is taken from an fb edge 0.6 to 1.7 ns after the thermometer lands.
+     - degrades static phase error and dither
+     - A strobe from the divider's inverted second stage, or from a flop clocked by the input, rising
+       about six cycles in with no runt; the SDC, docs and power testbench follow.
+     - Open, not yet built: a deck of the divider, the strobe and its flops at tt, ss, ff and both
+       crossings (strobe delay in input cycles, largest runt), and the loop bench.
+   * - E5
+     - Review case R6 misses (7, 6 and 1 of 97 edges outside their bracket at tt, ss and ff, by up to
+       4.9 ps), because the thermometer lands at a fixed time of the input clock while the output edge
+       sweeps the period with the code.
+     - degrades jitter and the decision
+     - Units and selects from the output's own clock domain, half a period from the edge in use.
+     - Open, not yet built: dither bench (review_r6_dither) at tt, ss and ff, listed in signoff/pending.
+   * - E6
+     - After loss of lock or at standby exit the band search moves only to slower bands, so a line
+       drifting towards its fast limit ends in failed with cal_fail.
+     - blocks tracking after a drift
+     - On lo with a band above 0, try the next faster band, guarded against flipping between two
+       bands, with room kept on both sides of the window.
+     - Open, not yet built: logic bench cases drifting towards the fast limit in lock and at standby
+       exit, and the model sweep's room on the fast side at every corner.
+   * - E7
+     - Power 11.86 mW at tt against 12 (1.2% margin) and 13.27 mW with the logic against the 12 mW
+       goal. The bias generator's pbias branch drew 50 uA and drove nothing, and a converter and
+       output-replica cut was dropped only because the ff model comparison then read 24.3%.
+     - degrades the power row's margin, blocks the total-power goal
+     - The pbias branch is removed, and the cut is kept (converter tails l=1, a half-size replica
+       output stage into half the load). The model's interpolator steps come from the corner's own line
+       at the loop's frequency, which is the cause of the ff relock: the model's positions near 136 lay
+       1.6 to 2.2 ps early of the loop's.
+     - Loop bench at tt, ss and ff: power 11.16 mW at tt (7.0% margin) and model agreement 4.7, 4.5 and
+       11.9% (scratch runs before the CI run, design notes, Power margin). Ammeter run at tt for 600,
+       700 and 800 MHz in the datasheet. The goal total_power_mw stays open, and the duty-cycle servo
+       has to come out of this margin.

@@ -7,6 +7,7 @@ from vilstrobedll.benchmath import (
     band_ratios,
     delays_to_next,
     dnl_extremes,
+    gap_error,
     gain_spread,
     lock_band,
     lock_limits,
@@ -606,3 +607,47 @@ def test_lock_room_outside_every_band_is_none():
 def test_lock_room_bad_input_raises(arguments):
     with pytest.raises(MeasureError):
         lock_room(*arguments)
+
+
+# gap_error
+
+def wrapped_phases(gap, cycles=4):
+    """Phase 5 rises at 0.5 ns a period, phase 6 follows gap later."""
+    fives = 0.5 * NS + PERIOD * np.arange(cycles)
+    return fives, fives + gap
+
+
+@pytest.mark.parametrize("gap", [PERIOD / 12 + 7 * PS, PERIOD / 12 - 20 * PS, -15 * PS])
+def test_gap_error_is_the_signed_deviation_from_one_step(gap):
+    fives, sixes = wrapped_phases(gap)
+    error = gap_error(fives, sixes, 0.0, 3 * PERIOD, PERIOD / 12, PERIOD)
+    assert error == pytest.approx(gap - PERIOD / 12, abs=1e-6 * PS)
+
+
+def test_gap_error_of_swapped_phases_changes_sign():
+    fives, sixes = wrapped_phases(PERIOD / 12 + 7 * PS)
+    error = gap_error(sixes, fives, 0.0, 3 * PERIOD, PERIOD / 12, PERIOD)
+    assert error == pytest.approx(-2 * PERIOD / 12 - 7 * PS, abs=1e-6 * PS)
+
+
+def test_gap_error_averages_the_edges_inside_the_span():
+    fives, sixes = wrapped_phases(PERIOD / 12)
+    sixes = sixes + np.array([0.0, 4.0, 8.0, 30.0]) * PS
+    assert gap_error(fives, sixes, 0.0, 2.5 * PERIOD, PERIOD / 12, PERIOD) == pytest.approx(4 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda fives, sixes: (fives, sixes[:2]),
+        lambda fives, sixes: (fives, []),
+        lambda fives, sixes: (fives[::-1], sixes),
+        lambda fives, sixes: (fives, np.where(np.arange(4) == 1, np.nan, sixes)),
+        lambda fives, sixes: (fives + 10 * PERIOD, sixes),
+    ],
+    ids=["missing later edge", "no later edges", "falling times", "nan", "nothing inside the span"],
+)
+def test_gap_error_fails_on_missing_or_garbled_edges(change):
+    fives, sixes = change(*wrapped_phases(PERIOD / 12))
+    with pytest.raises(MeasureError):
+        gap_error(fives, sixes, 0.0, 3 * PERIOD, PERIOD / 12, PERIOD)

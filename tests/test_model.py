@@ -221,6 +221,81 @@ def test_nominal_parameters_set_quarter_towards_slow():
     assert loop.window() == (False, False, False)
 
 
+# taps' high time
+
+def settled_loop(parameters, cycles=200):
+    loop = Loop(parameters, seed=1)
+    loop.vctrl, loop.band, loop.armed = 0.7, 1, True
+    for _ in range(cycles):
+        loop.core_cycle(preset=False, pfd_en=True)
+    return loop
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_input_duty_moves_phase_6_and_the_lock_delay(duty):
+    parameters = linear_parameters(tap_high=duty * PERIOD)
+    loop = settled_loop(parameters)
+    offset = (duty - 0.5) * PERIOD
+    assert loop.line_delay() == pytest.approx(PERIOD / 2 - offset, abs=1e-16)
+    assert parameters.lock_vctrl(1) == pytest.approx(0.8 - offset / KDL, abs=1e-9)
+    assert loop.line_phase(6) == pytest.approx(PERIOD / 2 + offset, abs=1e-16)
+    assert loop.line_phase(5) == pytest.approx(5 * (PERIOD / 2 - offset) / 6, abs=1e-16)
+    assert loop.line_phase(11) == pytest.approx(duty * PERIOD + 5 * (PERIOD / 2 - offset) / 6, abs=1e-16)
+    assert loop.line_phase(12) == pytest.approx(PERIOD, abs=1e-16)
+
+
+def test_47_percent_is_3_percent_of_the_period_on_phase_6_and_the_lock():
+    today = settled_loop(linear_parameters())
+    duty = settled_loop(linear_parameters(tap_high=0.47 * PERIOD))
+    assert (duty.line_phase(6) - today.line_phase(6)) / PERIOD == pytest.approx(-0.03, abs=1e-9)
+    assert (duty.line_delay() - today.line_delay()) / PERIOD == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("fin_hz", [FIN, 700e6, 600e6 * 1.01 ** 7])
+def test_half_the_period_reproduces_todays_numbers(fin_hz):
+    today, half = linear_parameters(), linear_parameters(tap_high=PERIOD / 2)
+    loops = []
+    for parameters in (today, half):
+        loop = Loop(parameters, seed=1)
+        loop.fin_hz, loop.vctrl, loop.band, loop.armed = fin_hz, 0.7, 1, True
+        for _ in range(40):
+            loop.core_cycle(preset=False, pfd_en=True)
+        loops.append(loop)
+    assert loops[0].vctrl == loops[1].vctrl
+    assert [loops[0].line_phase(k) for k in range(13)] == [loops[1].line_phase(k) for k in range(13)]
+    assert today.lock_vctrl(1, fin_hz) == half.lock_vctrl(1, fin_hz)
+    assert loops[0].line_phase(6) == 0.5 / fin_hz
+    assert loops[0].line_phase(12) == 1 / fin_hz
+
+
+def test_half_the_period_keeps_the_nominal_output_phases():
+    today = Loop(model.nominal_parameters(800e6), seed=1)
+    half = Loop(dataclasses.replace(model.nominal_parameters(800e6), tap_high=0.5 / 800e6), seed=1)
+    for loop in (today, half):
+        loop.vctrl, loop.band = 0.7, 2
+    codes = [modelbench.code(p) for p in range(192)]
+    assert [today.output_phase(*c) for c in codes] == [half.output_phase(*c) for c in codes]
+
+
+def test_tap_high_keeps_its_share_of_the_period_at_another_frequency():
+    loop = Loop(linear_parameters(tap_high=0.47 * PERIOD), seed=1)
+    loop.fin_hz = 700e6
+    assert loop.tap_high == pytest.approx(0.47 / 700e6, rel=1e-12)
+    assert loop.line_phase(6) == pytest.approx(0.47 / 700e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("tap_high", [0.0, -0.1 * PERIOD, PERIOD, 1.5 * PERIOD, float("nan"), float("inf")])
+def test_tap_high_outside_the_period_is_rejected(tap_high):
+    with pytest.raises(ModelError):
+        linear_parameters(tap_high=tap_high)
+
+
+def test_tap_high_survives_the_json_round_trip():
+    parameters = linear_parameters(tap_high=0.47 * PERIOD)
+    assert LoopParameters.from_json(parameters.to_json()).tap_high == parameters.tap_high
+    assert LoopParameters.from_json(linear_parameters().to_json()).tap_high is None
+
+
 # comparison with the transistor loop
 
 def step_trace(relock_updates, shift, phase=0, length=40, step_update=16):

@@ -234,6 +234,25 @@ def spacing_error(starts, edges, period):
     return float(np.max(np.abs(worst))), worst
 
 
+def gap_error(earlier, later, start, stop, step, period):
+    """Mean deviation from step of the gap from each edge of earlier inside [start, stop] to the nearest
+    edge of later, which may come first; a deviation of half a period or more means a missing edge."""
+    earlier = _scale("earlier", earlier, least=1)
+    later = _scale("later", later, least=1)
+    start, stop, step = _number("start", start), _number("stop", stop), _number("step", step)
+    period = _positive("period", period)
+    inside = earlier[(earlier >= start) & (earlier <= stop)]
+    if inside.size == 0:
+        raise MeasureError(f"no edge of earlier in [{start}, {stop}]")
+    targets = inside + step
+    nearest = later[np.argmin(np.abs(later[np.newaxis, :] - targets[:, np.newaxis]), axis=1)]
+    deviations = nearest - targets
+    if np.any(np.abs(deviations) >= period / 2):
+        first = inside[np.argmax(np.abs(deviations) >= period / 2)]
+        raise MeasureError(f"edge at {first} has no later edge within half a period of its gap")
+    return float(np.mean(deviations))
+
+
 # interpolator
 
 def average_step(times):

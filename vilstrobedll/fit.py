@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +7,7 @@ import numpy as np
 
 from vilstrobedll import measure
 from vilstrobedll.model import LoopParameters
-from vilstrobedll.spice import ROOT, SimulationError, measured, run
+from vilstrobedll.spice import ROOT, STDCELLS, SimulationError, input_duty, measured, run
 
 BENCHES = ROOT / "benches"
 INTERPOLATOR_MHZ = 800.0
@@ -63,7 +61,7 @@ def pump_deck(corner, vctrl):
     return f"""pump currents, compliance and preset voltage
 {corner.includes()}
 vdd vdd 0 {high}
-xbias nbias pbias vdd 0 bias_gen
+xbias nbias vdd 0 bias_gen
 vup up 0 0
 vdn dn 0 0
 vout out 0 {vctrl:.4f}
@@ -185,7 +183,7 @@ def offset_deck(corner, vctrl, period, cycles):
 .include {BENCHES / 'loop_clocks.sp'}
 vdd vdd 0 {high}
 vbench vdd_bench 0 {high}
-xbias nbias pbias vdd 0 bias_gen
+xbias nbias vdd 0 bias_gen
 vsource source 0 pulse(0 {high} {period / 4:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})
 xref source ref vdd_bench clock_driver
 xfb source fb vdd_bench clock_driver
@@ -292,15 +290,82 @@ def interpolator_edges(text):
     return [edges[k] for k in range(33)]
 
 
-def interpolator_run(folder):
+def line_lock(bands, fast, slow, delay):
+    """The band that the delay-line bench presets for this delay, the one whose lock lies nearest the
+    middle of its vctrl window, and the vctrl of that delay on the band's monotone cubic, as the model
+    takes the curve.
+    """
+    from scipy.interpolate import PchipInterpolator
+    from vilstrobedll import benchmath
+    table = {(band, v): d for band, (vctrl, delays) in bands.items() for v, d in zip(vctrl, delays)}
+    points = sorted({v for _, v in table})
+    try:
+        band, _, _ = benchmath.lock_band(table, points, delay, 0.5 * (fast + slow))
+    except measure.MeasureError as error:
+        raise SimulationError(f"no line lock for the interpolator run: {error}") from None
+    vctrl, delays = bands[band]
+    grid = np.linspace(vctrl[0], vctrl[-1], 2001)
+    return band, float(np.interp(delay, PchipInterpolator(vctrl, delays)(grid), grid))
+
+
+def line_interpolator_deck(corner, band, vctrl, output, fin_hz):
+    """The interpolator bench's deck with its phase generator replaced by the corner's delay line."""
+    _benches_on_path()
+    import interpolator
+    period = 1.0 / fin_hz
+    vdd = corner.vdd
+    head, generator, rest = interpolator.TEMPLATE.read_text().partition("* phase generator\n")
+    _, codes, tail = rest.partition("* code lines")
+    if not generator or not codes:
+        raise SimulationError(f"{interpolator.TEMPLATE} has no phase generator to replace")
+    band1, band0 = band_levels(band, vdd)
+    phases = " ".join(f"ph{k}" for k in range(12))
+    line = f"""* phases from the line at its lock point
+.include {ROOT / 'circuits' / 'delay_line.sp'}
+vdrive vdrive 0 {vdd}
+vctrl vctrl 0 {vctrl:.5f}
+vband1 band1 0 {band1}
+vband0 band0 0 {band0}
+vclockp clockp 0 pulse(0 {vdd} 100p 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+vclockn clockn 0 pulse({vdd} 0 100p 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+xdrivep clockn vss vss vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
+xdriven clockp vss vss vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
+xreplicabias vctrl vbp vbn vdd vss replica_bias
+xline ckin_p ckin_n {phases} ref fb vbp vbn band1 band0 vdd vss delay_line
+xrefload ref vss vss vdrive vdrive refload sky130_fd_sc_hd__inv_1
+xfbload fb vss vss vdrive vdrive fbload sky130_fd_sc_hd__inv_1
+
+"""
+    deck = head + line + codes + tail
+    deck = deck.replace(".include header.spice", f".include {corner.header}")
+    deck = deck.replace(".include cells.spice", f".include {corner.netlist}")
+    deck = deck.replace("$PDK_ROOT", str(STDCELLS.parents[4]))
+    deck = deck.replace(".param fin_mhz=800", f".param fin_mhz={fin_hz / 1e6:g}")
+    deck = deck.replace("* code sources", interpolator.code_sources(vdd, period))
+    return deck.replace("* analysis", interpolator.analysis(period, output))
+
+
+def line_interpolator_run(corner, folder, bands, fin_hz):
+    """Output edges of positions 0 to 32 at fin_hz with the phases of the corner's own line, in seconds from
+    position 0.
+
+    The bench generator's fixed 0.7 V swing and edge rate, at 800 MHz whatever the loop's frequency, put
+    positions 129 to 137 up to 2.2 ps early against the loop's own phases at 800 MHz and 6.1 ps at 600 MHz,
+    which after the 60 ps step left the model's code one position above the transistors'. With the line
+    at the loop's frequency they lie within 1.3 ps. bands may still be running when this starts.
+    """
+    _benches_on_path()
+    import delay_line
+    import interpolator
+    bands = bands.result() if isinstance(bands, Future) else bands
+    band, vctrl = line_lock(bands, *delay_line.window(corner.vdd), 0.5 / fin_hz)
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_FIN_MHZ=f"{INTERPOLATOR_MHZ:g}")
-    result = subprocess.run([sys.executable, str(BENCHES / "interpolator.py")], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    (folder / "interpolator_bench.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"the interpolator bench failed; see {folder / 'interpolator_bench.log'}")
-    return interpolator_edges(result.stderr)
+    output = folder / "output.txt"
+    run(line_interpolator_deck(corner, band, vctrl, output, fin_hz), folder, "line_interpolator")
+    waves = measure.read_wrdata(output)
+    times, _ = interpolator.settled_edges(measure.crossings(waves["time"], waves["v(out)"], corner.vdd / 2, "rise"),
+                                          1.0 / fin_hz)
+    return [time - times[0] for time in times]
 
 
 # detector and output path
@@ -351,15 +416,19 @@ def detector_flip(corner, folder, period):
 
 # the whole fit
 
-def fit(corner, fin_hz, folder=None, sweep=None, flip=None):
+def fit(corner, fin_hz, folder=None, sweep=None, flip=None, tap_high=None):
     """LoopParameters of the corner from its own block runs, at input frequency fin_hz.
 
     A caller that has run the delay-line sweep or the detector runs at 800 MHz in the same bench passes
     their results (sweep as delay_line.sweep returns it, flip in seconds) so they are not run twice.
+    tap_high is the taps' measured high time at fin_hz; without it the taps carry the input's high time,
+    its duty times the period.
     """
     folder = Path(folder or corner.folder / "fit")
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / fin_hz
+    if tap_high is None:
+        tap_high = input_duty() * period
     # imported here, once, so no two threads import them at the same time
     _benches_on_path()
     import delay_line  # noqa: F401
@@ -373,8 +442,9 @@ def fit(corner, fin_hz, folder=None, sweep=None, flip=None):
         # hi, lo and quarter thresholds and the quarter flag's sense: vctrl ramped through vctrl_window
         window = pool.submit(window_thresholds, corner, folder / "window")
 
-        # interpolator steps: the interpolator bench at 800 MHz
-        edges = pool.submit(interpolator_run, folder / "interpolator")
+        # interpolator steps: the interpolator bench's positions on the corner's own line at fin_hz
+        edges = pool.submit(line_interpolator_run, corner, folder / "interpolator",
+                            band_table(sweep) if bands is None else bands, fin_hz)
 
         # detector flip point: the loop bench's detector runs; replica and output offset: output deck
         if flip is None:
@@ -396,6 +466,6 @@ def fit(corner, fin_hz, folder=None, sweep=None, flip=None):
         fin_hz=fin_hz, band_delay=bands, pump_up=pump["pump_up"], pump_down=pump["pump_down"],
         capacitance=pump["capacitance"], offset_charge=charge, v_lo=window["v_lo"], v_hi=window["v_hi"],
         v_quarter=window["v_quarter"], quarter_above=window["quarter_above"], v_preset=pump["v_preset"],
-        v_min=pump["v_min"], v_max=pump["v_max"], interpolator_edges=edges, interpolator_hz=INTERPOLATOR_MHZ * 1e6,
+        v_min=pump["v_min"], v_max=pump["v_max"], interpolator_edges=edges, interpolator_hz=fin_hz,
         detector_flip=flip, path_delay=replica, output_offset=offset, noise_rms=DETECTOR_NOISE_RMS,
-        leakage_current=0.0)
+        leakage_current=0.0, tap_high=tap_high)

@@ -26,6 +26,8 @@ class LoopParameters:
     path_delay is added from the mixed phase to fb; the fit gives it the replica's delay and leaves out
     mixer and converter, which moves where the code locks but not how it gets there. output_offset is
     ckout less fb. quarter_above tells whether the quarter flag is set above v_quarter or below it.
+    tap_high is the high time of the line's taps at fin_hz, half the period when None; the core locks
+    the line to the period less it, and at another input frequency it keeps its share of the period.
     """
 
     fin_hz: float
@@ -48,6 +50,7 @@ class LoopParameters:
     noise_rms: float = 1e-12
     leakage_current: float = 0.0
     quarter_above: bool = True
+    tap_high: float = None
 
     def __post_init__(self):
         self.band_delay = {int(band): (np.asarray(v, float), np.asarray(d, float))
@@ -83,6 +86,9 @@ class LoopParameters:
             raise ModelError("interpolator edges must be 33 times spanning two rising intervals")
         if not (math.isfinite(self.noise_rms) and self.noise_rms >= 0):
             raise ModelError(f"noise_rms must be zero or positive, got {self.noise_rms}")
+        if self.tap_high is not None and not (math.isfinite(self.tap_high)
+                                              and 0 < self.tap_high * self.fin_hz < 1):
+            raise ModelError(f"tap_high must lie inside the period, got {self.tap_high}")
 
     def to_json(self):
         values = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
@@ -109,16 +115,25 @@ class LoopParameters:
     def kdl(self, vctrl, band, dv=1e-3):
         return (self.delay(vctrl + dv, band) - self.delay(vctrl - dv, band)) / (2 * dv)
 
+    def high_time(self, fin_hz=None):
+        """High time of the taps at fin_hz (the fitted frequency when None)."""
+        period = 1.0 / (fin_hz or self.fin_hz)
+        if self.tap_high is None:
+            return period / 2
+        # the share is rounded so that half the fitted period stays exactly half at every frequency
+        return round(self.tap_high * self.fin_hz, 9) * period
+
     def lock_vctrl(self, band, fin_hz=None):
         """vctrl at which band b settles, or None outside the compliance range.
 
         The pump takes back the offset charge and leakage of each cycle, so the line settles at
-        D = T/2 + q/I rather than at T/2, with I the pump side that opposes q.
+        D = T - tCH + q/I rather than at T - tCH, with tCH the taps' high time and I the pump side
+        that opposes q.
         """
         period = 1.0 / (fin_hz or self.fin_hz)
         charge = self.offset_charge + self.leakage_current * period
         current = self.pump_down if charge > 0 else self.pump_up
-        target = period / 2 + charge / current
+        target = period - self.high_time(fin_hz) + charge / current
         low, high = self.v_min, self.v_max
         if not self.delay(low, band) <= target <= self.delay(high, band):
             return None
@@ -217,6 +232,10 @@ class Loop:
     def period(self):
         return 1.0 / self.fin_hz
 
+    @property
+    def tap_high(self):
+        return self.parameters.high_time(self.fin_hz)
+
     def line_delay(self, band=None):
         return self.parameters.delay(self.vctrl, self.band if band is None else band)
 
@@ -228,8 +247,8 @@ class Loop:
             self.vctrl = p.v_preset
             return
         if pfd_en and self.armed:
-            # the PFD pairs edges so that a line between T and 2T locks at 3T/2
-            error = self.period / 2 - math.fmod(self.line_delay(), self.period)
+            # the PFD pairs edges so that a line between T and 2T locks at 2T - tCH
+            error = (self.period - self.tap_high) - math.fmod(self.line_delay(), self.period)
             current = p.pump_up if error > 0 else p.pump_down
             self.vctrl += (current / p.capacitance) * error + p.offset_charge / p.capacitance
         self.vctrl += p.leakage_current * self.period / p.capacitance
@@ -243,9 +262,12 @@ class Loop:
     # peripheral
 
     def line_phase(self, index):
-        """Edge of line phase index (0 to 12) after the input edge, phase 12 being phase 0 a period on."""
+        """Edge of line phase index (0 to 12) after the input edge, phase 12 being phase 0 a period on.
+
+        Phases 6 to 11 are the taps' falling edges, which start from the taps' high time.
+        """
         delay = self.line_delay()
-        return (index // 6) * self.period / 2 + (index % 6) * delay / 6
+        return (0.0, self.tap_high, self.period)[index // 6] + (index % 6) * delay / 6
 
     def mixer_phase(self, sel_even, sel_odd, therm):
         """Mixer output phase from the selects and thermometer as the muxes and DAC receive them."""

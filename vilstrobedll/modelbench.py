@@ -248,6 +248,7 @@ def print_parameters(parameters):
     print(f"replica_delay_ps = {p.path_delay * 1e12:.4f}")
     print(f"output_offset_ps = {p.output_offset * 1e12:.4f}")
     print(f"detector_noise_ps = {p.noise_rms * 1e12:.4f}")
+    print(f"taps high for {p.high_time() * 1e12:.1f} ps of the {1e12 / p.fin_hz:.1f} ps period", file=sys.stderr)
 
 
 def core_gain(parameters, fin_hz):

@@ -43,6 +43,20 @@ class Corner:
         return "\n".join(lines)
 
 
+def input_duty(environment=None):
+    """High time of the input clock as a share of its period, from SIGNOFF_DUTY_PCT (50 % when unset or empty)."""
+    text = (os.environ if environment is None else environment).get("SIGNOFF_DUTY_PCT", "").strip()
+    if not text:
+        return 0.5
+    try:
+        percent = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_DUTY_PCT is not a number: {text!r}") from None
+    if not 40 <= percent <= 60:
+        raise SimulationError(f"SIGNOFF_DUTY_PCT {percent:g} lies outside 40 to 60")
+    return percent / 100
+
+
 def bench_corner(bench, *files):
     """The corner of a command bench, or an exit with the bench's name when a variable or file is missing."""
     try:

@@ -1,0 +1,351 @@
+import re
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import core_startup  # noqa: E402
+import delay_line  # noqa: E402
+import loop  # noqa: E402
+from vilstrobedll import fit  # noqa: E402
+from vilstrobedll.spice import SimulationError, input_duty  # noqa: E402
+
+PS = 1e-12
+PERIOD = 1.25e-9
+
+
+class Stop(Exception):
+    pass
+
+
+def stop(*arguments, **keywords):
+    raise Stop()
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """The command-bench variables with empty header and cells files, and no duty set."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    monkeypatch.delenv("SIGNOFF_FIN_MHZ", raising=False)
+    return tmp_path
+
+
+# the variable
+
+@pytest.mark.parametrize(("text", "duty"), [(None, 0.5), ("", 0.5), (" ", 0.5), ("50", 0.5), ("47", 0.47),
+                                            ("53.5", 0.535), ("40", 0.4), ("60", 0.6)])
+def test_input_duty_reads_a_percentage(text, duty):
+    environment = {} if text is None else {"SIGNOFF_DUTY_PCT": text}
+    assert input_duty(environment) == pytest.approx(duty, abs=1e-15)
+
+
+def test_input_duty_at_50_is_exactly_half():
+    assert input_duty({"SIGNOFF_DUTY_PCT": "50"}) == 0.5
+    assert input_duty({}) == 0.5
+
+
+@pytest.mark.parametrize("text", ["forty-seven", "47%", "0,47", "4 7"])
+def test_garbled_duty_fails(text):
+    with pytest.raises(SimulationError, match="not a number"):
+        input_duty({"SIGNOFF_DUTY_PCT": text})
+
+
+@pytest.mark.parametrize("text", ["39.9", "60.1", "0.47", "100", "-50", "nan", "inf"])
+def test_duty_outside_40_to_60_fails(text):
+    with pytest.raises(SimulationError, match="outside 40 to 60"):
+        input_duty({"SIGNOFF_DUTY_PCT": text})
+
+
+def test_input_duty_reads_the_process_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", "53")
+    assert input_duty() == pytest.approx(0.53)
+
+
+# rendered decks
+
+def pulse_high(deck, source):
+    """High time at mid swing of a pulse source with 30 ps edges, in s."""
+    match = re.search(rf"^{source} \S+ 0 pulse\(\S+ \S+ \S+ 30p 30p ([0-9.]+)n ([0-9.]+)n\)", deck, re.M)
+    assert match, f"no pulse source {source}"
+    return float(match.group(1)) * 1e-9 + 30e-12
+
+
+def pwl_low(deck, source, vdd=1.8):
+    """Time the PWL source spends below mid swing in its first whole pulse, in s."""
+    match = re.search(rf"^{source} \S+ 0 pwl\(([^)]*)\)", deck, re.M)
+    assert match, f"no pwl source {source}"
+    words = match.group(1).split()
+    times = np.array([float(w.rstrip("p")) * 1e-12 for w in words[0::2]])
+    values = np.array([float(w) for w in words[1::2]])
+    above = values > vdd / 2
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    crossings = [times[k] + (vdd / 2 - values[k]) / (values[k + 1] - values[k]) * (times[k + 1] - times[k])
+                 for k in changes]
+    falls = [t for t, k in zip(crossings, changes) if above[k]]
+    rises = [t for t, k in zip(crossings, changes) if not above[k]]
+    return min(r for r in rises if r > falls[0]) - falls[0]
+
+
+def line_decks(folder, fin_mhz=800):
+    """The lock and sweep decks of the delay-line bench, written but not run."""
+    texts = []
+    for run in (lambda: delay_line.lock_run(1.8, str(folder), fin_mhz, 1, 0.75, "test"),
+                lambda: delay_line.plateau_run(1.8, str(folder), [(0, 0.6), (1, 0.6)], "test_sweep")):
+        with pytest.raises(Stop):
+            run()
+    for name in ("delay_line_lock_test.sp", "test_sweep.sp"):
+        texts.append((folder / name).read_text())
+    return texts
+
+
+def startup_deck(folder, fin=800):
+    with pytest.raises(Stop):
+        core_startup.run("preset", fin, 1, 0.6, True, 64, 1.8, str(folder))
+    return (folder / ("core_startup_preset_%d.sp" % fin)).read_text()
+
+
+def loop_decks(folder):
+    corner = types.SimpleNamespace(vdd=1.8, header=folder / "header.spice", includes=lambda *levels, **k: "")
+    return [loop.loop_deck(corner, folder, behavioural=behavioural, period=PERIOD, cycles=12, ref_offset=0.0,
+                           step_at=None, vctrl0=0.7, max_step=PERIOD / 100) for behavioural in (False, True)]
+
+
+@pytest.mark.parametrize("order", [(47, 53), (53, 47)])
+def test_delay_line_decks_follow_the_duty(bench, monkeypatch, order):
+    monkeypatch.setattr(delay_line, "ngspice", stop)
+    for percent in order:
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", str(percent))
+        lock, sweep = line_decks(bench)
+        for source in ("vclockp", "vclockn"):
+            assert pulse_high(lock, source) == pytest.approx(percent / 100 * PERIOD, abs=0.01 * PS)
+        assert re.search(r"30p 30p [0-9.]+n 3\.33333n\)", sweep)
+        assert pulse_high(sweep, "vclockp") == pytest.approx(percent / 100 / 300e6, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("order", [(47, 53), (53, 47)])
+def test_core_startup_deck_follows_the_duty(bench, monkeypatch, order):
+    monkeypatch.setattr(core_startup.subprocess, "run", stop)
+    for percent in order:
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", str(percent))
+        deck = startup_deck(bench)
+        for source in ("vclockp", "vclockn"):
+            assert pulse_high(deck, source) == pytest.approx(percent / 100 * PERIOD, abs=0.01 * PS)
+        # the control clock keeps its half period
+        assert "pulse(0 {vdd} 0.1n 50p 50p 4.95n 10n)" in deck
+
+
+@pytest.mark.parametrize("order", [(47, 53), (53, 47)])
+def test_loop_deck_moves_the_input_pair_alone(bench, monkeypatch, order):
+    for percent in order:
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", str(percent))
+        for deck in loop_decks(bench):
+            # src_p is low while ckin_p is high, after the clock driver's inverter
+            assert pwl_low(deck, "vsrc_p") == pytest.approx(percent / 100 * PERIOD, abs=0.01 * PS)
+            assert PERIOD - pwl_low(deck, "vsrc_n") == pytest.approx(percent / 100 * PERIOD, abs=0.01 * PS)
+            assert pwl_low(deck, "vref_p") == pytest.approx(PERIOD / 2, abs=0.01 * PS)
+            assert PERIOD - pwl_low(deck, "vref_n") == pytest.approx(PERIOD / 2, abs=0.01 * PS)
+
+
+def test_decks_at_50_are_those_without_a_duty(bench, monkeypatch):
+    monkeypatch.setattr(delay_line, "ngspice", stop)
+    monkeypatch.setattr(core_startup.subprocess, "run", stop)
+    unset = line_decks(bench) + [startup_deck(bench)] + loop_decks(bench)
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", "50")
+    assert line_decks(bench) + [startup_deck(bench)] + loop_decks(bench) == unset
+    assert "pulse(0 {vdd} 0.1n 30p 30p 0.595n 1.25n)" in unset[0]
+    assert "pulse(0 {vdd} 0.1n 30p 30p 0.595n 1.25n)" in unset[2]
+
+
+def test_a_garbled_duty_stops_the_deck(bench, monkeypatch):
+    monkeypatch.setattr(delay_line, "ngspice", stop)
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", "half")
+    with pytest.raises(SimulationError):
+        delay_line.lock_run(1.8, str(bench), 800, 1, 0.75, "test")
+
+
+# line delay and lock target
+
+def test_line_delay_is_timed_from_the_input_fall(monkeypatch):
+    time = np.linspace(0.0, 10 * PERIOD, 20001)
+    ref = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    fb = np.where(((time - 0.9 * PERIOD) % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    waves = {"time": time, "v(ref)": ref, "v(fb)": fb}
+    for percent, delay in (("47", 0.43), ("53", 0.37), ("50", 0.4)):
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+        delays = delay_line.locked_delays(waves, 1.8, 2 * PERIOD, 6 * PERIOD, PERIOD)
+        assert np.mean(delays) == pytest.approx(delay * PERIOD, abs=1 * PS)
+
+
+@pytest.mark.parametrize(("percent", "share"), [("47", 0.53), ("53", 0.47), ("50", 0.5)])
+def test_lock_target_is_the_period_less_the_high_time(monkeypatch, percent, share):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+    assert delay_line.lock_target(800) == pytest.approx(share * PERIOD, abs=1e-6 * PS)
+
+
+# short paths
+
+def fake_corner(folder):
+    return lambda *arguments: types.SimpleNamespace(vdd=1.8, folder=folder, seed="")
+
+
+@pytest.mark.parametrize(("percent", "short"), [("47", True), ("53", True), ("50", False), (None, False)])
+def test_delay_line_takes_the_sample_path_off_50(bench, monkeypatch, capsys, percent, short):
+    if percent:
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+    monkeypatch.setattr(delay_line, "bench_corner", fake_corner(bench))
+    taken = []
+
+    def figures(path, value):
+        return lambda *arguments: taken.append(path) or [("spacing_error_ps", value, "%.2f")]
+
+    monkeypatch.setattr(delay_line, "sample_figures", figures("sample", 1.0))
+    monkeypatch.setattr(delay_line, "nominal_figures", figures("nominal", 2.0))
+    delay_line.main()
+    assert taken == ["sample" if short else "nominal"]
+    assert "spacing_error_ps = %s" % ("1.00" if short else "2.00") in capsys.readouterr().out
+
+
+def test_delay_line_stops_on_a_garbled_duty(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", "61")
+    monkeypatch.setattr(delay_line, "bench_corner", fake_corner(bench))
+    with pytest.raises(SystemExit) as stopped:
+        delay_line.main()
+    assert stopped.value.code == 1
+    assert "SIGNOFF_DUTY_PCT 61 lies outside 40 to 60" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(("percent", "fin", "frequencies"),
+                         [("45", None, [800]), ("55", "600", [600]), ("50", None, [800, 600]),
+                          (None, None, [800, 600])])
+def test_core_startup_frequencies(bench, monkeypatch, percent, fin, frequencies):
+    if percent:
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+    if fin:
+        monkeypatch.setenv("SIGNOFF_FIN_MHZ", fin)
+    monkeypatch.setattr(core_startup, "bench_corner", fake_corner(bench))
+    assert core_startup.environment()[0] == frequencies
+
+
+def test_core_startup_stops_on_a_garbled_duty(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", "fifty")
+    monkeypatch.setattr(core_startup, "bench_corner", fake_corner(bench))
+    with pytest.raises(SystemExit):
+        core_startup.environment()
+    assert "SIGNOFF_DUTY_PCT is not a number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(("percent", "cases", "source"), [("45", ["preset"], "search"),
+                                                          ("50", ["preset", "longest", "above", "below"], "sweep")])
+def test_core_startup_runs_the_preset_case_alone_off_50(bench, monkeypatch, capsys, percent, cases, source):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+    monkeypatch.setenv("SIGNOFF_FIN_MHZ", "800")
+    monkeypatch.setattr(core_startup, "bench_corner", fake_corner(bench))
+    bands = []
+    monkeypatch.setattr(core_startup, "searched_bands", lambda v, f, fins: bands.append("search") or {800: 2})
+    monkeypatch.setattr(core_startup, "fitted_bands", lambda v, f, fins: bands.append("sweep") or {800: 2})
+    ran = []
+
+    def run(case, fin, band, vstart, preset, cycles, vdd, folder):
+        ran.append(case)
+        return {"settle_ns": "1.00"}, 0.7
+
+    monkeypatch.setattr(core_startup, "run", run)
+    core_startup.main()
+    assert ran == cases
+    assert bands == [source]
+    out = capsys.readouterr().out
+    assert "band = 2" in out and "settle_ns = 1.00" in out
+
+
+def test_searched_bands_come_from_the_three_point_search(bench, monkeypatch):
+    asked = []
+    monkeypatch.setattr(delay_line, "search_point", lambda vdd, folder, fin: asked.append(fin) or (3, 0.7, 1e-9))
+    assert core_startup.searched_bands(1.8, str(bench), [800]) == {800: 3}
+    assert asked == [800]
+
+
+# fit
+
+def fake_block_runs(monkeypatch):
+    monkeypatch.setattr(fit, "window_thresholds",
+                        lambda corner, folder: {"v_hi": 0.9, "v_lo": 0.56, "v_quarter": 0.81, "quarter_above": True})
+    monkeypatch.setattr(fit, "line_interpolator_run", lambda corner, folder, bands, fin: [k * PERIOD / 192 for k in range(33)])
+    monkeypatch.setattr(fit, "output_path", lambda corner, folder, period: (200e-12, 3e-12))
+    monkeypatch.setattr(fit, "pump_and_filter", lambda corner, folder, vctrl, band: {
+        "pump_up": 250e-6, "pump_down": 250e-6, "capacitance": 1.2e-12, "v_preset": 0.53, "v_min": 0.2,
+        "v_max": 1.6})
+    monkeypatch.setattr(fit, "offset_charge", lambda corner, folder, vctrl, period: 1e-15)
+
+
+def sweep_table():
+    vctrl = [0.56, 0.73, 0.9]
+    return {(band, v): (400 + 200 * band + 300 * (v - 0.56)) * PS for band in range(4) for v in vctrl}
+
+
+@pytest.mark.parametrize(("percent", "share"), [("47", 0.47), ("53", 0.53), (None, 0.5)])
+def test_fit_takes_the_input_high_time(tmp_path, monkeypatch, percent, share):
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    if percent:
+        monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+    fake_block_runs(monkeypatch)
+    corner = types.SimpleNamespace(folder=tmp_path)
+    parameters = fit.fit(corner, 800e6, tmp_path / "fit", sweep=sweep_table(), flip=2e-12)
+    assert parameters.tap_high == pytest.approx(share * PERIOD, abs=1e-6 * PS)
+    measured = fit.fit(corner, 800e6, tmp_path / "fit", sweep=sweep_table(), flip=2e-12, tap_high=0.6 * PERIOD)
+    assert measured.tap_high == pytest.approx(0.6 * PERIOD)
+
+
+# run record
+
+def record_module():
+    import importlib.util
+    path = Path(__file__).parents[1] / "benches" / "loop_record.py"
+    spec = importlib.util.spec_from_file_location("loop_record", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_folder(tmp_path, log, provenance=None):
+    point = tmp_path / "spec" / "loop" / "tt"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text(log)
+    if provenance is not None:
+        (point / "provenance.txt").write_text(provenance)
+    return point
+
+
+FINISHED = "fin_mhz = 800\nduty_pct = 45\nlocked = 1\ncpu_minutes_total = 20.1\n"
+PROVENANCE = ("date = 2027-01-05 10:00 UTC\ncommit = abc\nchanged = 3\nfin_mhz = 800\nduty_pct = {duty}\n"
+              "cycles = 320\nends = relock\n")
+
+
+@pytest.mark.parametrize("duty", ["45", "55"])
+def test_record_heading_names_the_duty(tmp_path, duty):
+    point = run_folder(tmp_path, FINISHED.replace("45", duty), PROVENANCE.format(duty=duty))
+    heading = record_module().section(point).splitlines()[0]
+    assert heading.startswith(f"tt, 800 MHz, {duty}% input duty, ended at relock")
+
+
+def test_record_takes_the_duty_from_the_figures_without_provenance(tmp_path):
+    point = run_folder(tmp_path, FINISHED.replace("45", "55"))
+    assert ", 55% input duty, " in record_module().section(point).splitlines()[0]
+
+
+def test_record_of_a_run_without_duty_says_so(tmp_path):
+    point = run_folder(tmp_path, FINISHED.replace("duty_pct = 45\n", ""),
+                       PROVENANCE.format(duty="").replace("duty_pct = \n", ""))
+    assert ", input duty not recorded, " in record_module().section(point).splitlines()[0]
+
+
+def test_loop_provenance_records_the_duty(tmp_path):
+    loop.write_provenance(tmp_path, 800.0, 0.45, 320, True)
+    assert "duty_pct = 45\n" in (tmp_path / "provenance.txt").read_text()
+    assert record_module().provenance(tmp_path / "provenance.txt")["duty_pct"] == "45"

@@ -84,9 +84,12 @@ minutes on 8 cores. `make layout` draws
 phase_interp into build/layout (every build does), and `make layout-plot` redraws
 doc/phase_interp_layout.png. `make loop FIN=600`
 runs the loop at another input frequency, and `make loop-corners` runs the whole 320 cycles at tt, ss and
-ff; both append their figures, failures too, to doc/loop_runs.rst. `make delay-line`, `make
+ff, and `make loop-duty` runs the loop at tt with the input at 45 and at 55% duty. All three append
+their figures, failures too, to doc/loop_runs.rst. `make ammeter FIN=...` prints the supply current of
+each block in a held-code run of the loop deck at tt. `make delay-line`, `make
 interpolator`, `make core-startup` and `make blocks` run the block benches and decks at one corner
-(CORNER=tt, ss, ff, ss_cold or ff_hot) and write their results to build/. `make crossings` runs every
+(CORNER=tt, ss, ff, ss_cold or ff_hot) and write their results to build/. The delay-line, core start-up and loop benches take
+the input clock's duty from SIGNOFF_DUTY_PCT (a percentage, 50 when unset). `make crossings` runs every
 block's shortest bench at the crossings ss_cold and ff_hot beside tt and writes doc/crossing_runs.rst.
 `make flow` runs the logic through the stock OpenROAD flow into build/flow (the flow's own `make lvs`
 fails as installed and is not called), `make tuning` and `make noise-plot` redraw doc/tuning_curves.png
