@@ -183,6 +183,38 @@ then scaled to 100 uA and 0.29 pF with the same core gain, and the window compar
 0.1 pF (see the design notes, Power on the extracted cell), which leaves 1.2% of power margin at tt. The
 logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
 
+Power by block
+--------------
+
+The ammeter run (benches/ammeter.py, make ammeter FIN=...) holds the code at 127 in the loop deck at tt,
+from the delay-line bench's lock point, with a zero-volt source in every block's supply, and averages
+each block's current over cycles 16 to 32. Every block is schematic there, phase_interp included, and
+the code does not dither, so the total lies about 0.45 mW under the loop bench's supply power. Runs of
+commit 87d0a08, schematic, currents in mA:
+
+=================================  ========  ========  ========
+block                              600 MHz   700 MHz   800 MHz
+=================================  ========  ========  ========
+line and replica bias              2.837     2.242     2.736
+phase_interp                       0.819     0.822     0.823
+converters (three)                 0.625     0.667     0.696
+charge pump                        0.571     0.595     0.623
+output buffer                      0.267     0.311     0.355
+output replica                     0.214     0.250     0.286
+pfd                                0.119     0.137     0.148
+bias_gen                           0.108     0.108     0.108
+bbpd                               0.057     0.066     0.075
+divider                            0.033     0.038     0.044
+vctrl window                       0.028     0.030     0.033
+sampling flops and clock buffer    0.015     0.017     0.020
+loop filter, logic buffers         0.000     0.000     0.000
+band                               2         1         1
+total (mW)                         10.24     9.51      10.70
+=================================  ========  ========  ========
+
+600 MHz locks in band 2, where the line needs more current for the same delay than 700 MHz in band 1,
+so 800 MHz is not the only point to watch: the line draws more at 600 than at 700 MHz.
+
 Random jitter and supply ripple
 -------------------------------
 
@@ -346,8 +378,14 @@ The phase spacing holds only near 50%. At 47 and 53% the delay-line bench (schem
 800 MHz) gives a spacing error of 49.3 and 43.7 ps at tt, 49.6 and 42.0 ps at ss and 49.3 and 43.9 ps at
 ff, and the gap from phase 5 to phase 6 moves by -80 and +76 ps (row phase_spacing_duty, not met). The
 error grows by about 16 ps for each 1% of duty, so the 12 ps of the spacing row is kept for an input of
-50 ± 0.6% only, a figure read from these runs, not one the benches show. The loop with the input at 45
-and at 55% at tt is recorded in doc/loop_runs.rst (make loop-duty).
+50 ± 0.6% only, a figure read from these runs, not one the benches show.
+
+The whole loop at tt and 800 MHz with the input at 45 and at 55% (make loop-duty on commit 87d0a08,
+extracted interpolator, recorded in doc/loop_runs.rst) locks, holds its cash and relocks after the step:
+static phase error 0.72 and 0.77 ps, jitter 9.85 and 8.50 ps peak to peak, code shift 8 and 10 steps
+against 9 at 50%, because the interval steps follow the phase spacing. The line locks to the period less
+the high time, 10% shorter at 55%, and draws more current: the supply power is 10.24 mW at 45% and
+12.25 mW at 55%, over the 12 mW of the power row, which is judged at 50%.
 
 Core loop blocks
 ----------------

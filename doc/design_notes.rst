@@ -1261,6 +1261,14 @@ Run time of the duty runs
    Off 50% the delay-line bench takes 20 to 25 CPU s a run (21 s at tt) against 43 s for the full
    sweep at 50%, and the core start-up bench takes 61 and 64 CPU s at tt.
 
+Loop at 45 and 55%
+   make loop-duty on commit 87d0a08 (tt, 800 MHz, extracted interpolator, doc/loop_runs.rst) locks at
+   both duties with cash held: static phase error 0.72 and 0.77 ps, jitter 9.85 and 8.50 ps, code
+   shift after the step 8 and 10 steps against 9 at 50%. Without correction the line locks to T - tCH,
+   10% shorter at 55%, and the loop draws 12.25 mW there against 10.24 mW at 45%, so the power row,
+   judged at 50%, would be missed with a 55% input. A servo that holds the taps at 50% also holds the
+   line's delay, and so its current, at T/2.
+
 Model
    The model places phases 6 to 11 at the taps' high time (LoopParameters.tap_high) plus the line's
    steps, and its core locks the line to T - tap_high. At another input frequency tap_high keeps its

@@ -1046,3 +1046,75 @@ CPU minutes, detector runs                            0.210 min
 CPU minutes, loop run                                 5.559 min
 CPU minutes, whole bench                              9.032 min
 ====================================================  ===========
+
+tt, 800 MHz, 45% input duty, ended at relock (at most 320 cycles), 2026-12-22 01:47 UTC
+---------------------------------------------------------------------------------------
+
+Commit 87d0a08be2 with 0 changed files in the work tree, run folder build/loop/tt_800_duty45/spec/loop/tt.
+
+====================================================  ============
+figure                                                value
+====================================================  ============
+locked                                                1
+static phase error, cycles 32 to 127                  0.7168 ps
+deterministic jitter, peak to peak, cycles 32 to 127  9.8517 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       8 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            85.5560 ns
+cycles simulated                                      252.5
+supply power, locked                                  10.2436 mW
+model relock time after the step                      90.0000 ns
+model code shift after the step                       8.0000 steps
+model against transistors, larger difference          5.19 %
+band preset                                           1
+vctrl preset                                          0.8233 V
+core gain per cycle                                   0.2270
+step from 127 to 128                                  7.6926 ps
+detector flip point                                   2.5049 ps
+loop run, accepted time points                        37760
+loop run, rejected time points                        5783
+CPU minutes, fit                                      0.831 min
+CPU minutes, held-code runs                           2.316 min
+CPU minutes, detector runs                            0.315 min
+CPU minutes, loop run                                 7.124 min
+CPU minutes, whole bench                              12.256 min
+====================================================  ============
+
+tt, 800 MHz, 55% input duty, ended at relock (at most 320 cycles), 2026-12-22 01:58 UTC
+---------------------------------------------------------------------------------------
+
+Commit 87d0a08be2 with 0 changed files in the work tree, run folder build/loop/tt_800_duty55/spec/loop/tt.
+
+====================================================  =============
+figure                                                value
+====================================================  =============
+locked                                                1
+static phase error, cycles 32 to 127                  0.7652 ps
+deterministic jitter, peak to peak, cycles 32 to 127  8.4960 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       10 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            105.5480 ns
+cycles simulated                                      268.5
+supply power, locked                                  12.2523 mW
+model relock time after the step                      110.0000 ns
+model code shift after the step                       10.0000 steps
+model against transistors, larger difference          4.22 %
+band preset                                           1
+vctrl preset                                          0.6742 V
+core gain per cycle                                   0.1604
+step from 127 to 128                                  6.3188 ps
+detector flip point                                   2.5049 ps
+loop run, accepted time points                        40188
+loop run, rejected time points                        7420
+CPU minutes, fit                                      0.810 min
+CPU minutes, held-code runs                           1.999 min
+CPU minutes, detector runs                            0.318 min
+CPU minutes, loop run                                 7.831 min
+CPU minutes, whole bench                              12.590 min
+====================================================  =============
