@@ -113,22 +113,23 @@ Each is listed in signoff/pending with its recorded attempts, which the design n
 ========================  ===================================================  ===================================
 row                       best figure                                          attempts
 ========================  ===================================================  ===================================
-phase_spacing             3.3 to 30.9 ps over ten seeds at tt, 11 of 20 over   three (the first line, the
-                          12 ps (delay-line bench, schematic)                  re-ranged line, four times the
-                                                                               stage width); about ten times the
-                                                                               stage area and current are needed
-mixer_dnl_high            0.635 LSB in one of 60 samples at ff and 800 MHz     nine on the schematic and two
-                          (interpolator bench, extracted)                      drawn, each trading ff against ss
-review_r6_dither          7, 6 and 1 of 97 edges outside at tt, ss, ff, by     three on the schematic
-                          up to 2.6, 4.9 and 1.6 ps (dither bench, extracted)
-total_power_mw (goal)     13.27 mW, 11.86 mW of transistor blocks and 1.41 mW  two (logic restructured for
+phase_spacing             3.26 to 29.36 ps over ten seeds at tt, 11 of 20      four (the first line, the
+                          over 12 ps (delay-line bench, schematic)             re-ranged line, four times the
+                                                                               stage width, a duty-cycle servo
+                                                                               and line converters in a scratch
+                                                                               copy, not yet in the line)
+phase_spacing_duty        48.9 and 43.5 ps at 47 and 53% at tt (delay-line     one (the servo's second version
+                          bench, nominal devices, schematic)                   in a scratch copy)
+review_r6_dither          5, 5 and 1 of 97 edges outside at tt, ss, ff, by     three on the schematic
+                          up to 1.9, 4.4 and 0.9 ps (dither bench, extracted)
+total_power_mw (goal)     12.57 mW, 11.16 mW of transistor blocks and 1.41 mW  three (logic restructured for
                           of logic                                             timing and power, converter and
-                                                                               replica cut)
+                                                                               replica cut, idle bias branch)
 supply_ripple_jitter      stretch row, see Supply ripple                       none
 ========================  ===================================================  ===================================
 
 The project also lists its own budget and review misses there: the least vctrl room of the model's
-frequency sweep at ss (0.019 of the window, review case R8), the K_DL spread and swing share of the line
+frequency sweep at ss (0.002 of the window, review case R8), the K_DL spread and swing share of the line
 against the plan's targets, band 0's slow limit beyond T at the crossing ss_cold, the vctrl room at the
 crossing ff_hot and the detector's offset at ss_cold (+5.74 ps against a 5 ps budget).
 
@@ -136,8 +137,7 @@ Closed loop
 -----------
 
 Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
-with the drawn phase_interp from its extraction (make loop-corners of 2026-12-21 08:03 UTC on commit
-d3cef33 with the window filter of commit 3447f72, recorded in doc/loop_runs.rst). The run starts in lock
+with the drawn phase_interp from its extraction (the CI run of commit 5db201d). The run starts in lock
 on the binary carry (cash 126, coin 0, band and vctrl preset from the corner's delay-line fit), steps the
 detector's reference by 60 ps at cycle 128 and ends once relock is shown, as in CI. Static phase error
 and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127.
@@ -146,24 +146,25 @@ and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127.
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    2.12      1.01      3.62      at most 30
-deterministic jitter, peak to peak (ps)    9.43      10.98     9.49      at most 25
+static phase error (ps)                    0.87      1.18      2.71      at most 30
+deterministic jitter, peak to peak (ps)    9.25      10.86     9.30      at most 25
 position range, cycles 32 to 127 (steps)   1         1         1
 cash changes before the step               0         0         0         0
-code shift after the step (steps)          9         10        8.5       at least 6 (9.2 ideal)
+code shift after the step (steps)          9         9         8         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
-relock time (ns)                           95.6      105.7     90.4
-model against transistors (%)              4.65      4.06      10.57     at most 20
-supply power (mW)                          11.86     9.46      14.48     at most 12 at tt
+relock time (ns)                           95.6      95.7      80.4
+model against transistors (%)              4.66      4.48      11.88     at most 20
+supply power (mW)                          11.16     8.97      13.36     at most 12 at tt
 pump current, up (uA)                      105.4     107.0     103.8
-capacitance on vctrl (pF)                  0.519     0.552     0.487
-core gain per cycle                        0.20      0.17      0.24      0.1 to 0.3
-CPU minutes, whole bench                   12.6      11.3      15.6
+capacitance on vctrl (pF)                  0.518     0.552     0.487
+core gain per cycle                        0.20      0.18      0.24      0.1 to 0.3
+CPU minutes, whole bench                   14.7      12.8      16.4
 =========================================  ========  ========  ========  =====================
 
-The CI run of commit 2a09f71, with the logic's readings registered, gives the same figures within
-0.07 ps (ff jitter 9.43 ps, static phase error 3.62 ps), because the code path still takes late with no
-update of latency. That run took 14.5, 14.2 and 18.4 CPU minutes for the whole bench at tt, ss and ff.
+Before the converter and replica cut and the removal of the bias generator's idle branch (CI run of
+commit 2a09f71), the same bench gave 2.12, 1.01 and 3.62 ps of static phase error, 9.43, 10.98 and 9.43 ps
+of jitter and 11.86 mW at tt, and the model comparison read 4.65, 4.06 and 10.57% (design notes, Power
+margin).
 
 Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
 
@@ -180,8 +181,10 @@ The drawn cell adds 2.3 to 3.5 fF to each phase, and the locked line pays for it
 extracted run with the 250 uA pump drew 12.41 mW at tt against 11.92 mW on the schematic and its model
 comparison at ff read 24.31% (the model placed its dither one update later). The pump and filter were
 then scaled to 100 uA and 0.29 pF with the same core gain, and the window comparator's input filter to
-0.1 pF (see the design notes, Power on the extracted cell), which leaves 1.2% of power margin at tt. The
-logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
+0.1 pF (see the design notes, Power on the extracted cell), which left 1.2% of power margin at tt. The
+converter and replica cut and the removal of the idle pbias branch give 11.16 mW, 7.0% of margin, before
+any duty-cycle servo. The logic's own 1.41 mW (flow bench) comes on top of it, which the goal
+total_power_mw does not meet.
 
 Power by block
 --------------
@@ -231,12 +234,12 @@ not included, and vctrl is held by a source in this bench.
 ============================================  ========  ========  ========  ============
 random jitter at 800 MHz, estimate (ps rms)   tt        ss        ff        limit
 ============================================  ========  ========  ========  ============
-total                                         0.65      0.78      0.67      at most 2
-delay line stages                             0.24      0.34      0.19
-replica bias and bias nodes                   0.09      0.07      0.12
-phase interpolator                            0.36      0.37      0.40
-converter                                     0.47      0.56      0.48
-output buffer                                 0.11      0.18      0.12
+total                                         0.63      0.88      0.54      at most 2
+delay line stages                             0.23      0.34      0.19
+replica bias and bias nodes                   0.10      0.08      0.12
+phase interpolator                            0.31      0.34      0.30
+converter                                     0.48      0.71      0.38
+output buffer                                 0.11      0.17      0.11
 ============================================  ========  ========  ========  ============
 
 .. image:: phase_noise_sources.png
@@ -254,14 +257,15 @@ reference edge.
 =====================================================  ========  ========  ========  ============
 supply bench at 800 MHz, extracted interpolator         tt        ss        ff        limit
 =====================================================  ========  ========  ========  ============
-jitter p-p with 20 mV of 10 MHz ripple (ps)            24.97     43.11     20.99     at most 15
-jitter p-p on the clean supply, same run (ps)           9.04      10.65     9.27
-10 MHz part of the error, peak to peak (ps)            19.01     32.11     12.25
-position range with ripple (steps)                     5         6         4
-cash changes during the ripple                         5         8         3
+jitter p-p with 20 mV of 10 MHz ripple (ps)            25.45     58.21     19.23     at most 15
+jitter p-p on the clean supply, same run (ps)           8.93      10.65     9.19
+10 MHz part of the error, peak to peak (ps)            20.60     40.04     11.20
+position range with ripple (steps)                     5         7         4
+cash changes during the ripple                         7         8         3
 =====================================================  ========  ========  ========  ============
 
-These figures come from the CI run of commit 2a09f71. The bench places the lock point with one
+These figures come from the CI run of commit 5db201d. Before the converter and replica cut (CI run of
+commit 2a09f71) they were 24.97, 43.11 and 20.99 ps with ripple; why ss moved was not studied. The bench places the lock point with one
 held-code run at 127 and adds half a nominal step. The ripple response depends on the phase of the
 16-cycle locked dither at which the ripple starts, and a start one control period earlier gave 34.4 ps
 at tt in a run with tanh bench clocks (see the design notes, Supply bench quiet window).
@@ -275,34 +279,34 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, in the CI run of commit 2a09f71 (the extracted phase_interp, the 100 uA pump, the 0.1 pF
-window filter and the logic with its readings registered). Model figures.
+seed 7, in the CI run of commit 5db201d (the extracted phase_interp, the 100 uA pump, the 0.1 pF
+window filter, the logic with its readings registered, and interpolator steps measured with the
+corner's own line). Model figures.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)            1.12      1.01      1.12      at most 3
-relock after a 60 ps step at 600 MHz (ns)  107       107       107       at most 250
-code shift of that step (steps)            6.75      7.88      6.88
+lock from reset at 600 MHz (us)            1.08      1.05      1.11      at most 3
+relock after a 60 ps step at 600 MHz (ns)  93        107       93        at most 250
+code shift of that step (steps)            7.13      6.88      7.00
 cash changes over 10,000 locked updates    0         0         0         0
 600 to 800 MHz in 1% steps, failures       0         0         0         0
-least vctrl room over that sweep           0.187     0.019     0.235
-core gain per cycle at 800 MHz             0.23      0.19      0.26      0.1 to 0.3
-core gain per cycle at 600 MHz             0.28      0.24      0.33      0.1 to 0.3
-core bandwidth at 800 MHz (MHz)            29.1      24.5      32.8
+least vctrl room over that sweep           0.189     0.002     0.227
+core gain per cycle at 800 MHz             0.21      0.18      0.18      0.1 to 0.3
+core gain per cycle at 600 MHz             0.29      0.24      0.34      0.1 to 0.3
+core bandwidth at 800 MHz (MHz)            27.0      23.2      23.3
 =========================================  ========  ========  ========  ==============
 
 With the readings registered, lock from reset takes 0.13 to 0.19 us longer than before (0.93, 0.88 and
 1.00 us), because every band trial and core lock take one clock more and the fast-step reversal costs
 one more fast step back.
 
-The vctrl room is a share of the window. At ss a kept band can sit 0.019 of the window from its fast
-limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
+The vctrl room is a share of the window. At ss a kept band can sit 0.002 of the window (0.019 before the
+model's steps came from the corner's own line) from its fast limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
 1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
 250 ns through one noise-driven carry after the step (a scratch cocotb run over eighths of a step);
-the row's own case relocks in 107 ns at every corner (133 ns at ss with the interpolator edges
-of the bench's earlier three cycles a position).
+the row's own case relocks in 93, 107 and 93 ns at tt, ss and ff in the CI run of commit 5db201d.
 
 Logic
 -----
@@ -329,8 +333,8 @@ flow time                                          5.0 minutes, 6.0 CPU minutes
 
 The least setup margin at the slow corner is the recovery of the therm registers from the internal
 reset, which is released on clk_ctrl and checked against clk_therm one input cycle later. The logic's 1.41 mW is
-more than the 0.6 mW of the plan's budget and takes the whole IP to 13.26 mW at tt against the goal of
-12 mW (see the design notes, Power of the whole IP).
+more than the 0.6 mW of the plan's budget and takes the whole IP to 12.57 mW at tt against the goal of
+12 mW (see the design notes, Power of the whole IP and Power margin).
 
 Delay line
 ----------
@@ -359,8 +363,10 @@ K_DL at the 800 MHz lock (ns/V)       0.99    0.90   1.14    1.42     0.79
 line supply at the 800 MHz lock (mA)  3.28    2.45   4.05    2.45     3.06
 ====================================  ======  =====  ======  =======  ======
 
-The vctrl room is a share of the window. The 10-seed mismatch run at tt gives a spacing error of 3.7
-to 31.5 ps (the row phase_spacing, at most 12 ps, is not met; see signoff/pending).
+The vctrl room is a share of the window. The 10-seed mismatch run at tt gives a spacing error of 3.26
+to 29.36 ps in the CI run of commit 5db201d (the row phase_spacing, at most 12 ps, is not met; see
+signoff/pending). The same run gives 2.21, 9.46 and 1.28 ps without mismatch at tt, ss and ff, and
+3.18, 2.37 and 3.88 mA of line supply at the 800 MHz lock, after the converter cut.
 
 .. image:: tuning_curves.png
 
@@ -375,8 +381,9 @@ time, so the phases follow the input's duty. The IP locks with an input duty of 
 start-up bench (schematic, 800 MHz, from the fast preset) settles within 2% of its lock point with vctrl
 inside the window at tt, ss and ff at 45 and at 55% (rows startup_duty_settled and startup_duty_window).
 The phase spacing holds only near 50%. At 47 and 53% the delay-line bench (schematic, nominal devices,
-800 MHz) gives a spacing error of 49.3 and 43.7 ps at tt, 49.6 and 42.0 ps at ss and 49.3 and 43.9 ps at
-ff, and the gap from phase 5 to phase 6 moves by -80 and +76 ps (row phase_spacing_duty, not met). The
+800 MHz, CI run of commit 5db201d) gives a spacing error of 48.9 and 43.5 ps at tt, 48.7 and 37.6 ps at
+ss and 49.7 and 44.0 ps at ff, and the gap from phase 5 to phase 6 moves by -78 to -82 and +73 to +76 ps
+(row phase_spacing_duty, not met). The
 error grows by about 16 ps for each 1% of duty, so the 12 ps of the spacing row is kept for an input of
 50 ± 0.6% only, a figure read from these runs, not one the benches show.
 
@@ -419,19 +426,18 @@ converter (commit 590b64a). Over its 10-seed mismatch run at tt, ss and ff, 600 
 =======================  ==================  ==================  ==================  ==============
 figure                   tt                  ss                  ff                  limit
 =======================  ==================  ==================  ==================  ==============
-largest DNL (LSB)        0.232 to 0.425      0.287 to 0.514      0.375 to 0.635      at most 0.6
-smallest DNL (LSB)       -0.372 to -0.109    -0.531 to -0.200    -0.300 to -0.120    at least -0.6
+largest DNL (LSB)        0.165 to 0.366      0.264 to 0.454      0.205 to 0.486      at most 0.6
+smallest DNL (LSB)       -0.353 to -0.112    -0.486 to -0.192    -0.294 to -0.126    at least -0.6
 monotonic                every sample        every sample        every sample        1
 step (ps), 800 MHz       6.38 to 6.69        6.35 to 6.71        6.40 to 6.68
-settling (ps)            0.31 to 0.52        0.41 to 0.76        0.15 to 0.46
+settling (ps)            0.30 to 0.60        0.40 to 0.79        0.13 to 0.32
 =======================  ==================  ==================  ==================  ==============
 
-The figures come from the CI run of commit 2a09f71. Each position is held two cycles, and the four
+The figures come from the CI run of commit 5db201d. Each position is held two cycles, and the four
 where a select moves after the thermometer or a pair takes its first unit are held three. settling is
-the change of the edge over the last cycle of those four. One ff sample at 800 MHz reads 0.635 LSB
-(0.602 with three cycles at every position, within the 0.2 ps scatter that the 5.5 ps time step puts on
-each step), which is listed in signoff/pending with the attempts of the design notes (Interpolator DNL
-at ff). The bench feeds nbias from an ideal source into one diode, and with the product's bias_gen in
+the change of the edge over the last cycle of those four. With the converter's tails at l=1 (design
+notes, Power margin) every sample meets the rows; before it, one ff sample at 800 MHz read 0.635 LSB
+(CI run of commit 2a09f71, design notes, Interpolator DNL at ff). The bench feeds nbias from an ideal source into one diode, and with the product's bias_gen in
 its place the ss figures move by up to 0.05 LSB the wrong way (design notes, Interpolator bench bias). Without mismatch the extracted cell gives 0.397 and -0.123 LSB at
 ff and 800 MHz against 0.415 and -0.269 LSB on the schematic. The schematic figures of the table below
 (commit f0c72d4, without mismatch) cover the crossings, which the extracted cell has not been run at.

@@ -1681,7 +1681,7 @@ Converter offset by device
    B half (7)                       0.01 to 0.40                0.02 to 0.45
    cross pair                       0.00 to 0.13                0.01 to 0.22
    others                           0.02 or less                0.03 or less
-   one converter                                                3.96, 4.03
+   all devices                                                  3.96, 4.03
    ============  ==========  =====  ================  ========  ================
 
    The two converters together give 5.65 ps, and the mirror devices alone 3.9 ps of it.
@@ -1697,7 +1697,7 @@ Mirror loads and preamplifiers
    cml_to_cmos as it is                                        3.96               276
    input pairs l=1                                             6.36               228
    input pairs l=0.5                                           4.74               249
-   one mirror amplifier, pair l=0.5 or 1, mirror l=0.15 or 0.5  5.0 to 7.7         102 to 120
+   one mirror amplifier, pair l=0.5 or 1, mirror l=0.15, 0.5   5.0 to 7.7         102 to 120
    the same taking the falling edge of the amplifier           3.3 to 3.5         118 to 145
    the same with bleed currents keeping the mirror on          12.1               206
    stage-6 drive made twice as steep, cml_to_cmos as it is     3.09               277
@@ -1731,7 +1731,7 @@ Line converter
    xsetn        0.6 / 0.2   n      -0.04, -0.04      25.58     0.11, 0.11
    xtail        2.5 / 1.6   n      0.53, 0.53        1.86      0.10, 0.10
    others                          0.10 or less                0.08 or less
-   one converter                                               1.49, 1.48
+   all devices                                                 1.49, 1.48
    ===========  ==========  =====  ================  ========  ================
 
    The two together give 2.10 ps sigma, against 5.65 ps. The rising delay is 269 and 272 ps, the

@@ -274,9 +274,9 @@ finding is a repair for the work that builds the next part.
      - The delay-line, core start-up and loop benches take the input's duty (SIGNOFF_DUTY_PCT), and
        the model places phases 6 to 11 at the taps' high time. A duty-cycle servo on each stage is
        designed (circuits/duty_servo.sp) but not yet in the line.
-     - Delay-line bench at 47 and 53%, nominal devices: 49.3 and 43.7 ps of spacing error at tt, 49.6
-       and 42.0 ps at ss, 49.3 and 43.9 ps at ff, the gap from phase 5 to phase 6 off by -80 and
-       +76 ps (row phase_spacing_duty, open). Core start-up bench at 45 and 55%: the core settles
+     - Delay-line bench at 47 and 53%, nominal devices (CI run of commit 5db201d): 48.9 and 43.5 ps of
+       spacing error at tt, 48.7 and 37.6 ps at ss, 49.7 and 44.0 ps at ff, the gap from phase 5 to
+       phase 6 off by up to -82 and +76 ps (row phase_spacing_duty, open). Core start-up bench at 45 and 55%: the core settles
        and vctrl stays in the window at tt, ss and ff (rows startup_duty_settled and
        startup_duty_window, met). Loop at tt with 45 and 55% (make loop-duty, doc/loop_runs.rst).
    * - E2
@@ -287,10 +287,11 @@ finding is a repair for the work that builds the next part.
      - A duty-cycle servo on each stage and low-offset ref and fb converters. Both were built and run
        in a scratch line, and neither is in the line yet (design notes, Duty-cycle servo, Converters
        for ref and fb).
-     - Fourth attempt on phase_spacing, 10-seed run at tt: the servo line 5.6 to 33.4 ps (7 of 14
-       over), because the limiter loads' mismatch (xhigh_po, 1.0% each) leaves 4.4 ps of duty on
-       every tap; the line converter takes the ref to fb offset from 5.65 to 2.10 ps sigma and the
-       seeds over 12 ps at 800 MHz from 5 to 3 of 10. Open, in signoff/pending.
+     - Fourth attempt on phase_spacing, 10-seed run at tt in a scratch copy: the kept servo on every
+       stage gives 4.55 to 11.63 ps (none over 12 ps), against 3.26 to 29.36 ps (11 of 20 over) for
+       the line in the CI run of commit 5db201d, but it costs 0.7 mA at tt that the power row cannot
+       carry yet; the line converter takes the ref to fb offset from 5.65 to 2.10 ps sigma. Open, in
+       signoff/pending.
    * - E3
      - The loop-filter capacitor is tied from vctrl to vss while the delay is set by vdd - vctrl, so
        above the core bandwidth the whole supply ripple lands across the loads. The supply bench's
@@ -332,7 +333,7 @@ finding is a repair for the work that builds the next part.
        output stage into half the load). The model's interpolator steps come from the corner's own line
        at the loop's frequency, which is the cause of the ff relock: the model's positions near 136 lay
        1.6 to 2.2 ps early of the loop's.
-     - Loop bench at tt, ss and ff: power 11.16 mW at tt (7.0% margin) and model agreement 4.7, 4.5 and
-       11.9% (scratch runs before the CI run, design notes, Power margin). Ammeter run at tt for 600,
+     - Loop bench at tt, ss and ff in the CI run of commit 5db201d: power 11.16 mW at tt (7.0% margin)
+       and model agreement 4.66, 4.48 and 11.88% (design notes, Power margin). Ammeter run at tt for 600,
        700 and 800 MHz in the datasheet. The goal total_power_mw stays open, and the duty-cycle servo
        has to come out of this margin.

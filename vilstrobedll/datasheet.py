@@ -10,6 +10,7 @@ from pathlib import Path
 # what each bench simulates
 SOURCES = {
     "delay_line": "schematic",
+    "core_startup": "schematic",
     "window": "schematic",
     "interpolator": "extracted",
     "dither": "extracted",
