@@ -1,7 +1,11 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
 
 RUN_600 = """fin_mhz = 600
 locked = 1
@@ -75,3 +79,42 @@ def test_record_without_the_bench_log_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no command.log"):
         record.main([str(folder)])
     assert not (tmp_path / "loop_runs.rst").exists()
+
+# input duty in the record
+
+def duty_run_folder(tmp_path, log, provenance=None):
+    point = tmp_path / "spec" / "loop" / "tt"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text(log)
+    if provenance is not None:
+        (point / "provenance.txt").write_text(provenance)
+    return point
+
+
+FINISHED = "fin_mhz = 800\nduty_pct = 45\nlocked = 1\ncpu_minutes_total = 20.1\n"
+PROVENANCE = ("date = 2027-01-05 10:00 UTC\ncommit = abc\nchanged = 3\nfin_mhz = 800\nduty_pct = {duty}\n"
+              "cycles = 320\nends = relock\n")
+
+
+@pytest.mark.parametrize("duty", ["45", "55"])
+def test_record_heading_names_the_duty(tmp_path, duty):
+    point = duty_run_folder(tmp_path, FINISHED.replace("45", duty), PROVENANCE.format(duty=duty))
+    heading = loop_record().section(point).splitlines()[0]
+    assert heading.startswith(f"tt, 800 MHz, {duty}% input duty, ended at relock")
+
+
+def test_record_takes_the_duty_from_the_figures_without_provenance(tmp_path):
+    point = duty_run_folder(tmp_path, FINISHED.replace("45", "55"))
+    assert ", 55% input duty, " in loop_record().section(point).splitlines()[0]
+
+
+def test_record_of_a_run_without_duty_says_so(tmp_path):
+    point = duty_run_folder(tmp_path, FINISHED.replace("duty_pct = 45\n", ""),
+                       PROVENANCE.format(duty="").replace("duty_pct = \n", ""))
+    assert ", input duty not recorded, " in loop_record().section(point).splitlines()[0]
+
+
+def test_loop_provenance_records_the_duty(tmp_path):
+    loop.write_provenance(tmp_path, 800.0, 0.45, 320, True)
+    assert "duty_pct = 45\n" in (tmp_path / "provenance.txt").read_text()
+    assert loop_record().provenance(tmp_path / "provenance.txt")["duty_pct"] == "45"
