@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vilstrobedll import measure  # noqa: E402
 from vilstrobedll.model import ModelError  # noqa: E402
-from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, input_duty, run, run_statistics  # noqa: E402
+from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, bench_setting, input_duty, run, run_statistics  # noqa: E402
 
 FULL_CYCLES = 320
 STEP_CYCLE = 128
@@ -279,14 +279,7 @@ def core_fit(corner, fin):
 
 def input_mhz():
     """SIGNOFF_FIN_MHZ when set, else 800, inside the specified range."""
-    text = os.environ.get("SIGNOFF_FIN_MHZ") or "800"
-    try:
-        fin = float(text)
-    except ValueError:
-        raise SimulationError(f"SIGNOFF_FIN_MHZ is not a number: {text!r}") from None
-    if not 600 <= fin <= 800:
-        raise SimulationError(f"SIGNOFF_FIN_MHZ {fin:g} lies outside 600 to 800")
-    return fin
+    return bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800)
 
 
 def loop_cycles():

@@ -1637,7 +1637,8 @@ Open
    17.9 uA of the servo's own current besides its sink tail. The servo is not in the line yet: it
    meets the spacing row at tt under mismatch, but the 0.4 mA it adds at tt (0.7 mA against the line
    without servos) does not fit the power row, and a sample of the delay-line bench costs 81 to 86 s
-   against 35 s.
+   against 35 s. The servo has been run with an input duty off 50% only, not yet with supply ripple
+   or with vctrl or the temperature drifting.
 
 Converters for ref and fb
 -------------------------

@@ -300,3 +300,13 @@ def test_fit_takes_the_input_high_time(tmp_path, monkeypatch, percent, share):
     assert parameters.tap_high == pytest.approx(share * PERIOD, abs=1e-6 * PS)
     measured = fit.fit(corner, 800e6, tmp_path / "fit", sweep=sweep_table(), flip=2e-12, tap_high=0.6 * PERIOD)
     assert measured.tap_high == pytest.approx(0.6 * PERIOD)
+
+
+def test_bench_setting_reads_its_own_variable_and_range():
+    from vilstrobedll.spice import bench_setting
+    assert bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800, {}) == 800.0
+    assert bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800, {"SIGNOFF_FIN_MHZ": "650"}) == 650.0
+    with pytest.raises(SimulationError, match="SIGNOFF_FIN_MHZ 599 lies outside 600 to 800"):
+        bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800, {"SIGNOFF_FIN_MHZ": "599"})
+    with pytest.raises(SimulationError, match="not a number"):
+        bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800, {"SIGNOFF_FIN_MHZ": "8e2x"})

@@ -43,18 +43,23 @@ class Corner:
         return "\n".join(lines)
 
 
+def bench_setting(name, default, low, high, environment=None):
+    """A number from the environment variable name, default when unset or empty, inside low to high."""
+    text = (os.environ if environment is None else environment).get(name, "").strip()
+    if not text:
+        return float(default)
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{name} is not a number: {text!r}") from None
+    if not low <= value <= high:
+        raise SimulationError(f"{name} {value:g} lies outside {low:g} to {high:g}")
+    return value
+
+
 def input_duty(environment=None):
     """High time of the input clock as a share of its period, from SIGNOFF_DUTY_PCT (50 % when unset or empty)."""
-    text = (os.environ if environment is None else environment).get("SIGNOFF_DUTY_PCT", "").strip()
-    if not text:
-        return 0.5
-    try:
-        percent = float(text)
-    except ValueError:
-        raise SimulationError(f"SIGNOFF_DUTY_PCT is not a number: {text!r}") from None
-    if not 40 <= percent <= 60:
-        raise SimulationError(f"SIGNOFF_DUTY_PCT {percent:g} lies outside 40 to 60")
-    return percent / 100
+    return bench_setting("SIGNOFF_DUTY_PCT", 50, 40, 60, environment) / 100
 
 
 def bench_corner(bench, *files):
