@@ -19,7 +19,8 @@ UNMETERED_SHARE = 1e-3
 
 # block of each instance that draws from vdd, by level; an instance not listed here fails the run
 BLOCKS = {
-    "delay_line": {"xref": "converters", "xfb": "converters", "*": "line and replica bias"},
+    "delay_line": {"xref": "converters", "xfb": "converters", "xadjust": "duty adjuster", "xservo*": "duty servos",
+                   "*": "line and replica bias"},
     "dll_core": {"xbias": "bias_gen", "xreplica": "line and replica bias", "xline": None, "xpfd": "pfd",
                  "xpump": "charge pump", "xfilter": "loop filter", "xwindow": "vctrl window"},
     "dll_top": {"xcore": None, "xinterp": "phase_interp", "xconvert": "converters", "xbuffer": "output buffer",

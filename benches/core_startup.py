@@ -22,6 +22,7 @@ CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 
 PRESET_NS = 15.0
 PRESET_CYCLES = 64
+DUTY_PRESET_CYCLES = 96
 OFFSET_CYCLES = 48
 STEPS_PER_CYCLE = 100
 SETTLE_FRACTION = 0.02
@@ -31,6 +32,10 @@ STANDBY_OFFSET_V = 0.05
 # offset), whether the preset is applied, and the input cycles run
 CASES = [("preset", "fast", True, PRESET_CYCLES), ("longest", "slow", False, OFFSET_CYCLES),
          ("above", "lock", False, OFFSET_CYCLES), ("below", "lock", False, OFFSET_CYCLES)]
+# Off 50 % the input servo moves the lock point by the input's whole duty error in its first 30 cycles,
+# and the core follows it, so the preset case runs longer. The sequencer waits 16 control clocks, 128
+# input cycles, after the preset before it reads the window.
+DUTY_CASES = [("preset", "fast", True, DUTY_PRESET_CYCLES)]
 
 
 def fail(message):
@@ -111,9 +116,13 @@ xpresetinv presetsource 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 venablesource enablesource 0 pwl(0 {{vdd}} {enable}n {{vdd}} {enable_edge}n 0)
 xenableinv enablesource 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
+* servos reset until {preset}n in every case, as at power-up
+vservosource servosource 0 pwl(0 0 {preset}n 0 {preset_edge}n {{vdd}})
+xservoinv servosource 0 0 vdd vdd servopreset sky130_fd_sc_hd__inv_2
+
 xbias nbias vdd 0 bias_gen
 xreplica vctrl vbp vbn vdd 0 replica_bias
-xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
+xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 nbias servopreset vdd 0 delay_line
 xmuxloads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vdd 0 phase_loads
 xpfd ref fb en ckin_p up dn vdd 0 pfd
 xpump up dn vctrl nbias vdd 0 charge_pump
@@ -265,7 +274,7 @@ def main():
     # an input duty off 50 % is judged on the preset case alone, so its band comes from the short search
     if duty != 0.5:
         bands = searched_bands(vdd, folder, frequencies)
-        cases = CASES[:1]
+        cases = DUTY_CASES
     else:
         bands = fitted_bands(vdd, folder, frequencies)
         cases = CASES

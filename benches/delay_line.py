@@ -31,7 +31,11 @@ BANDS = 4
 SWEEP_MHZ = 300.0
 SETTLE_NS = 4.0
 MEASURE_CYCLES = 2.5
-LOCK_CYCLES = 10
+LOCK_CYCLES = 50
+HELD_LOCK_CYCLES = 10
+PRESET_CYCLES = 3
+SERVO_REPORT_CYCLES = 5
+SERVOS = 7
 KDL_STEP_V = 0.02
 
 
@@ -88,6 +92,16 @@ def locked_delays(waves, vdd, start, stop, period):
 def lock_target(fin_mhz):
     """Line delay at which the pfd aligns fb with ref: the period less the input's high time."""
     return (1 - input_duty()) / (fin_mhz * 1e6)
+
+
+def search_target(fin_mhz):
+    """Delay that the sweeps, with the servos held in reset, read at the lock point: half a period.
+
+    In reset the input stage carries the input's duty, and the sweep's delay, measured from the input's
+    fall, is the line's own for any duty. In lock the duty adjuster holds the input stage at 50 %, so the
+    line runs half a period whatever the input's duty.
+    """
+    return 0.5 / (fin_mhz * 1e6)
 
 
 # ngspice runs
@@ -175,9 +189,11 @@ def plateau_delays(waves, vdd, spans):
     period = 1e-6 / SWEEP_MHZ
     table = {}
     for band, v, start, stop in spans:
-        # the fb rise of a reference rise comes up to 1.5 periods later, inside the plateau
-        delays = locked_delays(waves, vdd, start, stop - 1.5 * period, period)
-        table[(band, v)] = float(np.mean(delays))
+        # The fb rise of a reference rise comes up to 1.5 periods later, inside the plateau. A span of
+        # one period can miss a reference rise that lands on its edge by a few ps, so the span starts
+        # half a period early and the last reference rise in it is taken.
+        delays = locked_delays(waves, vdd, start - 0.5 * period, stop - 1.5 * period, period)
+        table[(band, v)] = float(delays[-1])
     return table
 
 
@@ -222,14 +238,25 @@ def sweep(vdd, folder):
     return measured_sweep(vdd, folder)[0]
 
 
-def lock_run(vdd, folder, fin_mhz, band, v, tag):
+def lock_run(vdd, folder, fin_mhz, band, v, tag, servos=True, coarse=False):
+    """Line delay, spacing error, supply current and gap error of a run at fixed vctrl.
+
+    The servos leave reset after PRESET_CYCLES and the run measures its last cycles of LOCK_CYCLES;
+    with servos false they stay in reset and the run is HELD_LOCK_CYCLES long. A coarse run takes half
+    the time points.
+    """
     period = 1e-6 / fin_mhz
-    stop = LOCK_CYCLES * period
+    cycles = LOCK_CYCLES if servos else HELD_LOCK_CYCLES
+    stop = cycles * period
+    preset_end = (0.1e-9 + PRESET_CYCLES * period) if servos else 2 * stop
     bit1, bit0 = band_levels(band, vdd)
     out = os.path.join(folder, "delay_line_lock_%s.txt" % tag)
     deck = os.path.join(folder, "delay_line_lock_%s.sp" % tag)
     fields = common_fields(period)
+    if coarse:
+        fields["STEP"] = "%.4gp" % (period / 50 * 1e12)
     fields.update({"VCTRL": "%.5f" % v, "BAND1": bit1, "BAND0": bit0,
+                   "PRESET_END": "%.6gn" % (preset_end * 1e9),
                    "STOP": "%.6gn" % (stop * 1e9), "OUT": out})
     render("delay_line_lock.sp", fields, deck)
     ngspice(deck, os.path.join(folder, "delay_line_lock_%s.log" % tag))
@@ -252,34 +279,38 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag):
         tag, " ".join("%.1f" % (w * 1e12) for w in worst), (period / 12 + gap) * 1e12, period / 12 * 1e12),
         file=sys.stderr)
 
+    # servo corrections, which should have settled well before the measured cycles
+    for servo in range(SERVOS):
+        rows = benchmath.cycle_averages(times, waves["correction%d" % servo], period, cycles, SERVO_REPORT_CYCLES)
+        print("%s: servo %d correction %s mV" % (tag, servo, " ".join("%.1f" % (value * 1e3) for _, value in rows)),
+              file=sys.stderr)
+
     current = benchmath.time_average(times, waves["supply"], *span)
     return float(np.mean(delays)), error, current, gap
 
 
-def lock_refine(vdd, folder, fin_mhz, band, v, slope):
-    """Lock vctrl after two refinements on the line itself, with the spacing error and supply current."""
+def lock_refine(vdd, folder, fin_mhz, band, v, slope, servos=True):
+    """Lock vctrl after one refinement on the line itself, with the spacing error and supply current.
+
+    The first run only places the lock, so it takes half the time points of the measured run.
+    """
     target = lock_target(fin_mhz)
     fast, slow = window(vdd)
-    delay, _, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first")
-    v_next = min(max(v + (target - delay) / slope, fast - 0.05), slow + 0.05)
-    delay_next, _, _, _ = lock_run(vdd, folder, fin_mhz, band, v_next, "second")
-    if abs(v_next - v) > 1e-4 and delay_next != delay:
-        slope = (delay_next - delay) / (v_next - v)
-    v_lock = v_next + (target - delay_next) / slope
-    delay_lock, error, current, gap = lock_run(vdd, folder, fin_mhz, band, v_lock, "lock")
+    delay, _, _, _ = lock_run(vdd, folder, fin_mhz, band, v, "first", servos=servos, coarse=True)
+    v_lock = min(max(v + (target - delay) / slope, fast - 0.05), slow + 0.05)
+    delay_lock, error, current, gap = lock_run(vdd, folder, fin_mhz, band, v_lock, "lock", servos=servos)
     print("lock: band %d vctrl %.4f V line delay %.1f ps against %.1f ps, supply %.3f mA" % (
         band, v_lock, delay_lock * 1e12, target * 1e12, current * 1e3), file=sys.stderr)
     return {"band": band, "vctrl": v_lock, "delay": delay_lock, "error": error, "current": current,
             "lock_error": abs(delay_lock - target), "gap_error": gap}
 
 
-def lock_point(table, vdd, folder, fin_mhz):
+def lock_point(table, vdd, folder, fin_mhz, servos=True):
     """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
-    target = lock_target(fin_mhz)
     fast, slow = window(vdd)
-    band, v, slope = benchmath.lock_band(table, sweep_points(vdd), target, 0.5 * (fast + slow))
-    result = lock_refine(vdd, folder, fin_mhz, band, v, slope)
-    delay_gain, _, _, _ = lock_run(vdd, folder, fin_mhz, band, result["vctrl"] + KDL_STEP_V, "gain")
+    band, v, slope = benchmath.lock_band(table, sweep_points(vdd), search_target(fin_mhz), 0.5 * (fast + slow))
+    result = lock_refine(vdd, folder, fin_mhz, band, v, slope, servos=servos)
+    delay_gain, _, _, _ = lock_run(vdd, folder, fin_mhz, band, result["vctrl"] + KDL_STEP_V, "gain", servos=servos)
     result["kdl"] = (delay_gain - result["delay"]) / KDL_STEP_V
     return result
 
@@ -325,7 +356,7 @@ def search_point(vdd, folder, fin_mhz):
 
     vctrls = search_points(vdd)
     fast, slow = window(vdd)
-    return lock_search(measure, vctrls, lock_target(fin_mhz), 0.5 * (fast + slow))
+    return lock_search(measure, vctrls, search_target(fin_mhz), 0.5 * (fast + slow))
 
 
 def range_figures(table, swings, vdd, fin_mhz):

@@ -17,8 +17,17 @@ vclockn clockn 0 pulse({vdd} 0 0.1n 30p 30p @HIGH_WIDTH@ @PERIOD@)
 xdrivep clockn 0 0 vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
 xdriven clockp 0 0 vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
 
+* servo preset through a kit inverter, high for the first input cycles
+vpresetn presetn 0 pulse(0 {vdd} @PRESET_END@ 30p 30p 1 2)
+xdrivepreset presetn 0 0 vdrive vdrive preset sky130_fd_sc_hd__inv_2
+
+* servo bias
+* The generator has its own supply, so the line's supply figure leaves out a block the core shares.
+vreference reference 0 {vdd}
+xcurrent nbias reference 0 bias_gen
+
 xbias vctrl vbp vbn vdd 0 replica_bias
-xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
+xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 nbias preset vdd 0 delay_line
 xmuxloads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vdd 0 phase_loads
 
 * pfd inputs
@@ -39,6 +48,13 @@ let phase3 = v(ph3) - v(ph9)
 let phase4 = v(ph4) - v(ph10)
 let phase5 = v(ph5) - v(ph11)
 let supply = -i(vdd)
-wrdata @OUT@ v(ref) v(fb) start phase0 phase1 phase2 phase3 phase4 phase5 supply
+let correction0 = v(xline.xservo0.control) - v(xline.xservo0.mirror)
+let correction1 = v(xline.xservo1.control) - v(xline.xservo1.mirror)
+let correction2 = v(xline.xservo2.control) - v(xline.xservo2.mirror)
+let correction3 = v(xline.xservo3.control) - v(xline.xservo3.mirror)
+let correction4 = v(xline.xservo4.control) - v(xline.xservo4.mirror)
+let correction5 = v(xline.xservo5.control) - v(xline.xservo5.mirror)
+let correction6 = v(xline.xservo6.control) - v(xline.xservo6.mirror)
+wrdata @OUT@ v(ref) v(fb) start phase0 phase1 phase2 phase3 phase4 phase5 supply v(nbias) correction0 correction1 correction2 correction3 correction4 correction5 correction6
 .endc
 .end

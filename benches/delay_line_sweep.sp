@@ -17,8 +17,17 @@ vclockn clockn 0 pulse({vdd} 0 0.1n 30p 30p @HIGH_WIDTH@ @PERIOD@)
 xdrivep clockn 0 0 vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
 xdriven clockp 0 0 vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
 
+* servos held in reset through a kit inverter
+vpresetn presetn 0 0
+xdrivepreset presetn 0 0 vdrive vdrive preset sky130_fd_sc_hd__inv_2
+
+* servo bias
+* The generator has its own supply, so the line's supply figure leaves out a block the core shares.
+vreference reference 0 {vdd}
+xcurrent nbias reference 0 bias_gen
+
 xbias vctrl vbp vbn vdd 0 replica_bias
-xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
+xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 nbias preset vdd 0 delay_line
 xmuxloads ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vdd 0 phase_loads
 
 * pfd inputs

@@ -23,7 +23,7 @@ xreplica vctrl vbp vbn vdd 0 replica_bias
 
 * the same stage with and without its servo, each into a next stage
 xservoed ckin_p ckin_n sp sn vbp vbn band1 band0 vdd 0 delay_stage
-xservo sp sn nbias preset vdd_servo 0 duty_servo
+xservo sp sn sp sn vbn nbias preset vdd_servo 0 duty_servo
 xservoedload sp sn sloadp sloadn vbp vbn band1 band0 vdd 0 delay_stage
 xbare ckin_p ckin_n bp bn vbp vbn band1 band0 vdd 0 delay_stage
 xbareload bp bn bloadp bloadn vbp vbn band1 band0 vdd 0 delay_stage

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from vilstrobedll import measure  # noqa: E402
+from vilstrobedll import benchmath, measure  # noqa: E402
 from vilstrobedll.model import ModelError  # noqa: E402
 from vilstrobedll.spice import ROOT, STDCELLS, Corner, SimulationError, bench_setting, input_duty, run, run_statistics  # noqa: E402
 
@@ -35,6 +35,10 @@ SUPPLY_WINDOW = 160
 RIPPLE_V = 0.020
 RIPPLE_HZ = 10e6
 
+SERVOS = 7
+SERVO_NODE = "xdut.xcore.xline.xservo{}"
+SERVO_BAND_V = 0.003
+
 LOGIC_OUTPUTS = ([f"sel_even{k}" for k in range(6)] + [f"sel_odd{k}" for k in range(6)]
                  + [f"therm{k}" for k in range(16)] + ["band0", "band1", "preset", "pfd_en"]
                  + [f"trim{k}" for k in range(4)] + ["lock", "settled", "relock_shown"])
@@ -54,17 +58,21 @@ def clock_edges(period, cycles, offset, step_at=None, step=0.0):
     return edges
 
 
-def pwl_clock(name, node, edges, period, vdd, edge_time, invert, width=None):
-    """A PWL source with real edges, with a pulse of width (half a period when not given) from each edge."""
+def pwl_clock(name, node, edges, period, vdd, edge_time, invert, width=None, balanced_start=False):
+    """A PWL source with real edges, with a pulse of width (half a period when not given) from each edge.
+
+    With balanced_start the source sits at vdd / 2 until its first edge.
+    """
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    points = [(0.0, low)]
+    points = [(0.0, vdd / 2)] if balanced_start else [(0.0, low)]
     for rise in edges:
         fall = rise + (period / 2 if width is None else width)
-        points += [(rise - edge_time / 2, low), (rise + edge_time / 2, high),
+        before = vdd / 2 if balanced_start and rise == edges[0] else low
+        points += [(rise - edge_time / 2, before), (rise + edge_time / 2, high),
                    (fall - edge_time / 2, high), (fall + edge_time / 2, low)]
     points = [p for p in points if p[0] >= 0.0]
     if points[0][0] > 0.0:
-        points.insert(0, (0.0, low))
+        points.insert(0, (0.0, vdd / 2 if balanced_start else low))
     body = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
     return f"{name} {node} 0 pwl({body})"
 
@@ -109,6 +117,9 @@ def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_a
     header = f".include {corner.header}\n.include {STDCELLS}\n" if behavioural else ""
     supply = f"{vdd}"
     probes = "v(ckin_p) v(ckref_p) v(ckout) v(fb) v(vctrl) i(vdut)"
+    if not behavioural:
+        probes += "".join(f" v({SERVO_NODE.format(servo)}.control) v({SERVO_NODE.format(servo)}.mirror)"
+                          for servo in range(SERVOS))
     if ripple is not None:
         amplitude, frequency, start = ripple
         supply = f"dc {vdd} sin({vdd} {amplitude:.4g} {frequency:.4g} {start * 1e9:.4f}n)"
@@ -121,8 +132,8 @@ def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_a
 vdut vdd_dut 0 {supply}
 vbench vdd_bench 0 {vdd}
 
-{pwl_clock('vsrc_p', 'src_p', input_edges, period, vdd, edge, True, width)}
-{pwl_clock('vsrc_n', 'src_n', input_edges, period, vdd, edge, False, width)}
+{pwl_clock('vsrc_p', 'src_p', input_edges, period, vdd, edge, True, width, balanced_start=True)}
+{pwl_clock('vsrc_n', 'src_n', input_edges, period, vdd, edge, False, width, balanced_start=True)}
 {pwl_clock('vref_p', 'rsrc_p', ref_edges, period, vdd, edge, True)}
 {pwl_clock('vref_n', 'rsrc_n', ref_edges, period, vdd, edge, False)}
 xck_p src_p ckin_p vdd_bench clock_driver
@@ -267,7 +278,8 @@ def core_fit(corner, fin):
     folder = corner.folder / "fit"
     folder.mkdir(parents=True, exist_ok=True)
     table = delay_line.sweep(corner.vdd, str(folder))
-    fit = delay_line.lock_point(table, corner.vdd, str(folder), fin)
+    # the loop locks itself from this preset, so the line runs with its servos in reset here
+    fit = delay_line.lock_point(table, corner.vdd, str(folder), fin, servos=False)
     fit["table"] = table
     from vilstrobedll.fit import pump_and_filter
     pump = pump_and_filter(corner, folder / "pump", fit["vctrl"], fit["band"])
@@ -536,6 +548,38 @@ def report(corner, waves, trace, period, with_power=True):
     if with_power:
         power = measure.mean_power(waves["time"], -waves["i(vdut)"], vdd, *window)
         print(f"power_mw = {power * 1e3:.4f}")
+        servo_report(waves, period, window)
+
+
+def servo_report(waves, period, window):
+    """Each servo's correction from the balanced start: when its cycle averages last left 3 mV of their
+    mean over the quiet window, and the largest peak to peak of those averages inside it. The raw
+    correction also carries the limiter's ripple at the input frequency, the same in every cycle.
+
+    A servo still drifting out of that band at the window's end counts as unsettled, at the window's end.
+    """
+    times = waves["time"]
+    cycles = int(round(window[1] / period))
+    settled, ripple, unsettled = [], [], 0
+    for servo in range(SERVOS):
+        node = SERVO_NODE.format(servo)
+        correction = waves[f"v({node}.control)"] - waves[f"v({node}.mirror)"]
+        rows = benchmath.cycle_averages(times, correction, period, cycles)
+        ends = np.array([cycle * period for cycle, _ in rows])
+        averages = np.array([average for _, average in rows])
+        final = float(np.mean(averages[ends > window[0]]))
+        time, inside = benchmath.settle_time(ends, averages, final, SERVO_BAND_V)
+        if not inside:
+            unsettled += 1
+            time = window[1]
+        settled.append(time)
+        ripple.append(float(np.ptp(averages[ends > window[0]])))
+        print(f"servo {servo}: correction {1e3 * final:.1f} mV, "
+              f"{'settled at' if inside else 'still outside 3 mV at'} {1e9 * time:.2f} ns, "
+              f"ripple {1e3 * ripple[-1]:.1f} mV", file=sys.stderr)
+    print(f"servo_settle_ns = {1e9 * max(settled):.3f}")
+    print(f"servos_unsettled = {unsettled}")
+    print(f"servo_ripple_mv = {1e3 * max(ripple):.3f}")
 
 
 if __name__ == "__main__":

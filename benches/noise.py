@@ -107,6 +107,7 @@ def lock_search(line, vdd, folder, fin_mhz):
     """Band, vctrl and K_DL of the line locked to fin_mhz, by a short search on the delay-line bench's lock runs.
 
     Bands are tried from the fastest at the middle of the window until the delay passes half a period.
+    The duty-cycle servos stay in reset, as in the noise deck.
     As in the band search of the logic, the faster of the last two bands is kept unless it locks in the
     slow quarter of the window. Two secant steps and a neighbour for the gain follow.
     """
@@ -116,7 +117,7 @@ def lock_search(line, vdd, folder, fin_mhz):
     quarter = slow - 0.25 * (slow - fast)
     delays = []
     for band in range(BANDS):
-        delay = line.lock_run(vdd, folder, fin_mhz, band, middle, f"band{band}")[0]
+        delay = line.lock_run(vdd, folder, fin_mhz, band, middle, f"band{band}", servos=False)[0]
         if delays and delay <= delays[-1]:
             # a delay past one period reads short, and the bands only grow slower
             break
@@ -128,14 +129,14 @@ def lock_search(line, vdd, folder, fin_mhz):
         vctrl, delay, slope = middle, delays[band], NOMINAL_KDL
         for tag in ("first", "second", "lock"):
             step = min(max(vctrl + (target - delay) / slope, fast - 0.05), slow + 0.05)
-            measured_delay = line.lock_run(vdd, folder, fin_mhz, band, step, f"{tag}{band}")[0]
+            measured_delay = line.lock_run(vdd, folder, fin_mhz, band, step, f"{tag}{band}", servos=False)[0]
             if abs(step - vctrl) > 1e-4 and measured_delay != delay:
                 slope = (measured_delay - delay) / (step - vctrl)
             vctrl, delay = step, measured_delay
         if vctrl <= quarter or band == len(delays) - 1:
             break
         band += 1
-    gain_delay = line.lock_run(vdd, folder, fin_mhz, band, vctrl + line.KDL_STEP_V, "gain")[0]
+    gain_delay = line.lock_run(vdd, folder, fin_mhz, band, vctrl + line.KDL_STEP_V, "gain", servos=False)[0]
     kdl = (gain_delay - delay) / line.KDL_STEP_V
     if kdl <= 0:
         raise MeasureError(f"the line delay does not grow with vctrl in band {band}")
@@ -184,6 +185,9 @@ vband1 band1 0 {band1}
 vband0 band0 0 {band0}
 vtrim trim 0 0
 
+* duty-cycle servos held at their reset state, so they carry no correction
+vservopreset servopreset 0 {vdd}
+
 * input clock through 50 ohm and kit inverters
 {sources}
 xck_p src_p ckin_p vdd_bench clock_driver
@@ -191,7 +195,7 @@ xck_n src_n ckin_n vdd_bench clock_driver
 
 * core
 xbias vctrl vbp vbn vdd 0 replica_bias
-xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd 0 delay_line
+xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 nbias servopreset vdd 0 delay_line
 xrefload ref 0 0 vdd_bench vdd_bench refload sky130_fd_sc_hd__inv_1
 xfbload fb 0 0 vdd_bench vdd_bench fbload sky130_fd_sc_hd__inv_1
 xbiasgen nbias vdd 0 bias_gen
@@ -534,8 +538,8 @@ def main():
     folder = corner.folder.resolve()
     fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ") or FIN_MHZ)
     period = 1e-6 / fin_mhz
-    for cell in ("delay_stage", "replica_bias", "bias_gen", "phase_interp", "cml_to_cmos", "output_buffer",
-                 "output_replica"):
+    for cell in ("delay_stage", "replica_bias", "bias_gen", "phase_interp", "cml_to_cmos", "line_converter",
+                 "output_buffer", "output_replica", "duty_servo", "duty_adjust"):
         if not corner.defines(cell):
             fail(f"{cell} is not in {corner.netlist}")
     print("noise: the random jitter is an estimate from simulated kick sensitivities and .noise densities at "
@@ -654,7 +658,7 @@ def main():
         print(f"gain {signal}: ckout {gain['ckout']:.3f}, line end {gain['last']:.3f}", file=sys.stderr)
 
     # densities at the bias points of every kick
-    fixed = {"vdd", "vdd_bench", "vctrl", "band1", "band0", "trim"} | \
+    fixed = {"vdd", "vdd_bench", "vctrl", "band1", "band0", "trim", "servopreset"} | \
         {f"seleven{k}" for k in range(6)} | {f"selodd{k}" for k in range(6)} | {f"t{k}" for k in range(16)}
     snapshots = {}
     requests = []

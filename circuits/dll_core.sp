@@ -6,7 +6,7 @@ xbias nbias vdd vss bias_gen
 xreplica vctrl vbp vbn vdd vss replica_bias
 
 * line
-xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 vdd vss delay_line
+xline ckin_p ckin_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ref fb vbp vbn band1 band0 nbias preset vdd vss delay_line
 
 * core loop
 xpfd ref fb pfd_en ckin_p up dn vdd vss pfd

@@ -1,9 +1,9 @@
-.subckt duty_servo outp outn nbias preset vdd vss
+.subckt duty_servo sensep sensen sinkp sinkn sinkbias nbias preset vdd vss sink=1 proportional=1
 * limiter
-* The limiter reads only the sign of outp - outn, so its averaged drains carry the crossing duty and not the
-* stage's levels, which the correction current itself moves.
-xlimitp limitn outp limitsource vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 1.2 um2, about 2.3 ps of high time sigma; 0.3 um2 doubles that, 2 um2 slows the line 4 %
-xlimitn limitp outn limitsource vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ matches xlimitp
+* The limiter reads only the sign of sensep - sensen, so its averaged drains carry the crossing duty and not
+* the stage's levels, which the correction current itself moves.
+xlimitp limitn sensep limitsource vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 1.2 um2, about 2.3 ps of high time sigma; 0.3 um2 doubles that, 2 um2 slows the line 4 %
+xlimitn limitp sensen limitsource vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ matches xlimitp
 xlimittail limitsource nbias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 10 uA, so the 45 kohm loads keep the drain pole near 11 ns
 * High_po and not xhigh_po: the kit's xhigh_po model turns negative a few hundred volts across it, which
 * gives the operating point a false solution that held servos at a rail.
@@ -11,11 +11,15 @@ xloadp limitp vdd vss sky130_fd_pr__res_high_po_1p41 l=195 $ about 45 kohm, 275 
 xloadn limitn vdd vss sky130_fd_pr__res_high_po_1p41 l=195 $ matches xloadp
 
 * preamplifier
+* proportional scales the preamplifier's loads with the integrator's capacitor and zero resistor. At 0.5 the
+* integral gain stays and the proportional path, most of it through the mirror diode, falls by half or more.
+* The input servo needs it, because the adjuster moves the duty about six times as far per millivolt as a
+* stage's sink, and at full scale it still rang 45 cycles after release at ss.
 xpreampp preampn limitp preamptail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2 for 0.8 mV, under 1 ps; its gates set the drain pole
 xpreampn preampp limitn preamptail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpreampp
 xpreamptail preamptail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 5.6 uA, for a gain near 7 that divides the integrator's offset
-xpreloadp preampp vdd vss sky130_fd_pr__res_high_po_0p35 l=150 $ about 150 kohm, gain with a pole near 4 ns
-xpreloadn preampn vdd vss sky130_fd_pr__res_high_po_0p35 l=150 $ matches xpreloadp
+xpreloadp preampp vdd vss sky130_fd_pr__res_high_po_0p35 l={150*proportional} $ about 150 kohm, gain with a pole near 4 ns
+xpreloadn preampn vdd vss sky130_fd_pr__res_high_po_0p35 l={150*proportional} $ matches xpreloadp
 
 * integrator
 xsensep mirror preampp sensetail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ strong inversion, linear to about 0.3 V so a large error ramps instead of slewing
@@ -24,13 +28,13 @@ xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.2
 xmirrorout control mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror
 xsensetail sensetail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2.7 uA, sets the integrator's gain
 * The resistor sits on the ground side of the capacitor, so the node between them stays near 0 V.
-xint control integral sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ about 220 fF; smaller rang the seven servos in series, larger slewed under mismatch
-xzero integral vss vss sky130_fd_pr__res_high_po_0p35 l=55 $ about 55 kohm, a zero on the limiter drains' pole; twice this rang the seven servos
+xint control integral sky130_fd_pr__cap_mim_m3_1 w={10.3*sqrt(proportional)} l={10.3*sqrt(proportional)} $ about 220 fF; smaller rang the seven servos in series, larger slewed under mismatch
+xzero integral vss vss sky130_fd_pr__res_high_po_0p35 l={55*proportional} $ about 55 kohm, a zero on the limiter drains' pole; twice this rang the seven servos
 
 * correction pair
-xsinkp outp control sinksource vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.5 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ lvt, so its source leaves the tail in saturation
-xsinkn outn mirror sinksource vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.5 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ matches xsinkp
-xsinktail sinksource nbias vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=0.5 ad=0.45 as=0.45 pd=3.7 ps=3.7 $ about 26 uA, about 15 ps of duty at 800 MHz when fully steered
+xsinkp sinkp control sinksource vss sky130_fd_pr__nfet_01v8_lvt w={1.4*sink} l=0.5 ad={0.41*sink} as={0.41*sink} pd={2.8*sink+0.58} ps={2.8*sink+0.58} $ lvt, so its source leaves the tail in saturation
+xsinkn sinkn mirror sinksource vss sky130_fd_pr__nfet_01v8_lvt w={1.4*sink} l=0.5 ad={0.41*sink} as={0.41*sink} pd={2.8*sink+0.58} ps={2.8*sink+0.58} $ matches xsinkp
+xsinktail sinksource sinkbias vss vss sky130_fd_pr__nfet_01v8 w={sink} l=0.5 ad={0.29*sink} as={0.29*sink} pd={2*sink+0.58} ps={2*sink+0.58} $ on vbn a fourteenth of the stage's tail budget, about 15 ps of duty at 800 MHz when fully steered
 
 * reset
 * Preset holds the correction at zero and both amplifier inputs equal, so that release starts the loop

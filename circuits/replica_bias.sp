@@ -5,7 +5,7 @@ xlink vctrl vbp vss sky130_fd_pr__res_high_po_0p35 l=2 $ about 2 kohm, with the 
 xreplicadiode replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load, same l and density
 xreplicabias replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.03 l=0.35 ad=0.3 as=0.3 pd=2.64 ps=2.64 $ a quarter of the stage load
 xreplicainput replica vdd replicatail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the switched-on input device
-xreplicatail replicatail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ a quarter of the stage tail
+xreplicatail replicatail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.375 l=0.5 ad=0.98 as=0.98 pd=7.33 ps=7.33 $ a quarter of the stage tail and of half the servo's sink tail, which the switched-on side carries at the servo's null
 
 * amplifier, pmos input to take vctrl up to the slow limit of the window
 xampreplica ampmirror replica ampsource vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, wide and long for low offset and a low vgs

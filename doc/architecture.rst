@@ -23,7 +23,8 @@ Block diagram
               │                                                                                        ▲ ckref_p/n
    ckref_p/n ─┴────────────────────────────────────────────────────────────────────────────────────────┘
 
-The levels are circuits/delay_line.sp (input stage, six stages, dummy stage and the two converters),
+The levels are circuits/delay_line.sp (duty adjuster, input stage, six stages with their duty-cycle servos,
+dummy stage and the two converters),
 circuits/dll_core.sp (line, replica bias, PFD, pump, filter, window comparator and bias generator) and
 circuits/dll_top.sp (core, interpolator, output path, detector, divider and the kit standard cells that
 connect the logic).
@@ -88,13 +89,16 @@ each block mirrors it with long devices of its own.
 The thermometer clock clk_therm is made by a kit flip-flop clocked by the input clock that samples
 clk_ctrl, and the sampling clock by a kit NOR gate on two divider taps.
 
-The line has no duty-cycle servo yet. The core locks the line to the period less the input's high time,
-so phases 6 to 11 follow the input's duty, and each stage's rise-to-fall skew adds up on the rising
-phases. The servo block, duty_servo (outp, outn, nbias, preset), reads the sign of a stage's
-differential output through a limiting pair, integrates its average and steers a sink pair on the
-stage's outputs, and preset holds it at zero correction. It is designed and run in a scratch line
-(design notes, Duty-cycle servo and the sections after it) but is not in the line, because the line
-with it draws more than the power row allows.
+Every tap is held at 50% by a duty-cycle servo. duty_servo (sensep, sensen, sinkp, sinkn, sinkbias,
+nbias, preset) reads the sign of a stage's differential output through a limiting pair, integrates its
+average and steers a sink pair, and preset holds it at zero correction. Stages 1 to 6 each carry one on
+their own outputs, with its sink tail on vbn taken out of the stage's tail budget. The input's duty
+error is taken out ahead of the CML line by duty_adjust, a current-starved CMOS inverter pair between
+ckin_p/ckin_n and the input stage, which the input stage's servo steers from a sink on nbias, so
+the input stage and the ref converter carry no servo offset. The input stage's gates sit behind a
+resistive divider that gives them the levels and edge of a phase node, and ref and fb come from
+line_converter, a precharged converter with a low offset. The core then locks the line to half a
+period whatever the input's duty, and the servos reset with the core's preset.
 
 The supply current of each block is measured, not planned: the ammeter run (make ammeter) gives it at
 tt for 600, 700 and 800 MHz, and the datasheet lists it.

@@ -2008,3 +2008,141 @@ Model agreement in the loop record
    (loop600 and loop700, the make target's command without the plot) printed model_error_pct = 22.30
    and 12.50 with the fits of that time, and loop_record.py on their folders recorded them beside the
    other figures.
+
+Duty-cycle servos in the line
+-----------------------------
+
+Figures in this section are schematic figures from the delay-line bench (signoff sim, 800 MHz and nominal
+devices unless named) on scratch copies of commit 7ff3906 with the changes named, and from the loop bench where
+named. The kept version of duty_servo (Duty-cycle servo, kept version) went into the line on every stage, and
+each change below came from a run that missed.
+
+Sink tail inside the stage's budget (kept)
+   The kept servo's 26 uA sink tail on nbias came on top of each stage's current, and the replica bias does not
+   see it. The sink tail now hangs on vbn with w=1 and the stage tail is w=13, so tail and sink keep the old
+   14 um, and the replica's tail is a quarter of 13.5, the current the switched-on side carries at the
+   servo's null. The correction then scales with the stage current, about 15 ps at 800 MHz fully steered.
+
+Band capacitors for the servos' load (kept)
+   The limiter's gates and the sink pair's drains add about a sixth to the fixed load of a phase node.
+   With the sink inside the budget and the old band capacitors the line ran 16% slower (band 0 slow limit
+   715.9 against 617.1 ps at tt), locked 800 MHz at 0.687 V against 0.752 V and drew 3.853 mA against 3.181 mA.
+   The switched capacitors now take the servos' load out of bands 1 to 3 (7.4, 23.5 and 24.6 fF against
+   13.5, 29 and 16 fF, switches scaled for the same time constant): slow limits 715.2, 845.2, 1194.4 and
+   1646.6 ps against 617.1, 846.2, 1156.0 and 1594.9 ps, and 800 MHz locks in band 1 at 0.761 V with
+   3.291 mA. Band 0 keeps the whole load, so lock_high_mhz at ss falls from 987 to about 860 MHz.
+
+Input stage range (failed, three attempts)
+   With a w=1 sink on every stage the input servo runs out of range at 47 and 53% (12.41 and 14.79 ps at tt,
+   its correction still ramping at cycle 50). Larger sinks on the input stage move the ref converter: the
+   servo's DC offset on startp and startn changes the levels that the converter's mirror turns on from.
+   With sink=2 on the input stage and on stage 6 (tail 12.5) tt read 3.28, 4.23 and 8.99 ps at 50, 47 and 53%
+   but ss 11.60, 6.04 and 23.56 ps, with the ref converter 321, 314 and 330 ps against fb 311 ps. sink=4 gave
+   31.8 ps at 50%, and sink=2 on every stage rang (79.7 ps at 47%). Scaling the integrator with the sink did
+   not help (5.39 and 10.18 ps at tt 47 and 53%).
+
+Duty adjuster ahead of the input stage (kept)
+   duty_adjust takes the input's duty error out on CMOS edges, before the line. Each side is a current-starved
+   inverter, with the starving devices at the rails and the switches at the slow node, and a minimum inverter.
+   The input servo keeps its limiter on startp and startn and steers its sink pair (sink=1.4 on nbias, about
+   24 uA) into the adjuster's fall and rise loads, so startp and startn carry no servo offset. Current drawn
+   from fall speeds the falling crossing of the adjusted pair, current from rise the rising one, and a fixed
+   3.3 uA keeps the slower edge moving at full steering. The footers carry 0.7 of the headers' current,
+   because at equal current the two sides were 45 ps apart at ss and moved the ref converter. Current sources
+   at the slow node were several times slower than their currents predict, since their gate charge rode
+   on the node.
+
+   The adjuster moves the duty about six times as far per millivolt as a stage's sink, and at full scale the
+   input servo rang 45 cycles after release. duty_servo gained separate sense and correction ports and a
+   parameter proportional, 0.5 for the input servo, which halves the preamplifier loads and the
+   integrator's capacitor and zero and so keeps the integral gain and cuts the proportional path. The input
+   stage's outputs each sink a fixed w=0.5 on vbn, the half sink that a servoed stage's output carries, since
+   without it the idle output rose to the load's zero-current level and the ref converter ran 3 to 5 ps
+   ahead of fb. Full steering moves the input stage's high time by about 155, 188 and 129 ps at tt, ss and
+   ff; at 600 MHz with 45 and 55% input the servo used 79 to 93% of its steering. The adjuster draws 47, 43
+   and 51 uA of its own at tt, ss and ff, delays the input by 125, 153 and 106 ps at the null, and that delay
+   falls 1.1, 1.4 and 1.0 ps for each 1% rise of the supply (block deck). A fixed current of 2 uA left more
+   steering spare but read 12.38 ps at ss 53%, and a two-inverter buffer made the ref converter's spread with
+   duty worse in the line, so neither was kept.
+
+Input stage drive (kept)
+   A rail-to-rail step switches the input stage at once, so startp and startn cross lower than the outputs
+   of a stage driven by a stage (1.120 against 1.170 V at ss), and the converters' self-biased tails follow
+   that common mode: the ref converter ran 9.8 ps slower than the fb converter at ss and 2.4 ps at tt. One
+   converter driven alone from the recorded waveforms, with the input stage's waveform moved to stage 6's
+   levels, still read 310.7 against 299.6 ps, so the levels alone are not the cause, and a narrower input
+   stage tail (w=12.5) only took the ss offset from 10.1 to 7.1 ps. The input stage's gates now sit behind
+   a divider of high_po resistors (31 kohm from the adjuster's output, 44 kohm to vdd), about 18 kohm at the
+   gates, which gives them a swing from 0.41 vdd to vdd and an edge about as slow as a stage's. The crossings
+   then match within 4 mV, and the nominal spacing error at ss fell from 11.68 to 3.09 ps (tt 3.12 to 1.17,
+   ff 2.35 to 1.34 ps) before the new converters, for 24 uA from vdd on each side. With 15 and 40 fF on the
+   ckin nodes, standing in for a slower drive, the offset moved by 11 and 22 ps without the divider and by
+   1.4 and 5 ps with it and the new converters.
+
+Low-offset converters for ref and fb (kept)
+   With the servos in the line, the 10 mismatch seeds at 800 MHz read 2.31 to 18.53 ps, and the ref to fb
+   converter offset reached 18.5 ps. ref and fb now come from line_converter (Converters for ref and fb,
+   Line converter). As built it drew 277 uA against 212 uA for cml_to_cmos, so its latch was narrowed to
+   w=1.5 with nfets at l=0.3, the sense pfets to w=4 and the precharge pfets to w=2. Over 40 mismatched
+   copies on one recorded drive at tt the pair spreads by 2.10 ps sigma at 213 uA each, against 6.95 ps for
+   cml_to_cmos (2.65 ps at ss, where the latch keeps over 140 ps of timing margin). The idle converter
+   inputs on stages 1 to 5 are its w=2 l=0.5 pair and tail. Without the duty adjuster the line then read
+   1.32, 1.08 and 2.30 ps at tt, ss and ff at 800 MHz (2.99, 2.25 and 3.04 ps at 600 MHz) with 3.292 mA at
+   tt, and the 10 seeds 3.72 to 7.66 ps at 800 MHz and 3.67 to 9.57 ps at 600 MHz. The spread of the
+   phase 11 error fell from 9.5 to 3.6 ps sigma at 800 MHz and from 10.7 to 4.0 ps at 600 MHz, still more
+   than the converters' 2.10 ps, and the split of the rest was not run. Stage 6 runs about 2 ps slower than
+   its neighbours at tt and ff and about 3 ps at 600 MHz, most likely from the live fb converter's load.
+
+   The delay-line bench's sweep measured each plateau over one period, and the longer path from ckin to ref
+   put the ref edge on that window's edge, 1 to 4 ps outside in 3 seeds ("no reference rise"). The window
+   now starts half a period early and the last ref rise in it is taken, which picks the same edge wherever
+   one fell inside the old window.
+
+Line with all three (kept)
+   Delay-line bench on a copy with the adjuster, the divider and the new converters, with the three-run lock
+   refinement of that time (runs m1):
+
+   ==========  ======  ======  ======  ===========  ==========  ===========
+   corner      50%     47%     53%     supply (mA)  vctrl room  lock high
+                                                                (MHz)
+   ==========  ======  ======  ======  ===========  ==========  ===========
+   tt          2.98    3.09    10.09   3.350        0.399       1186.2
+   ss          1.73    2.75    4.57    3.171        0.241       862.9
+   ff          2.12    5.73    2.52    4.280        0.287       1718.2
+   ==========  ======  ======  ======  ===========  ==========  ===========
+
+   Spacing error in ps. The 10 seeds at tt read 2.60 to 10.05 ps at 800 MHz and 4.27 to 12.56 ps at
+   600 MHz (one seed over 12 ps), more than without the adjuster: the input servo, with half its
+   preamplifier gain, leaves the input stage's own duty error to stage 1's servo. In seed 4 at 600 MHz the
+   servos still drift by up to 6 mV every 5 cycles at cycle 50, and its first lock run, 4 mV of vctrl away,
+   read 7.8 ps against 12.56 ps.
+
+Stage servos ringing after release (open)
+   At 53% the input servo takes out 37.5 ps of duty within about 20 cycles, and the six stage servos, which
+   all see that error until it is gone, correct it too and then give it back, ringing with a period of about
+   30 cycles. At tt 53% servo 6 reads 103, 172, 54, -107, -137, -38, 43, 45 and 11 mV at cycles 10 to 50 and
+   sets the 10.09 ps, phase 5's error. Rerun to 100 cycles, the tt and ss 53% cases read 4.47 and 7.06 ps
+   (adjuster copy, before the divider). Releasing the stage servos about 20 ns after the input servo gave
+   7.26 against 8.19 ps. A later release or a slower stage loop would need a longer lock run than the bench's
+   50 cycles.
+
+Benches with the servos
+   - Delay-line bench: lock runs of 50 cycles, the servos released after 3; the band search aims at half a
+     period, since the sweep holds the servos in reset and the adjuster restores 50% in lock. The lock
+     refinement is one coarse run (50 points a cycle) and the measured run, against two refinements and the
+     measured run before, because a lock run now costs about five times what it did.
+   - Noise bench and the loop bench's fit: lock runs of 10 cycles with the servos held in reset, as in the
+     noise deck; the loop then locks itself from that preset. The noise deck holds the servos at reset, and
+     the pilot's node list leaves out the servos' preset, which a second source had held singular at every
+     bias point and which made each .noise run take about 30 s.
+   - Core start-up bench: off 50% the preset case runs 96 cycles, because the input servo moves the lock
+     point by the input's whole duty error while the core locks. At ss and 55% the core settled after
+     86.3 ns with 11.5 ps of static error, and at 64 cycles it had not.
+   - Loop bench: the input pair starts at mid-supply until its first edge, so the operating point holds
+     every stage balanced and the servos start at zero correction, as after their reset. It prints
+     servo_settle_ns, servos_unsettled and servo_ripple_mv, the largest peak to peak of a servo's cycle
+     averages in the quiet window. At tt (run m2) the servos settled by 27.5 to 127.5 ns, three still drifted
+     out of 3 mV in the window, and the raw correction carries up to 218 mV of limiter ripple at the input
+     frequency, the same in every cycle.
+   - Interpolator steps of the model: the line instance of that deck holds its servos in reset on the
+     bench's nbias.

@@ -5,6 +5,7 @@ from vilstrobedll.benchmath import (
     average_step,
     band_ranges,
     band_ratios,
+    cycle_averages,
     delays_to_next,
     dnl_extremes,
     gap_error,
@@ -651,3 +652,41 @@ def test_gap_error_fails_on_missing_or_garbled_edges(change):
     fives, sixes = change(*wrapped_phases(PERIOD / 12))
     with pytest.raises(MeasureError):
         gap_error(fives, sixes, 0.0, 3 * PERIOD, PERIOD / 12, PERIOD)
+
+
+# cycle_averages
+
+def test_cycle_averages_of_a_ramp_under_a_cycle_ripple():
+    period = 1.25e-9
+    t = np.linspace(0.0, 10 * period, 2001)
+    values = 0.01 * t / period + 0.2 * np.sin(2 * np.pi * t / period)
+    rows = cycle_averages(t, values, period, 10, every=1)
+    assert [cycle for cycle, _ in rows] == list(range(1, 11))
+
+    # the ripple averages out, and cycle k holds the ramp's value at its middle
+    for cycle, average in rows:
+        assert average == pytest.approx(0.01 * (cycle - 0.5), abs=1e-5)
+    assert [cycle for cycle, _ in cycle_averages(t, values, period, 10, every=5)] == [5, 10]
+
+
+def test_cycle_averages_take_a_last_cycle_just_past_the_data():
+    period = 1.0
+    t = np.linspace(0.0, 3.0 - 1e-4, 301)
+    rows = cycle_averages(t, np.full(t.size, 2.0), period, 3)
+    assert rows[-1] == (3, pytest.approx(2.0))
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([], [], 1.0, 3, 1),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.0, 2, 3),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.0, 2, 0),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], -1.0, 2, 1),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.0, 4, 1),
+        ([0.0, 1.0, 2.0], [1.0, 1.0], 1.0, 2, 1),
+    ],
+)
+def test_cycle_averages_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        cycle_averages(*arguments)

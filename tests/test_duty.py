@@ -189,6 +189,13 @@ def test_lock_target_is_the_period_less_the_high_time(monkeypatch, percent, shar
     assert delay_line.lock_target(800) == pytest.approx(share * PERIOD, abs=1e-6 * PS)
 
 
+@pytest.mark.parametrize("percent", ["47", "53", "50"])
+def test_search_target_is_half_the_period_whatever_the_duty(monkeypatch, percent):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+    assert delay_line.search_target(800) == pytest.approx(PERIOD / 2, abs=1e-6 * PS)
+    assert delay_line.search_target(600) == pytest.approx(0.5 / 600e6, abs=1e-6 * PS)
+
+
 # short paths
 
 def fake_corner(folder):
@@ -250,15 +257,17 @@ def test_core_startup_runs_the_preset_case_alone_off_50(bench, monkeypatch, caps
     bands = []
     monkeypatch.setattr(core_startup, "searched_bands", lambda v, f, fins: bands.append("search") or {800: 2})
     monkeypatch.setattr(core_startup, "fitted_bands", lambda v, f, fins: bands.append("sweep") or {800: 2})
-    ran = []
+    ran, lengths = [], []
 
     def run(case, fin, band, vstart, preset, cycles, vdd, folder):
         ran.append(case)
+        lengths.append(cycles)
         return {"settle_ns": "1.00"}, 0.7
 
     monkeypatch.setattr(core_startup, "run", run)
     core_startup.main()
     assert ran == cases
+    assert lengths == ([96] if cases == ["preset"] else [64, 48, 48, 48])
     assert bands == [source]
     out = capsys.readouterr().out
     assert "band = 2" in out and "settle_ns = 1.00" in out
@@ -289,15 +298,15 @@ def sweep_table():
     return {(band, v): (400 + 200 * band + 300 * (v - 0.56)) * PS for band in range(4) for v in vctrl}
 
 
-@pytest.mark.parametrize(("percent", "share"), [("47", 0.47), ("53", 0.53), (None, 0.5)])
-def test_fit_takes_the_input_high_time(tmp_path, monkeypatch, percent, share):
+@pytest.mark.parametrize("percent", ["47", "53", None])
+def test_fit_holds_the_taps_at_half_the_period_whatever_the_input_duty(tmp_path, monkeypatch, percent):
     monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
     if percent:
         monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
     fake_block_runs(monkeypatch)
     corner = types.SimpleNamespace(folder=tmp_path)
     parameters = fit.fit(corner, 800e6, tmp_path / "fit", sweep=sweep_table(), flip=2e-12)
-    assert parameters.tap_high == pytest.approx(share * PERIOD, abs=1e-6 * PS)
+    assert parameters.tap_high == pytest.approx(0.5 * PERIOD, abs=1e-6 * PS)
     measured = fit.fit(corner, 800e6, tmp_path / "fit", sweep=sweep_table(), flip=2e-12, tap_high=0.6 * PERIOD)
     assert measured.tap_high == pytest.approx(0.6 * PERIOD)
 
@@ -310,3 +319,51 @@ def test_bench_setting_reads_its_own_variable_and_range():
         bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800, {"SIGNOFF_FIN_MHZ": "599"})
     with pytest.raises(SimulationError, match="not a number"):
         bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800, {"SIGNOFF_FIN_MHZ": "8e2x"})
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_lock_run_releases_the_servos_or_holds_them(bench, monkeypatch, order):
+    monkeypatch.setattr(delay_line, "ngspice", stop)
+    for servos in order:
+        with pytest.raises(Stop):
+            delay_line.lock_run(1.8, str(bench), 800, 1, 0.75, "test", servos=servos)
+        deck = (bench / "delay_line_lock_test.sp").read_text()
+        release = float(re.search(r"^vpresetn presetn 0 pulse\(0 \{vdd\} ([0-9.e+-]+)n ", deck, re.M).group(1)) * 1e-9
+        stop_time = float(re.search(r"^tran \S+ ([0-9.e+-]+)n", deck, re.M).group(1)) * 1e-9
+        if servos:
+            assert stop_time == pytest.approx(50 * PERIOD, rel=1e-5)
+            assert release == pytest.approx(0.1e-9 + 3 * PERIOD, rel=1e-5)
+        else:
+            assert stop_time == pytest.approx(10 * PERIOD, rel=1e-5)
+            assert release > stop_time
+
+
+@pytest.mark.parametrize("servos", [True, False])
+def test_lock_refine_places_the_lock_from_one_coarse_run(monkeypatch, servos):
+    calls = []
+
+    def line(vdd, folder, fin_mhz, band, v, tag, servos=True, coarse=False):
+        calls.append((tag, v, servos, coarse))
+        # a line of 1 ns/V that the sweep's slope overstates by a fifth
+        delay = 0.5 * PERIOD + (v - 0.70) * 1e-9
+        return delay, 1e-12, 3e-3, 0.0
+
+    monkeypatch.setattr(delay_line, "lock_run", line)
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    result = delay_line.lock_refine(1.8, "unused", 800, 1, 0.72, 1.2e-9, servos=servos)
+    assert [(tag, held, coarse) for tag, _, held, coarse in calls] == [("first", servos, True), ("lock", servos, False)]
+
+    # 20 mV too slow: the first run reads 20 ps long and the sweep's slope asks for 16.7 mV less
+    assert calls[1][1] == pytest.approx(0.72 - 20e-12 / 1.2e-9, abs=1e-9)
+    assert result["lock_error"] == pytest.approx(20e-12 - 20e-12 / 1.2, abs=1e-15)
+
+
+def test_coarse_lock_run_takes_half_the_time_points(bench, monkeypatch):
+    monkeypatch.setattr(delay_line, "ngspice", stop)
+    steps = []
+    for coarse in (False, True):
+        with pytest.raises(Stop):
+            delay_line.lock_run(1.8, str(bench), 800, 1, 0.75, "test", coarse=coarse)
+        deck = (bench / "delay_line_lock_test.sp").read_text()
+        steps.append(float(re.search(r"^tran ([0-9.]+)p ", deck, re.M).group(1)) * 1e-12)
+    assert steps == [pytest.approx(PERIOD / 100), pytest.approx(PERIOD / 50)]

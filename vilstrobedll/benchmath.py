@@ -349,3 +349,26 @@ def settling_beta(errors, final, smallest, largest):
         raise MeasureError(f"only {np.count_nonzero(used)} cycles in the linear range")
     ratios = np.sort(second[used] / first[used])
     return float(1 - ratios[ratios.size // 2])
+
+
+
+# duty-cycle servos
+
+def cycle_averages(times, values, period, cycles, every=1):
+    """Average of values over each every-th input cycle up to cycles, as (cycle, average) pairs.
+
+    Cycle k spans [(k - 1) T, k T]. The last may end up to a thousandth of a period past the data,
+    since a transient's stop time is printed to six digits.
+    """
+    period = _positive("period", period)
+    if not 1 <= every <= cycles:
+        raise MeasureError("no cycle to average: every %r of %r cycles" % (every, cycles))
+    if len(times) == 0:
+        raise MeasureError("no samples to average")
+    rows = []
+    for cycle in range(every, cycles + 1, every):
+        stop = cycle * period
+        if 0 < stop - times[-1] < 1e-3 * period:
+            stop = times[-1]
+        rows.append((cycle, time_average(times, values, stop - period, stop)))
+    return rows

@@ -7,7 +7,7 @@ import numpy as np
 
 from vilstrobedll import measure
 from vilstrobedll.model import LoopParameters
-from vilstrobedll.spice import ROOT, STDCELLS, SimulationError, input_duty, measured, run
+from vilstrobedll.spice import ROOT, STDCELLS, SimulationError, measured, run
 
 BENCHES = ROOT / "benches"
 INTERPOLATOR_MHZ = 800.0
@@ -331,7 +331,9 @@ vclockn clockn 0 pulse({vdd} 0 100p 30p 30p {period / 2 - 30e-12:.6e} {period:.6
 xdrivep clockn vss vss vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
 xdriven clockp vss vss vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
 xreplicabias vctrl vbp vbn vdd vss replica_bias
-xline ckin_p ckin_n {phases} ref fb vbp vbn band1 band0 vdd vss delay_line
+* duty-cycle servos in reset, on the bench's own nbias
+vservopreset servopreset 0 {vdd}
+xline ckin_p ckin_n {phases} ref fb vbp vbn band1 band0 nbias servopreset vdd vss delay_line
 xrefload ref vss vss vdrive vdrive refload sky130_fd_sc_hd__inv_1
 xfbload fb vss vss vdrive vdrive fbload sky130_fd_sc_hd__inv_1
 
@@ -421,14 +423,14 @@ def fit(corner, fin_hz, folder=None, sweep=None, flip=None, tap_high=None):
 
     A caller that has run the delay-line sweep or the detector runs at 800 MHz in the same bench passes
     their results (sweep as delay_line.sweep returns it, flip in seconds) so they are not run twice.
-    tap_high is the taps' measured high time at fin_hz; without it the taps carry the input's high time,
-    its duty times the period.
+    tap_high is the taps' measured high time at fin_hz; without it the taps sit at half the period,
+    where the line's duty-cycle servos hold them whatever the input's duty.
     """
     folder = Path(folder or corner.folder / "fit")
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / fin_hz
     if tap_high is None:
-        tap_high = input_duty() * period
+        tap_high = period / 2
     # imported here, once, so no two threads import them at the same time
     _benches_on_path()
     import delay_line  # noqa: F401
