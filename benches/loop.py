@@ -553,8 +553,9 @@ def report(corner, waves, trace, period, with_power=True):
 
 def servo_report(waves, period, window):
     """Each servo's correction from the balanced start: when its cycle averages last left 3 mV of their
-    mean over the quiet window, and the largest peak to peak of those averages inside it. The raw
-    correction also carries the limiter's ripple at the input frequency, the same in every cycle.
+    mean over the quiet window, and the largest peak to peak of those averages from then to the window's
+    end. The raw correction also carries the limiter's ripple at the input frequency, the same in every
+    cycle.
 
     A servo still drifting out of that band at the window's end counts as unsettled, at the window's end.
     """
@@ -573,7 +574,9 @@ def servo_report(waves, period, window):
             unsettled += 1
             time = window[1]
         settled.append(time)
-        ripple.append(float(np.ptp(averages[ends > window[0]])))
+        # ripple after the settling, over at least the last 16 cycles, one repeat of the dither
+        ripple_start = min(max(time, window[0]), window[1] - 16 * period)
+        ripple.append(float(np.ptp(averages[ends > ripple_start + 0.5 * period])))
         print(f"servo {servo}: correction {1e3 * final:.1f} mV, "
               f"{'settled at' if inside else 'still outside 3 mV at'} {1e9 * time:.2f} ns, "
               f"ripple {1e3 * ripple[-1]:.1f} mV", file=sys.stderr)

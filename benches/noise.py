@@ -36,9 +36,12 @@ BIAS_FREQUENCIES = "dec 5 1e4 1e9"
 PLOT_OFFSETS = np.geomspace(1e4, 4e8, 120)
 LINEARITY_LIMIT = 0.1
 HOLD_RESISTANCE = 1e-3
+GROUPS = noise.GROUPS
 
 # crossing signals: a differential pair crosses zero, a single node its mid level
 SIGNALS = {
+    "slowp": ("xline.xadjust.slowp",), "slown": ("xline.xadjust.slown",),
+    "gate": ("xline.gatep", "xline.gaten"),
     "start": ("xline.startp", "xline.startn"),
     "p0": ("ph0", "ph6"), "p1": ("ph1", "ph7"), "p2": ("ph2", "ph8"),
     "p3": ("ph3", "ph9"), "p4": ("ph4", "ph10"), "p5": ("ph5", "ph11"),
@@ -51,20 +54,32 @@ SIGNALS = {
 }
 
 # each signal's next signal towards ckout, walked backwards from a ckout edge
-CHILD = {"start": "p0", "p0": "p1", "p1": "p2", "p2": "ev", "od": "mix", "ev": "mix", "mix": "aout",
+CHILD = {"slowp": "gate", "slown": "gate", "gate": "start",
+         "start": "p0", "p0": "p1", "p1": "p2", "p2": "ev", "od": "mix", "ev": "mix", "mix": "aout",
          "aout": "ainv", "ainv": "mixout", "bout": "binv", "binv": "mixout", "mixout": "s1",
          "s1": "s2", "s2": "s3", "s3": "ckout"}
 # the line's end, walked forwards from stage 3
 LINE_END = ("p3", "p4", "p5")
 BIAS_NETWORK = ("xbias.", "xbiasgen.", "vbn", "vbp", "nbias", "pbias")
+# Nodes between the adjuster's starving devices and switches, and inside the gate resistors, stay free in
+# the noise deck, so that their noise reaches slowp, slown and the gates through what lies between.
+# Held, they would give slowp the switches' whole noise, and they gave each gate the 4kT/R of a resistor's
+# 590 ohm head alone.
+FREE_NODES = ("xline.xadjust.header", "xline.xadjust.footer", "xline.xdivide", "xline.xlift")
 
 # Kicks on the differential path aim at the falling ckout edge and those on the CMOS nodes at the
 # rising one, so two land in each cycle. A timing shift through a differential stage does not
 # depend on the edge's sense, and each side of a pair is sensed for noise.
+# The adjuster's CMOS nodes are kicked with the line, on the falling edge, because they move the line
+# and leave it a residual on the next edge. Each ckout edge takes one header-driven and one
+# footer-driven slow edge, one on each side.
 # kind, node, timing signal, window start and end in its edge times, kicks, charge, ckout edge
 WINDOWS = [
     ("stage", "ph0", "p0", -1.0, 0.4, 6, 0.6e-15, "fall"),
     ("tail", "xline.xstage1.tail", "p0", -0.9, 0.3, 3, 0.6e-15, "fall"),
+    ("slowp", "xline.xadjust.slowp", "slowp", -0.8, 0.8, 3, 0.3e-15, "fall"),
+    ("slown", "xline.xadjust.slown", "slown", -0.8, 0.8, 3, 0.3e-15, "fall"),
+    ("gate", "xline.gatep", "gate", -0.9, 0.4, 3, 0.6e-15, "fall"),
     ("mux", "xinterp.evp", "ev", -0.7, 0.3, 4, 0.5e-15, "fall"),
     ("mix", "mixp", "mix", -0.8, 0.7, 4, 2e-15, "fall"),
     ("dac_odd", "DAC_ODD", "mix", -0.8, 0.6, 2, 2e-15, "fall"),
@@ -87,6 +102,7 @@ BIAS = [("vbn", 10e-15, "replica", "start", "p2"), ("vbp", 5e-15, "replica", "st
 
 STAGES = ["start"] + [f"p{k}" for k in range(6)]
 LINE_KINDS = ("stage", "tail", "half", "gain_start", "gain_p1", "gain_p2")
+ADJUSTER_KINDS = ("slowp", "slown", "gate")
 STAGE_NODES = ("ph0", "ph6", "xline.xstage1.tail")
 KIND_SIGNAL = {window[0]: window[2] for window in WINDOWS}
 
@@ -333,8 +349,8 @@ def kick_plan(timing, dac_odd, dac_even):
         _, offsets, _ = timing[sense]
         plan[sense].append({"kind": f"gain_{signal}", "node": node, "tau": offsets[signal] + twins[shape],
                             "charge": charge, "sense": sense})
-    # the line kicks first, so that the last one before the bias kicks leaves no residual
-    plan["fall"].sort(key=lambda kick: kick["kind"] not in LINE_KINDS)
+    # the line and the adjuster kick first, so that the last one before the bias kicks leaves no residual
+    plan["fall"].sort(key=lambda kick: (kick["kind"] not in LINE_KINDS, kick["kind"] not in ADJUSTER_KINDS))
     return plan
 
 
@@ -432,6 +448,8 @@ def noise_deck(corner, lock, period, holders, snapshots):
     lines = []
     index = {}
     for number, (name, value) in enumerate(holders.items()):
+        if name.startswith(FREE_NODES):
+            continue
         index[name] = number
         if in_bias_network(name):
             lines.append(f"vh{number} hold{number} 0 dc {value:.6f}")
@@ -447,6 +465,8 @@ def noise_deck(corner, lock, period, holders, snapshots):
     control = []
     for number, snapshot in enumerate(snapshots):
         for name, value in snapshot["state"].items():
+            if name.startswith(FREE_NODES):
+                continue
             control.append(f"alter vh{index[name]} dc = {value:.6f}")
         for node in snapshot["nodes"]:
             control += [f"noise v(sense{sense_of[node]}) vdummy {HELD_FREQUENCIES}", "setplot previous",
@@ -501,6 +521,10 @@ def noise_nodes(dac_odd, dac_even):
               ("converter", "mixout", "mixout", "mixout", None, 1)]
     nodes += [("buffer", node, name, name, None, 1)
               for name, node in (("s1", "xbuffer.s1"), ("s2", "xbuffer.s2"), ("s3", "xbuffer.s3"), ("ckout", "ckout"))]
+    nodes += [("adjuster", "xline.xadjust.slowp", "slowp", "slowp", None, 1),
+              ("adjuster", "xline.xadjust.slown", "slown", "slown", None, 1),
+              ("adjuster", "xline.gatep", "gate", "gate", None, 1),
+              ("adjuster", "xline.gaten", "gate", "gate", None, 1)]
     return nodes
 
 
@@ -604,9 +628,9 @@ def main():
         kick["residual"] = noise.edge_shifts(runs["reference"]["last"], runs["kicked"]["last"],
                                              [kick["edge"] + offsets["p5"] + period / 2], period / 4)[0]
 
-    # A kick on the line also moves the next, opposite edge by about a tenth, and that edge carries the
-    # kick of a CMOS node. Its share is taken off by the residual seen at the line's end.
-    line_kicks = [kick for kick in kicks if kick["kind"] in LINE_KINDS]
+    # A kick on the line or the adjuster also moves the next, opposite edge by about a tenth, and that edge
+    # carries the kick of a CMOS node. Its share is taken off by the residual seen at the line's end.
+    line_kicks = [kick for kick in kicks if kick["kind"] in LINE_KINDS + ADJUSTER_KINDS]
     for kick in kicks:
         if kick["kind"] in {node for node, *_ in BIAS}:
             continue
@@ -694,9 +718,9 @@ def main():
             fail(f"{node} settles at {settled:.3f} V with its network free, {expected:.3f} V in the pilot run")
 
     variances = {group: {"white": 0.0, "flicker": 0.0, "bias": 0.0, "wide": 0.0, "last": 0.0}
-                 for group in noise.GROUPS}
-    white_plot = {group: 0.0 for group in noise.GROUPS}
-    spectra = {group: np.zeros(PLOT_OFFSETS.size) for group in noise.GROUPS}
+                 for group in GROUPS}
+    white_plot = {group: 0.0 for group in GROUPS}
+    spectra = {group: np.zeros(PLOT_OFFSETS.size) for group in GROUPS}
 
     def add(group, times, h, terms, count=1):
         """Accumulate one noise source's variance at ckout and at the line's end."""
@@ -783,7 +807,7 @@ def main():
     cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
     print(f"runtime {time.time() - began:.0f} s, {views}, largest group {worst}", file=sys.stderr)
     print(f"random_jitter_rms_ps = {total * 1e12:.4f}")
-    for group in noise.GROUPS:
+    for group in GROUPS:
         print(f"random_jitter_{group}_ps = {shares[group] * 1e12:.4f}")
     print(f"random_jitter_white_ps = {noise.total_rms(v['white'] for v in variances.values()) * 1e12:.4f}")
     print(f"random_jitter_flicker_ps = {noise.total_rms(v['flicker'] for v in variances.values()) * 1e12:.4f}")

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 LABELS = {"line": "delay line stages", "replica": "replica bias and vctrl", "interpolator": "phase interpolator",
-          "converter": "CML to CMOS converter", "buffer": "output buffer"}
+          "converter": "CML to CMOS converter", "buffer": "output buffer", "adjuster": "duty adjuster"}
 
 
 def fail(message):

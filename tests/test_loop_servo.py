@@ -13,10 +13,10 @@ PERIOD = 1.25e-9
 WINDOW = (8 * PERIOD, 24 * PERIOD)
 
 
-def servo_waves(time_constants, ripples, final=0.02):
+def servo_waves(time_constants, ripples, final=0.02, cycles=24):
     """Corrections that decay from 0.2 V to final, with a ripple at the input period that the cycle
     averages remove and a wander at a sixteenth of it that they keep, split over control and mirror."""
-    t = np.linspace(0.0, 24 * PERIOD, 24 * 200 + 1)
+    t = np.linspace(0.0, cycles * PERIOD, cycles * 200 + 1)
     waves = {"time": t}
     for servo, (tau, ripple) in enumerate(zip(time_constants, ripples)):
         node = loop.SERVO_NODE.format(servo)
@@ -80,3 +80,15 @@ def test_input_pair_starts_balanced_and_the_reference_does_not():
         # after the first edge the two sources are the same
         assert balanced.split("1280.000p")[1] == plain.split("1280.000p")[1]
         assert plain.split("pwl(")[1].split()[1] == ("1.8" if invert else "0")
+
+
+def test_servo_ripple_leaves_out_the_settling(capsys):
+    taus = [0.5 * PERIOD] * loop.SERVOS
+    taus[2] = 3 * PERIOD
+    loop.servo_report(servo_waves(taus, [0.0] * loop.SERVOS, cycles=40), PERIOD, (8 * PERIOD, 40 * PERIOD))
+    result = figures(capsys.readouterr().out)
+
+    # 0.18 V exp(-t / 3T) is 12 mV at cycle 8 and near 3 mV at cycle 12; the whole window's spread is
+    # 10 mV, the spread after settling under 3 mV
+    assert 11 * PERIOD * 1e9 <= result["servo_settle_ns"] <= 13 * PERIOD * 1e9
+    assert result["servo_ripple_mv"] < 3.0

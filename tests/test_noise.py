@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import subprocess
@@ -272,6 +273,76 @@ def test_missing_raw_file_fails(tmp_path):
         read_raw(tmp_path / "none.raw")
 
 
+# the adjuster group of the bench
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "noise.py"
+
+
+def noise_bench():
+    spec = importlib.util.spec_from_file_location("noise_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_timing(bench):
+    chain = ["slowp", "gate", "start", "p0", "p1", "p2", "ev", "mix", "aout", "ainv", "mixout", "s1", "s2", "s3"]
+    offsets = {name: -100 * PS * (len(chain) - k) for k, name in enumerate(chain)}
+    offsets.update(slown=offsets["slowp"], od=offsets["ev"], bout=offsets["aout"], binv=offsets["ainv"], ckout=0.0,
+                   p3=offsets["p2"] + 100 * PS, p4=offsets["p2"] + 200 * PS, p5=offsets["p2"] + 300 * PS)
+    durations = {name: 50 * PS for name in bench.SIGNALS}
+    return {sense: (10 * PERIOD, offsets, durations) for sense in ("rise", "fall")}
+
+
+def test_adjuster_is_a_printed_group():
+    bench = noise_bench()
+    assert bench.GROUPS[-1] == "adjuster"
+    assert set(bench.GROUPS) == {"line", "replica", "interpolator", "converter", "buffer", "adjuster"}
+
+
+def test_adjuster_nodes_sense_their_own_kicks():
+    bench = noise_bench()
+    nodes = [entry for entry in bench.noise_nodes("odd", "even") if entry[0] == "adjuster"]
+    assert {entry[1] for entry in nodes} == {"xline.xadjust.slowp", "xline.xadjust.slown", "xline.gatep",
+                                             "xline.gaten"}
+    for _, _, signal, kind, _, _ in nodes:
+        assert bench.KIND_SIGNAL[kind] == signal
+        assert bench.CHILD[signal] in bench.SIGNALS
+
+
+def test_adjuster_kicks_follow_the_line_on_the_falling_edge():
+    bench = noise_bench()
+    plan = bench.kick_plan(bench_timing(bench), "odd", "even")
+    kinds = [kick["kind"] for kick in plan["fall"]]
+    adjuster = [k for k, kind in enumerate(kinds) if kind in bench.ADJUSTER_KINDS]
+    line = [k for k, kind in enumerate(kinds) if kind in bench.LINE_KINDS]
+    assert len(adjuster) == 9
+    assert max(line) < min(adjuster) and max(adjuster) == len(line) + len(adjuster) - 1
+    assert not any(kick["kind"] in bench.ADJUSTER_KINDS for kick in plan["rise"])
+    offsets = bench_timing(bench)["fall"][1]
+    for kick in plan["fall"]:
+        if kick["kind"] == "gate":
+            assert offsets["gate"] - 50 * PS < kick["tau"] < offsets["gate"] + 25 * PS
+
+
+def test_starved_and_resistor_nodes_are_left_free_in_the_noise_deck():
+    bench = noise_bench()
+    holders = {"xline.xadjust.slowp": 0.9, "xline.xadjust.headerp": 1.7, "xline.xadjust.footern": 0.1,
+               "xline.xliftp.x0.rb": 0.85}
+    snapshot = {"state": holders, "nodes": ["xline.xadjust.slowp"], "detail": []}
+
+    class Corner:
+        vdd = 1.8
+
+        def includes(self, *args, **kwargs):
+            return ""
+
+    deck, sense_of = bench.noise_deck(Corner(), {"band": 1, "vctrl": 0.8}, PERIOD, holders, [snapshot])
+    assert "xline.xadjust.slowp 0 dc" in deck
+    assert "headerp" not in deck and "footern" not in deck and "xliftp" not in deck
+    assert sense_of == {"xline.xadjust.slowp": 0}
+
+
 # the phase noise plot
 
 PLOT = Path(__file__).resolve().parents[1] / "benches" / "plot_noise.py"
@@ -279,7 +350,7 @@ PLOT = Path(__file__).resolve().parents[1] / "benches" / "plot_noise.py"
 
 def phase_noise_data():
     offsets = [1e4, 1e6, 1e8]
-    groups = {name: [-120.0, -135.0, -150.0] for name in ("line", "replica", "interpolator", "converter", "buffer")}
+    groups = {name: [-120.0, -135.0, -150.0] for name in ("line", "replica", "interpolator", "converter", "buffer", "adjuster")}
     return {"corner": "tt", "fin_mhz": 800, "views": "schematic", "loop_bandwidth_hz": 3e7,
             "offsets_hz": offsets, "random_jitter_rms_ps": 0.6, "groups": groups, "total": [-113.0, -128.0, -143.0]}
 

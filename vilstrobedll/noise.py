@@ -5,7 +5,7 @@ import numpy as np
 
 from vilstrobedll.measure import MeasureError
 
-GROUPS = ("line", "replica", "interpolator", "converter", "buffer")
+GROUPS = ("line", "replica", "interpolator", "converter", "buffer", "adjuster")
 
 
 def _finite(name, values, least=1):
