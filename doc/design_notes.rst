@@ -2146,3 +2146,15 @@ Benches with the servos
      frequency, the same in every cycle.
    - Interpolator steps of the model: the line instance of that deck holds its servos in reset on the
      bench's nbias.
+
+Noise of the duty adjuster
+   The noise bench now kicks the adjuster's slow nodes (0.3 fC, three kicks each) and the input stage's gates
+   (0.6 fC), chained slowp or slown, then the gate pair, then the input stage, on the falling ckout edge with
+   the line, and counts them as a sixth group, random_jitter_adjuster_ps. At tt, 800 MHz, it reads 0.2345 ps,
+   almost all white, and the total 0.6838 ps against 0.6427 ps without the group, in 3.15 CPU minutes. The
+   first try held the node between each gate resistor's 590 ohm head and its body, which charged the gate with
+   the head's 4kT/R alone (2.35e-23 against 9.1e-25 A2/Hz for the 18 kohm the gate sees) and read 0.786 ps.
+   Nodes inside those resistors and between the starving devices and the switches are now left free in the
+   noise deck. The load resistors of the extracted phase_interp are held the same way, so the interpolator
+   group may count their heads' noise instead of the whole resistors'; that was not checked. The minimum
+   inverters after the slow nodes are not kicked, and the half-charge linearity check covers the line only.
