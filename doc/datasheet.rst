@@ -113,20 +113,18 @@ Each is listed in signoff/pending with its recorded attempts, which the design n
 ========================  ===================================================  ===================================
 row                       best figure                                          attempts
 ========================  ===================================================  ===================================
-phase_spacing             3.26 to 29.36 ps over ten seeds at tt, 11 of 20      four (the first line, the
-                          over 12 ps (delay-line bench, schematic)             re-ranged line, four times the
-                                                                               stage width, a duty-cycle servo
-                                                                               and line converters in a scratch
-                                                                               copy, not yet in the line)
-phase_spacing_duty        48.9 and 43.5 ps at 47 and 53% at tt (delay-line     one (the servo's second version
-                          bench, nominal devices, schematic)                   in a scratch copy)
 review_r6_dither          5, 5 and 1 of 97 edges outside at tt, ss, ff, by     three on the schematic
                           up to 1.9, 4.4 and 0.9 ps (dither bench, extracted)
-total_power_mw (goal)     12.57 mW, 11.16 mW of transistor blocks and 1.41 mW  three (logic restructured for
+total_power_mw (goal)     13.00 mW, 11.59 mW of transistor blocks and 1.41 mW  four (logic restructured for
                           of logic                                             timing and power, converter and
-                                                                               replica cut, idle bias branch)
+                                                                               replica cut, idle bias branch,
+                                                                               servo sinks inside the stage
+                                                                               budget)
 supply_ripple_jitter      stretch row, see Supply ripple                       none
 ========================  ===================================================  ===================================
+
+phase_spacing and phase_spacing_duty are met since the duty-cycle servos, the duty adjuster and the new
+ref and fb converters went into the line (design notes, Duty-cycle servos in the line).
 
 The project also lists its own budget and review misses there: the least vctrl room of the model's
 frequency sweep at ss (0.002 of the window, review case R8), the K_DL spread and swing share of the line
@@ -137,34 +135,40 @@ Closed loop
 -----------
 
 Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
-with the drawn phase_interp from its extraction (the CI run of commit 5db201d). The run starts in lock
+with the drawn phase_interp from its extraction (the CI run of commit f00b051). The run starts in lock
 on the binary carry (cash 126, coin 0, band and vctrl preset from the corner's delay-line fit), steps the
 detector's reference by 60 ps at cycle 128 and ends once relock is shown, as in CI. Static phase error
-and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127.
+and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127. The input pair starts at
+mid-supply, so the duty-cycle servos start at zero correction, as after their reset.
 
 =========================================  ========  ========  ========  =====================
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    0.87      1.18      2.71      at most 30
-deterministic jitter, peak to peak (ps)    9.25      10.86     9.30      at most 25
-position range, cycles 32 to 127 (steps)   1         1         1
+static phase error (ps)                    1.05      4.72      2.67      at most 30
+deterministic jitter, peak to peak (ps)    17.38     16.33     16.67     at most 25
+position range, cycles 32 to 127 (steps)   2         1         2
 cash changes before the step               0         0         0         0
-code shift after the step (steps)          9         9         8         at least 6 (9.2 ideal)
+code shift after the step (steps)          9         10        9         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
-relock time (ns)                           95.6      95.7      80.4
-model against transistors (%)              4.66      4.48      11.88     at most 20
-supply power (mW)                          11.16     8.97      13.36     at most 12 at tt
+relock time (ns)                           105.5     115.7     105.4
+model against transistors (%)              @MTT@     @MSS@     @MFF@     at most 20
+supply power (mW)                          11.59     10.43     14.17     at most 12 at tt
 pump current, up (uA)                      105.4     107.0     103.8
-capacitance on vctrl (pF)                  0.518     0.552     0.487
-core gain per cycle                        0.20      0.18      0.24      0.1 to 0.3
-CPU minutes, whole bench                   14.7      12.8      16.4
+capacitance on vctrl (pF)                  0.520     0.556     0.488
+core gain per cycle                        0.21      0.14      0.24      0.1 to 0.3
+servos still drifting in the window        3         5         2
+servo wander after settling (mV p-p)       4.7       3.1       4.3
 =========================================  ========  ========  ========  =====================
 
-Before the converter and replica cut and the removal of the bias generator's idle branch (CI run of
-commit 2a09f71), the same bench gave 2.12, 1.01 and 3.62 ps of static phase error, 9.43, 10.98 and 9.43 ps
-of jitter and 11.86 mW at tt, and the model comparison read 4.65, 4.06 and 10.57% (design notes, Power
-margin).
+The servos settle by 27.5 to 127.5 ns from the start at tt, and the others still drift out of 3 mV of
+their mean in the quiet window. The jitter is about twice that of the line without servos (9.25, 10.86
+and 9.30 ps in the CI run of commit 5db201d, 11.16 mW at tt) with a position range of 2 steps against 1;
+the servos' drift is the likely cause, which no run has isolated. The duty adjuster, the servos'
+amplifiers and the gate divider cost 0.43 mW at tt, which leaves the power row 3.4% of margin. Before the
+converter and replica cut and the removal of the bias generator's idle branch (CI run of commit 2a09f71),
+the bench gave 2.12, 1.01 and 3.62 ps of static phase error, 9.43, 10.98 and 9.43 ps of jitter and
+11.86 mW at tt (design notes, Power margin).
 
 Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
 
@@ -182,9 +186,9 @@ extracted run with the 250 uA pump drew 12.41 mW at tt against 11.92 mW on the s
 comparison at ff read 24.31% (the model placed its dither one update later). The pump and filter were
 then scaled to 100 uA and 0.29 pF with the same core gain, and the window comparator's input filter to
 0.1 pF (see the design notes, Power on the extracted cell), which left 1.2% of power margin at tt. The
-converter and replica cut and the removal of the idle pbias branch give 11.16 mW, 7.0% of margin, before
-any duty-cycle servo. The logic's own 1.41 mW (flow bench) comes on top of it, which the goal
-total_power_mw does not meet.
+converter and replica cut and the removal of the idle pbias branch gave 11.16 mW, 7.0% of margin, before
+the duty-cycle servos, and the servos, the adjuster and the new converters bring it to 11.59 mW. The
+logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
 
 Power by block
 --------------
@@ -192,31 +196,37 @@ Power by block
 The ammeter run (benches/ammeter.py, make ammeter FIN=...) holds the code at 127 in the loop deck at tt,
 from the delay-line bench's lock point, with a zero-volt source in every block's supply, and averages
 each block's current over cycles 16 to 32. Every block is schematic there, phase_interp included, and
-the code does not dither, so the total lies about 0.45 mW under the loop bench's supply power. Runs of
-commit 87d0a08, schematic, currents in mA:
+the code does not dither, so the total lies about 0.3 mW under the loop bench's supply power. Runs of
+commit 8d1c970, schematic, currents in mA:
 
 =================================  ========  ========  ========
 block                              600 MHz   700 MHz   800 MHz
 =================================  ========  ========  ========
-line and replica bias              2.837     2.242     2.736
-phase_interp                       0.819     0.822     0.823
-converters (three)                 0.625     0.667     0.696
-charge pump                        0.571     0.595     0.623
-output buffer                      0.267     0.311     0.355
+line and replica bias              3.085     2.337     2.855
+phase_interp                       0.818     0.822     0.824
+converters (three)                 0.631     0.668     0.697
+charge pump                        0.573     0.598     0.626
+output buffer                      0.267     0.311     0.356
 output replica                     0.214     0.250     0.286
-pfd                                0.119     0.137     0.148
+pfd                                0.119     0.139     0.158
+duty servos (seven)                0.125     0.125     0.125
 bias_gen                           0.108     0.108     0.108
-bbpd                               0.057     0.066     0.075
-divider                            0.033     0.038     0.044
+duty adjuster                      0.059     0.062     0.065
+bbpd                               0.057     0.066     0.076
+divider                            0.033     0.039     0.044
 vctrl window                       0.028     0.030     0.033
 sampling flops and clock buffer    0.015     0.017     0.020
 loop filter, logic buffers         0.000     0.000     0.000
 band                               2         1         1
-total (mW)                         10.24     9.51      10.70
+total (mW)                         11.04     10.03     11.29
 =================================  ========  ========  ========
 
+The servos' sink tails are part of each stage's tail budget, so their current is counted in the line.
+The line's figure also holds the input stage's gate divider (about 48 uA) and the input stage's two fixed
+sinks. Before the servos (runs of commit 87d0a08) the totals were 10.24, 9.51 and 10.70 mW.
+
 600 MHz locks in band 2, where the line needs more current for the same delay than 700 MHz in band 1,
-so 800 MHz is not the only point to watch: the line draws more at 600 than at 700 MHz.
+so 800 MHz is not the only point to watch: the line draws more at 600 than at 800 MHz.
 
 Random jitter and supply ripple
 -------------------------------
@@ -229,17 +239,19 @@ coulomb. .noise at the bias point of each kick gives each node's noise current d
 sources, and the jitter variance is half the integral of sensitivity squared times density over the
 cycle. Flicker noise is counted from the core loop's bandwidth up, because the line restarts from the
 input every edge and the core loop tracks slower drift. The pump, the filter and the input drivers are
-not included, and vctrl is held by a source in this bench.
+not included, vctrl is held by a source and the duty-cycle servos are held at reset in this bench, and the
+duty adjuster's minimum inverters are not kicked. Figures from the CI run of commit f00b051.
 
 ============================================  ========  ========  ========  ============
 random jitter at 800 MHz, estimate (ps rms)   tt        ss        ff        limit
 ============================================  ========  ========  ========  ============
-total                                         0.63      0.88      0.54      at most 2
-delay line stages                             0.23      0.34      0.19
-replica bias and bias nodes                   0.10      0.08      0.12
-phase interpolator                            0.31      0.34      0.30
-converter                                     0.48      0.71      0.38
-output buffer                                 0.11      0.17      0.11
+total                                         0.68      0.93      0.57      at most 2
+delay line stages                             0.26      0.32      0.19
+replica bias and bias nodes                   0.10      0.06      0.14
+phase interpolator                            0.31      0.34      0.31
+converter                                     0.48      0.71      0.37
+output buffer                                 0.12      0.17      0.11
+duty adjuster and gate divider                0.23      0.34      0.17
 ============================================  ========  ========  ========  ============
 
 .. image:: phase_noise_sources.png
@@ -257,15 +269,19 @@ reference edge.
 =====================================================  ========  ========  ========  ============
 supply bench at 800 MHz, extracted interpolator         tt        ss        ff        limit
 =====================================================  ========  ========  ========  ============
-jitter p-p with 20 mV of 10 MHz ripple (ps)            25.45     58.21     19.23     at most 15
-jitter p-p on the clean supply, same run (ps)           8.93      10.65     9.19
-10 MHz part of the error, peak to peak (ps)            20.60     40.04     11.20
-position range with ripple (steps)                     5         7         4
-cash changes during the ripple                         7         8         3
+jitter p-p with 20 mV of 10 MHz ripple (ps)            36.90     56.14     33.47     at most 15
+jitter p-p on the clean supply, same run (ps)           11.50     15.77     12.38
+10 MHz part of the error, peak to peak (ps)            30.93     44.66     22.08
+position range with ripple (steps)                     5         6         4
+cash changes during the ripple                         6         9         3
 =====================================================  ========  ========  ========  ============
 
-These figures come from the CI run of commit 5db201d. Before the converter and replica cut (CI run of
-commit 2a09f71) they were 24.97, 43.11 and 20.99 ps with ripple; why ss moved was not studied. The bench places the lock point with one
+These figures come from the CI run of commit f00b051, with the duty adjuster, the servos and the new
+converters. Before them (CI run of commit 5db201d) the bench gave 25.45, 58.21 and 19.23 ps with ripple,
+and before the converter and replica cut (CI run of commit 2a09f71) 24.97, 43.11 and 20.99 ps. The
+adjuster sits ahead of every phase and its delay falls about 1.1 ps for each 1% of supply at tt (block
+deck), which the loop cannot follow at 10 MHz; how much of the rise at tt and ff it makes was not
+isolated. The bench places the lock point with one
 held-code run at 127 and adds half a nominal step. The ripple response depends on the phase of the
 16-cycle locked dither at which the ripple starts, and a start one control period earlier gave 34.4 ps
 at tt in a run with tanh bench clocks (see the design notes, Supply bench quiet window).
@@ -363,10 +379,14 @@ K_DL at the 800 MHz lock (ns/V)       0.99    0.90   1.14    1.42     0.79
 line supply at the 800 MHz lock (mA)  3.28    2.45   4.05    2.45     3.06
 ====================================  ======  =====  ======  =======  ======
 
-The vctrl room is a share of the window. The 10-seed mismatch run at tt gives a spacing error of 3.26
-to 29.36 ps in the CI run of commit 5db201d (the row phase_spacing, at most 12 ps, is not met; see
-signoff/pending). The same run gives 2.21, 9.46 and 1.28 ps without mismatch at tt, ss and ff, and
-3.18, 2.37 and 3.88 mA of line supply at the 800 MHz lock, after the converter cut.
+The vctrl room is a share of the window. The table is of the line before the duty-cycle servos. With the
+servos, the duty adjuster and the new converters (CI run of commit f00b051) the line locks from 306.4 to
+1186.2 MHz at tt, 222.5 to 862.9 MHz at ss and 471.3 to 1718.2 MHz at ff, with band overlaps of 44.1, 34.0
+and 51.4%. At 800 MHz it locks in bands 1, 0 and 2 with 0.405, 0.232 and 0.279 of vctrl room, K_DL of
+1.04, 0.73 and 1.13 ns/V and 3.37, 3.19 and 4.25 mA of line supply, and gives 2.19, 1.00 and 5.28 ps of
+spacing error without mismatch. The 10-seed mismatch run at tt gives 3.70 to 10.86 ps at 600 MHz and 3.90
+to 11.00 ps at 800 MHz (row phase_spacing, met). The crossings ss_cold and ff_hot were not rerun on this
+line.
 
 .. image:: tuning_curves.png
 
@@ -376,23 +396,20 @@ line delay against vctrl in each band with each corner's window and the half per
 Input clock duty
 ----------------
 
-The line has no duty-cycle correction yet. The core locks the line to the period less the input's high
-time, so the phases follow the input's duty. The IP locks with an input duty of 45 to 55%: the core
-start-up bench (schematic, 800 MHz, from the fast preset) settles within 2% of its lock point with vctrl
-inside the window at tt, ss and ff at 45 and at 55% (rows startup_duty_settled and startup_duty_window).
-The phase spacing holds only near 50%. At 47 and 53% the delay-line bench (schematic, nominal devices,
-800 MHz, CI run of commit 5db201d) gives a spacing error of 48.9 and 43.5 ps at tt, 48.7 and 37.6 ps at
-ss and 49.7 and 44.0 ps at ff, and the gap from phase 5 to phase 6 moves by -78 to -82 and +73 to +76 ps
-(row phase_spacing_duty, not met). The
-error grows by about 16 ps for each 1% of duty, so the 12 ps of the spacing row is kept for an input of
-50 ± 0.6% only, a figure read from these runs, not one the benches show.
+The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%. The duty adjuster ahead
+of the input stage, steered by the input stage's servo, takes out the input's duty error, and a servo on
+each stage holds its tap at 50%, so the core locks the line to half a period whatever the input's duty.
+At 47 and 53% the delay-line bench (schematic, nominal devices, 800 MHz, CI run of commit f00b051) gives a
+spacing error of 5.81 and 7.85 ps at tt, 3.54 and 3.81 ps at ss and 5.11 and 2.44 ps at ff against 12 ps
+(row phase_spacing_duty). The core start-up bench (schematic, 800 MHz, from the fast preset, 96 cycles)
+settles within 2% of its lock point with vctrl inside the window at tt, ss and ff at 45 and at 55% (rows
+startup_duty_settled and startup_duty_window). Full steering of the adjuster moves the input stage's high
+time by about 155, 188 and 129 ps at tt, ss and ff, and at 600 MHz with 45 and 55% input its servo used 79
+to 93% of its range (block deck), so 45 to 55% is the range it holds, with little room at ff.
 
-The whole loop at tt and 800 MHz with the input at 45 and at 55% (make loop-duty on commit 87d0a08,
-extracted interpolator, recorded in doc/loop_runs.rst) locks, holds its cash and relocks after the step:
-static phase error 0.72 and 0.77 ps, jitter 9.85 and 8.50 ps peak to peak, code shift 8 and 10 steps
-against 9 at 50%, because the interval steps follow the phase spacing. The line locks to the period less
-the high time, 10% shorter at 55%, and draws more current: the supply power is 10.24 mW at 45% and
-12.25 mW at 55%, over the 12 mW of the power row, which is judged at 50%.
+The whole loop at tt and 800 MHz with the input at 45 and at 55% (make loop-duty on commit 8d1c970, extracted
+interpolator, recorded in doc/loop_runs.rst) is described there and in the design notes (Loop at 45 and 55%
+with the servos).
 
 Core loop blocks
 ----------------

@@ -2138,6 +2138,10 @@ Benches with the servos
    - Core start-up bench: off 50% the preset case runs 96 cycles, because the input servo moves the lock
      point by the input's whole duty error while the core locks. At ss and 55% the core settled after
      86.3 ns with 11.5 ps of static error, and at 64 cycles it had not.
+   - Interpolator steps of the model: the adjuster and the gate divider put about 230 ps more ahead of the
+     line, which moved the output edge of position 25 next to a code update at ss in the CI run of commit
+     f00b051, so the loop bench at ss stopped before its model comparison. The deck's clock now starts
+     230 ps earlier in its period.
    - Loop bench: the input pair starts at mid-supply until its first edge, so the operating point holds
      every stage balanced and the servos start at zero correction, as after their reset. It prints
      servo_settle_ns, servos_unsettled and servo_ripple_mv, the largest peak to peak of a servo's cycle
@@ -2158,3 +2162,54 @@ Noise of the duty adjuster
    noise deck. The load resistors of the extracted phase_interp are held the same way, so the interpolator
    group may count their heads' noise instead of the whole resistors'; that was not checked. The minimum
    inverters after the slow nodes are not kicked, and the half-charge linearity check covers the line only.
+
+Loop at 45 and 55% with the servos (one miss)
+   make loop-duty on commit 8d1c970 (schematic line, extracted phase_interp, recorded in doc/loop_runs.rst):
+
+   ==========================  ===========  ===========  ===========
+   figure                      45%          55%          50% (m6)
+   ==========================  ===========  ===========  ===========
+   locked                      1            1            1
+   static phase error (ps)     1.42         0.84         1.05
+   jitter, peak to peak (ps)   18.82        22.09        17.38
+   position range (steps)      2            2            2
+   cash changes before step    1            0            0
+   code shift (steps)          9            9            9
+   power (mW)                  11.58        11.59        11.59
+   model against loop (%)      5.25         5.25         5.25
+   ==========================  ===========  ===========  ===========
+
+   The power no longer follows the input's duty (10.24 and 12.25 mW before the servos), because the line
+   locks to half a period at any duty. At 45% the cash moved once, from 126 to 125 at the fourth control
+   edge (cycle 29), while the input servo was still taking out the input's duty error from the balanced
+   start, and it held from then to the step. In the product the servos settle during the sequencer's 128
+   cycles of settling before fine steps begin; the bench starts the code updates and the servos together.
+   Starting the updates a few control periods later in this bench was not tried. The jitter is about twice
+   that of the line without servos (9.25 ps in the CI run of commit 5db201d) with a position range of 2
+   steps against 1: three or four stage servos still drift by more than 3 mV within the quiet window, and
+   each moves its taps. It stays within the 25 ps of the row, with less margin.
+
+Core start-up at ss and 45% (open, one miss)
+   In the CI run of commit f00b051 the core start-up bench at ss and 45% reads settled_800 = 0: the error
+   ends at 11.98 ps against a settle band of 12.5 ps (2% of half a period), and a few cycles near the end
+   still fall outside it. Rerun for 128 cycles (run m9) it stays at 12.6 ps from 100 ns on, with vctrl and
+   the input stage's high time constant, so this is the core's static error and not the servos' settling.
+   The static error at ss was 7.16 and 9.47 ps at 45 and 55% in the CI run of commit 5db201d and is 12.06 and
+   11.38 ps now. The offset charge of the pump (1.1 fC at ss in the model fit) over 107 uA accounts for about
+   10 ps; what adds the rest was not isolated. The likeliest cause is the lock point: the servos' load slows
+   band 0 and the line now locks 800 MHz at ss at 0.631 V against 0.714 V, nearer the fast end, where the
+   pump's switches inject more unequal charge. Nothing was tried for it.
+
+Fault on the servos
+   The first fault patch swapped the gates of every servo's correction pair. The input servo then drove the
+   adjuster to a rail, the line lost its fb edge at 47% ("start has no end after it"), and the runs gave no
+   value, which the sign-off tool does not count as a caught fault. The patch now swaps the correction
+   outputs of the six stage servos only, which drives each stage to a fully steered sink while the line
+   keeps running.
+
+CI cost
+   The CI run of commit f00b051 took 33 min 59 s and 221.5 CPU minutes for the whole run (user 13,132 s,
+   system 157 s), against 176.2 minutes for commit 5db201d. The delay-line bench now costs about 30 CPU
+   minutes against 11, because each lock run is 50 cycles with the servos, and the servos and the adjuster
+   add about a tenth to the loop, supply and noise benches. That is over the 200 CPU minutes of the
+   simulations that CI may take.

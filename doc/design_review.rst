@@ -271,27 +271,32 @@ finding is a repair for the work that builds the next part.
        line, so the core locks the line to T - tCH and phases 6 to 11 carry the input's duty error.
        Every bench drove an ideal 50% clock and the model placed phase 6 at T/2.
      - blocks phase spacing and mixer linearity for any real input clock
-     - The delay-line, core start-up and loop benches take the input's duty (SIGNOFF_DUTY_PCT), and
-       the model places phases 6 to 11 at the taps' high time. A duty-cycle servo on each stage is
-       designed (circuits/duty_servo.sp) but not yet in the line.
-     - Delay-line bench at 47 and 53%, nominal devices (CI run of commit 5db201d): 48.9 and 43.5 ps of
-       spacing error at tt, 48.7 and 37.6 ps at ss, 49.7 and 44.0 ps at ff, the gap from phase 5 to
-       phase 6 off by up to -82 and +76 ps (row phase_spacing_duty, open). Core start-up bench at 45 and 55%: the core settles
-       and vctrl stays in the window at tt, ss and ff (rows startup_duty_settled and
-       startup_duty_window, met). Loop at tt with 45 and 55% (make loop-duty, doc/loop_runs.rst).
+     - The delay-line, core start-up and loop benches take the input's duty (SIGNOFF_DUTY_PCT). A CMOS
+       duty adjuster (circuits/duty_adjust.sp) ahead of the input stage, steered by the input stage's
+       servo, takes out the input's duty error, and a duty-cycle servo (circuits/duty_servo.sp) on each
+       stage holds its tap at 50%, so the line locks to T/2 and the model keeps the taps at T/2. A fault
+       patch that reverses the servos' sign (tests/faults/duty_servo_sign.patch) is caught by
+       phase_spacing_duty.
+     - Delay-line bench at 47 and 53%, nominal devices (CI run of commit f00b051): 5.81 and 7.85 ps at
+       tt, 3.54 and 3.81 ps at ss, 5.11 and 2.44 ps at ff (row phase_spacing_duty, met; 48.9 and 43.5 ps
+       at tt before). Core start-up bench at 45 and 55% at tt, ss and ff (rows startup_duty_settled and
+       startup_duty_window, met). Loop at tt with 45 and 55% (make loop-duty on commit 8d1c970,
+       doc/loop_runs.rst): locked, 1.42 and 0.84 ps static phase error, 18.8 and 22.1 ps jitter, the
+       cash held at 55% and moved once at 45% while the servos settled from the bench's start.
    * - E2
      - Phase spacing under mismatch, 3.3 to 30.9 ps against 12 (11 of 20 over). Load mismatch gives
        each stage about 3.8 ps of rise-to-fall skew, which adds up on the polarity the PFD does not
        hold, and the ref and fb converters add their offset to the lock edge.
      - blocks the binding row phase_spacing
-     - A duty-cycle servo on each stage and low-offset ref and fb converters. Both were built and run
-       in a scratch line, and neither is in the line yet (design notes, Duty-cycle servo, Converters
-       for ref and fb).
-     - Fourth attempt on phase_spacing, 10-seed run at tt in a scratch copy: the kept servo on every
-       stage gives 4.55 to 11.63 ps (none over 12 ps), against 3.26 to 29.36 ps (11 of 20 over) for
-       the line in the CI run of commit 5db201d, but it costs 0.7 mA at tt that the power row cannot
-       carry yet; the line converter takes the ref to fb offset from 5.65 to 2.10 ps sigma. Open, in
-       signoff/pending.
+     - The duty-cycle servo on each stage, its sink tail inside the stage's tail budget and the band
+       capacitors resized for its load; line_converter for ref and fb (2.10 ps sigma for the pair against
+       6.95 ps); a divider on the input stage's gates so that its output crosses where a stage's does
+       (design notes, Duty-cycle servos in the line).
+     - phase_spacing over the 10-seed run at tt (CI run of commit f00b051): 3.70 to 10.86 ps at 600 MHz
+       and 3.90 to 11.00 ps at 800 MHz, and 2.19, 1.00 and 5.28 ps nominal at tt, ss and ff, met as the
+       row's fifth attempt. Servo settling and ripple in the loop bench (servo_settle_ns,
+       servos_unsettled, servo_ripple_mv); the stage servos ring for about 50 cycles after release at
+       53% and some still drift by a few mV in the loop's quiet window (open, design notes).
    * - E3
      - The loop-filter capacitor is tied from vctrl to vss while the delay is set by vdd - vctrl, so
        above the core bandwidth the whole supply ripple lands across the loads. The supply bench's

@@ -1118,3 +1118,75 @@ CPU minutes, detector runs                            0.318 min
 CPU minutes, loop run                                 7.831 min
 CPU minutes, whole bench                              12.590 min
 ====================================================  =============
+
+tt, 800 MHz, 45% input duty, ended at relock (at most 320 cycles), 2026-12-22 06:11 UTC
+---------------------------------------------------------------------------------------
+
+Commit 8d1c970e75 with 0 changed files in the work tree, run folder build/loop/tt_800_duty45/spec/loop/tt.
+
+====================================================  ============
+figure                                                value
+====================================================  ============
+locked                                                1
+static phase error, cycles 32 to 127                  1.4230 ps
+deterministic jitter, peak to peak, cycles 32 to 127  18.8222 ps
+position range, cycles 32 to 127                      2 steps
+cash changes before the step                          1
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            105.5410 ns
+cycles simulated                                      268.5
+supply power, locked                                  11.5762 mW
+model relock time after the step                      100.0000 ns
+model code shift after the step                       9.0000 steps
+model against transistors, larger difference          5.25 %
+band preset                                           1
+vctrl preset                                          0.8191 V
+core gain per cycle                                   0.2293
+step from 127 to 128                                  6.6286 ps
+detector flip point                                   2.5049 ps
+loop run, accepted time points                        38229
+loop run, rejected time points                        4521
+CPU minutes, fit                                      1.203 min
+CPU minutes, held-code runs                           2.443 min
+CPU minutes, detector runs                            0.321 min
+CPU minutes, loop run                                 9.026 min
+CPU minutes, whole bench                              15.103 min
+====================================================  ============
+
+tt, 800 MHz, 55% input duty, ended at relock (at most 320 cycles), 2026-12-22 06:25 UTC
+---------------------------------------------------------------------------------------
+
+Commit 8d1c970e75 with 0 changed files in the work tree, run folder build/loop/tt_800_duty55/spec/loop/tt.
+
+====================================================  ============
+figure                                                value
+====================================================  ============
+locked                                                1
+static phase error, cycles 32 to 127                  0.8448 ps
+deterministic jitter, peak to peak, cycles 32 to 127  22.0929 ps
+position range, cycles 32 to 127                      2 steps
+cash changes before the step                          0
+code shift after the 60 ps step                       9 steps
+expected code shift                                   9.216 steps
+relocked                                              1
+relock time after the step                            105.5410 ns
+cycles simulated                                      268.5
+supply power, locked                                  11.5896 mW
+model relock time after the step                      100.0000 ns
+model code shift after the step                       9.0000 steps
+model against transistors, larger difference          5.25 %
+band preset                                           1
+vctrl preset                                          0.6932 V
+core gain per cycle                                   0.1679
+step from 127 to 128                                  7.1542 ps
+detector flip point                                   2.5049 ps
+loop run, accepted time points                        38150
+loop run, rejected time points                        4862
+CPU minutes, fit                                      1.225 min
+CPU minutes, held-code runs                           2.445 min
+CPU minutes, detector runs                            0.314 min
+CPU minutes, loop run                                 8.753 min
+CPU minutes, whole bench                              14.952 min
+====================================================  ============

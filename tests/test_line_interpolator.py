@@ -131,6 +131,8 @@ def test_line_run_without_output_fails(tmp_path, monkeypatch):
 def test_line_deck_runs_at_the_fitted_frequency(tmp_path):
     deck = fit.line_interpolator_deck(corner(tmp_path), 1, 0.7, tmp_path / "output.txt", 600e6)
     assert ".param fin_mhz=600\n" in deck and ".param fin_mhz=800" not in deck
-    assert "pulse(0 1.8 100p 30p 30p 8.033333e-10 1.666667e-09)" in deck
+    # the clock starts 230 ps before its old 100 ps in the period, 1.5367 ns at 600 MHz
+    assert "pulse(0 1.8 1.536667e-09 30p 30p 8.033333e-10 1.666667e-09)" in deck
+    assert "pulse(1.8 0 1.536667e-09 30p 30p 8.033333e-10 1.666667e-09)" in deck
     stop = interpolator.update_time(interpolator.POSITIONS, 1 / 600e6)
     assert f"tran {interpolator.MAX_STEP:.4e} {stop:.6e}" in deck

@@ -308,6 +308,9 @@ def line_lock(bands, fast, slow, delay):
     return band, float(np.interp(delay, PchipInterpolator(vctrl, delays)(grid), grid))
 
 
+LINE_INPUT_DELAY = 230e-12
+
+
 def line_interpolator_deck(corner, band, vctrl, output, fin_hz):
     """The interpolator bench's deck with its phase generator replaced by the corner's delay line."""
     _benches_on_path()
@@ -320,14 +323,19 @@ def line_interpolator_deck(corner, band, vctrl, output, fin_hz):
         raise SimulationError(f"{interpolator.TEMPLATE} has no phase generator to replace")
     band1, band0 = band_levels(band, vdd)
     phases = " ".join(f"ph{k}" for k in range(12))
+
+    # The duty adjuster and the input stage's gate divider put about 230 ps ahead of the line, so the
+    # clock starts that much earlier in its period and the output edges keep their place between the
+    # code updates.
+    start = 100e-12 + period - LINE_INPUT_DELAY
     line = f"""* phases from the line at its lock point
 .include {ROOT / 'circuits' / 'delay_line.sp'}
 vdrive vdrive 0 {vdd}
 vctrl vctrl 0 {vctrl:.5f}
 vband1 band1 0 {band1}
 vband0 band0 0 {band0}
-vclockp clockp 0 pulse(0 {vdd} 100p 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
-vclockn clockn 0 pulse({vdd} 0 100p 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+vclockp clockp 0 pulse(0 {vdd} {start:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+vclockn clockn 0 pulse({vdd} 0 {start:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
 xdrivep clockn vss vss vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
 xdriven clockp vss vss vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
 xreplicabias vctrl vbp vbn vdd vss replica_bias
