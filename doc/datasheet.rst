@@ -121,6 +121,9 @@ total_power_mw (goal)     13.00 mW, 11.59 mW of transistor blocks and 1.41 mW  f
                                                                                servo sinks inside the stage
                                                                                budget)
 supply_ripple_jitter      stretch row, see Supply ripple                       none
+startup_duty_settled      settles everywhere but at ss and 45%, where the      none; met before the servos, so
+                          core's static error ends at 11.98 ps against the     it is not on the pending list
+                          12.5 ps band (core start-up bench, schematic)        and fails the sign-off run
 ========================  ===================================================  ===================================
 
 phase_spacing and phase_spacing_duty are met since the duty-cycle servos, the duty adjuster and the new
@@ -152,7 +155,7 @@ cash changes before the step               0         0         0         0
 code shift after the step (steps)          9         10        9         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
 relock time (ns)                           105.5     115.7     105.4
-model against transistors (%)              @MTT@     @MSS@     @MFF@     at most 20
+model against transistors (%)              5.25     13.58     14.65     at most 20
 supply power (mW)                          11.59     10.43     14.17     at most 12 at tt
 pump current, up (uA)                      105.4     107.0     103.8
 capacitance on vctrl (pF)                  0.520     0.556     0.488
@@ -396,14 +399,16 @@ line delay against vctrl in each band with each corner's window and the half per
 Input clock duty
 ----------------
 
-The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%. The duty adjuster ahead
+The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%, with the settling miss
+at ss and 45% below. The duty adjuster ahead
 of the input stage, steered by the input stage's servo, takes out the input's duty error, and a servo on
 each stage holds its tap at 50%, so the core locks the line to half a period whatever the input's duty.
 At 47 and 53% the delay-line bench (schematic, nominal devices, 800 MHz, CI run of commit f00b051) gives a
 spacing error of 5.81 and 7.85 ps at tt, 3.54 and 3.81 ps at ss and 5.11 and 2.44 ps at ff against 12 ps
 (row phase_spacing_duty). The core start-up bench (schematic, 800 MHz, from the fast preset, 96 cycles)
-settles within 2% of its lock point with vctrl inside the window at tt, ss and ff at 45 and at 55% (rows
-startup_duty_settled and startup_duty_window). Full steering of the adjuster moves the input stage's high
+keeps vctrl inside the window at tt, ss and ff at 45 and at 55% (row startup_duty_window) and settles
+within 2% of its lock point everywhere but at ss and 45%, where the core's static error of about 12 ps sits
+on the 12.5 ps band (row startup_duty_settled, missed; design notes, Core start-up at ss and 45%). Full steering of the adjuster moves the input stage's high
 time by about 155, 188 and 129 ps at tt, ss and ff, and at 600 MHz with 45 and 55% input its servo used 79
 to 93% of its range (block deck), so 45 to 55% is the range it holds, with little room at ff.
 

@@ -2212,4 +2212,6 @@ CI cost
    system 157 s), against 176.2 minutes for commit 5db201d. The delay-line bench now costs about 30 CPU
    minutes against 11, because each lock run is 50 cycles with the servos, and the servos and the adjuster
    add about a tenth to the loop, supply and noise benches. That is over the 200 CPU minutes of the
-   simulations that CI may take.
+   simulations that CI may take. The CI run of commit e340b20, with the model deck's clock moved and the
+   fault reworked, took 36 min 38 s and 245.9 CPU minutes (user 14,595 s, system 161 s); every fault was
+   caught, and the only row that failed was startup_duty_settled at ss and 45%.

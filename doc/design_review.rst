@@ -275,12 +275,14 @@ finding is a repair for the work that builds the next part.
        duty adjuster (circuits/duty_adjust.sp) ahead of the input stage, steered by the input stage's
        servo, takes out the input's duty error, and a duty-cycle servo (circuits/duty_servo.sp) on each
        stage holds its tap at 50%, so the line locks to T/2 and the model keeps the taps at T/2. A fault
-       patch that reverses the servos' sign (tests/faults/duty_servo_sign.patch) is caught by
-       phase_spacing_duty.
+       patch that swaps the stage servos' correction outputs (tests/faults/duty_servo_sign.patch) is
+       caught by phase_spacing_duty (109 to 141 ps in a scratch run at tt, ss and ff).
      - Delay-line bench at 47 and 53%, nominal devices (CI run of commit f00b051): 5.81 and 7.85 ps at
        tt, 3.54 and 3.81 ps at ss, 5.11 and 2.44 ps at ff (row phase_spacing_duty, met; 48.9 and 43.5 ps
-       at tt before). Core start-up bench at 45 and 55% at tt, ss and ff (rows startup_duty_settled and
-       startup_duty_window, met). Loop at tt with 45 and 55% (make loop-duty on commit 8d1c970,
+       at tt before). Core start-up bench at 45 and 55% at tt, ss and ff: vctrl stays in the window
+       everywhere (startup_duty_window, met), and the core settles within 2% everywhere but at ss and 45%,
+       where its static error of about 12 ps sits on the 12.5 ps band (startup_duty_settled, missed, open;
+       design notes, Core start-up at ss and 45%). Loop at tt with 45 and 55% (make loop-duty on commit 8d1c970,
        doc/loop_runs.rst): locked, 1.42 and 0.84 ps static phase error, 18.8 and 22.1 ps jitter, the
        cash held at 55% and moved once at 45% while the servos settled from the bench's start.
    * - E2
@@ -339,6 +341,9 @@ finding is a repair for the work that builds the next part.
        at the loop's frequency, which is the cause of the ff relock: the model's positions near 136 lay
        1.6 to 2.2 ps early of the loop's.
      - Loop bench at tt, ss and ff in the CI run of commit 5db201d: power 11.16 mW at tt (7.0% margin)
-       and model agreement 4.66, 4.48 and 11.88% (design notes, Power margin). Ammeter run at tt for 600,
-       700 and 800 MHz in the datasheet. The goal total_power_mw stays open, and the duty-cycle servo
-       has to come out of this margin.
+       and model agreement 4.66, 4.48 and 11.88% (design notes, Power margin). With the servos, the duty
+       adjuster and the new converters (CI run of commit e340b20): 11.59 mW at tt, 3.4% margin, short of the
+       5% aimed at, and model agreement 5.25, 13.58 and 14.65. The servos' sink tails come out of the
+       stages' budget and the band capacitors were resized for their load, so the servos, the adjuster and
+       the gate divider cost 0.43 mW. Ammeter runs at tt for 600, 700 and 800 MHz (commit 8d1c970) in the
+       datasheet. The goal total_power_mw stays open at 13.0 mW.

@@ -27,7 +27,7 @@ with Icarus Verilog, and the z-domain model, fitted at each corner to the corner
 with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
 simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is a schematic.
 The logic goes through the kit's stock OpenROAD flow. The figures below come from the CI run of commit
-@CI2@.
+e340b20.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The logic goes through the kit's stock OpenROAD flow. The figures below come fro
 | cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, extracted interpolator |
 | code shift after the step (9.2 expected) | 9 | 10 | 9 | at least 6 | loop bench, extracted interpolator |
 | supply power, locked | 11.59 mW | | | at most 12 mW at tt | loop bench, extracted interpolator |
-| model against transistors, same step | @MTT@ | @MSS@ | @MFF@ | at most 20% | loop bench, model and extracted interpolator |
+| model against transistors, same step | 5.25% | 13.58% | 14.65% | at most 20% | loop bench, model and extracted interpolator |
 | lock from reset at 600 MHz | 1.08 µs | 1.05 µs | 1.11 µs | at most 3 µs | model bench, model |
 | relock after a 60 ps step at 600 MHz | 93 ns | 107 ns | 93 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
@@ -45,7 +45,7 @@ The logic goes through the kit's stock OpenROAD flow. The figures below come fro
 | lock range of the line (MHz) | 306 to 1186 | 223 to 863 | 471 to 1718 | 600 to 800 | delay-line bench, schematic |
 | phase spacing over 10 seeds, 600 and 800 MHz | 3.7 to 11.0 ps | | | at most 12 ps | delay-line bench, schematic |
 | phase spacing with the input at 47 and 53% | 5.8, 7.9 ps | 3.5, 3.8 ps | 5.1, 2.4 ps | at most 12 ps | delay-line bench, schematic |
-| core start-up with the input at 45 and 55% | settles | settles | settles | settles in its band | core start-up bench, schematic |
+| core start-up with the input at 45 and 55% | settles | misses at 45% (12.0 ps static error) | settles | settles in its band | core start-up bench, schematic |
 | interpolator DNL over 10 seeds, 600 and 800 MHz | 0.37, -0.35 | 0.45, -0.49 | 0.49, -0.29 | ±0.6 LSB | interpolator bench, extracted |
 | logic: route violations, setup and hold slack | 0, +0.117 ns and +0.376 ns at slow, +0.933 ns and +0.101 ns at fast | | | 0, at least 0 | flow bench, routed logic |
 | logic power at 100 MHz, in lock | 1.41 mW | | | | flow bench, gate-level activity |
@@ -58,7 +58,7 @@ run, and the rows not met with their attempts. The whole 320-cycle loop at every
 loop-corners) and the loop at 600, 700 and 800 MHz at tt (make loop FIN=...) are recorded, with the date
 and commit of each run, in doc/loop_runs.rst.
 
-The lock transient and the tuning curves below are drawn from the CI run of commit @CI2@ (schematic
+The lock transient and the tuning curves below are drawn from the CI run of commit e340b20 (schematic
 line, extracted interpolator in the loop) by benches/plot_lock.py and benches/plot_tuning.py.
 
 ![lock transient at tt](doc/lock_transient.png)
