@@ -2215,3 +2215,8 @@ CI cost
    simulations that CI may take. The CI run of commit e340b20, with the model deck's clock moved and the
    fault reworked, took 36 min 38 s and 245.9 CPU minutes (user 14,595 s, system 161 s); every fault was
    caught, and the only row that failed was startup_duty_settled at ss and 45%.
+
+Conditions not yet run with the servos (open)
+   The servos and the adjuster have met an input duty of 45 to 55% and 20 mV of 10 MHz supply ripple, but no
+   slow drift of vctrl, supply or temperature in either direction, and the crossings ss_cold and ff_hot were
+   not rerun with them. The entry duty_servo_drift in signoff/pending holds it.
