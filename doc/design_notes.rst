@@ -2198,7 +2198,24 @@ Core start-up at ss and 45% (open, one miss)
    11.38 ps now. The offset charge of the pump (1.1 fC at ss in the model fit) over 107 uA accounts for about
    10 ps; what adds the rest was not isolated. The likeliest cause is the lock point: the servos' load slows
    band 0 and the line now locks 800 MHz at ss at 0.631 V against 0.714 V, nearer the fast end, where the
-   pump's switches inject more unequal charge. Nothing was tried for it.
+   pump's switches inject more unequal charge.
+
+   Measured since (scratch runs, schematic pump and PFD, the fit's offset deck: ref and fb from one source
+   at 800 MHz into a held vctrl, 10 cycles, on the corner netlists of that CI run): the offset charge at ss
+   is 1.68, 1.20, 0.93, 0.80 and 0.74 fC at vctrl 0.55, 0.63, 0.71, 0.80 and 0.90 V (15.7, 11.2, 8.7, 7.5
+   and 6.9 ps over 107 uA), at tt 1.11 to 0.32 fC and at ff 0.72 to -0.32 fC over the same points. The
+   pump's static currents at ss (operating points, up or dn held on) are 106.9 uA up against 104.5, 105.4,
+   106.2 and 106.4 uA dn at 0.55, 0.65, 0.80 and 0.90 V: the sink (l=2) loses current as its drain falls
+   below the reference diode's. The detector holds both switches on together for about 650, 500 and 400 ps
+   at ss, tt and ff (from the change of offset charge per 1% of sink width: 0.70, 0.54 and 0.42 fC), so each
+   1% of current mismatch moves the core's lock point by 4 to 7 ps; the core's error at ss is this
+   mismatch, not the servos. Sink and its reference at l=3 (widths kept in ratio) give 8.2, 2.3 and -3.2
+   ps at the ss, tt and ff lock points (0.63, 0.77, 0.84 V; tt and ff interpolated between the run points),
+   at l=4 6.7, 1.8 and -3.4 ps; the sink 1% wider at l=2 gives 4.5, -1.4 and -6.3 ps. Twice the sink's width at l=2 leaves the slope as it is (output
+   conductance, not saturation). None of these is in the netlist yet: each moves the pump currents that
+   the model fits and the loop's figures, and needs the core start-up, loop and model runs at all three
+   corners. The field's cure for the slope itself, a replica branch whose sink gate an amplifier sets so
+   that its drain sits at vctrl, and a shorter overlap in the detector's reset path, were not tried.
 
 Fault on the servos
    The first fault patch swapped the gates of every servo's correction pair. The input servo then drove the
