@@ -2207,7 +2207,7 @@ Core start-up at ss and 45% (open, one miss)
    pump's static currents at ss (operating points, up or dn held on) are 106.9 uA up against 104.5, 105.4,
    106.2 and 106.4 uA dn at 0.55, 0.65, 0.80 and 0.90 V: the sink (l=2) loses current as its drain falls
    below the reference diode's. The detector holds both switches on together for about 650, 500 and 400 ps
-   at ss, tt and ff (from the change of offset charge per 1% of sink width: 0.70, 0.54 and 0.42 fC), so each
+   at ss, tt and ff (from the change of offset charge per 1% of sink width at the lock points: 0.72, 0.54 and 0.42 fC), so each
    1% of current mismatch moves the core's lock point by 4 to 7 ps; the core's error at ss is this
    mismatch, not the servos. Sink and its reference at l=3 (widths kept in ratio) give 8.2, 2.3 and -3.2
    ps at the ss, tt and ff lock points (0.63, 0.77, 0.84 V; tt and ff interpolated between the run points),
