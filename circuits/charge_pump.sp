@@ -37,11 +37,11 @@ xmdntruep dn_true dn_complement_stage vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 xmref source_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ copy of the bias diode, 5% wider because its drain sits 0.3 V below nbias; feeds both sides so they share its error
 xmsourcegate source_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ l=2 for output resistance, wide for headroom at 1.15 V
 xmpcopy sink_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 50 uA into the sink reference
-xmsinkgate sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l=2 for output resistance
+xmsinkgate sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l=4 for output resistance: the sink's drain follows vctrl, and at l=2 the sink gave 1.5 uA less than up at the ss lock point (design notes, Core start-up at ss and 45%)
 
 * current sources
 xmsource up_source source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=2 ad=11.1 as=11.1 pd=77 ps=77 $ twice xmsourcegate, 100 uA
-xmsink dn_sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.8 as=2.8 pd=20 ps=20 $ twice xmsinkgate, 100 uA
+xmsink dn_sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=5.6 as=5.6 pd=36 ps=36 $ twice xmsinkgate, 100 uA; at l=4 the core's static error at ss and 45% duty is 7.8 ps against 12.0 at l=2 (core start-up bench)
 
 * steering switches
 xmupout vctrl upbar up_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 20 mV drop at 100 uA, kept at the 250 uA size so the switching overlap stays as tuned

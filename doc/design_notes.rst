@@ -2189,7 +2189,7 @@ Loop at 45 and 55% with the servos (one miss)
    steps against 1: three or four stage servos still drift by more than 3 mV within the quiet window, and
    each moves its taps. It stays within the 25 ps of the row, with less margin.
 
-Core start-up at ss and 45% (open, one miss)
+Core start-up at ss and 45% (fixed: pump sink at l=4)
    In the CI run of commit f00b051 the core start-up bench at ss and 45% reads settled_800 = 0: the error
    ends at 11.98 ps against a settle band of 12.5 ps (2% of half a period), and a few cycles near the end
    still fall outside it. Rerun for 128 cycles (run m9) it stays at 12.6 ps from 100 ns on, with vctrl and
@@ -2216,6 +2216,18 @@ Core start-up at ss and 45% (open, one miss)
    the model fits and the loop's figures, and needs the core start-up, loop and model runs at all three
    corners. The field's cure for the slope itself, a replica branch whose sink gate an amplifier sets so
    that its drain sits at vctrl, and a shorter overlap in the detector's reset path, were not tried.
+
+   Fix kept: the sink and its reference diode at l=4 (w=32, nf=2 and w=16, the ratio of two kept), the
+   smallest change that brings ss inside the band with margin and moves tt and ff the least. Core start-up
+   bench, schematic, scratch runs on this netlist (signoff sim, all three corners at 45 and 55%): settled at
+   every point; static error 7.79 and 7.44 ps at ss, 1.20 and 0.77 ps at tt, 3.03 and 2.44 ps at ff (45 and
+   55%), against the 12.5 ps band; settle time 32 to 58 ns. The loop bench at ss (scratch run, schematic
+   with the extracted phase_interp) locks with 4.55 ps of static phase error against 4.72 before, 16.6 ps of
+   jitter, the cash held and relock shown; the fit reads 106.98 uA up and 105.92 uA down at the preset,
+   and the model bench at ss meets lock_from_reset, relock_after_step, held_cash and the frequency sweep.
+   In that scratch loop run the model comparison did not run (the machine lacked scipy until the
+   requirements were installed), so model_agreement on this pump is first measured in CI. The replica sink
+   and the shorter reset overlap stay untried; the l=4 pump leaves 7.8 ps of the 12.5 ps band used at ss.
 
 Fault on the servos
    The first fault patch swapped the gates of every servo's correction pair. The input servo then drove the
