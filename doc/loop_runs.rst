@@ -1190,3 +1190,75 @@ CPU minutes, detector runs                            0.314 min
 CPU minutes, loop run                                 8.753 min
 CPU minutes, whole bench                              14.952 min
 ====================================================  ============
+
+tt, 600 MHz, 50% input duty, ended at relock (at most 320 cycles), 2026-12-22 19:22 UTC
+---------------------------------------------------------------------------------------
+
+Commit 1a1f24798f with 0 changed files in the work tree, run folder build/loop/tt_600/spec/loop/tt.
+
+====================================================  ============
+figure                                                value
+====================================================  ============
+locked                                                1
+static phase error, cycles 32 to 127                  0.1274 ps
+deterministic jitter, peak to peak, cycles 32 to 127  11.6189 ps
+position range, cycles 32 to 127                      1 step
+cash changes before the step                          0
+code shift after the 60 ps step                       6 steps
+expected code shift                                   6.912 steps
+relocked                                              1
+relock time after the step                            87.2170 ns
+cycles simulated                                      236.4
+supply power, locked                                  11.3458 mW
+model relock time after the step                      93.3333 ns
+model code shift after the step                       6.0000 steps
+model against transistors, larger difference          7.01 %
+band preset                                           2
+vctrl preset                                          0.7176 V
+core gain per cycle                                   0.2589
+step from 127 to 128                                  9.0409 ps
+detector flip point                                   2.5024 ps
+loop run, accepted time points                        36671
+loop run, rejected time points                        6391
+CPU minutes, fit                                      1.328 min
+CPU minutes, held-code runs                           4.548 min
+CPU minutes, detector runs                            0.337 min
+CPU minutes, loop run                                 15.185 min
+CPU minutes, whole bench                              25.555 min
+====================================================  ============
+
+tt, 700 MHz, 50% input duty, ended at relock (at most 320 cycles), 2026-12-22 19:22 UTC
+---------------------------------------------------------------------------------------
+
+Commit 1a1f24798f with 0 changed files in the work tree, run folder build/loop/tt_700/spec/loop/tt.
+
+====================================================  ============
+figure                                                value
+====================================================  ============
+locked                                                1
+static phase error, cycles 32 to 127                  0.6272 ps
+deterministic jitter, peak to peak, cycles 32 to 127  19.2609 ps
+position range, cycles 32 to 127                      2 steps
+cash changes before the step                          0
+code shift after the 60 ps step                       7.5 steps
+expected code shift                                   8.064 steps
+relocked                                              1
+relock time after the step                            109.1173 ns
+cycles simulated                                      260.4
+supply power, locked                                  10.2647 mW
+model relock time after the step                      102.8571 ns
+model code shift after the step                       8.0000 steps
+model against transistors, larger difference          6.67 %
+band preset                                           1
+vctrl preset                                          0.8284 V
+core gain per cycle                                   0.2792
+step from 127 to 128                                  7.8360 ps
+detector flip point                                   2.4927 ps
+loop run, accepted time points                        38455
+loop run, rejected time points                        5497
+CPU minutes, fit                                      1.336 min
+CPU minutes, held-code runs                           4.198 min
+CPU minutes, detector runs                            0.333 min
+CPU minutes, loop run                                 15.270 min
+CPU minutes, whole bench                              24.772 min
+====================================================  ============
