@@ -88,7 +88,7 @@ late, hi, lo and quarter are sampled six input cycles into each control period. 
 late on the next clk_ctrl edge (no update of latency), and the sequencer and lock detector take the
 readings one clock later.
 
-The model bench measures lock from reset at 600 MHz in 1.01 to 1.12 us over the three corners against
+The model bench measures lock from reset at 600 MHz in 1.08 to 1.19 us over the three corners against
 the 3 us of the specification (see Model below).
 
 Results
@@ -115,15 +115,12 @@ row                       best figure                                          a
 ========================  ===================================================  ===================================
 review_r6_dither          5, 5 and 1 of 97 edges outside at tt, ss, ff, by     three on the schematic
                           up to 1.9, 4.4 and 0.9 ps (dither bench, extracted)
-total_power_mw (goal)     13.00 mW, 11.59 mW of transistor blocks and 1.41 mW  four (logic restructured for
+total_power_mw (goal)     13.03 mW, 11.62 mW of transistor blocks and 1.41 mW  four (logic restructured for
                           of logic                                             timing and power, converter and
                                                                                replica cut, idle bias branch,
                                                                                servo sinks inside the stage
                                                                                budget)
 supply_ripple_jitter      stretch row, see Supply ripple                       none
-startup_duty_settled      settles everywhere but at ss and 45%, where the      none; met before the servos, so
-                          core's static error ends at 11.98 ps against the     it is not on the pending list
-                          12.5 ps band (core start-up bench, schematic)        and fails the sign-off run
 ========================  ===================================================  ===================================
 
 phase_spacing and phase_spacing_duty are met since the duty-cycle servos, the duty adjuster and the new
@@ -138,7 +135,7 @@ Closed loop
 -----------
 
 Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
-with the drawn phase_interp from its extraction (the CI run of commit f00b051). The run starts in lock
+with the drawn phase_interp from its extraction (the CI run of commit 4507e17). The run starts in lock
 on the binary carry (cash 126, coin 0, band and vctrl preset from the corner's delay-line fit), steps the
 detector's reference by 60 ps at cycle 128 and ends once relock is shown, as in CI. Static phase error
 and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127. The input pair starts at
@@ -148,30 +145,38 @@ mid-supply, so the duty-cycle servos start at zero correction, as after their re
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    1.05      4.72      2.67      at most 30
-deterministic jitter, peak to peak (ps)    17.38     16.33     16.67     at most 25
-position range, cycles 32 to 127 (steps)   2         1         2
+static phase error (ps)                    2.14      4.55      3.10      at most 30
+deterministic jitter, peak to peak (ps)    17.08     16.61     11.51     at most 25
+position range, cycles 32 to 127 (steps)   2         1         1
 cash changes before the step               0         0         0         0
 code shift after the step (steps)          9         10        9         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
 relock time (ns)                           105.5     115.7     105.4
-model against transistors (%)              5.25     13.58     14.65     at most 20
-supply power (mW)                          11.59     10.43     14.17     at most 12 at tt
+model against transistors (%)              5.25      13.58     14.65     at most 20
+supply power (mW)                          11.62     10.52     14.20     at most 12 at tt
 pump current, up (uA)                      105.4     107.0     103.8
 capacitance on vctrl (pF)                  0.520     0.556     0.488
 core gain per cycle                        0.21      0.14      0.24      0.1 to 0.3
 servos still drifting in the window        3         5         2
-servo wander after settling (mV p-p)       4.7       3.1       4.3
+servo wander after settling (mV p-p)       4.5       3.1       4.4
 =========================================  ========  ========  ========  =====================
 
-The servos settle by 27.5 to 127.5 ns from the start at tt, and the others still drift out of 3 mV of
-their mean in the quiet window. The jitter is about twice that of the line without servos (9.25, 10.86
-and 9.30 ps in the CI run of commit 5db201d, 11.16 mW at tt) with a position range of 2 steps against 1;
-the servos' drift is the likely cause, which no run has isolated. The duty adjuster, the servos'
-amplifiers and the gate divider cost 0.43 mW at tt, which leaves the power row 3.4% of margin. Before the
+At every corner some servos still drift out of 3 mV of their mean at the end of the quiet window (3, 5
+and 2 of the seven), so the bench reads the servos' settling as the window's end, 160 ns. The jitter at
+tt and ss is nearly twice that of the line without servos (9.25, 10.86 and 9.30 ps in the CI run of commit
+5db201d, 11.16 mW at tt), with a position range of 2 steps against 1 at tt; the servos' drift is the
+likely cause, which no run has isolated. The duty adjuster, the servos' amplifiers and the gate divider
+cost 0.43 mW at tt, which leaves the power row 3.2% of margin against the 5% aimed at. The charge pump's
+sink at l=4 (design notes, Core start-up at ss and 45%) moved the static phase error from 1.05, 4.72 and
+2.67 ps (CI run of commit e340b20) to the figures above. Before the
 converter and replica cut and the removal of the bias generator's idle branch (CI run of commit 2a09f71),
 the bench gave 2.12, 1.01 and 3.62 ps of static phase error, 9.43, 10.98 and 9.43 ps of jitter and
 11.86 mW at tt (design notes, Power margin).
+
+Across the input range at tt, make loop FIN=600 and FIN=700 on commit 1a1f247 (the same bench, ended at
+relock, recorded in doc/loop_runs.rst) give a model agreement of 7.01 and 6.67% (model_error_pct, against
+20%), 0.13 and 0.63 ps of static phase error, 11.62 and 19.26 ps of jitter and 11.35 and 10.26 mW. At 600
+MHz the line locks in band 2, where it draws more than at 700 MHz in band 1 (Power by block).
 
 Before and after extraction, static phase error and peak-to-peak jitter in ps at 800 MHz:
 
@@ -190,7 +195,8 @@ comparison at ff read 24.31% (the model placed its dither one update later). The
 then scaled to 100 uA and 0.29 pF with the same core gain, and the window comparator's input filter to
 0.1 pF (see the design notes, Power on the extracted cell), which left 1.2% of power margin at tt. The
 converter and replica cut and the removal of the idle pbias branch gave 11.16 mW, 7.0% of margin, before
-the duty-cycle servos, and the servos, the adjuster and the new converters bring it to 11.59 mW. The
+the duty-cycle servos, and the servos, the adjuster and the new converters bring it to 11.59 mW (11.62 mW
+with the pump's sink at l=4). The
 logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
 
 Power by block
@@ -272,15 +278,20 @@ reference edge.
 =====================================================  ========  ========  ========  ============
 supply bench at 800 MHz, extracted interpolator         tt        ss        ff        limit
 =====================================================  ========  ========  ========  ============
-jitter p-p with 20 mV of 10 MHz ripple (ps)            36.90     56.14     33.47     at most 15
-jitter p-p on the clean supply, same run (ps)           11.50     15.77     12.38
-10 MHz part of the error, peak to peak (ps)            30.93     44.66     22.08
-position range with ripple (steps)                     5         6         4
-cash changes during the ripple                         6         9         3
+jitter p-p with 20 mV of 10 MHz ripple (ps)            36.52     43.62     33.16     at most 15
+jitter p-p on the clean supply, same run (ps)           12.38     15.99     11.55
+10 MHz part of the error, peak to peak (ps)            30.79     36.52     26.77
+position range with ripple (steps)                     5         5         5
+cash changes during the ripple                         6         8         6
+locked in the clean window (bench's criterion)         1         0         1
 =====================================================  ========  ========  ========  ============
 
-These figures come from the CI run of commit f00b051, with the duty adjuster, the servos and the new
-converters. Before them (CI run of commit 5db201d) the bench gave 25.45, 58.21 and 19.23 ps with ripple,
+These figures come from the CI run of commit 4507e17, with the duty adjuster, the servos, the new
+converters and the pump's sink at l=4. At ss the clean 16-cycle window held one position with the
+detector's late bit at one value only, so the bench's lock criterion (which asks for both values) reads
+0 there while the position range is 1 step; the run was not repeated with a longer clean window. The CI
+run of commit f00b051, with the sink at l=2, gave 36.90, 56.14 and 33.47 ps with ripple. Before the
+servos (CI run of commit 5db201d) the bench gave 25.45, 58.21 and 19.23 ps with ripple,
 and before the converter and replica cut (CI run of commit 2a09f71) 24.97, 43.11 and 20.99 ps. The
 adjuster sits ahead of every phase and its delay falls about 1.1 ps for each 1% of supply at tt (block
 deck), which the loop cannot follow at 10 MHz; how much of the rise at tt and ff it makes was not
@@ -298,31 +309,33 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, in the CI run of commit 5db201d (the extracted phase_interp, the 100 uA pump, the 0.1 pF
-window filter, the logic with its readings registered, and interpolator steps measured with the
-corner's own line). Model figures.
+seed 7, in the CI run of commit 4507e17 (the extracted phase_interp, the 100 uA pump with its sink at
+l=4, the 0.1 pF window filter, the logic with its readings registered, the line with its duty-cycle
+servos, and interpolator steps measured with the corner's own line). Model figures.
 
 =========================================  ========  ========  ========  ==============
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)            1.08      1.05      1.11      at most 3
-relock after a 60 ps step at 600 MHz (ns)  93        107       93        at most 250
-code shift of that step (steps)            7.13      6.88      7.00
+lock from reset at 600 MHz (us)            1.08      1.19      1.11      at most 3
+relock after a 60 ps step at 600 MHz (ns)  107       93        93        at most 250
+code shift of that step (steps)            7.00      6.38      7.00
 cash changes over 10,000 locked updates    0         0         0         0
 600 to 800 MHz in 1% steps, failures       0         0         0         0
-least vctrl room over that sweep           0.189     0.002     0.227
-core gain per cycle at 800 MHz             0.21      0.18      0.18      0.1 to 0.3
-core gain per cycle at 600 MHz             0.29      0.24      0.34      0.1 to 0.3
-core bandwidth at 800 MHz (MHz)            27.0      23.2      23.3
+least vctrl room over that sweep           0.074     0.261     0.226
+core gain per cycle at 800 MHz             0.21      0.15      0.24      0.1 to 0.3
+core gain per cycle at 600 MHz             0.29      0.25      0.32      0.1 to 0.3
+core bandwidth at 800 MHz (MHz)            27.0      19.1      30.2
 =========================================  ========  ========  ========  ==============
 
 With the readings registered, lock from reset takes 0.13 to 0.19 us longer than before (0.93, 0.88 and
 1.00 us), because every band trial and core lock take one clock more and the fast-step reversal costs
 one more fast step back.
 
-The vctrl room is a share of the window. At ss a kept band can sit 0.002 of the window (0.019 before the
-model's steps came from the corner's own line) from its fast limit, because the bands there are 1.37 to 1.42 times apart while the middle half of a window spans about
-1.25 times; review case R8 asks for more, and the case is listed in signoff/pending. With the lock
+The vctrl room is a share of the window. In the CI run of commit 4507e17 a kept band sits as close as
+0.074 of the window to a limit at tt, 0.261 at ss and 0.226 at ff (0.189, 0.002 and 0.227 in the CI run of
+commit 5db201d, before the servos), because the bands are 1.37 to 1.42 times apart at ss while the middle
+half of a window spans about 1.25 times, and which frequency sits nearest a band edge moves with the
+line's delay at each corner; review case R8 asks for a quarter, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
 250 ns through one noise-driven carry after the step (a scratch cocotb run over eighths of a step);
 the row's own case relocks in 93, 107 and 93 ns at tt, ss and ff in the CI run of commit 5db201d.
@@ -399,16 +412,18 @@ line delay against vctrl in each band with each corner's window and the half per
 Input clock duty
 ----------------
 
-The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%, with the settling miss
-at ss and 45% below. The duty adjuster ahead
+The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%. The duty adjuster ahead
 of the input stage, steered by the input stage's servo, takes out the input's duty error, and a servo on
 each stage holds its tap at 50%, so the core locks the line to half a period whatever the input's duty.
 At 47 and 53% the delay-line bench (schematic, nominal devices, 800 MHz, CI run of commit f00b051) gives a
 spacing error of 5.81 and 7.85 ps at tt, 3.54 and 3.81 ps at ss and 5.11 and 2.44 ps at ff against 12 ps
 (row phase_spacing_duty). The core start-up bench (schematic, 800 MHz, from the fast preset, 96 cycles)
 keeps vctrl inside the window at tt, ss and ff at 45 and at 55% (row startup_duty_window) and settles
-within 2% of its lock point everywhere but at ss and 45%, where the core's static error of about 12 ps sits
-on the 12.5 ps band (row startup_duty_settled, missed; design notes, Core start-up at ss and 45%). Full steering of the adjuster moves the input stage's high
+within 2% of its lock point at every corner and both duties (row startup_duty_settled, CI run of commit
+4507e17): the core's static error ends at 7.79 and 7.44 ps at ss, 1.20 and 0.77 ps at tt and 3.03 and
+2.44 ps at ff (45 and 55%) against the 12.5 ps band. At ss it was about 12 ps with the charge pump's sink
+at l=2, whose current fell below the source's at the low lock vctrl of ss; the sink and its reference at
+l=4 took it to 7.8 ps (design notes, Core start-up at ss and 45%). Full steering of the adjuster moves the input stage's high
 time by about 155, 188 and 129 ps at tt, ss and ff, and at 600 MHz with 45 and 55% input its servo used 79
 to 93% of its range (block deck), so 45 to 55% is the range it holds, with little room at ff.
 

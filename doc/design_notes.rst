@@ -2245,6 +2245,25 @@ CI cost
    fault reworked, took 36 min 38 s and 245.9 CPU minutes (user 14,595 s, system 161 s); every fault was
    caught, and the only row that failed was startup_duty_settled at ss and 45%.
 
+   The CI run of commit 4507e17 (the pump's sink at l=4, no bench changed) passed, and took 44 min 16 s
+   and 276.8 CPU minutes (user 16,420 s, system 187 s, /usr/bin/time in a fresh clone with an empty
+   HOME, on a machine booted for this run). Both are over the 40 minutes and 200 CPU minutes. By bench,
+   from the run folders (the benches' own CPU prints where they have one, otherwise each run's span,
+   which is its CPU time for a single-threaded run): loop 68.2 CPU minutes (22.6, 18.9 and 26.8 at tt,
+   ss and ff), supply 45.4, interpolator 45.4 (60 runs), delay line 31.7 (29 runs), core start-up 16.6
+   (6 runs), model 12.4, noise 11.6, flow 6.1, dither 4.6, window 2.7, and the four faults about 16.5
+   minutes of span (pump 9.2, servos 4.7, window 2.5). The spec check took 2075 s of wall time against
+   1560 s in the landing run of commit ece65d4, which ran the same benches in 216.7 CPU minutes; the
+   pump change adds no run, and how much of the difference is the machine was not isolated. The loop and
+   supply benches hold 41% of the time: each repeats the fit, held-code and detector runs at its corner
+   (about 3 to 4 CPU minutes), the loop bench's model comparison repeats the model bench's block runs
+   (about 3.5 minutes a corner), and the servos and the adjuster add about a tenth to every closed-loop
+   time point. In the delay-line bench each lock run is 50 cycles because servos 0 and 1 have not
+   settled before that, and a mismatch or duty run splits as 21 s of search, 14 s of coarse first run and
+   23 s of lock run (scratch run at tt). No cut was made in this run: the cuts in reach change what a
+   bench measures (a shorter quiet or ripple window, a coarser lock run) or need the servos to settle
+   faster, and stay to be tried.
+
 Conditions not yet run with the servos (open)
    The servos and the adjuster have met an input duty of 45 to 55% and 20 mV of 10 MHz supply ripple, but no
    slow drift of vctrl, supply or temperature in either direction, and the crossings ss_cold and ff_hot were

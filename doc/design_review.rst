@@ -280,9 +280,10 @@ finding is a repair for the work that builds the next part.
      - Delay-line bench at 47 and 53%, nominal devices (CI run of commit f00b051): 5.81 and 7.85 ps at
        tt, 3.54 and 3.81 ps at ss, 5.11 and 2.44 ps at ff (row phase_spacing_duty, met; 48.9 and 43.5 ps
        at tt before). Core start-up bench at 45 and 55% at tt, ss and ff: vctrl stays in the window
-       everywhere (startup_duty_window, met), and the core settles within 2% everywhere but at ss and 45%,
-       where its static error of about 12 ps sits on the 12.5 ps band (startup_duty_settled, missed, open;
-       design notes, Core start-up at ss and 45%). Loop at tt with 45 and 55% (make loop-duty on commit 8d1c970,
+       everywhere (startup_duty_window, met), and the core settles within 2% at every corner and both
+       duties (startup_duty_settled, met in the CI run of commit 4507e17, static error at most 7.79 ps at
+       ss against the 12.5 ps band) since the charge pump's sink and its reference went to l=4 (about 12
+       ps at ss and 45% before; design notes, Core start-up at ss and 45%). Loop at tt with 45 and 55% (make loop-duty on commit 8d1c970,
        doc/loop_runs.rst): locked, 1.42 and 0.84 ps static phase error, 18.8 and 22.1 ps jitter, the
        cash held at 55% and moved once at 45% while the servos settled from the bench's start.
    * - E2
@@ -345,5 +346,7 @@ finding is a repair for the work that builds the next part.
        adjuster and the new converters (CI run of commit e340b20): 11.59 mW at tt, 3.4% margin, short of the
        5% aimed at, and model agreement 5.25, 13.58 and 14.65. The servos' sink tails come out of the
        stages' budget and the band capacitors were resized for their load, so the servos, the adjuster and
-       the gate divider cost 0.43 mW. Ammeter runs at tt for 600, 700 and 800 MHz (commit 8d1c970) in the
-       datasheet. The goal total_power_mw stays open at 13.0 mW.
+       the gate divider cost 0.43 mW. With the pump's sink at l=4 (CI run of commit 4507e17): 11.62 mW
+       at tt, 3.2% margin, model agreement 5.25, 13.58 and 14.65%; make loop at 600 and 700 MHz on commit
+       1a1f247 gives 7.01 and 6.67% (doc/loop_runs.rst). Ammeter runs at tt for 600, 700 and 800 MHz
+       (commit 8d1c970) in the datasheet. The goal total_power_mw stays open at 13.03 mW.
