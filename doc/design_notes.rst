@@ -2264,6 +2264,17 @@ CI cost
    bench measures (a shorter quiet or ripple window, a coarser lock run) or need the servos to settle
    faster, and stay to be tried.
 
+   First cut: the delay-line, interpolator, core start-up and noise decks now select KLU, as the loop and
+   dither decks already did. On decks copied from that CI run, KLU gives the same time points and
+   waveforms within 1.3 uV, and, each run alone one after the other, 104 against 93 CPU s (core start-up
+   at ss and 45%), 51 against 41 s (interpolator, ff, 600 MHz, sample 1), 20.6 and 24.2 against 19.4 and
+   20.8 s (delay-line lock run, tt), and 3.95 against 3.31 CPU minutes for the noise bench at tt. The
+   delay-line bench at tt (nominal, two samples, 47 and 53%), the interpolator at ff and 600 MHz (two
+   samples), the core start-up at ss and 45% and the noise bench at tt give the same figures as before to
+   the last printed digit. The interpolator's earlier trial of KLU (Interpolator bench run time) saw no gain
+   in one run; the CPU time of one deck varies by up to a fifth on this machine, so only reruns in turn
+   show it.
+
 Conditions not yet run with the servos (open)
    The servos and the adjuster have met an input duty of 45 to 55% and 20 mV of 10 MHz supply ripple, but no
    slow drift of vctrl, supply or temperature in either direction, and the crossings ss_cold and ff_hot were
