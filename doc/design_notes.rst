@@ -2275,6 +2275,14 @@ CI cost
    in one run; the CPU time of one deck varies by up to a fifth on this machine, so only reruns in turn
    show it.
 
+   The CI run of commit 65f0788, with KLU in those decks, passed in 37 min 06 s and 244.8 CPU minutes
+   (user 14,504 s, system 181 s), 233.0 of them in the benches and faults by the same count: loop 60.6
+   (19.3, 17.9 and 23.3 at tt, ss and ff), interpolator 42.4, supply 40.9, delay line 30.8, model 12.2,
+   core start-up 11.0, noise 9.8, flow 6.3, dither 4.8, window 2.8 and the faults 11.4. The loop and
+   supply benches, whose decks did not change, came out 11 and 10% below the run of commit 4507e17, so
+   part of the fall from 276.8 minutes is the machine and not KLU. The wall time is now inside the 40
+   minutes; the CPU minutes are still about a sixth over the 200 (signoff/pending, ci_time).
+
 Conditions not yet run with the servos (open)
    The servos and the adjuster have met an input duty of 45 to 55% and 20 mV of 10 MHz supply ripple, but no
    slow drift of vctrl, supply or temperature in either direction, and the crossings ss_cold and ff_hot were
