@@ -2229,6 +2229,14 @@ Core start-up at ss and 45% (fixed: pump sink at l=4)
    requirements were installed), so model_agreement on this pump is first measured in CI. The replica sink
    and the shorter reset overlap stay untried; the l=4 pump leaves 7.8 ps of the 12.5 ps band used at ss.
 
+   Seen in the CI run of commit 4507e17 with this pump and not yet explained: the supply bench at ss reads
+   locked_before_ripple = 0. In its clean 16-cycle window the position holds within 1 step and the clean
+   jitter is 16.0 ps, but the detector's late bit keeps one value, so the bench's lock test (which asks
+   for both values) fails there; the logs of the earlier runs with the sink at l=2 were not kept, so
+   whether it read 1 then is not known. A possible cause is the
+   servos' slow drift at ss (5 of 7 still outside 3 mV at the loop bench's window end), which moves the
+   lock point across the window; no run with a longer clean window was made to confirm it.
+
 Fault on the servos
    The first fault patch swapped the gates of every servo's correction pair. The input servo then drove the
    adjuster to a rail, the line lost its fb edge at 47% ("start has no end after it"), and the runs gave no
