@@ -104,8 +104,8 @@ RUNS = [
     deck("charge_pump", ["up_min_ua", "up_max_ua", "dn_min_ua", "dn_max_ua"],
          [Target("mismatch_max_pct", "max", high=5)]),
     deck("loop_filter", ["filter_cap_pf", "preset_v", "preset_settle_5mv_ns", "leak_droop_mv_per_us"]),
-    deck("pfd", ["gain_at_2ps", "offset_ps", "reset_width_up_ps"],
-         [Target("gain_at_10ps", "min", low=0.5)]),
+    deck("pfd", ["gain_min", "gain_max", "offset_ps", "reset_width_up_ps"],
+         [Target("wrong_sign", "equal", 0), Target("gain_min", "min", low=0.75), Target("gain_max", "max", high=1.25)]),
     deck("vctrl_window", ["hi_threshold_v", "lo_threshold_v", "quarter_threshold_v"],
          [Target("quarter_share", "range", 0.22, 0.28, "specification")]),
     deck("output_buffer", ["buffer_rise_delay_ps", "buffer_fall_delay_ps"],
@@ -140,9 +140,9 @@ for fin in (600, 800):
                              Target("slow_limit_share", "max", high=1, source="loop budget"),
                              Target("kdl_ns_per_v", "range", 0.4, 1.2, "loop budget")]))
 RUNS.append(Run("core_startup_800", "benches/core_startup.py", command=True, fin_mhz=800,
-                show=["band", "settle_ns", "vctrl_final_v", "static_error_ps"],
-                targets=[Target("first_pulse_reduces_error", "equal", 1), Target("in_window", "equal", 1),
-                         Target("settled", "equal", 1), Target("beta", "range", 0.1, 0.3, "loop budget")]))
+                show=["search_band", "search_settle_ns", "search_vctrl_v", "search_static_error_ps"],
+                targets=[Target("search_wrong_way_cycles", "equal", 0), Target("search_locked", "equal", 1),
+                         Target("search_beta", "range", 0.1, 0.3, "loop budget")]))
 
 # the longest runs go first, and the tt runs of the command benches last
 COST = {"core_startup_800": 3, "delay_line_600": 2, "delay_line_800": 2, "interpolator_800": 1}
@@ -323,13 +323,13 @@ def report(runs, corners, results, started, finished):
         "hand-written netlists with their wire-load estimates.",
         "Each block's shortest bench runs once at the two crossings of the specification's ranges, beside tt. "
         "The crossings put the passives at the opposite extreme to the transistors. The core start-up bench "
-        "runs at 800 MHz alone, from the fast preset and from three other starting points.",
+        "runs the band search from reset at 800 MHz alone.",
         "A run worked when it printed every figure without an ngspice error, met or missed its targets when it "
         "has any, and broke otherwise. The targets are the specification's limits, the first-cut targets of the "
         "architecture's Blocks table and, where marked, its loop budgets. The interpolator and the delay line "
-        "run without mismatch here, although their rows hold the limits over the mismatch seeds. The pfd's dead "
-        "zone below 5 ps is judged as a gain of at least 0.5 ps/ps at ±10 ps, which a 5 ps dead zone would "
-        "halve, and the bias generator's ±20% against its own tt run.",
+        "run without mismatch here, although their rows hold the limits over the mismatch seeds. The pfd and pump "
+        "are judged on the sign and gain of their net charge at the input rate, and the bias generator at "
+        "±20% against its own tt run.",
     ]
     wrap = [textwrap.fill(paragraph, width=100) for paragraph in paragraphs]
     lines = [

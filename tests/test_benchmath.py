@@ -4,17 +4,20 @@ import pytest
 from vilstrobedll.benchmath import (
     average_step,
     band_ranges,
+    band_trial_outcome,
     band_ratios,
     cycle_averages,
     delays_to_next,
     dnl_extremes,
     gap_error,
     gain_spread,
+    high_time,
     lock_band,
     lock_limits,
     lock_room,
     lock_vctrl,
     monotonic,
+    next_band_trial,
     peak_to_peak,
     reduces_error,
     room,
@@ -25,6 +28,7 @@ from vilstrobedll.benchmath import (
     swing_share,
     time_average,
     window_ratios,
+    wrong_way_cycles,
 )
 from vilstrobedll.measure import MeasureError
 
@@ -690,3 +694,74 @@ def test_cycle_averages_take_a_last_cycle_just_past_the_data():
 def test_cycle_averages_bad_input_raises(arguments):
     with pytest.raises(MeasureError):
         cycle_averages(*arguments)
+
+
+# band search
+
+@pytest.mark.parametrize("flags, outcome", [((1, 0, 0), "hi"), ((1, 0, 1), "hi"), ((0, 1, 0), "lo"),
+                                            ((0, 0, 1), "quarter"), ((0, 0, 0), "inside")])
+def test_band_trial_outcome_reads_the_flags(flags, outcome):
+    assert band_trial_outcome(*flags) == outcome
+
+
+def test_band_trial_outcome_hi_and_lo_is_no_reading():
+    with pytest.raises(MeasureError):
+        band_trial_outcome(True, True, False)
+
+
+def test_next_band_trial_follows_the_table():
+    assert next_band_trial(0, "hi") == ("try", 1, False, False)
+    assert next_band_trial(3, "hi") == ("fail",)
+    assert next_band_trial(1, "inside") == ("keep", 1)
+    assert next_band_trial(1, "quarter") == ("try", 2, True, False)
+    assert next_band_trial(3, "quarter") == ("keep", 3)
+    assert next_band_trial(1, "lo") == ("fail",)
+    assert next_band_trial(2, "lo", moved_for_room=True) == ("try", 1, False, True)
+    assert next_band_trial(1, "quarter", returning=True) == ("keep", 1)
+    assert next_band_trial(1, "hi", returning=True) == ("fail",)
+
+
+@pytest.mark.parametrize("arguments", [(4, "hi"), (-1, "hi"), (True, "hi"), (1, "high"), (1.0, "hi")])
+def test_next_band_trial_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        next_band_trial(*arguments)
+
+
+def test_wrong_way_cycles_counts_moves_with_the_error():
+    # a slow line (positive error) asks for a net down pulse (negative move)
+    errors = np.array([-40, -20, 30, 50, -3, 20]) * PS
+    moves = np.array([35, -18, -28, 45, 4, 1]) * PS
+    assert wrong_way_cycles(errors, moves, 15 * PS, 2 * PS) == 2
+    assert wrong_way_cycles(errors, -moves, 15 * PS, 2 * PS) == 2
+    assert wrong_way_cycles(errors, np.abs(moves) * -np.sign(errors), 15 * PS, 2 * PS) == 0
+
+
+def test_wrong_way_cycles_ignores_small_errors_and_moves():
+    errors = np.array([10, 40]) * PS
+    moves = np.array([30, 1]) * PS
+    assert wrong_way_cycles(errors, moves, 15 * PS, 2 * PS) == 0
+
+
+@pytest.mark.parametrize("arguments", [([], [], 1, 1), ([1.0], [1.0, 2.0], 1, 1), ([1.0], [1.0], 0, 1),
+                                       ([1.0], [1.0], 1, -1), ([np.nan], [1.0], 1, 1)])
+def test_wrong_way_cycles_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        wrong_way_cycles(*arguments)
+
+
+def test_high_time_of_a_pulse_with_linear_edges():
+    t = np.array([0.0, 1.0, 2.0, 5.0, 6.0, 10.0])
+    v = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    assert high_time(t, v, 0.5, 0.0, 10.0) == pytest.approx(4.0)
+    assert high_time(t, v, 0.5, 3.0, 10.0) == pytest.approx(2.5)
+    assert high_time(t, v, 0.25, 0.0, 10.0) == pytest.approx(4.5)
+    assert high_time(t, 1.0 - v, 0.5, 0.0, 10.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("arguments", [([0.0, 1.0], [0.0, 1.0], 0.5, 1.0, 0.5),
+                                       ([0.0, 1.0], [0.0, 1.0], 0.5, -1.0, 0.5),
+                                       ([0.0, 1.0], [0.0], 0.5, 0.0, 1.0),
+                                       ([0.0, 1.0], [0.0, np.nan], 0.5, 0.0, 1.0)])
+def test_high_time_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        high_time(*arguments)

@@ -248,29 +248,55 @@ def test_core_startup_stops_on_a_garbled_duty(bench, monkeypatch, capsys):
     assert "SIGNOFF_DUTY_PCT is not a number" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize(("percent", "cases", "source"), [("45", ["preset"], "search"),
-                                                          ("50", ["preset", "longest", "above", "below"], "sweep")])
-def test_core_startup_runs_the_preset_case_alone_off_50(bench, monkeypatch, capsys, percent, cases, source):
-    monkeypatch.setenv("SIGNOFF_DUTY_PCT", percent)
+def test_core_startup_runs_the_preset_case_alone_off_50(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DUTY_PCT", "45")
     monkeypatch.setenv("SIGNOFF_FIN_MHZ", "800")
     monkeypatch.setattr(core_startup, "bench_corner", fake_corner(bench))
-    bands = []
-    monkeypatch.setattr(core_startup, "searched_bands", lambda v, f, fins: bands.append("search") or {800: 2})
-    monkeypatch.setattr(core_startup, "fitted_bands", lambda v, f, fins: bands.append("sweep") or {800: 2})
-    ran, lengths = [], []
+    monkeypatch.setattr(core_startup, "searched_bands", lambda v, f, fins: {800: 2})
+    monkeypatch.setattr(core_startup, "band_search", lambda *arguments: pytest.fail("no band search off 50 %"))
+    ran = []
 
     def run(case, fin, band, vstart, preset, cycles, vdd, folder):
-        ran.append(case)
-        lengths.append(cycles)
+        ran.append((case, band, cycles))
         return {"settle_ns": "1.00"}, 0.7
 
     monkeypatch.setattr(core_startup, "run", run)
     core_startup.main()
-    assert ran == cases
-    assert lengths == ([96] if cases == ["preset"] else [64, 48, 48, 48])
-    assert bands == [source]
+    assert ran == [("preset", 2, 96)]
     out = capsys.readouterr().out
     assert "band = 2" in out and "settle_ns = 1.00" in out
+
+
+@pytest.mark.parametrize(("fin", "cases"), [("800", []), (None, ["longest", "above", "below"])])
+def test_core_startup_at_50_runs_the_band_search(bench, monkeypatch, capsys, fin, cases):
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    if fin:
+        monkeypatch.setenv("SIGNOFF_FIN_MHZ", fin)
+    else:
+        monkeypatch.delenv("SIGNOFF_FIN_MHZ", raising=False)
+    monkeypatch.setattr(core_startup, "bench_corner", fake_corner(bench))
+    searched, ran = [], []
+
+    def band_search(frequency, vdd, folder):
+        searched.append(frequency)
+        return {"search_band": "2", "search_vctrl_v": "0.7000", "search_locked": "1"}
+
+    def run(case, frequency, band, vstart, preset, cycles, vdd, folder):
+        ran.append((case, frequency, band, round(vstart, 3)))
+        return {"settled": "1"}, 0.7
+
+    monkeypatch.setattr(core_startup, "band_search", band_search)
+    monkeypatch.setattr(core_startup, "run", run)
+    core_startup.main()
+    out = capsys.readouterr().out
+    if fin:
+        assert searched == [800] and ran == []
+        assert "search_locked = 1" in out
+    else:
+        assert searched == [800, 600]
+        assert [case for case, frequency, _, _ in ran if frequency == 800] == cases
+        assert ("above", 600, 2, 0.75) in ran and ("below", 600, 2, 0.65) in ran
+        assert "search_locked_600 = 1" in out and "above_settled_800 = 1" in out
 
 
 def test_searched_bands_come_from_the_three_point_search(bench, monkeypatch):
@@ -367,3 +393,47 @@ def test_coarse_lock_run_takes_half_the_time_points(bench, monkeypatch):
         deck = (bench / "delay_line_lock_test.sp").read_text()
         steps.append(float(re.search(r"^tran ([0-9.]+)p ", deck, re.M).group(1)) * 1e-12)
     assert steps == [pytest.approx(PERIOD / 100), pytest.approx(PERIOD / 50)]
+
+
+def trial_results(outcomes):
+    """A stand-in for core_startup.trial that ends band b in outcomes[b]."""
+    tried = []
+
+    def trial(fin, band, vstart, vdd, folder):
+        tried.append((band, round(vstart, 3)))
+        outcome, wrong = outcomes[band]
+        return outcome, {"wrong": wrong, "settled": True, "settle": 2e-8, "error": -1e-12,
+                         "vctrl": 0.6 + 0.1 * band, "beta": 0.2}
+    return trial, tried
+
+
+@pytest.mark.parametrize(("outcomes", "bands", "kept", "locked"), [
+    ({0: ("hi", 0), 1: ("inside", 0)}, [0, 1], 1, 1),
+    ({0: ("quarter", 0), 1: ("inside", 0)}, [0, 1], 1, 1),
+    ({0: ("quarter", 0), 1: ("lo", 0)}, [0, 1, 0], 0, 1),
+    ({0: ("lo", 0)}, [0], -1, 0),
+    ({0: ("hi", 0), 1: ("hi", 0), 2: ("hi", 0), 3: ("hi", 0)}, [0, 1, 2, 3], -1, 0),
+])
+def test_band_search_follows_the_sequencer(monkeypatch, outcomes, bands, kept, locked):
+    trial, tried = trial_results(outcomes)
+    monkeypatch.setattr(core_startup, "trial", trial)
+    figures = core_startup.band_search(800, 1.8, "folder")
+    assert [band for band, _ in tried] == bands
+    assert figures["search_band"] == str(kept)
+    assert figures["search_locked"] == str(locked)
+    assert figures["search_bands_tried"] == str(len(bands))
+
+
+def test_band_search_adds_wrong_way_cycles_and_starts_each_trial_where_the_last_ended(monkeypatch):
+    trial, tried = trial_results({0: ("hi", 2), 1: ("hi", 1), 2: ("inside", 0)})
+    monkeypatch.setattr(core_startup, "trial", trial)
+    figures = core_startup.band_search(800, 1.8, "folder")
+    assert figures["search_wrong_way_cycles"] == "3"
+    assert [vstart for _, vstart in tried] == [0.9, 0.6, 0.7]
+
+
+def test_band_search_keeps_no_band_outside_the_window(monkeypatch):
+    trial, _ = trial_results({0: ("hi", 0), 1: ("hi", 0), 2: ("hi", 0), 3: ("inside", 0)})
+    monkeypatch.setattr(core_startup, "trial", trial)
+    monkeypatch.setattr(core_startup.delay_line, "window", lambda vdd: (0.5, 0.85))
+    assert core_startup.band_search(800, 1.8, "folder")["search_locked"] == "0"

@@ -372,3 +372,78 @@ def cycle_averages(times, values, period, cycles, every=1):
             stop = times[-1]
         rows.append((cycle, time_average(times, values, stop - period, stop)))
     return rows
+
+
+# band search
+
+BANDS = 4
+TRIAL_OUTCOMES = ("hi", "lo", "quarter", "inside")
+
+
+def band_trial_outcome(hi, lo, quarter):
+    """What the sequencer reads at the end of a band trial from the sampled window flags."""
+    if hi and lo:
+        raise MeasureError("hi and lo together are no reading")
+    if hi:
+        return "hi"
+    if lo:
+        return "lo"
+    return "quarter" if quarter else "inside"
+
+
+def next_band_trial(band, outcome, moved_for_room=False, returning=False):
+    """The sequencer's band-trial table: ("keep", band), ("try", band, moved_for_room, returning) or ("fail",).
+
+    A band whose vctrl ends at the slow limit is too fast, so the next slower band is tried; one that ends
+    in the slow quarter is left for the next band for room, and that band returns to it if it ends at the
+    fast limit.
+    """
+    if outcome not in TRIAL_OUTCOMES:
+        raise MeasureError(f"unknown band-trial outcome {outcome!r}")
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise MeasureError(f"band must be 0 to {BANDS - 1}, got {band!r}")
+    if returning:
+        return ("keep", band) if outcome in ("quarter", "inside") else ("fail",)
+    if outcome == "lo":
+        return ("try", band - 1, False, True) if moved_for_room else ("fail",)
+    if outcome == "hi":
+        return ("fail",) if band == BANDS - 1 else ("try", band + 1, False, False)
+    if outcome == "quarter" and band != BANDS - 1:
+        return ("try", band + 1, True, False)
+    return ("keep", band)
+
+
+def wrong_way_cycles(errors, moves, least_error, least_move):
+    """Cycles in which the control moved against the line's delay error.
+
+    errors are the line delays less half a period, positive when the line is slow, which asks for a
+    negative move of vctrl (a net down pulse). Only errors of at least least_error and moves of at least
+    least_move in size count.
+    """
+    errors = _vector("errors", errors)
+    moves = _vector("moves", moves, errors.size)
+    least_error = _positive("least_error", least_error)
+    least_move = _positive("least_move", least_move)
+    counted = (np.abs(errors) >= least_error) & (np.abs(moves) >= least_move)
+    return int(np.count_nonzero(counted & (errors * moves > 0)))
+
+
+def high_time(times, values, level, start, stop):
+    """Time that values spend above level inside [start, stop], with linear crossings."""
+    times = _scale("times", times)
+    values = _vector("values", values, times.size)
+    level, start, stop = _number("level", level), _number("start", start), _number("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"empty window [{start}, {stop}]")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window [{start}, {stop}] lies outside the data [{times[0]}, {times[-1]}]")
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    above = np.interp(grid, times, values) - level
+    total = 0.0
+    for t0, t1, a0, a1 in zip(grid[:-1], grid[1:], above[:-1], above[1:]):
+        if a0 >= 0 and a1 >= 0:
+            total += t1 - t0
+        elif a0 > 0 or a1 > 0:
+            total += (t1 - t0) * max(a0, a1) / abs(a1 - a0)
+    return total
