@@ -88,7 +88,7 @@ echo "wrong_sign = $wrong"
 echo "gain_min = $gain_low"
 echo "gain_max = $gain_high"
 
-* aligned: the offset and the width of the pulses that reset ends
+* aligned: the offset, the width of the pump pulses, and the reset loop from an edge to the release
 alterparam delta = 0
 reset
 tran $step $stop 0 $step
@@ -102,5 +102,12 @@ let up_width_ps = up_width*1e12
 let dn_width_ps = dn_width*1e12
 echo "reset_width_up_ps = $&up_width_ps"
 echo "reset_width_dn_ps = $&dn_width_ps"
+meas tran edge when v(ref)=$&half rise=8
+meas tran release when v(xpfd.reset)=$&half fall=1 td=$&edge
+meas tran reset_high trig v(xpfd.reset) val=$&half rise=6 targ v(xpfd.reset) val=$&half fall=7
+let loop_ps = (release - edge)*1e12
+let reset_ps = reset_high*1e12
+echo "reset_loop_ps = $&loop_ps"
+echo "reset_pulse_ps = $&reset_ps"
 .endc
 .end

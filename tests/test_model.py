@@ -101,16 +101,18 @@ def test_a_line_between_one_and_two_periods_locks_at_three_halves():
     assert loop.line_delay() == pytest.approx(1.5 * PERIOD, rel=1e-6)
 
 
-def test_preset_holds_and_the_pfd_skips_its_enabling_cycle():
+def test_preset_holds_and_the_pfd_skips_its_two_arming_cycles():
     loop = Loop(linear_parameters(), seed=1)
     loop.vctrl = 1.0
     loop.control_period(1, True, True, 1, 1, 0)
     assert loop.vctrl == 0.5
     first = loop.vctrl
     loop.control_period(1, False, True, 1, 1, 0)
-    # seven pumped cycles, not eight
-    expected = 0.8 + (first - 0.8) * 0.8 ** 7
+    # six pumped cycles, not eight or seven
+    expected = 0.8 + (first - 0.8) * 0.8 ** 6
     assert loop.vctrl == pytest.approx(expected, rel=1e-6)
+    loop.control_period(1, False, True, 1, 1, 0)
+    assert loop.vctrl == pytest.approx(0.8 + (first - 0.8) * 0.8 ** 14, rel=1e-6)
 
 
 def test_window_flags_follow_vctrl_as_sampled_at_the_period_start():

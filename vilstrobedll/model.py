@@ -9,6 +9,9 @@ POSITIONS = 192
 PHASES = 12
 UNITS = 16
 CYCLES_PER_UPDATE = 8
+# the PFD takes its enable on a rising input edge and arms on the next falling one, so the enabling
+# cycle and the one after it pump nothing
+ARMING_CYCLES = 2
 
 
 class ModelError(ValueError):
@@ -224,13 +227,21 @@ class Loop:
         self.reference_delay = 0.0
         self.vctrl = parameters.v_preset
         self.band = 0
-        self.armed = False
+        self.enabled_cycles = 0
         self.pfd_en = False
         self.cycles = 0
 
     @property
     def period(self):
         return 1.0 / self.fin_hz
+
+    @property
+    def armed(self):
+        return self.enabled_cycles >= ARMING_CYCLES
+
+    @armed.setter
+    def armed(self, value):
+        self.enabled_cycles = ARMING_CYCLES if value else 0
 
     @property
     def tap_high(self):
@@ -323,11 +334,9 @@ class Loop:
         hi, lo, quarter = self.window()
         self.band = band
         for cycle in range(CYCLES_PER_UPDATE):
-            # the PFD arms on the first falling input edge after its enable, so the
-            # enabling cycle pumps nothing
             enabled = bool(pfd_en) and not preset
             self.core_cycle(bool(preset), enabled)
-            self.armed = enabled
+            self.enabled_cycles = self.enabled_cycles + 1 if enabled else 0
             self.cycles += 1
         phase = self.output_phase(sel_even, sel_odd, therm)
         late = self.decision(phase)
