@@ -313,19 +313,19 @@ seed 7, in the CI run of commit 4507e17 (the extracted phase_interp, the 100 uA 
 l=4, the 0.1 pF window filter, the logic with its readings registered, the line with its duty-cycle
 servos, and interpolator steps measured with the corner's own line). Model figures.
 
-=========================================  ========  ========  ========  ==============
-figure                                     tt        ss        ff        limit
-=========================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)            1.08      1.19      1.11      at most 3
-relock after a 60 ps step at 600 MHz (ns)  107       93        93        at most 250
-code shift of that step (steps)            7.00      6.38      7.00
-cash changes over 10,000 locked updates    0         0         0         0
-600 to 800 MHz in 1% steps, failures       0         0         0         0
-least vctrl room over that sweep           0.074     0.261     0.226
-core gain per cycle at 800 MHz             0.21      0.15      0.24      0.1 to 0.3
-core gain per cycle at 600 MHz             0.29      0.25      0.32      0.1 to 0.3
-core bandwidth at 800 MHz (MHz)            27.0      19.1      30.2
-=========================================  ========  ========  ========  ==============
+==================================================================  ========  ========  ========  ==============
+figure                                                              tt        ss        ff        limit
+==================================================================  ========  ========  ========  ==============
+lock from reset at 600 MHz (us)                                     1.08      1.19      1.11      at most 3
+relock after a 60 ps step at 600 MHz, lock point on the carry (ns)  107       93        93        at most 250
+code shift of that step (steps)                                     7.00      6.38      7.00
+cash changes over 10,000 locked updates                             0         0         0         0
+600 to 800 MHz in 1% steps, failures                                0         0         0         0
+least vctrl room over that sweep                                    0.074     0.261     0.226
+core gain per cycle at 800 MHz                                      0.21      0.15      0.24      0.1 to 0.3
+core gain per cycle at 600 MHz                                      0.29      0.25      0.32      0.1 to 0.3
+core bandwidth at 800 MHz (MHz)                                     27.0      19.1      30.2
+==================================================================  ========  ========  ========  ==============
 
 With the readings registered, lock from reset takes 0.13 to 0.19 us longer than before (0.93, 0.88 and
 1.00 us), because every band trial and core lock take one clock more and the fast-step reversal costs

@@ -39,7 +39,7 @@ The logic goes through the kit's stock OpenROAD flow. The figures below come fro
 | supply power, locked | 11.62 mW | | | at most 12 mW at tt | loop bench, extracted interpolator |
 | model against transistors, same step | 5.25% | 13.58% | 14.65% | at most 20% | loop bench, model and extracted interpolator |
 | lock from reset at 600 MHz | 1.08 µs | 1.19 µs | 1.11 µs | at most 3 µs | model bench, model |
-| relock after a 60 ps step at 600 MHz | 107 ns | 93 ns | 93 ns | at most 250 ns | model bench, model |
+| relock after a 60 ps step at 600 MHz, lock point on the carry | 107 ns | 93 ns | 93 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
 | lock range of the line (MHz) | 306 to 1186 | 223 to 863 | 471 to 1718 | 600 to 800 | delay-line bench, schematic |
