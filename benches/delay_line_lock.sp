@@ -40,6 +40,11 @@ xfbload fb 0 0 vdrive vdrive fbload sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only the vectors read below, which leaves the waveforms as they were for about a tenth less CPU
+save v(ref) v(fb) v(xline.startp) v(xline.startn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11)
++ vdd#branch v(nbias) v(xline.xservo0.control) v(xline.xservo0.mirror) v(xline.xservo1.control) v(xline.xservo1.mirror)
++ v(xline.xservo2.control) v(xline.xservo2.mirror) v(xline.xservo3.control) v(xline.xservo3.mirror) v(xline.xservo4.control)
++ v(xline.xservo4.mirror) v(xline.xservo5.control) v(xline.xservo5.mirror) v(xline.xservo6.control) v(xline.xservo6.mirror)
 tran @STEP@ @STOP@
 let start = v(xline.startp) - v(xline.startn)
 let phase0 = v(ph0) - v(ph6)

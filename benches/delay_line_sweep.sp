@@ -40,6 +40,8 @@ xfbload fb 0 0 vdrive vdrive fbload sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only the vectors written, which leaves the waveforms as they were for less CPU
+save v(vctrl) v(ref) v(fb) v(ph0)
 tran @STEP@ @STOP@
 wrdata @OUT@ v(vctrl) v(ref) v(fb) v(ph0)
 .endc
