@@ -33,6 +33,13 @@ SETTLE_NS = 4.0
 MEASURE_CYCLES = 2.5
 LOCK_CYCLES = 50
 HELD_LOCK_CYCLES = 10
+# The core settles within 90 cycles at ss with the input at 47 or 53 %. Under mismatch two neighbouring
+# servos can go on trading a few mV every 5 cycles with little effect on the phases, so a servo may move
+# 4 mV between the last two groups of cycles, about 0.3 ps at 0.08 ps/mV, as much as the line delay may.
+CORE_CYCLES = 100
+SETTLE_GROUP_CYCLES = 5
+SETTLED_DELAY_S = 0.3e-12
+SETTLED_CORRECTION_V = 4e-3
 PRESET_CYCLES = 3
 SERVO_REPORT_CYCLES = 5
 SERVOS = 7
@@ -260,8 +267,13 @@ def lock_run(vdd, folder, fin_mhz, band, v, tag, servos=True, coarse=False):
                    "STOP": "%.6gn" % (stop * 1e9), "OUT": out})
     render("delay_line_lock.sp", fields, deck)
     ngspice(deck, os.path.join(folder, "delay_line_lock_%s.log" % tag))
-    waves = read_wrdata(out)
+    return locked_figures(read_wrdata(out), vdd, period, cycles, tag)
+
+
+def locked_figures(waves, vdd, period, cycles, tag):
+    """Line delay, spacing error, supply current and gap error over the last cycles of a lock run."""
     times = waves["time"]
+    stop = cycles * period
     span = (stop - 3.5 * period, stop - 0.5 * period)
     delays = locked_delays(waves, vdd, span[0] - period, span[1] - period, period)
 
@@ -305,6 +317,55 @@ def lock_refine(vdd, folder, fin_mhz, band, v, slope, servos=True):
             "lock_error": abs(delay_lock - target), "gap_error": gap}
 
 
+def core_run(vdd, folder, fin_mhz, band, v):
+    """Line delay, spacing error, supply current, gap error and vctrl of the line locked by the core.
+
+    The deck closes the product's detector, pump and filter around the line from vctrl v. The servos
+    leave reset after PRESET_CYCLES and the detector is enabled a third of a period later. The figures
+    are read over the last cycles of CORE_CYCLES, once the line delay and every servo correction have
+    settled over the last two groups of SETTLE_GROUP_CYCLES.
+    """
+    period = 1e-6 / fin_mhz
+    cycles = CORE_CYCLES
+    stop = cycles * period
+    preset_end = 0.1e-9 + PRESET_CYCLES * period
+    bit1, bit0 = band_levels(band, vdd)
+    out = os.path.join(folder, "delay_line_core.txt")
+    deck = os.path.join(folder, "delay_line_core.sp")
+    fields = common_fields(period)
+    fields.update({"VCTRL": "%.5f" % v, "BAND1": bit1, "BAND0": bit0,
+                   "PRESET_END": "%.6gn" % (preset_end * 1e9),
+                   "ENABLE": "%.6gn" % ((preset_end + period / 3) * 1e9),
+                   "STOP": "%.6gn" % (stop * 1e9), "OUT": out})
+    render("delay_line_core.sp", fields, deck)
+    ngspice(deck, os.path.join(folder, "delay_line_core.log"))
+    waves = read_wrdata(out)
+    delay, error, current, gap = locked_figures(waves, vdd, period, cycles, "core")
+    times = waves["time"]
+    target = lock_target(fin_mhz)
+    vctrl = benchmath.time_average(times, waves["v(vctrl)"], stop - 3.5 * period, stop - 0.5 * period)
+
+    # settling of the core and the servos
+    group = SETTLE_GROUP_CYCLES
+    errors = locked_delays(waves, vdd, stop - (2 * group + 2) * period, stop - 1.5 * period, period) - target
+    drift = benchmath.group_drift(errors, group, "line delay errors")
+    corrections = {"servo %d" % servo: [value for _, value in benchmath.cycle_averages(
+        times, waves["correction%d" % servo], period, cycles)] for servo in range(SERVOS)}
+    servo, servo_drift = benchmath.worst_drift(corrections, group)
+    print("core: over the last two groups of %d cycles the line delay moved %.2f ps and %s %.2f mV" % (
+        group, drift * 1e12, servo, servo_drift * 1e3), file=sys.stderr)
+    if abs(drift) > SETTLED_DELAY_S or abs(servo_drift) > SETTLED_CORRECTION_V:
+        raise MeasureError("the core run has not settled in %d cycles: over the last two groups of %d cycles the "
+                           "line delay moved %.2f ps (at most %.2f) and %s's correction %.2f mV (at most %.2f)" % (
+                               cycles, group, drift * 1e12, SETTLED_DELAY_S * 1e12, servo, servo_drift * 1e3,
+                               SETTLED_CORRECTION_V * 1e3))
+
+    print("core: band %d vctrl %.4f V line delay %.1f ps against %.1f ps, supply %.3f mA" % (
+        band, vctrl, delay * 1e12, target * 1e12, current * 1e3), file=sys.stderr)
+    return {"band": band, "vctrl": vctrl, "delay": delay, "error": error, "current": current,
+            "lock_error": abs(delay - target), "gap_error": gap}
+
+
 def lock_point(table, vdd, folder, fin_mhz, servos=True):
     """Band and vctrl that lock the line to fin_mhz, refined on the line itself, with its gain."""
     fast, slow = window(vdd)
@@ -345,7 +406,7 @@ def lock_search(measure, vctrls, target, middle):
 
 
 def search_point(vdd, folder, fin_mhz):
-    """Band, vctrl and gain for the first lock run from one short sweep of the window ends and middle."""
+    """Band, vctrl and gain that start a lock run from one short sweep of the window ends and middle."""
     def measure(plateaus):
         waves, spans = plateau_run(vdd, folder, plateaus, "delay_line_search")
         table = plateau_delays(waves, vdd, spans)
@@ -412,15 +473,18 @@ def nominal_figures(vdd, folder, fin_mhz):
         print(("%s = " + form) % (name, value))
     sys.stdout.flush()
 
-    result = lock_point(table, vdd, folder, fin_mhz)
     fast, slow = window(vdd)
-    slow_limit = table[(result["band"], points[-1])]
+    band, v, _ = benchmath.lock_band(table, points, search_target(fin_mhz), 0.5 * (fast + slow))
+    result = core_run(vdd, folder, fin_mhz, band, v)
+    delay_gain, _, _, _ = lock_run(vdd, folder, fin_mhz, band, result["vctrl"] + KDL_STEP_V, "gain")
+    kdl = (delay_gain - result["delay"]) / KDL_STEP_V
+    slow_limit = table[(band, points[-1])]
     return [
         ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
         ("gap_5_6_error_ps", result["gap_error"] * 1e12, "%.2f"),
         ("vctrl_lock_v", result["vctrl"], "%.4f"),
         ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),
-        ("kdl_ns_per_v", result["kdl"] * 1e9, "%.3f"),
+        ("kdl_ns_per_v", kdl * 1e9, "%.3f"),
         ("band_lock", result["band"], "%d"),
         ("slow_limit_share", slow_limit * fin_mhz * 1e6, "%.3f"),
         ("lock_error_ps", result["lock_error"] * 1e12, "%.2f"),
@@ -431,8 +495,8 @@ def nominal_figures(vdd, folder, fin_mhz):
 def sample_figures(vdd, folder, fin_mhz):
     """Figures of a mismatch sample or an input duty off 50 %, which are judged on the spacing alone,
     without the band plan and gain."""
-    band, v, slope = search_point(vdd, folder, fin_mhz)
-    result = lock_refine(vdd, folder, fin_mhz, band, v, slope)
+    band, v, _ = search_point(vdd, folder, fin_mhz)
+    result = core_run(vdd, folder, fin_mhz, band, v)
     fast, slow = window(vdd)
     return [
         ("spacing_error_ps", result["error"] * 1e12, "%.2f"),

@@ -11,6 +11,7 @@ from vilstrobedll.benchmath import (
     dnl_extremes,
     gap_error,
     gain_spread,
+    group_drift,
     high_time,
     lock_band,
     lock_limits,
@@ -28,6 +29,7 @@ from vilstrobedll.benchmath import (
     swing_share,
     time_average,
     window_ratios,
+    worst_drift,
     wrong_way_cycles,
 )
 from vilstrobedll.measure import MeasureError
@@ -656,6 +658,64 @@ def test_gap_error_fails_on_missing_or_garbled_edges(change):
     fives, sixes = change(*wrapped_phases(PERIOD / 12))
     with pytest.raises(MeasureError):
         gap_error(fives, sixes, 0.0, 3 * PERIOD, PERIOD / 12, PERIOD)
+
+
+# group_drift, worst_drift
+
+def test_group_drift_of_a_ramp_is_the_rise_over_one_group():
+    values = 100.0 + 0.5 * np.arange(12)
+    assert group_drift(values, 5) == pytest.approx(2.5, abs=1e-12)
+    assert group_drift(values[::-1], 5) == pytest.approx(-2.5, abs=1e-12)
+
+
+def test_group_drift_reads_the_last_two_groups_only():
+    settled = np.concatenate(([400.0, -90.0, 250.0], np.full(6, 3.0), np.full(3, 3.6)))
+    assert group_drift(settled, 3) == pytest.approx(0.6, abs=1e-12)
+    assert group_drift(np.full(8, -0.09), 4) == 0.0
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([1.0, 2.0, 3.0], 2),
+        ([], 1),
+        ([1.0, np.nan, 3.0, 4.0], 2),
+        ([1.0, "late", 3.0, 4.0], 2),
+        ([1.0, 2.0, 3.0, 4.0], 0),
+        ([1.0, 2.0, 3.0, 4.0], 2.0),
+        ([1.0, 2.0, 3.0, 4.0], True),
+    ],
+)
+def test_group_drift_bad_input_raises(arguments):
+    with pytest.raises(MeasureError):
+        group_drift(*arguments)
+
+
+def ramp(step, count=10):
+    return step * np.arange(count)
+
+
+@pytest.mark.parametrize("order", [("servo 1", "servo 4"), ("servo 4", "servo 1")])
+def test_worst_drift_picks_the_largest_either_order(order):
+    ramps = {"servo 1": ramp(-3e-3), "servo 4": ramp(1e-3)}
+    name, drift = worst_drift({key: ramps[key] for key in order}, 5)
+    assert name == "servo 1"
+    assert drift == pytest.approx(-15e-3, abs=1e-12)
+
+
+def test_worst_drift_keeps_the_name_of_a_settled_pair():
+    assert worst_drift({"servo 0": np.full(10, 0.2), "servo 6": ramp(2e-4)}, 4) == ("servo 6", pytest.approx(8e-4))
+
+
+@pytest.mark.parametrize(
+    "series",
+    [{}, [np.arange(10.0)], {"servo 0": np.arange(10.0), "servo 1": np.arange(3.0)},
+     {"servo 0": np.arange(10.0), "servo 1": [0.0] * 9 + [np.inf]}, None],
+    ids=["empty", "not a dict", "too short", "infinite", "none"],
+)
+def test_worst_drift_bad_input_raises(series):
+    with pytest.raises(MeasureError):
+        worst_drift(series, 5)
 
 
 # cycle_averages

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from vilstrobedll.measure import MeasureError, _number, _scale, _vector
+from vilstrobedll.measure import MeasureError, _count, _number, _scale, _vector
 
 
 def _positive(name, value):
@@ -251,6 +251,23 @@ def gap_error(earlier, later, start, stop, step, period):
         first = inside[np.argmax(np.abs(deviations) >= period / 2)]
         raise MeasureError(f"edge at {first} has no later edge within half a period of its gap")
     return float(np.mean(deviations))
+
+
+def group_drift(values, size, name="values"):
+    """Mean of the last size values less the mean of the size values before them."""
+    values = _vector(name, values)
+    size = _count("size", size, 1)
+    if values.size < 2 * size:
+        raise MeasureError(f"{name}: need {2 * size} values for two groups of {size}, got {values.size}")
+    return float(np.mean(values[-size:]) - np.mean(values[-2 * size:-size]))
+
+
+def worst_drift(series, size):
+    """Name and group_drift of the series, given as a dict of name to values, whose drift is largest in size."""
+    if not isinstance(series, dict) or not series:
+        raise MeasureError("series must be a non-empty dict of name to values")
+    drifts = [(name, group_drift(values, size, str(name))) for name, values in series.items()]
+    return max(drifts, key=lambda pair: abs(pair[1]))
 
 
 # interpolator
