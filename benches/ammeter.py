@@ -110,7 +110,11 @@ def metered_deck(deck, folder):
     write = [k for k, line in enumerate(lines) if line.startswith("wrdata waves.txt")]
     if len(supply) != 1 or len(write) != 1:
         raise AmmeterError("the loop deck has no single supply source and wrdata line to meter")
+    saves = [k for k, line in enumerate(lines) if line.startswith("save ")]
+    if len(saves) != 1:
+        raise AmmeterError("the loop deck has no single save line to add the meters to")
     probes = " ".join(f"i({meter_source(name)})" for name in names)
+    lines[saves[0]] += " " + " ".join(f"{meter_source(name)}#branch" for name in names)
     lines.insert(write[0] + 1, f"wrdata ammeter.txt i(vdut) {probes}")
     sources = [f"{meter_source(name)} vdd_dut {meter_node(name)} 0" for name in names]
     lines[supply[0]:supply[0]] = [".global " + " ".join(meter_node(name) for name in names)] + sources

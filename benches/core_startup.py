@@ -142,6 +142,7 @@ xquarterflop clk_ctrl quarter vdd 0 0 vdd vdd quartersampled sky130_fd_sc_hd__df
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(xcore.ref) v(xcore.fb) v(xcore.up) v(xcore.dn) v(vctrl) v(pfd_en) v(ckin_p) v(hisampled) v(losampled) v(quartersampled)
 tran {step}p {stop}n 0 {step}p
 wrdata {out} v(xcore.ref) v(xcore.fb) v(xcore.up) v(xcore.dn) v(vctrl) v(pfd_en) v(ckin_p) v(hisampled) v(losampled) v(quartersampled)
 .endc
@@ -310,6 +311,7 @@ xquarterflop clk_ctrl quarter vdd 0 0 vdd vdd quartersampled sky130_fd_sc_hd__df
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(xline.startp) v(xline.startn) v(ph5) v(ph11) v(ref) v(fb) v(vctrl) v(up) v(dn) v(en) v(ckin_p) v(hisampled) v(losampled) v(quartersampled)
 tran {step}p {stop}n 0 {step}p
 let start = v(xline.startp) - v(xline.startn)
 let phase5 = v(ph5) - v(ph11)

@@ -420,6 +420,24 @@ def search_point(vdd, folder, fin_mhz):
     return lock_search(measure, vctrls, search_target(fin_mhz), 0.5 * (fast + slow))
 
 
+def core_start(vdd, folder, fin_mhz):
+    """Band and starting vctrl of a core run from the delays of every band at the window's two ends.
+
+    The core sets its own lock, so the start needs no gain and no middle point.
+    """
+    fast, slow = window(vdd)
+    plateaus = [(band, v) for band in range(BANDS) for v in ((fast, slow) if band % 2 == 0 else (slow, fast))]
+    waves, spans = plateau_run(vdd, folder, plateaus, "delay_line_search")
+    table = plateau_delays(waves, vdd, spans)
+    for band in range(BANDS):
+        print("band %d: line delay %.0f ps at the fast end, %.0f ps at the slow end" % (
+            band, table[(band, fast)] * 1e12, table[(band, slow)] * 1e12), file=sys.stderr)
+        if not table[(band, fast)] < table[(band, slow)]:
+            raise MeasureError("band %d is not slower at the slow end of the window" % band)
+    band, vctrl, _ = benchmath.lock_band(table, [fast, slow], search_target(fin_mhz), 0.5 * (fast + slow))
+    return band, vctrl
+
+
 def range_figures(table, swings, vdd, fin_mhz):
     """Figures of the band plan from the sweep alone, as (name, value, format) rows."""
     points = sweep_points(vdd)
@@ -495,7 +513,7 @@ def nominal_figures(vdd, folder, fin_mhz):
 def sample_figures(vdd, folder, fin_mhz):
     """Figures of a mismatch sample or an input duty off 50 %, which are judged on the spacing alone,
     without the band plan and gain."""
-    band, v, _ = search_point(vdd, folder, fin_mhz)
+    band, v = core_start(vdd, folder, fin_mhz)
     result = core_run(vdd, folder, fin_mhz, band, v)
     fast, slow = window(vdd)
     return [

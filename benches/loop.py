@@ -124,6 +124,7 @@ def loop_deck(corner, folder, *, behavioural, period, cycles, ref_offset, step_a
         amplitude, frequency, start = ripple
         supply = f"dc {vdd} sin({vdd} {amplitude:.4g} {frequency:.4g} {start * 1e9:.4f}n)"
         probes += " v(vdd_dut)"
+    saved = probes.replace("i(vdut)", "vdut#branch") + (" v(relock_shown)" if stop else "")
     return f"""loop bench
 {header}{levels}
 {top}
@@ -158,6 +159,8 @@ alogic [{bridge_in}] [{bridge_out}] logic
 .control
 set num_threads=1
 option method=trap klu
+* only what is written below, for about a twentieth less CPU
+save {saved}
 {f"stop when v(relock_shown) > {vdd / 2:.3f}" if stop else ""}
 tran {max_step * 1e12:.3f}p {(cycles + 1) * period * 1e9:.4f}n 0 {max_step * 1e12:.3f}p
 rusage all
@@ -289,6 +292,18 @@ def core_fit(corner, fin):
     return fit
 
 
+def supply_preset(corner, fin):
+    """Band and vctrl preset from the delay-line bench's short search, refined on the line itself.
+
+    The supply run needs no gain or model fit, so it takes the three-point search in place of the sweep.
+    """
+    import delay_line
+    folder = corner.folder / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    band, vctrl, slope = delay_line.search_point(corner.vdd, str(folder), fin)
+    return delay_line.lock_refine(corner.vdd, str(folder), fin, band, vctrl, slope, servos=False)
+
+
 def input_mhz():
     """SIGNOFF_FIN_MHZ when set, else 800, inside the specified range."""
     return bench_setting("SIGNOFF_FIN_MHZ", 800, 600, 800)
@@ -378,6 +393,11 @@ def main():
     # presets from the corner's own block runs
     if args.behavioural:
         fit = {"band": 1, "vctrl": 0.8}
+    elif args.supply:
+        fit = supply_preset(corner, fin)
+        print(f"band_preset = {fit['band']}")
+        print(f"vctrl_preset_v = {fit['vctrl']:.4f}")
+        clock.lap("fit")
     else:
         fit = core_fit(corner, fin)
         print(f"band_preset = {fit['band']}")

@@ -42,7 +42,8 @@ op
 let period = v(timing)*1e-9
 let begin = v(first)*1e-9 + 6.25*period
 let finish = begin + 10*period
-let step = period/200
+* A step of period/200 moved the net charge at 15 ps by up to 6 ps at ff, so the step is a fixed 3 ps.
+let step = 3e-12
 let stop = finish + period/4
 set begin = "$&begin"
 set finish = "$&finish"

@@ -65,13 +65,23 @@ def test_metered_deck_adds_sources_and_probes(tmp_path):
     root = ammeter.ROOT / "circuits"
     deck = "\n".join(["loop bench"] + [f".include {root / (level + '.sp')}" for level in
                                         ("delay_line", "dll_core", "dll_top")]
-                     + ["vdut vdd_dut 0 1.8", ".control", "wrdata waves.txt i(vdut)", ".endc", ".end"])
+                     + ["vdut vdd_dut 0 1.8", ".control", "save vdut#branch", "wrdata waves.txt i(vdut)", ".endc",
+                        ".end"])
     text, names = metered_deck(deck, tmp_path)
     assert "pfd" in names and "converters" in names
     assert f".include {tmp_path / 'dll_top_metered.sp'}" in text
     assert "vam_pfd vdd_dut am_pfd 0" in text
     assert text.index(".global") < text.index("vdut vdd_dut 0")
     assert "wrdata ammeter.txt i(vdut)" in text and "i(vam_converters)" in text
+    assert "save vdut#branch " in text and "vam_converters#branch" in text
+
+
+def test_metered_deck_without_save_line_fails(tmp_path):
+    root = ammeter.ROOT / "circuits"
+    deck = "\n".join([f".include {root / (level + '.sp')}" for level in ("delay_line", "dll_core", "dll_top")]
+                     + ["vdut vdd_dut 0 1.8", "wrdata waves.txt i(vdut)"])
+    with pytest.raises(AmmeterError, match="save line"):
+        metered_deck(deck, tmp_path)
 
 
 def test_metered_deck_without_supply_line_fails(tmp_path):

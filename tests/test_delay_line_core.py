@@ -157,7 +157,7 @@ def test_core_run_fails_on_a_missing_servo(bench, monkeypatch):
 
 def test_sample_figures_lock_through_the_core_from_the_search(monkeypatch):
     calls = []
-    monkeypatch.setattr(delay_line, "search_point", lambda vdd, folder, fin: calls.append("search") or (2, 0.71, 1e-9))
+    monkeypatch.setattr(delay_line, "core_start", lambda vdd, folder, fin: calls.append("search") or (2, 0.71))
     monkeypatch.setattr(delay_line, "lock_refine", stop)
     monkeypatch.setattr(delay_line, "lock_run", stop)
 
@@ -201,3 +201,30 @@ def test_nominal_gain_is_one_open_run_against_the_core_delay(monkeypatch, capsys
     assert rows["kdl_ns_per_v"] == pytest.approx(22 * PS / delay_line.KDL_STEP_V * 1e9)
     assert rows["spacing_error_ps"] == pytest.approx(2.0)
     assert rows["vctrl_lock_v"] == pytest.approx(0.73)
+
+
+def test_core_start_takes_the_band_locking_nearest_the_middle(monkeypatch):
+    fast, slow = delay_line.window(VDD)
+    target = 0.5e-6 / 800
+
+    def plateaus(vdd, folder, pairs, name):
+        assert len(pairs) == 8 and {v for _, v in pairs} == {fast, slow}
+        return {}, [(band, v, 0, 0) for band, v in pairs]
+
+    def delays(band, v):
+        # band 0 reaches half a period just above the middle of the window, band 1 near its fast end
+        return target * (0.85 + 0.1 * band) * (1 + 0.3 * (v - fast) / (slow - fast))
+
+    monkeypatch.setattr(delay_line, "plateau_run", plateaus)
+    monkeypatch.setattr(delay_line, "plateau_delays",
+                        lambda waves, vdd, spans: {(band, v): delays(band, v) for band, v, _, _ in spans})
+    band, vctrl = delay_line.core_start(VDD, "unused", 800)
+    assert band == 0
+    assert 0.5 * (fast + slow) < vctrl < fast + 0.65 * (slow - fast)
+
+
+def test_core_start_stops_on_a_band_that_does_not_slow_down(monkeypatch):
+    monkeypatch.setattr(delay_line, "plateau_run", lambda vdd, folder, pairs, name: ({}, [(b, v, 0, 0) for b, v in pairs]))
+    monkeypatch.setattr(delay_line, "plateau_delays", lambda waves, vdd, spans: {(b, v): 600e-12 for b, v, _, _ in spans})
+    with pytest.raises(delay_line.MeasureError):
+        delay_line.core_start(VDD, "unused", 800)
