@@ -58,6 +58,69 @@ Bias generator model bin
    A pfet of w=0.42 l=20 in the start-up path falls in a model bin that fails its parameter check at ss.
    It is l=8.
 
+Detector reset loop as long as the period
+   The detector was built from kit flops. Its reset loop ran from the later edge through clock-to-Q,
+   the reset gates and two buffers, reset-to-Q and back, about 0.95 ns at tt and over a period at ss
+   and 800 MHz, so an edge that arrived during reset was lost and the next comparison paired the wrong
+   edges. The pfd deck now drives the detector and pump at the input rate with fb 15, 60 and 200 ps early
+   and late, each from its own arming. It read a gain of 0.27 at ss and 800 MHz (64 and -45 ps of net
+   charge a cycle for 200 ps either way). Runs on an earlier line had also shown the wrong sign at tt and
+   800 MHz and at ss and 600 MHz; on the present line neither showed in the pfd deck or in the band
+   search. Which edges the first comparison pairs depends on where the arming flop's clock-to-Q puts the
+   release against the compared edges, and a wrong pairing then persists.
+
+   Each detector flop is now a true single-phase stage whose reset clears its first node and blocks its
+   precharge, so an edge during reset, or a clock still high at the release, sets nothing. The loop from
+   the later edge to the release takes 320, 406 and 532 ps at ff, tt and ss, against 625 ps, half the
+   period at 800 MHz. A kit flop takes en on a rising input edge and a fast stage arms on the next falling
+   one, about 150 ps after it at ss instead of the kit flop's 375 ps. The pfd deck reads a gain of 0.97
+   to 1.06 at every corner and both frequencies, and 0.93 to 1.17 at ss_cold and ff_hot (scratch runs).
+
+Pump charge for short pulses
+   With the short reset the pump sees pulses of 180 to 320 ps, where its charge at alignment moves by
+   several ps with the pulse width (pump alone, aligned pulses from kit inverters: -2.6 ps at 200 ps and
+   -0.1 ps at 300 ps at tt, -4.8 and -3.1 ps at ff, +5.9 and +1.9 ps at ss). A stretcher on each output,
+   two slow inverters and a nor outside the reset loop, gave the pump 265 to 470 ps pulses and moved the
+   offset at 0.8 V from -6.0 to -2.4 ps at ff, but from +1.3 to +4.9 ps at ss, cost 145 uW at tt and
+   raised the loop's power from 11.62 to 11.83 mW. It was removed. The detector's devices were then
+   halved in width, which brought its supply back to that of the kit-flop detector (257 against 260 uW
+   at tt and 800 MHz). The offset at 0.8 V is -1.4, +2.5 and -4.9 ps at tt, ss and ff (pfd deck, 3 ps
+   step).
+
+Band search from reset on the core
+   The core start-up bench runs the band search from reset as the sequencer does: each trial presets
+   vctrl for two control clocks, enables the detector, runs 40 input cycles and reads the sampled window
+   flags, and the sequencer's band-trial table picks the next band. It counts the cycles whose net pump
+   pulse opposes a line error of 15 ps or more. vctrl steps are not used for that count, because during
+   a fast slew the replica bias pulls vctrl back by a few mV against the pump. With the present detector
+   no cycle goes the wrong way at tt, ss and ff at 600 and 800 MHz, and the kept band settles inside the
+   window in every case. A trial of 32 cycles was too short at tt and 600 MHz, where band 1 locks 9 mV
+   above the hi threshold and the flag is first sampled high at cycle 40.
+
+Lock offset under mismatch (open)
+   The delay-line bench now takes the phase spacing on a line locked by the product's detector, pump and
+   filter, after the core and the servos have settled (100 cycles). Over the 10 seeds at tt the spacing is
+   5.26 to 30.41 ps at 600 MHz and 4.07 to 28.57 ps at 800 MHz, with lock errors up to 22 ps, so 8 of 20
+   runs miss 12 ps (scratch run on commit 8693483). Without mismatch the lock error is 2.8 and 1.9 ps.
+   The detector and pump at alignment scatter by 11.3 ps rms over 10 seeds (pfd deck), against 21 ps with
+   the kit-flop detector; the pump alone scatters by 8.8 ps with aligned pulses of 250 or 460 ps, so the
+   pump's part is a charge per edge, not a current ratio. Attempts, each over the 20 runs:
+
+   =================================================  =====================  ============  ===========
+   change                                             spacing (ps)           lock error    power at tt
+   =================================================  =====================  ============  ===========
+   the detector rebuilt with a short reset            4.07 to 30.41          up to 22.3    as before
+   its devices and the pump's first drivers at 3x w   4.95 to 17.23 (800)    up to 9.5     +0.49 mW
+   the pump's first drivers alone at 3x w             5.97 to 28.40          up to 20.1    +0.17 mW
+   =================================================  =====================  ============  ===========
+
+   At 600 MHz one seed of the second attempt did not settle in 100 cycles. With the pump's weak
+   cross-coupled pairs removed the pump's own scatter fell to 8.1 ps, but its offset at ss rose to
+   +8.2 ps. Larger devices buy the scatter down only as the square root of their area, and the power row
+   has about 0.38 mW left, so the remaining offset needs a trim of the core's lock point from a
+   calibration, or a detector whose inputs and outputs are swapped in alternate control periods. The row
+   is listed in signoff/pending.
+
 Interpolator
 ------------
 

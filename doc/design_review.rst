@@ -32,9 +32,9 @@ First review
        rail.
      - blocks the loop
      - The PFD is armed on a falling input edge, half a period from both compared edges.
-     - Core start-up bench (benches/core_startup.py, make core-startup) from the fast preset, from the
-       slow limit and 50 mV either side of lock, at 600 and 800 MHz at tt, ss and ff: the first pump
-       pulse reduces the error and vctrl settles in the window in all 24 runs.
+     - Core start-up bench (benches/core_startup.py): the band search from reset at 600 and 800 MHz at
+       tt, ss and ff, rows core_search_direction and core_search_locked, met; make core-startup adds the
+       slow limit and 50 mV either side of lock.
    * - R3
      - A band trial judged on a stale window flag, and an input faster than band 0 that pins vctrl at the
        fast rail and hangs the search without cal_fail.
@@ -350,3 +350,26 @@ finding is a repair for the work that builds the next part.
        at tt, 3.2% margin, model agreement 5.25, 13.58 and 14.65%; make loop at 600 and 700 MHz on commit
        1a1f247 gives 7.01 and 6.67% (doc/loop_runs.rst). Ammeter runs at tt for 600, 700 and 800 MHz
        (commit 8d1c970) in the datasheet. The goal total_power_mw stays open at 13.03 mW.
+
+Faults found in the landed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - F1
+     - The kit-flop detector's reset loop outlasted the period at ss and 800 MHz, losing edges.
+     - blocks core lock
+     - Single-phase flops, a 320 to 532 ps reset loop, fast arming.
+     - pfd and band-search rows: met. phase_spacing on the closed core: missed, pending.
+   * - F3
+     - README and datasheet gave the carry placement's relock figure as if for any phase.
+     - misleads
+     - Both name the lock point on the carry.
+     - Pending relock_placements until every placement relocks within 250 ns.
