@@ -649,10 +649,12 @@ def test_log_problem_flags_a_broken_run(line):
     assert log_problem(f"Circuit: loop bench\n{line}\nTotal analysis time (seconds) = 1\n") is not None
 
 
+@pytest.mark.parametrize("number", ["1 ", "22"])
 @pytest.mark.parametrize("message", ["pause requested", "Too many iterations without convergence"])
-def test_log_problem_passes_a_transient_ended_by_stop_when(message):
+def test_log_problem_passes_a_transient_ended_by_stop_when(message, number):
     from vilstrobedll.spice import log_problem
-    text = (f"adac#branch_1_38   0\n\n1 : condition met: stop  when v(relock_shown) > 0.9\n"
+    # with save lines in the deck the stop condition's number follows them and loses its space
+    text = (f"adac#branch_1_38   0\n\n{number}: condition met: stop  when v(relock_shown) > 0.9\n"
             f"doAnalyses: {message}\n\ntran simulation interrupted\nTotal elapsed time (seconds) = 776.300\n")
     assert log_problem(text) is None
     assert log_problem(text + "doAnalyses: TRAN:  Timestep too small\n") is not None

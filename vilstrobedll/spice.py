@@ -82,7 +82,7 @@ LOG_PROBLEMS = (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
 
 # a transient ended by `stop when`: with XSPICE in the circuit, ngspice 45 reports the pause as
 # 'Too many iterations without convergence' rather than 'pause requested'
-STOP_BLOCK = re.compile(r"^\s*\d+ : condition met: stop\s+when .*\n(?:doAnalyses: .*\n)?\s*\n?"
+STOP_BLOCK = re.compile(r"^\s*\d+\s*: condition met: stop\s+when .*\n(?:doAnalyses: .*\n)?\s*\n?"
                         r"tran simulation interrupted\s*$", re.MULTILINE)
 
 
