@@ -322,8 +322,10 @@ def core_run(vdd, folder, fin_mhz, band, v):
 
     The deck closes the product's detector, pump and filter around the line from vctrl v. The servos
     leave reset after PRESET_CYCLES and the detector is enabled a third of a period later. The figures
-    are read over the last cycles of CORE_CYCLES, once the line delay and every servo correction have
-    settled over the last two groups of SETTLE_GROUP_CYCLES.
+    are read over the last cycles of CORE_CYCLES. The run has settled when the line delay and every servo
+    correction have moved less than SETTLED_DELAY_S and SETTLED_CORRECTION_V between the last two groups
+    of SETTLE_GROUP_CYCLES. The figure core_settled, judged by its own rows, says whether it has; the
+    spacing of a run that has not is still printed, so that a line the servos drive away shows how far.
     """
     period = 1e-6 / fin_mhz
     cycles = CORE_CYCLES
@@ -354,16 +356,17 @@ def core_run(vdd, folder, fin_mhz, band, v):
     servo, servo_drift = benchmath.worst_drift(corrections, group)
     print("core: over the last two groups of %d cycles the line delay moved %.2f ps and %s %.2f mV" % (
         group, drift * 1e12, servo, servo_drift * 1e3), file=sys.stderr)
-    if abs(drift) > SETTLED_DELAY_S or abs(servo_drift) > SETTLED_CORRECTION_V:
-        raise MeasureError("the core run has not settled in %d cycles: over the last two groups of %d cycles the "
-                           "line delay moved %.2f ps (at most %.2f) and %s's correction %.2f mV (at most %.2f)" % (
-                               cycles, group, drift * 1e12, SETTLED_DELAY_S * 1e12, servo, servo_drift * 1e3,
-                               SETTLED_CORRECTION_V * 1e3))
+    settled = abs(drift) <= SETTLED_DELAY_S and abs(servo_drift) <= SETTLED_CORRECTION_V
+    if not settled:
+        print("core: not settled in %d cycles: over the last two groups of %d cycles the line delay moved %.2f ps "
+              "(at most %.2f) and %s's correction %.2f mV (at most %.2f); its figures are those of the last "
+              "cycles" % (cycles, group, drift * 1e12, SETTLED_DELAY_S * 1e12, servo, servo_drift * 1e3,
+                          SETTLED_CORRECTION_V * 1e3), file=sys.stderr)
 
     print("core: band %d vctrl %.4f V line delay %.1f ps against %.1f ps, supply %.3f mA" % (
         band, vctrl, delay * 1e12, target * 1e12, current * 1e3), file=sys.stderr)
     return {"band": band, "vctrl": vctrl, "delay": delay, "error": error, "current": current,
-            "lock_error": abs(delay - target), "gap_error": gap}
+            "lock_error": abs(delay - target), "gap_error": gap, "settled": settled}
 
 
 def lock_point(table, vdd, folder, fin_mhz, servos=True):
@@ -499,6 +502,7 @@ def nominal_figures(vdd, folder, fin_mhz):
     slow_limit = table[(band, points[-1])]
     return [
         ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
+        ("core_settled", int(result["settled"]), "%d"),
         ("gap_5_6_error_ps", result["gap_error"] * 1e12, "%.2f"),
         ("vctrl_lock_v", result["vctrl"], "%.4f"),
         ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),
@@ -518,6 +522,7 @@ def sample_figures(vdd, folder, fin_mhz):
     fast, slow = window(vdd)
     return [
         ("spacing_error_ps", result["error"] * 1e12, "%.2f"),
+        ("core_settled", int(result["settled"]), "%d"),
         ("gap_5_6_error_ps", result["gap_error"] * 1e12, "%.2f"),
         ("vctrl_lock_v", result["vctrl"], "%.4f"),
         ("vctrl_room", benchmath.room(result["vctrl"], fast, slow), "%.3f"),

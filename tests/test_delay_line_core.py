@@ -7,7 +7,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import delay_line  # noqa: E402
-from vilstrobedll.measure import MeasureError  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
@@ -130,20 +129,29 @@ def test_core_run_reads_a_settled_line(bench, monkeypatch):
     assert result["lock_error"] == pytest.approx(0.0, abs=0.05 * PS)
     assert result["vctrl"] == pytest.approx(0.76)
     assert result["current"] == pytest.approx(3e-3)
+    assert result["settled"] is True
 
 
-def test_core_run_fails_while_the_delay_moves(bench, monkeypatch):
+def test_core_run_flags_a_delay_that_still_moves(bench, monkeypatch, capsys):
     # 0.1 ps a cycle is 0.5 ps between two groups of 5 cycles, over the 0.3 ps allowed
     waves = locked_waves(30, delay_slope=0.1 * PS / PERIOD)
-    with pytest.raises(MeasureError, match=r"not settled in 30 cycles: .* line delay moved 0\.50 ps"):
-        run_on(bench, monkeypatch, waves)
+    result = run_on(bench, monkeypatch, waves)
+    assert result["settled"] is False
+    assert re.search(r"not settled in 30 cycles: .* line delay moved 0\.50 ps", capsys.readouterr().err)
 
 
-def test_core_run_fails_while_a_servo_moves(bench, monkeypatch):
+def test_core_run_flags_a_servo_that_still_moves(bench, monkeypatch, capsys):
     # 1 mV a cycle is 5 mV between two groups of 5 cycles, over the 4 mV allowed
     waves = locked_waves(30, correction_slope=1e-3 / PERIOD)
-    with pytest.raises(MeasureError, match=r"servo 3's correction 5\.00 mV"):
-        run_on(bench, monkeypatch, waves)
+    result = run_on(bench, monkeypatch, waves)
+    assert result["settled"] is False
+    assert "servo 3's correction 5.00 mV" in capsys.readouterr().err
+
+
+def test_core_run_settles_just_inside_both_limits(bench, monkeypatch):
+    # 0.05 ps and 0.7 mV a cycle are 0.25 ps and 3.5 mV between the groups, inside 0.3 ps and 4 mV
+    waves = locked_waves(30, delay_slope=0.05 * PS / PERIOD, correction_slope=0.7e-3 / PERIOD)
+    assert run_on(bench, monkeypatch, waves)["settled"] is True
 
 
 def test_core_run_fails_on_a_missing_servo(bench, monkeypatch):
@@ -164,7 +172,7 @@ def test_sample_figures_lock_through_the_core_from_the_search(monkeypatch):
     def core(vdd, folder, fin, band, v):
         calls.append(("core", band, v))
         return {"band": band, "vctrl": 0.73, "delay": 0.5 * PERIOD, "error": 4e-12, "current": 3.1e-3,
-                "lock_error": 0.6e-12, "gap_error": -1e-12}
+                "lock_error": 0.6e-12, "gap_error": -1e-12, "settled": False}
 
     monkeypatch.setattr(delay_line, "core_run", core)
     rows = {name: value for name, value, _ in delay_line.sample_figures(VDD, "unused", 800)}
@@ -173,6 +181,7 @@ def test_sample_figures_lock_through_the_core_from_the_search(monkeypatch):
     assert rows["vctrl_lock_v"] == pytest.approx(0.73)
     assert rows["lock_error_ps"] == pytest.approx(0.6)
     assert rows["supply_ma"] == pytest.approx(3.1)
+    assert rows["core_settled"] == 0
 
 
 def test_nominal_gain_is_one_open_run_against_the_core_delay(monkeypatch, capsys):
@@ -187,7 +196,7 @@ def test_nominal_gain_is_one_open_run_against_the_core_delay(monkeypatch, capsys
     def core(vdd, folder, fin, band, v):
         runs.append(("core", band))
         return {"band": band, "vctrl": 0.73, "delay": 0.5 * PERIOD, "error": 2e-12, "current": 3e-3,
-                "lock_error": 0.2e-12, "gap_error": 0.5e-12}
+                "lock_error": 0.2e-12, "gap_error": 0.5e-12, "settled": True}
 
     def line(vdd, folder, fin, band, v, tag, servos=True, coarse=False):
         runs.append((tag, band, round(v, 6), servos, coarse))
@@ -201,6 +210,7 @@ def test_nominal_gain_is_one_open_run_against_the_core_delay(monkeypatch, capsys
     assert rows["kdl_ns_per_v"] == pytest.approx(22 * PS / delay_line.KDL_STEP_V * 1e9)
     assert rows["spacing_error_ps"] == pytest.approx(2.0)
     assert rows["vctrl_lock_v"] == pytest.approx(0.73)
+    assert rows["core_settled"] == 1
 
 
 def test_core_start_takes_the_band_locking_nearest_the_middle(monkeypatch):
