@@ -6,13 +6,15 @@ import resource
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from vilstrobedll import benchmath  # noqa: E402
-from vilstrobedll.spice import SimulationError, bench_corner, input_duty  # noqa: E402
+from vilstrobedll.fit import window_thresholds  # noqa: E402
+from vilstrobedll.spice import SimulationError, bench_corner, input_duty, passives_header  # noqa: E402
 from vilstrobedll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 BENCHES = os.path.join(ROOT, "benches")
@@ -44,6 +46,14 @@ PRESET_CYCLES = 3
 SERVO_REPORT_CYCLES = 5
 SERVOS = 7
 KDL_STEP_V = 0.02
+# the window run ramps vctrl over this share of vdd, about 0.1 vdd beyond each nominal tap
+WINDOW_RAMP_SHARES = (0.2, 0.6)
+# Settling of the edge run's plateaus: from the operating point, after a band switch, and after the one
+# step of vctrl. After a step of the whole window towards the slow end the line took over 10 ns to settle
+# within 1 ps at ff_hot, so the edge run steps vctrl once, towards the fast end, where 8 ns do.
+EDGE_FIRST_SETTLE_NS = 6.0
+EDGE_BAND_SETTLE_NS = 3.0
+EDGE_STEP_SETTLE_NS = 8.0
 
 
 def fail(message):
@@ -60,9 +70,12 @@ def environment():
         fail("SIGNOFF_FIN_MHZ is not a number: " + fin)
     try:
         duty = input_duty()
+        # the decks read the header from the environment, so the switched copy takes its place there
+        if passives_header(corner):
+            os.environ["SIGNOFF_HEADER"] = str(corner.header)
     except SimulationError as error:
         fail(str(error))
-    return fin, corner.vdd, str(corner.folder), corner.seed, duty
+    return fin, corner, duty
 
 
 def window(vdd):
@@ -150,24 +163,51 @@ def common_fields(period):
     }
 
 
+def pwl_text(points):
+    return "pwl(\n" + "\n".join("+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)) + ")"
+
+
+def clock_pwl(vdd, cycles):
+    """PWL sources of clockp and clockn with the pulse sources' 30 ps edges, one cycle for each (start, period)."""
+    high = "%.5g" % vdd
+    points_p, points_n = ["0 0"], ["0 " + high]
+    for start, period in cycles:
+        fall = start + input_duty() * period
+        for time, up in ((start, False), (start + 30e-12, True), (fall, True), (fall + 30e-12, False)):
+            stamp = "%.6gp" % (time * 1e12)
+            points_p.append(stamp + " " + (high if up else "0"))
+            points_n.append(stamp + " " + ("0" if up else high))
+    return pwl_text(points_p), pwl_text(points_n)
+
+
 def band_levels(band, vdd):
     return (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
 
 
-def plateau_run(vdd, folder, plateaus, name):
-    """Waves of the line at SWEEP_MHZ through the (band, vctrl) plateaus, with each plateau's measuring span."""
-    period = 1e-6 / SWEEP_MHZ
-    plateau = SETTLE_NS * 1e-9 + MEASURE_CYCLES * period
+def plateau_run(vdd, folder, plateaus, name, periods=None, settles=None, coarse=False):
+    """Waves of the line through the (band, vctrl) plateaus, with each plateau's measuring span.
+
+    The clock runs at SWEEP_MHZ, or with periods at each plateau's own period. A clock cycle keeps the
+    period of the plateau in which it starts. Each plateau settles for SETTLE_NS, or for its own time
+    in settles. A coarse run takes half the time points.
+    """
+    periods = periods or [1e-6 / SWEEP_MHZ] * len(plateaus)
+    settles = settles or [SETTLE_NS * 1e-9] * len(plateaus)
+    if not len(periods) == len(settles) == len(plateaus):
+        fail("%d periods and %d settling times for %d plateaus" % (len(periods), len(settles), len(plateaus)))
     ramp = 1e-9
-    vctrl_pwl, band1_pwl, band0_pwl, spans = [], [], [], []
+    vctrl_pwl, band1_pwl, band0_pwl, spans, bounds = [], [], [], [], []
     t = 0.0
+    timed = iter(zip(periods, settles))
     for band, group in itertools.groupby(plateaus, key=lambda pair: pair[0]):
         bit1, bit0 = band_levels(band, vdd)
         band1_pwl.append("%.6gn %.4g" % (t * 1e9 + 0.1, bit1))
         band0_pwl.append("%.6gn %.4g" % (t * 1e9 + 0.1, bit0))
         for _, v in group:
+            period, settle = next(timed)
             vctrl_pwl += ["%.6gn %.5g" % (t * 1e9 + ramp * 1e9, v)]
-            t += plateau
+            bounds.append((t, period))
+            t += settle + MEASURE_CYCLES * period
             vctrl_pwl += ["%.6gn %.5g" % (t * 1e9, v)]
             spans.append((band, v, t - MEASURE_CYCLES * period, t))
         band1_pwl.append("%.6gn %.4g" % (t * 1e9, bit1))
@@ -179,7 +219,19 @@ def plateau_run(vdd, folder, plateaus, name):
     band0_pwl[0] = "0 %.4g" % bit0
     out = os.path.join(folder, name + ".txt")
     deck = os.path.join(folder, name + ".sp")
-    fields = common_fields(period)
+    fields = common_fields(min(periods))
+    if coarse:
+        fields["STEP"] = "%.4gp" % (min(periods) / 50 * 1e12)
+    if len(set(periods)) == 1:
+        fields["CLOCKP"] = "pulse(0 {vdd} 0.1n 30p 30p %s %s)" % (fields["HIGH_WIDTH"], fields["PERIOD"])
+        fields["CLOCKN"] = "pulse({vdd} 0 0.1n 30p 30p %s %s)" % (fields["HIGH_WIDTH"], fields["PERIOD"])
+    else:
+        cycles, start = [], 0.1e-9
+        while start < t:
+            period = [length for begin, length in bounds if begin <= start][-1]
+            cycles.append((start, period))
+            start += period
+        fields["CLOCKP"], fields["CLOCKN"] = clock_pwl(vdd, cycles)
     fields.update({
         "VCTRL_PWL": " ".join(vctrl_pwl),
         "BAND1_PWL": " ".join(band1_pwl),
@@ -192,10 +244,10 @@ def plateau_run(vdd, folder, plateaus, name):
     return read_wrdata(out), spans
 
 
-def plateau_delays(waves, vdd, spans):
-    period = 1e-6 / SWEEP_MHZ
+def plateau_delays(waves, vdd, spans, periods=None):
+    periods = periods or [1e-6 / SWEEP_MHZ] * len(spans)
     table = {}
-    for band, v, start, stop in spans:
+    for (band, v, start, stop), period in zip(spans, periods):
         # The fb rise of a reference rise comes up to 1.5 periods later, inside the plateau. A span of
         # one period can miss a reference rise that lands on its edge by a few ps, so the span starts
         # half a period early and the last reference rise in it is taken.
@@ -441,8 +493,51 @@ def core_start(vdd, folder, fin_mhz):
     return band, vctrl
 
 
-def range_figures(table, swings, vdd, fin_mhz):
-    """Figures of the band plan from the sweep alone, as (name, value, format) rows."""
+def window_ends(corner, folder):
+    """lo and hi thresholds of the product's vctrl_window at the corner, the fast and slow ends of a band."""
+    found = window_thresholds(corner, Path(folder) / "window", *WINDOW_RAMP_SHARES)
+    print("window: lo %.4f V, hi %.4f V against the ladder's %.4f and %.4f V" % (
+        found["v_lo"], found["v_hi"], *window(corner.vdd)), file=sys.stderr)
+    return found["v_lo"], found["v_hi"]
+
+
+def edge_periods(table, vdd, plateaus):
+    """Input period of each (band, vctrl) edge from the sweep, where the line runs half a period."""
+    points = sweep_points(vdd)
+    return [2 * benchmath.delay_at(points, [table[(band, p)] for p in points], v) for band, v in plateaus]
+
+
+def edge_plan(fast, slow):
+    """(band, vctrl) plateaus and settling times of the edge run: every slow end, then every fast end."""
+    plateaus = [(band, slow) for band in range(BANDS)] + [(band, fast) for band in reversed(range(BANDS))]
+    settles = [EDGE_BAND_SETTLE_NS * 1e-9] * len(plateaus)
+    settles[0] = EDGE_FIRST_SETTLE_NS * 1e-9
+    settles[BANDS] = EDGE_STEP_SETTLE_NS * 1e-9
+    return plateaus, settles
+
+
+def band_edges(corner, table, folder):
+    """Frequency range (low, high) in Hz of each band, with the line at the window's own ends and the input
+    at about each edge's own frequency.
+
+    The sweep at SWEEP_MHZ places each edge within about 2 %, and near an edge the line delay moves by
+    about a tenth of a change of the input frequency, so one coarse run at those frequencies gives the
+    edges within about 0.2 %.
+    """
+    fast, slow = window_ends(corner, folder)
+    plateaus, settles = edge_plan(fast, slow)
+    periods = edge_periods(table, corner.vdd, plateaus)
+    waves, spans = plateau_run(corner.vdd, folder, plateaus, "delay_line_edges", periods, settles, coarse=True)
+    delays = plateau_delays(waves, corner.vdd, spans, periods)
+    for (band, v), period in zip(plateaus, periods):
+        print("band %d: %s end %.4f V, input %.1f MHz, line delay %.1f ps, edge %.1f MHz" % (
+            band, "fast" if v == fast else "slow", v, 1e-6 / period, delays[(band, v)] * 1e12,
+            0.5e-6 / delays[(band, v)]), file=sys.stderr)
+    return benchmath.band_ranges(delays, fast, slow)
+
+
+def range_figures(table, swings, vdd, fin_mhz, edges):
+    """Figures of the band plan from the sweep, and the band overlap from the edges, as (name, value, format) rows."""
     points = sweep_points(vdd)
     fast, slow = window(vdd)
     period = 1e-6 / fin_mhz
@@ -455,7 +550,7 @@ def range_figures(table, swings, vdd, fin_mhz):
     rows = [
         ("lock_low_mhz", lock_low * 1e-6, "%.1f"),
         ("lock_high_mhz", lock_high * 1e-6, "%.1f"),
-        ("band_overlap_pct", 100 * benchmath.smallest_overlap(ranges), "%.1f"),
+        ("band_overlap_pct", 100 * benchmath.smallest_overlap(edges), "%.1f"),
         ("band_ratio_smallest", band_smallest, "%.3f"),
         ("band_ratio_largest", band_largest, "%.3f"),
         ("window_ratio_smallest", min(window_ratios), "%.3f"),
@@ -464,6 +559,8 @@ def range_figures(table, swings, vdd, fin_mhz):
         ("swing_share", min(shares), "%.3f"),
         ("swing_smallest_v", min(swings.values()), "%.3f"),
     ]
+    for band, (low, high) in enumerate(edges):
+        rows += [("band%d_low_mhz" % band, low * 1e-6, "%.1f"), ("band%d_high_mhz" % band, high * 1e-6, "%.1f")]
     for band in range(BANDS):
         rows.append(("slow_limit_band%d_ps" % band, table[(band, points[-1])] * 1e12, "%.1f"))
     rows.append(("period_ps", period * 1e12, "%.1f"))
@@ -482,7 +579,8 @@ def range_figures(table, swings, vdd, fin_mhz):
     return rows
 
 
-def nominal_figures(vdd, folder, fin_mhz):
+def nominal_figures(corner, folder, fin_mhz):
+    vdd = corner.vdd
     table, swings = measured_sweep(vdd, folder)
     write_sweep(table, swings, vdd, folder)
     points = sweep_points(vdd)
@@ -490,7 +588,8 @@ def nominal_figures(vdd, folder, fin_mhz):
         print("band %d: line delay %s ps, swing %s V" % (band, " ".join(
             "%.0f" % (table[(band, v)] * 1e12) for v in points), " ".join(
             "%.2f" % swings[(band, v)] for v in points)), file=sys.stderr)
-    for name, value, form in range_figures(table, swings, vdd, fin_mhz):
+    edges = band_edges(corner, table, folder)
+    for name, value, form in range_figures(table, swings, vdd, fin_mhz, edges):
         print(("%s = " + form) % (name, value))
     sys.stdout.flush()
 
@@ -534,11 +633,12 @@ def sample_figures(vdd, folder, fin_mhz):
 
 def main():
     began = time.time()
-    fin_mhz, vdd, folder, seed, duty = environment()
-    if seed or duty != 0.5:
-        rows = sample_figures(vdd, folder, fin_mhz)
+    fin_mhz, corner, duty = environment()
+    folder = str(corner.folder)
+    if corner.seed or duty != 0.5:
+        rows = sample_figures(corner.vdd, folder, fin_mhz)
     else:
-        rows = nominal_figures(vdd, folder, fin_mhz)
+        rows = nominal_figures(corner, folder, fin_mhz)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("runtime %.0f s, ngspice cpu %.0f s" % (time.time() - began, used.ru_utime + used.ru_stime),
           file=sys.stderr)

@@ -12,8 +12,8 @@ vband1 band1 0 pwl(@BAND1_PWL@)
 vband0 band0 0 pwl(@BAND0_PWL@)
 
 * input clock through kit inverters
-vclockp clockp 0 pulse(0 {vdd} 0.1n 30p 30p @HIGH_WIDTH@ @PERIOD@)
-vclockn clockn 0 pulse({vdd} 0 0.1n 30p 30p @HIGH_WIDTH@ @PERIOD@)
+vclockp clockp 0 @CLOCKP@
+vclockn clockn 0 @CLOCKN@
 xdrivep clockn 0 0 vdrive vdrive ckin_p sky130_fd_sc_hd__inv_2
 xdriven clockp 0 0 vdrive vdrive ckin_n sky130_fd_sc_hd__inv_2
 

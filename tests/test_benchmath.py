@@ -7,6 +7,7 @@ from vilstrobedll.benchmath import (
     band_trial_outcome,
     band_ratios,
     cycle_averages,
+    delay_at,
     delays_to_next,
     dnl_extremes,
     gap_error,
@@ -825,3 +826,34 @@ def test_high_time_of_a_pulse_with_linear_edges():
 def test_high_time_bad_input_raises(arguments):
     with pytest.raises(MeasureError):
         high_time(*arguments)
+
+
+# delay at a window end between or beyond the sweep points
+
+def test_delay_at_is_geometric_between_points():
+    assert delay_at(VCTRLS, [400 * PS, 900 * PS, 1000 * PS], 0.65) == pytest.approx(600 * PS)
+    assert delay_at(VCTRLS, [400 * PS, 900 * PS, 1000 * PS], 0.8) == pytest.approx(900 * PS)
+
+
+def test_delay_at_follows_the_end_segment_beyond_either_end():
+    # 400 to 900 ps over 0.3 V is 1.5 times for each 0.15 V
+    assert delay_at(VCTRLS, [400 * PS, 900 * PS, 1000 * PS], 0.35) == pytest.approx(400 / 1.5 * PS)
+    assert delay_at(VCTRLS, [400 * PS, 640 * PS, 1024 * PS], 1.25) == pytest.approx(1024 * 1.6 ** 0.5 * PS)
+
+
+@pytest.mark.parametrize("vctrl", [0.34, 1.26])
+def test_delay_at_far_outside_the_sweep_fails(vctrl):
+    with pytest.raises(MeasureError):
+        delay_at(VCTRLS, [400 * PS, 900 * PS, 1000 * PS], vctrl)
+
+
+@pytest.mark.parametrize(("vctrls", "delays", "vctrl"), [
+    (VCTRLS, [400 * PS, 0.0, 1000 * PS], 0.7),
+    (VCTRLS, [400 * PS, 900 * PS], 0.7),
+    ([0.5, 1.1, 0.8], [400 * PS, 900 * PS, 1000 * PS], 0.7),
+    (VCTRLS, [400 * PS, np.nan, 1000 * PS], 0.7),
+    (VCTRLS, [400 * PS, 900 * PS, 1000 * PS], "high"),
+])
+def test_delay_at_bad_input_fails(vctrls, delays, vctrl):
+    with pytest.raises(MeasureError):
+        delay_at(vctrls, delays, vctrl)

@@ -1,5 +1,6 @@
 import re
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -190,6 +191,8 @@ def test_nominal_gain_is_one_open_run_against_the_core_delay(monkeypatch, capsys
     swings = {pair: 0.5 for pair in table}
     monkeypatch.setattr(delay_line, "measured_sweep", lambda vdd, folder: (table, swings))
     monkeypatch.setattr(delay_line, "write_sweep", lambda *arguments: None)
+    monkeypatch.setattr(delay_line, "band_edges", lambda corner, table, folder: [(700e6, 1000e6), (600e6, 750e6),
+                                                                              (450e6, 650e6), (300e6, 480e6)])
     monkeypatch.setattr(delay_line, "lock_refine", stop)
     runs = []
 
@@ -204,13 +207,19 @@ def test_nominal_gain_is_one_open_run_against_the_core_delay(monkeypatch, capsys
 
     monkeypatch.setattr(delay_line, "core_run", core)
     monkeypatch.setattr(delay_line, "lock_run", line)
-    rows = {name: value for name, value, _ in delay_line.nominal_figures(VDD, "unused", 800)}
+    rows = {name: value for name, value, _ in delay_line.nominal_figures(
+        types.SimpleNamespace(vdd=VDD), "unused", 800)}
     band = runs[0][1]
     assert runs == [("core", band), ("gain", band, 0.75, True, False)]
     assert rows["kdl_ns_per_v"] == pytest.approx(22 * PS / delay_line.KDL_STEP_V * 1e9)
     assert rows["spacing_error_ps"] == pytest.approx(2.0)
     assert rows["vctrl_lock_v"] == pytest.approx(0.73)
     assert rows["core_settled"] == 1
+    # the overlap comes from the edges: bands 2 and 3 share 30 of band 3's 180 MHz
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["band_overlap_pct"]) == pytest.approx(16.7)
+    assert float(printed["band2_low_mhz"]) == pytest.approx(450)
+    assert float(printed["band0_high_mhz"]) == pytest.approx(1000)
 
 
 def test_core_start_takes_the_band_locking_nearest_the_middle(monkeypatch):

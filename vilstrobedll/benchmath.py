@@ -95,6 +95,24 @@ def lock_vctrl(vctrls, delays, target):
     return None
 
 
+def delay_at(vctrls, delays, vctrl, reach=0.25):
+    """Delay at vctrl on a log scale between sweep points, or along the end segment up to reach of the
+    swept span beyond either end.
+    """
+    vctrls = _scale("vctrls", vctrls)
+    delays = _vector("delays", delays, vctrls.size)
+    vctrl = _number("vctrl", vctrl)
+    if np.any(delays <= 0):
+        raise MeasureError("delays must be positive")
+    span = vctrls[-1] - vctrls[0]
+    if not vctrls[0] - reach * span <= vctrl <= vctrls[-1] + reach * span:
+        raise MeasureError(f"{vctrl} V lies too far outside the sweep's {vctrls[0]} to {vctrls[-1]} V")
+    index = int(np.clip(np.searchsorted(vctrls, vctrl), 1, vctrls.size - 1))
+    v0, v1 = vctrls[index - 1], vctrls[index]
+    d0, d1 = math.log(delays[index - 1]), math.log(delays[index])
+    return float(math.exp(d0 + (d1 - d0) * (vctrl - v0) / (v1 - v0)))
+
+
 def lock_band(table, vctrls, target, middle):
     """Band whose lock voltage lies nearest middle, with that voltage and the gain."""
     if not table:

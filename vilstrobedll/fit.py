@@ -255,9 +255,15 @@ def flag_threshold(time, vctrl, flag, vdd, begin, turn, spread=0.05):
     return float(np.mean(levels)), above
 
 
-def window_thresholds(corner, folder):
+# vctrl ramps 0.47 vdd a microsecond, about 8 mV a clock at 1.8 V
+WINDOW_RAMP_SHARE_PER_S = 0.7 / 1.5e-6
+
+
+def window_thresholds(corner, folder, low_share=0.15, high_share=0.85):
+    """hi, lo and quarter thresholds of vctrl_window and the quarter flag's sense, from vctrl ramped from
+    low_share to high_share of vdd and back."""
     vdd = corner.vdd
-    low, high, ramp = 0.15 * vdd, 0.85 * vdd, 1.5e-6
+    low, high, ramp = low_share * vdd, high_share * vdd, (high_share - low_share) / WINDOW_RAMP_SHARE_PER_S
     run(window_deck(corner, low, high, ramp), folder, "window")
     waves = measure.read_wrdata(folder / "window.txt")
     time, vctrl = waves["time"], waves["v(vctrl)"]

@@ -75,6 +75,54 @@ def bench_corner(bench, *files):
     return corner
 
 
+PASSIVE_CORNERS = ("low", "high")
+PASSIVE_INCLUDES = {
+    "resistor parameters": re.compile(r"^(\.include[ \t]+\S*/parameters_res_)(nom|low|high)(\.spice)[ \t]*$", re.M | re.I),
+    "capacitor parameters": re.compile(r"^(\.include[ \t]+\S*/parameters_cap_)(nom|low|high)(\.spice)[ \t]*$", re.M | re.I),
+    "resistor and capacitor models": re.compile(
+        r"^(\.include[ \t]+\S*rescap/res_)(typical|low|high)(__cap_)(typical|low|high)(\.spice)[ \t]*$", re.M | re.I),
+    "linear resistor and capacitor models": re.compile(
+        r"^(\.include[ \t]+\S*rescap/res_)(typical|low|high)(__cap_)(typical|low|high)(__lin\.spice)[ \t]*$", re.M | re.I),
+}
+# the sign-off tool also writes the word as a parameter, which ngspice cannot read
+PASSIVES_PARAMETER = re.compile(r"^\.param[ \t]+passives[ \t]*=.*\n?", re.M | re.I)
+
+
+def switch_passives(header, passives):
+    """The sign-off header with its resistor and capacitor corner files switched to passives, low or high.
+
+    The tool's `at` cannot set the passive corner, so a bench switches the kit's include lines itself. Each
+    of the four kinds must stand exactly once in the header. A `.param passives=` line is dropped.
+    """
+    if passives not in PASSIVE_CORNERS:
+        raise SimulationError(f"passive corner {passives!r} is not one of {', '.join(PASSIVE_CORNERS)}")
+    for kind, pattern in PASSIVE_INCLUDES.items():
+        found = len(pattern.findall(header))
+        if found != 1:
+            raise SimulationError(f"the header holds {found} include lines of {kind}, expected one")
+    switched = PASSIVE_INCLUDES["resistor parameters"].sub(rf"\g<1>{passives}\g<3>", header)
+    switched = PASSIVE_INCLUDES["capacitor parameters"].sub(rf"\g<1>{passives}\g<3>", switched)
+    for kind in ("resistor and capacitor models", "linear resistor and capacitor models"):
+        switched = PASSIVE_INCLUDES[kind].sub(rf"\g<1>{passives}\g<3>{passives}\g<5>", switched)
+    switched = PASSIVES_PARAMETER.sub("", switched)
+    return f"* resistors and capacitors {passives}\n" + switched
+
+
+def passives_header(corner, environment=None):
+    """Point the corner at its own copy of the header with the passive corner of SIGNOFF_PASSIVES, when set.
+
+    Returns the passive corner, or None when the variable is unset or empty and the header stays.
+    """
+    passives = (os.environ if environment is None else environment).get("SIGNOFF_PASSIVES", "").strip()
+    if not passives:
+        return None
+    text = switch_passives(corner.header.read_text(), passives)
+    header = corner.folder / f"header_passives_{passives}.spice"
+    header.write_text(text)
+    corner.header = header
+    return passives
+
+
 LOG_PROBLEMS = (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"no such vector",
                 r"doAnalyses: (?!pause requested)", r"measure .* failed", r"could not find",
                 r"time is behind vtime", r"output in the past", r"impossible delay", r"event is in the past")
