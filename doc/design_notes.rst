@@ -30,6 +30,19 @@ Non-lvt loads
    pfet_01v8 loads barely conduct at a 0.7 V swing (about 1.3 uA/um at 0.7 V against 68 uA/um at 1.3 V),
    so the symmetric loads are pfet_01v8_lvt.
 
+Band overlap at the fast hot crossing
+   At ff, 105 °C, 1.71 V with resistors and capacitors high, bands 1 and 2 shared 2.8% of the narrower
+   band (band 1 768 to 1101 MHz, band 2 539 to 775 MHz), against 10%, although the crossing record gave
+   10.3%. That record came from a line before the band capacitors were resized for the duty-cycle servos,
+   and the delay-line sweep read each edge with a 300 MHz input, which places an edge about 2% off. The
+   bench now reads each band's edges with vctrl at vctrl_window's own lo and hi thresholds at the corner
+   (the comparator alone on a slow ramp) and the input at about each edge's own frequency, and switches
+   the passive corner of its header itself, so the crossing is a row (band_overlap_ff_hot). Fix: band 1's
+   capacitors larger and band 3's smaller, which moves the band 1 to 2 overlap to 14.8% there (band 1 749
+   to 1075 MHz, band 2 545 to 785 MHz) and to 49.4, 40.9 and 56.0% at tt, ss and ff, with the lock range
+   384 to 1305 MHz at the crossing (scratch runs of the delay-line bench, schematic). The edge reading
+   adds about 32 CPU s to each nominal run (12 s for the comparator, 20 s for the edge run).
+
 Core loop
 ---------
 

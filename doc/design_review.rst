@@ -368,6 +368,11 @@ Faults found in the landed loop
      - blocks core lock
      - Single-phase flops, a 320 to 532 ps reset loop, fast arming.
      - pfd and band-search rows: met. phase_spacing on the closed core: missed, pending.
+   * - F2
+     - Bands 1 and 2 overlapped 5.2% at ff, 105 °C, 1.71 V, passives high; the crossing record predated the capacitor resize.
+     - range gap
+     - Band 1 slower, band 3 faster; edges read at the window's thresholds.
+     - band_overlap_ff_hot row (min 10%).
    * - F3
      - README and datasheet gave the carry placement's relock figure as if for any phase.
      - misleads
