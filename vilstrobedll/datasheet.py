@@ -11,6 +11,7 @@ from pathlib import Path
 SOURCES = {
     "delay_line": "schematic",
     "core_startup": "schematic",
+    "pfd": "schematic",
     "window": "schematic",
     "interpolator": "extracted",
     "dither": "extracted",
@@ -27,6 +28,13 @@ CORNERS = ("tt", "ss", "ff")
 
 class TableError(ValueError):
     pass
+
+
+def source(bench):
+    """What a bench simulates, with its name; a bench with no entry in SOURCES is an error."""
+    if bench not in SOURCES:
+        raise TableError(f"bench {bench} has no source (schematic, extracted, model, ...) in SOURCES")
+    return f"{SOURCES[bench]} ({bench})"
 
 
 def load_rows(config):
@@ -133,7 +141,7 @@ def summarise(rows, values):
         lines.append({
             "name": row["name"], "limit": limit_text(row), **cells,
             "margin": "" if least is None else number(least),
-            "source": SOURCES.get(bench, "unknown") + f" ({bench})",
+            "source": source(bench),
             "status": status,
         })
     return lines
