@@ -88,7 +88,7 @@ late, hi, lo and quarter are sampled six input cycles into each control period. 
 late on the next clk_ctrl edge (no update of latency), and the sequencer and lock detector take the
 readings one clock later.
 
-The model bench measures lock from reset at 600 MHz in 1.08 to 1.19 us over the three corners against
+The model bench measures lock from reset at 600 MHz in 1.13 to 1.25 us over the three corners against
 the 3 us of the specification (see Model below).
 
 Results
@@ -115,16 +115,21 @@ row                       best figure                                          a
 ========================  ===================================================  ===================================
 review_r6_dither          5, 5 and 1 of 97 edges outside at tt, ss, ff, by     three on the schematic
                           up to 1.9, 4.4 and 0.9 ps (dither bench, extracted)
-total_power_mw (goal)     13.03 mW, 11.62 mW of transistor blocks and 1.41 mW  four (logic restructured for
+total_power_mw (goal)     13.27 mW, 11.86 mW of transistor blocks and 1.41 mW  four (logic restructured for
                           of logic                                             timing and power, converter and
                                                                                replica cut, idle bias branch,
                                                                                servo sinks inside the stage
                                                                                budget)
 supply_ripple_jitter      stretch row, see Supply ripple                       none
+phase_spacing             4.12 to 30.32 ps over 10 seeds at 600 and 800 MHz,   three (detector rebuilt with a
+                          8 of 20 runs over 12 ps, on the line locked by the   short reset; its devices and the
+                          closed core (delay-line bench, schematic)            pump's first drivers at 3x w;
+                                                                               the pump's first drivers alone)
 ========================  ===================================================  ===================================
 
-phase_spacing and phase_spacing_duty are met since the duty-cycle servos, the duty adjuster and the new
-ref and fb converters went into the line (design notes, Duty-cycle servos in the line).
+phase_spacing is taken on the line locked by the product's detector, pump and filter, so their offsets
+under mismatch count: the lock error reaches 22 ps in the worst seeds, and the spacing error follows it
+(design notes, Lock offset under mismatch). phase_spacing_duty is met with nominal devices.
 
 The project also lists its own budget and review misses there: the least vctrl room of the model's
 frequency sweep at ss (0.002 of the window, review case R8), the K_DL spread and swing share of the line
@@ -135,7 +140,7 @@ Closed loop
 -----------
 
 Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
-with the drawn phase_interp from its extraction (the CI run of commit 4507e17). The run starts in lock
+with the drawn phase_interp from its extraction (the CI run of commit 10ff94d). The run starts in lock
 on the binary carry (cash 126, coin 0, band and vctrl preset from the corner's delay-line fit), steps the
 detector's reference by 60 ps at cycle 128 and ends once relock is shown, as in CI. Static phase error
 and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127. The input pair starts at
@@ -145,20 +150,20 @@ mid-supply, so the duty-cycle servos start at zero correction, as after their re
 figure                                     tt        ss        ff        limit
 =========================================  ========  ========  ========  =====================
 locked                                     1         1         1         1
-static phase error (ps)                    2.14      4.55      3.10      at most 30
-deterministic jitter, peak to peak (ps)    17.08     16.61     11.51     at most 25
-position range, cycles 32 to 127 (steps)   2         1         1
+static phase error (ps)                    0.39      0.93      2.98      at most 30
+deterministic jitter, peak to peak (ps)    16.93     17.36     16.02     at most 25
+position range, cycles 32 to 127 (steps)   2         1         2
 cash changes before the step               0         0         0         0
-code shift after the step (steps)          9         10        9         at least 6 (9.2 ideal)
+code shift after the step (steps)          10        9         9         at least 6 (9.2 ideal)
 relocked                                   1         1         1         1
-relock time (ns)                           105.5     115.7     105.4
-model against transistors (%)              5.25      13.58     14.65     at most 20
-supply power (mW)                          11.62     10.52     14.20     at most 12 at tt
+relock time (ns)                           115.6     105.7     105.5
+model against transistors (%)              13.46     11.11     14.65     at most 20
+supply power (mW)                          11.86     10.64     14.07     at most 12 at tt
 pump current, up (uA)                      105.4     107.0     103.8
 capacitance on vctrl (pF)                  0.520     0.556     0.488
-core gain per cycle                        0.21      0.14      0.24      0.1 to 0.3
+core gain per cycle                        0.20      0.14      0.24      0.1 to 0.3
 servos still drifting in the window        3         5         2
-servo wander after settling (mV p-p)       4.5       3.1       4.4
+servo wander after settling (mV p-p)       4.4       3.5       4.6
 =========================================  ========  ========  ========  =====================
 
 At every corner some servos still drift out of 3 mV of their mean at the end of the quiet window (3, 5
@@ -166,9 +171,11 @@ and 2 of the seven), so the bench reads the servos' settling as the window's end
 tt and ss is nearly twice that of the line without servos (9.25, 10.86 and 9.30 ps in the CI run of commit
 5db201d, 11.16 mW at tt), with a position range of 2 steps against 1 at tt; the servos' drift is the
 likely cause, which no run has isolated. The duty adjuster, the servos' amplifiers and the gate divider
-cost 0.43 mW at tt, which leaves the power row 3.2% of margin against the 5% aimed at. The charge pump's
-sink at l=4 (design notes, Core start-up at ss and 45%) moved the static phase error from 1.05, 4.72 and
-2.67 ps (CI run of commit e340b20) to the figures above. Before the
+cost 0.43 mW at tt, and band 1's larger capacitors (design notes, Band overlap at the fast hot crossing)
+take the power at tt from 11.62 mW (CI run of commit 4507e17) to 11.86 mW, which leaves the power row
+1.2% of margin against the 5% aimed at. The detector with single-phase flops and a short reset (design
+notes, Detector reset loop as long as the period) moved the static phase error from 2.14, 4.55 and 3.10
+ps (CI run of commit 4507e17) to the figures above. Before the
 converter and replica cut and the removal of the bias generator's idle branch (CI run of commit 2a09f71),
 the bench gave 2.12, 1.01 and 3.62 ps of static phase error, 9.43, 10.98 and 9.43 ps of jitter and
 11.86 mW at tt (design notes, Power margin).
@@ -196,7 +203,7 @@ then scaled to 100 uA and 0.29 pF with the same core gain, and the window compar
 0.1 pF (see the design notes, Power on the extracted cell), which left 1.2% of power margin at tt. The
 converter and replica cut and the removal of the idle pbias branch gave 11.16 mW, 7.0% of margin, before
 the duty-cycle servos, and the servos, the adjuster and the new converters bring it to 11.59 mW (11.62 mW
-with the pump's sink at l=4). The
+with the pump's sink at l=4, 11.86 mW with band 1's larger capacitors, CI run of commit 10ff94d). The
 logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
 
 Power by block
@@ -278,18 +285,17 @@ reference edge.
 =====================================================  ========  ========  ========  ============
 supply bench at 800 MHz, extracted interpolator         tt        ss        ff        limit
 =====================================================  ========  ========  ========  ============
-jitter p-p with 20 mV of 10 MHz ripple (ps)            36.52     43.62     33.16     at most 15
-jitter p-p on the clean supply, same run (ps)           12.38     15.99     11.55
-10 MHz part of the error, peak to peak (ps)            30.79     36.52     26.77
+jitter p-p with 20 mV of 10 MHz ripple (ps)            36.25     43.08     32.83     at most 15
+jitter p-p on the clean supply, same run (ps)           11.44     11.64     11.30
+10 MHz part of the error, peak to peak (ps)            30.36     37.27     24.53
 position range with ripple (steps)                     5         5         5
 cash changes during the ripple                         6         8         6
-locked in the clean window (bench's criterion)         1         0         1
+locked in the clean window (bench's criterion)         1         1         1
 =====================================================  ========  ========  ========  ============
 
-These figures come from the CI run of commit 4507e17, with the duty adjuster, the servos, the new
-converters and the pump's sink at l=4. At ss the clean 16-cycle window held one position with the
-detector's late bit at one value only, so the bench's lock criterion (which asks for both values) reads
-0 there while the position range is 1 step; the run was not repeated with a longer clean window. The CI
+These figures come from the CI run of commit 10ff94d, with the duty adjuster, the servos, the new
+converters, the pump's sink at l=4 and the detector with single-phase flops; the supply run starts from
+the short band search. The CI run of commit 4507e17 gave 36.52, 43.62 and 33.16 ps with ripple. The CI
 run of commit f00b051, with the sink at l=2, gave 36.90, 56.14 and 33.47 ps with ripple. Before the
 servos (CI run of commit 5db201d) the bench gave 25.45, 58.21 and 19.23 ps with ripple,
 and before the converter and replica cut (CI run of commit 2a09f71) 24.97, 43.11 and 20.99 ps. The
@@ -309,31 +315,33 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, in the CI run of commit 4507e17 (the extracted phase_interp, the 100 uA pump with its sink at
-l=4, the 0.1 pF window filter, the logic with its readings registered, the line with its duty-cycle
-servos, and interpolator steps measured with the corner's own line). Model figures.
+seed 7, in the CI run of commit 10ff94d (the extracted phase_interp, the 100 uA pump with its sink at
+l=4, the detector with single-phase flops, the 0.1 pF window filter, the logic with its readings
+registered, the line with its duty-cycle servos and band capacitors of that commit, and interpolator
+steps measured with the corner's own line). Model figures.
 
 ==================================================================  ========  ========  ========  ==============
 figure                                                              tt        ss        ff        limit
 ==================================================================  ========  ========  ========  ==============
-lock from reset at 600 MHz (us)                                     1.08      1.19      1.11      at most 3
-relock after a 60 ps step at 600 MHz, lock point on the carry (ns)  107       93        93        at most 250
-code shift of that step (steps)                                     7.00      6.38      7.00
+lock from reset at 600 MHz (us)                                     1.25      1.19      1.13      at most 3
+relock after a 60 ps step at 600 MHz, lock point on the carry (ns)  93        93        80        at most 250
+code shift of that step (steps)                                     7.13      7.00      6.13
 cash changes over 10,000 locked updates                             0         0         0         0
 600 to 800 MHz in 1% steps, failures                                0         0         0         0
-least vctrl room over that sweep                                    0.074     0.261     0.226
-core gain per cycle at 800 MHz                                      0.21      0.15      0.24      0.1 to 0.3
-core gain per cycle at 600 MHz                                      0.29      0.25      0.32      0.1 to 0.3
-core bandwidth at 800 MHz (MHz)                                     27.0      19.1      30.2
+least vctrl room over that sweep                                    0.197     0.252     0.239
+core gain per cycle at 800 MHz                                      0.22      0.15      0.23      0.1 to 0.3
+core gain per cycle at 600 MHz                                      0.27      0.24      0.32      0.1 to 0.3
+core bandwidth at 800 MHz (MHz)                                     27.6      18.6      29.4
 ==================================================================  ========  ========  ========  ==============
 
 With the readings registered, lock from reset takes 0.13 to 0.19 us longer than before (0.93, 0.88 and
 1.00 us), because every band trial and core lock take one clock more and the fast-step reversal costs
 one more fast step back.
 
-The vctrl room is a share of the window. In the CI run of commit 4507e17 a kept band sits as close as
-0.074 of the window to a limit at tt, 0.261 at ss and 0.226 at ff (0.189, 0.002 and 0.227 in the CI run of
-commit 5db201d, before the servos), because the bands are 1.37 to 1.42 times apart at ss while the middle
+The vctrl room is a share of the window. In the CI run of commit 10ff94d a kept band sits as close as
+0.197 of the window to a limit at tt, 0.252 at ss and 0.239 at ff (0.074, 0.261 and 0.226 in the CI run
+of commit 4507e17, before band 1's capacitors grew and band 3's shrank, and 0.189, 0.002 and 0.227 in the
+CI run of commit 5db201d, before the servos), because the bands are 1.37 to 1.42 times apart at ss while the middle
 half of a window spans about 1.25 times, and which frequency sits nearest a band edge moves with the
 line's delay at each corner; review case R8 asks for a quarter, and the case is listed in signoff/pending. With the lock
 point placed elsewhere than on the carry, 4 of 80 placements at ss and 6 of 80 at tt relock later than
@@ -365,7 +373,7 @@ flow time                                          5.0 minutes, 6.0 CPU minutes
 
 The least setup margin at the slow corner is the recovery of the therm registers from the internal
 reset, which is released on clk_ctrl and checked against clk_therm one input cycle later. The logic's 1.41 mW is
-more than the 0.6 mW of the plan's budget and takes the whole IP to 12.57 mW at tt against the goal of
+more than the 0.6 mW of the plan's budget and takes the whole IP to 13.27 mW at tt (CI run of commit 10ff94d) against the goal of
 12 mW (see the design notes, Power of the whole IP and Power margin).
 
 Delay line
@@ -395,14 +403,19 @@ K_DL at the 800 MHz lock (ns/V)       0.99    0.90   1.14    1.42     0.79
 line supply at the 800 MHz lock (mA)  3.28    2.45   4.05    2.45     3.06
 ====================================  ======  =====  ======  =======  ======
 
-The vctrl room is a share of the window. The table is of the line before the duty-cycle servos. With the
-servos, the duty adjuster and the new converters (CI run of commit f00b051) the line locks from 306.4 to
-1186.2 MHz at tt, 222.5 to 862.9 MHz at ss and 471.3 to 1718.2 MHz at ff, with band overlaps of 44.1, 34.0
-and 51.4%. At 800 MHz it locks in bands 1, 0 and 2 with 0.405, 0.232 and 0.279 of vctrl room, K_DL of
-1.04, 0.73 and 1.13 ns/V and 3.37, 3.19 and 4.25 mA of line supply, and gives 2.19, 1.00 and 5.28 ps of
-spacing error without mismatch. The 10-seed mismatch run at tt gives 3.70 to 10.86 ps at 600 MHz and 3.90
-to 11.00 ps at 800 MHz (row phase_spacing, met). The crossings ss_cold and ff_hot were not rerun on this
-line.
+The vctrl room is a share of the window. The table is of the line before the duty-cycle servos. The line
+of the CI run of commit 10ff94d, with the servos, the duty adjuster, the new converters and band 1's
+capacitors larger and band 3's smaller, locks from 316.4 to 1202.3 MHz at tt, 229.3 to 869.1 MHz at ss
+and 487.7 to 1727.6 MHz at ff, and from 384.4 to 1305.2 MHz at ff_hot. The band overlap is read from each
+band's edges with vctrl at vctrl_window's own lo and hi thresholds and the input at about each edge's own
+frequency: 49.4, 40.9 and 56.0% at tt, ss and ff, and 14.8% at ff_hot, where band 1 runs from 749.0 to
+1075.0 MHz and band 2 from 545.2 to 785.0 MHz (row band_overlap_ff_hot). The spacing is taken on the line
+locked by the product's detector, pump and filter over 100 cycles, once the line delay and every servo
+have settled (rows core_settled). At 800 MHz without mismatch the core locks in bands 1, 0 and 2 with
+0.450, 0.254 and 0.285 of vctrl room, K_DL of 0.93, 0.65 and 1.08 ns/V and 3.49, 3.15 and 4.28 mA of line
+supply, a lock error of 1.94, 0.87 and 6.57 ps and a spacing error of 2.58, 2.13 and 7.39 ps. The 10-seed
+mismatch run at tt gives 5.08 to 30.32 ps at 600 MHz and 4.12 to 28.49 ps at 800 MHz, 8 of 20 runs over 12
+ps, with lock errors up to 22.1 ps (row phase_spacing, missed, see Rows and goals not met).
 
 .. image:: tuning_curves.png
 
@@ -415,15 +428,13 @@ Input clock duty
 The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%. The duty adjuster ahead
 of the input stage, steered by the input stage's servo, takes out the input's duty error, and a servo on
 each stage holds its tap at 50%, so the core locks the line to half a period whatever the input's duty.
-At 47 and 53% the delay-line bench (schematic, nominal devices, 800 MHz, CI run of commit f00b051) gives a
-spacing error of 5.81 and 7.85 ps at tt, 3.54 and 3.81 ps at ss and 5.11 and 2.44 ps at ff against 12 ps
-(row phase_spacing_duty). The core start-up bench (schematic, 800 MHz, from the fast preset, 96 cycles)
+At 47 and 53% the delay-line bench (schematic, nominal devices, 800 MHz, line locked by the closed core, CI
+run of commit 10ff94d) gives a spacing error of 2.53 and 2.47 ps at tt, 3.34 and 1.79 ps at ss and 7.25
+and 6.34 ps at ff against 12 ps (row phase_spacing_duty). The core start-up bench (schematic, 800 MHz, from the fast preset, 96 cycles)
 keeps vctrl inside the window at tt, ss and ff at 45 and at 55% (row startup_duty_window) and settles
 within 2% of its lock point at every corner and both duties (row startup_duty_settled, CI run of commit
-4507e17): the core's static error ends at 7.79 and 7.44 ps at ss, 1.20 and 0.77 ps at tt and 3.03 and
-2.44 ps at ff (45 and 55%) against the 12.5 ps band. At ss it was about 12 ps with the charge pump's sink
-at l=2, whose current fell below the source's at the low lock vctrl of ss; the sink and its reference at
-l=4 took it to 7.8 ps (design notes, Core start-up at ss and 45%). Full steering of the adjuster moves the input stage's high
+10ff94d): the core's static error ends at 0.73 and 0.34 ps at ss, 2.19 and 2.28 ps at tt and 5.44 and
+6.86 ps at ff (45 and 55%) against the 12.5 ps band. Full steering of the adjuster moves the input stage's high
 time by about 155, 188 and 129 ps at tt, ss and ff, and at 600 MHz with 45 and 55% input its servo used 79
 to 93% of its range (block deck), so 45 to 55% is the range it holds, with little room at ff.
 
@@ -443,14 +454,23 @@ block                    figure                                                 
 bias_gen                 nbias branch 52.7 uA at tt, 55.3 at ss_cold, 47.9 at ff_hot          bias_gen_test.sp
 charge_pump              100 uA, up and down within 2.3% at tt, 3.3% at ss, 2.0% at ff        charge_pump_test.sp
 loop_filter              0.31 pF, preset to 0.531 V within 5 mV in 13 ns                      loop_filter_test.sp
-pfd                      gain 1.04 ps/ps at ±2 ps, offset +4.1 ps, reset width 460 ps         pfd_test.sp
+pfd                      with the pump at 600 and 800 MHz, fb 15 to 200 ps early and late:    pfd_test.sp
+                         right sign everywhere, gain 1.00 to 1.07 at tt, ss and ff; offset
+                         -1.4 ps (tt), +2.3 ps (ss), -4.9 ps (ff); reset loop 406 ps (tt),
+                         532 ps (ss), 320 ps (ff) (CI run of commit 10ff94d)
 vctrl_window             lo 0.558 V, quarter 0.807 V, hi 0.891 V, quarter share 0.252         vctrl_window_test.sp
-core start-up            the first pump pulse reduces the error and vctrl settles in the      core_startup.py
-                         window in all 24 runs (tt, ss, ff at 600 and 800 MHz, from the fast
-                         preset, the slow limit and 50 mV either side of lock)
-core gain from start-up  0.126 (tt), 0.082 (ss), 0.133 (ff) at 800 MHz, against 0.1 to 0.3    core_startup.py
-core offset at 800 MHz   line long by 1.9 to 3.0 ps (tt), 7.7 to 10.4 ps (ss), 1.8 to 2.3     core_startup.py
-                         ps (ff) against T/2, pfd and pump offset
+core start-up            from the fast preset at 800 MHz with the input at 45 and 55%: the    core_startup.py
+                         first pump pulse reduces the error and vctrl settles in the window
+                         at tt, ss and ff (CI run of commit 10ff94d)
+band search from reset   as the sequencer tries bands (16 cycles of preset, then 40 cycles    core_startup.py
+                         a trial): vctrl moves the way the line's error asks in every trial
+                         and the kept band locks inside the window at tt, ss and ff, 600
+                         and 800 MHz; 1 to 4 bands tried (CI run of commit 10ff94d), and at
+                         800 MHz at ss_cold and ff_hot (crossing runs)
+core gain from search    0.124 (tt), 0.104 (ss), 0.106 (ff) at 800 MHz, 0.079 at ff_hot,      core_startup.py
+                         against 0.1 to 0.3
+core offset at 800 MHz   static error of the kept band 2.51 ps (tt), 2.18 ps (ss), 8.74 ps    core_startup.py
+                         (ff) after the search, detector and pump offset
 =======================  ===================================================================  ====================
 
 Interpolator

@@ -132,7 +132,8 @@ Lock offset under mismatch (open)
    +8.2 ps. Larger devices buy the scatter down only as the square root of their area, and the power row
    has about 0.38 mW left, so the remaining offset needs a trim of the core's lock point from a
    calibration, or a detector whose inputs and outputs are swapped in alternate control periods. The row
-   is listed in signoff/pending.
+   is listed in signoff/pending. The CI run of commit 10ff94d reads 5.08 to 30.32 ps at 600 MHz and 4.12
+   to 28.49 ps at 800 MHz, 8 of 20 runs over 12 ps, with every run settled (rows core_settled_mismatch).
 
 Interpolator
 ------------
@@ -2366,6 +2367,18 @@ CI cost
    supply benches, whose decks did not change, came out 11 and 10% below the run of commit 4507e17, so
    part of the fall from 276.8 minutes is the machine and not KLU. The wall time is now inside the 40
    minutes; the CPU minutes are still about a sixth over the 200 (signoff/pending, ci_time).
+
+   The CI run of commit 10ff94d, with the detector and pump at the input rate, the band search from reset,
+   the phase spacing on the closed core and the band edges at the window's thresholds, passed (SIGNOFF
+   OPEN) in 47 min 37 s and 333.0 CPU minutes (user 19,788 s, system 191 s) on this machine: loop 73.6,
+   delay line 51.1, interpolator 49.7, supply 49.5, core start-up 28.1, model 16.5, noise 15.6, flow 7.0,
+   dither 5.8 and the faults 18.3. The interpolator, noise, model, dither and flow benches did not change
+   and came out 11 to 59% above the run of commit 65f0788, so the machine accounts for part of it; the
+   closed-core runs (100 cycles in each of the 29 delay-line runs) and the band-search runs are the
+   measured additions. Two cuts were tried on the delay-line bench at tt with the input at 47 and 53%
+   and at ff_hot: the closed-core run at 50 time steps a cycle took 27% less CPU but moved the spacing error
+   by up to 1.4 ps (2.53 to 3.59 ps at 47%), and the core-start search at 50 steps a cycle took 5% less
+   but read band 0's fast end 34 ps off (450 against 416 ps); neither was kept.
 
 Conditions not yet run with the servos (open)
    The servos and the adjuster have met an input duty of 45 to 55% and 20 mV of 10 MHz supply ripple, but no

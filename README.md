@@ -27,38 +27,41 @@ with Icarus Verilog, and the z-domain model, fitted at each corner to the corner
 with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
 simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is a schematic.
 The logic goes through the kit's stock OpenROAD flow. The figures below come from the CI run of commit
-4507e17.
+10ff94d.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | locked on transistors | 1 | 1 | 1 | 1 | loop bench, extracted interpolator |
-| static phase error, cycles 32 to 127 | 2.14 ps | 4.55 ps | 3.10 ps | at most 30 ps | loop bench, extracted interpolator |
-| deterministic jitter, peak to peak | 17.08 ps | 16.61 ps | 11.51 ps | at most 25 ps | loop bench, extracted interpolator |
+| static phase error, cycles 32 to 127 | 0.39 ps | 0.93 ps | 2.98 ps | at most 30 ps | loop bench, extracted interpolator |
+| deterministic jitter, peak to peak | 16.93 ps | 17.36 ps | 16.02 ps | at most 25 ps | loop bench, extracted interpolator |
 | cash changes before the 60 ps step | 0 | 0 | 0 | 0 | loop bench, extracted interpolator |
-| code shift after the step (9.2 expected) | 9 | 10 | 9 | at least 6 | loop bench, extracted interpolator |
-| supply power, locked | 11.62 mW | | | at most 12 mW at tt | loop bench, extracted interpolator |
-| model against transistors, same step | 5.25% | 13.58% | 14.65% | at most 20% | loop bench, model and extracted interpolator |
-| lock from reset at 600 MHz | 1.08 µs | 1.19 µs | 1.11 µs | at most 3 µs | model bench, model |
-| relock after a 60 ps step at 600 MHz, lock point on the carry | 107 ns | 93 ns | 93 ns | at most 250 ns | model bench, model |
+| code shift after the step (9.2 expected) | 10 | 9 | 9 | at least 6 | loop bench, extracted interpolator |
+| supply power, locked | 11.86 mW | | | at most 12 mW at tt | loop bench, extracted interpolator |
+| model against transistors, same step | 13.46% | 11.11% | 14.65% | at most 20% | loop bench, model and extracted interpolator |
+| lock from reset at 600 MHz | 1.25 µs | 1.19 µs | 1.13 µs | at most 3 µs | model bench, model |
+| relock after a 60 ps step at 600 MHz, lock point on the carry | 93 ns | 93 ns | 80 ns | at most 250 ns | model bench, model |
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
-| lock range of the line (MHz) | 306 to 1186 | 223 to 863 | 471 to 1718 | 600 to 800 | delay-line bench, schematic |
-| phase spacing over 10 seeds, 600 and 800 MHz | 3.7 to 11.0 ps | | | at most 12 ps | delay-line bench, schematic |
-| phase spacing with the input at 47 and 53% | 5.8, 7.9 ps | 3.5, 3.8 ps | 5.1, 2.4 ps | at most 12 ps | delay-line bench, schematic |
-| core start-up with the input at 45 and 55% | settles (1.2 ps static error) | settles (7.8 ps) | settles (3.0 ps) | settles in its band | core start-up bench, schematic |
+| lock range of the line (MHz) | 316 to 1202 | 229 to 869 | 488 to 1728 | 600 to 800 | delay-line bench, schematic |
+| smallest band overlap, edges at the window's thresholds | 49.4% | 40.9% | 56.0% (14.8% at ff, 105 °C, 1.71 V, passives high) | at least 10% | delay-line bench, schematic |
+| phase spacing over 10 seeds, 600 and 800 MHz, line locked by the core | 4.1 to 30.3 ps (8 of 20 over, missed) | | | at most 12 ps | delay-line bench, schematic |
+| phase spacing with the input at 47 and 53%, line locked by the core | 2.5, 2.5 ps | 3.3, 1.8 ps | 7.3, 6.3 ps | at most 12 ps | delay-line bench, schematic |
+| detector and pump at the input rate, fb 15 to 200 ps early or late | right sign, gain 1.02 to 1.06 | right sign, gain 1.02 to 1.06 | right sign, gain 1.00 to 1.07 | right sign, gain 0.75 to 1.25 | pfd deck, schematic |
+| band search from reset on the core, 600 and 800 MHz | locks in band 2, 1 | locks in band 0, 0 | locks in band 3, 2 | vctrl moves the right way, locks in the window | core start-up bench, schematic |
+| core start-up with the input at 45 and 55% | settles (2.3 ps static error) | settles (0.7 ps) | settles (6.9 ps) | settles in its band | core start-up bench, schematic |
 | interpolator DNL over 10 seeds, 600 and 800 MHz | 0.37, -0.35 | 0.45, -0.49 | 0.49, -0.29 | ±0.6 LSB | interpolator bench, extracted |
 | logic: route violations, setup and hold slack | 0, +0.117 ns and +0.376 ns at slow, +0.933 ns and +0.101 ns at fast | | | 0, at least 0 | flow bench, routed logic |
 | logic power at 100 MHz, in lock | 1.41 mW | | | | flow bench, gate-level activity |
-| whole IP power (goal) | 13.03 mW | | | at most 12 mW (missed) | loop and flow benches |
+| whole IP power (goal) | 13.27 mW | | | at most 12 mW (missed) | loop and flow benches |
 | random jitter, estimate | 0.68 ps | 0.93 ps | 0.57 ps | at most 2 ps (stretch) | noise bench, sensitivities and .noise |
-| jitter with 20 mV of 10 MHz supply ripple | 36.5 ps | 43.6 ps | 33.2 ps | at most 15 ps (stretch, missed) | supply bench, extracted interpolator |
+| jitter with 20 mV of 10 MHz supply ripple | 36.3 ps | 43.1 ps | 32.8 ps | at most 15 ps (stretch, missed) | supply bench, extracted interpolator |
 
 The datasheet (doc/datasheet.rst) holds every row at every corner with its margin, generated from that
 run, and the rows not met with their attempts. The whole 320-cycle loop at every corner (make
 loop-corners) and the loop at 600, 700 and 800 MHz at tt (make loop FIN=...) are recorded, with the date
 and commit of each run, in doc/loop_runs.rst.
 
-The lock transient and the tuning curves below are drawn from the CI run of commit 4507e17 (schematic
+The lock transient and the tuning curves below are drawn from the CI run of commit 10ff94d (schematic
 line, extracted interpolator in the loop) by benches/plot_lock.py and benches/plot_tuning.py.
 
 ![lock transient at tt](doc/lock_transient.png)
