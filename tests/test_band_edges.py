@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from fakes import Stop, stop  # noqa: E402
 import delay_line  # noqa: E402
 from vilstrobedll import fit  # noqa: E402
 from vilstrobedll.measure import MeasureError  # noqa: E402
@@ -15,24 +16,6 @@ PS = 1e-12
 NS = 1e-9
 VDD = 1.8
 FAST, SLOW = 0.55, 0.89
-
-
-class Stop(Exception):
-    pass
-
-
-def stop(*arguments, **keywords):
-    raise Stop()
-
-
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
-    return tmp_path
 
 
 def pwl_points(deck, source):

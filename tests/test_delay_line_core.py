@@ -7,31 +7,13 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from fakes import Stop, stop  # noqa: E402
 import delay_line  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
 PERIOD = 1.25e-9
 VDD = 1.8
-
-
-class Stop(Exception):
-    pass
-
-
-def stop(*arguments, **keywords):
-    raise Stop()
-
-
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    """The command-bench variables with empty header and cells files, and no duty set."""
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
-    return tmp_path
 
 
 def core_deck(folder, band=1, vctrl=0.75):

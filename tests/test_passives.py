@@ -27,6 +27,7 @@ FF = f"""* run at ff, 1.89 V, -40 C, res low, cap low
 .param passives=high
 """
 
+# the expected header written out in full, not derived by the same substitution, as the known answer
 FF_HIGH = f"""* resistors and capacitors high
 * run at ff, 1.89 V, -40 C, res low, cap low
 .param mismatch_factor=1
