@@ -54,6 +54,18 @@ WINDOW_RAMP_SHARES = (0.2, 0.6)
 EDGE_FIRST_SETTLE_NS = 6.0
 EDGE_BAND_SETTLE_NS = 3.0
 EDGE_STEP_SETTLE_NS = 8.0
+# Each edge plateau also settles for at least EDGE_SETTLE_CYCLES of its own input (EDGE_STEP_SETTLE_CYCLES
+# after the step of vctrl), and is read over its last 2 * EDGE_HALF_CYCLES reference rises: the edge is
+# their mean, and the plateau has settled when the means of the two halves differ by at most
+# EDGE_SETTLED_S. With plateaus of 40 ns the delay came within 2 ps of its final value by the third cycle
+# after a band switch at tt, ff and ff_hot and by the fifth after the step, while a first cycle is 10 to
+# 30 ps off; settled, the line still wanders by up to 3 ps peak to peak over a few cycles (band 0 at the
+# fast end at ff_hot, scratch runs). 3 ps is 0.8 % of the shortest edge delay, about 1 MHz on an edge.
+EDGE_SETTLE_CYCLES = 3
+EDGE_STEP_SETTLE_CYCLES = 6
+EDGE_HALF_CYCLES = 3
+EDGE_MEASURE_CYCLES = 2 * EDGE_HALF_CYCLES + 1
+EDGE_SETTLED_S = 3e-12
 
 
 def fail(message):
@@ -184,12 +196,13 @@ def band_levels(band, vdd):
     return (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
 
 
-def plateau_run(vdd, folder, plateaus, name, periods=None, settles=None, coarse=False):
+def plateau_run(vdd, folder, plateaus, name, periods=None, settles=None, coarse=False,
+                measure_cycles=MEASURE_CYCLES):
     """Waves of the line through the (band, vctrl) plateaus, with each plateau's measuring span.
 
     The clock runs at SWEEP_MHZ, or with periods at each plateau's own period. A clock cycle keeps the
     period of the plateau in which it starts. Each plateau settles for SETTLE_NS, or for its own time
-    in settles. A coarse run takes half the time points.
+    in settles, and is then measured over measure_cycles. A coarse run takes half the time points.
     """
     periods = periods or [1e-6 / SWEEP_MHZ] * len(plateaus)
     settles = settles or [SETTLE_NS * 1e-9] * len(plateaus)
@@ -207,9 +220,9 @@ def plateau_run(vdd, folder, plateaus, name, periods=None, settles=None, coarse=
             period, settle = next(timed)
             vctrl_pwl += ["%.6gn %.5g" % (t * 1e9 + ramp * 1e9, v)]
             bounds.append((t, period))
-            t += settle + MEASURE_CYCLES * period
+            t += settle + measure_cycles * period
             vctrl_pwl += ["%.6gn %.5g" % (t * 1e9, v)]
-            spans.append((band, v, t - MEASURE_CYCLES * period, t))
+            spans.append((band, v, t - measure_cycles * period, t))
         band1_pwl.append("%.6gn %.4g" % (t * 1e9, bit1))
         band0_pwl.append("%.6gn %.4g" % (t * 1e9, bit0))
     first_band, first_v = plateaus[0]
@@ -508,12 +521,34 @@ def edge_periods(table, vdd, plateaus):
 
 
 def edge_plan(fast, slow):
-    """(band, vctrl) plateaus and settling times of the edge run: every slow end, then every fast end."""
+    """(band, vctrl) plateaus of the edge run, every slow end then every fast end, with each plateau's
+    least settling time and least number of its own cycles to settle."""
     plateaus = [(band, slow) for band in range(BANDS)] + [(band, fast) for band in reversed(range(BANDS))]
     settles = [EDGE_BAND_SETTLE_NS * 1e-9] * len(plateaus)
     settles[0] = EDGE_FIRST_SETTLE_NS * 1e-9
     settles[BANDS] = EDGE_STEP_SETTLE_NS * 1e-9
-    return plateaus, settles
+    cycles = [EDGE_SETTLE_CYCLES] * len(plateaus)
+    cycles[BANDS] = EDGE_STEP_SETTLE_CYCLES
+    return plateaus, settles, cycles
+
+
+def edge_delays(waves, vdd, spans, periods):
+    """Line delay of each edge plateau, the mean over its last 2 * EDGE_HALF_CYCLES reference rises,
+    once the means of the two halves agree within EDGE_SETTLED_S."""
+    table = {}
+    for (band, v, start, stop), period in zip(spans, periods):
+        delays = locked_delays(waves, vdd, start - 0.5 * period, stop - 1.5 * period, period)
+        if delays.size < 2 * EDGE_HALF_CYCLES:
+            raise MeasureError("band %d at %.4f V: %d reference rises in its measuring window, %d needed" % (
+                band, v, delays.size, 2 * EDGE_HALF_CYCLES))
+        read = delays[-2 * EDGE_HALF_CYCLES:]
+        moved = float(np.mean(read[EDGE_HALF_CYCLES:]) - np.mean(read[:EDGE_HALF_CYCLES]))
+        if abs(moved) > EDGE_SETTLED_S:
+            raise MeasureError("band %d at %.4f V has not settled: the line delay moved %.2f ps between the two "
+                               "halves of its measuring window (at most %.2f)" % (
+                                   band, v, moved * 1e12, EDGE_SETTLED_S * 1e12))
+        table[(band, v)] = float(np.mean(read))
+    return table
 
 
 def band_edges(corner, table, folder):
@@ -525,10 +560,12 @@ def band_edges(corner, table, folder):
     edges within about 0.2 %.
     """
     fast, slow = window_ends(corner, folder)
-    plateaus, settles = edge_plan(fast, slow)
+    plateaus, settles, cycles = edge_plan(fast, slow)
     periods = edge_periods(table, corner.vdd, plateaus)
-    waves, spans = plateau_run(corner.vdd, folder, plateaus, "delay_line_edges", periods, settles, coarse=True)
-    delays = plateau_delays(waves, corner.vdd, spans, periods)
+    settles = [max(settle, count * period) for settle, count, period in zip(settles, cycles, periods)]
+    waves, spans = plateau_run(corner.vdd, folder, plateaus, "delay_line_edges", periods, settles, coarse=True,
+                               measure_cycles=EDGE_MEASURE_CYCLES)
+    delays = edge_delays(waves, corner.vdd, spans, periods)
     for (band, v), period in zip(plateaus, periods):
         print("band %d: %s end %.4f V, input %.1f MHz, line delay %.1f ps, edge %.1f MHz" % (
             band, "fast" if v == fast else "slow", v, 1e-6 / period, delays[(band, v)] * 1e12,

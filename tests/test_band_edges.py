@@ -116,9 +116,10 @@ def test_plateau_delays_take_each_plateaus_period(monkeypatch):
 # the edges
 
 def test_edge_plan_steps_vctrl_once_towards_the_fast_end():
-    plateaus, settles = delay_line.edge_plan(FAST, SLOW)
+    plateaus, settles, cycles = delay_line.edge_plan(FAST, SLOW)
     assert plateaus == [(0, SLOW), (1, SLOW), (2, SLOW), (3, SLOW), (3, FAST), (2, FAST), (1, FAST), (0, FAST)]
     assert settles == pytest.approx([6 * NS, 3 * NS, 3 * NS, 3 * NS, 8 * NS, 3 * NS, 3 * NS, 3 * NS])
+    assert cycles == [3, 3, 3, 3, 6, 3, 3, 3]
 
 
 def sweep_table(vdd=VDD):
@@ -142,17 +143,23 @@ def test_band_edges_at_the_comparators_thresholds(monkeypatch, tmp_path):
         "v_lo": fast, "v_hi": slow, "v_quarter": 0.8, "quarter_above": True})
     asked = {}
 
-    def run(vdd, folder, plateaus, name, periods, settles, coarse):
-        asked.update(plateaus=plateaus, periods=periods, coarse=coarse)
+    def run(vdd, folder, plateaus, name, periods, settles, coarse, measure_cycles):
+        asked.update(plateaus=plateaus, periods=periods, settles=settles, coarse=coarse, measure=measure_cycles)
         return {}, [(band, v, 0, 0) for band, v in plateaus]
 
     # the line at its own frequency runs 2 % faster than the sweep says
     monkeypatch.setattr(delay_line, "plateau_run", run)
-    monkeypatch.setattr(delay_line, "plateau_delays", lambda waves, vdd, spans, periods: {
+    monkeypatch.setattr(delay_line, "edge_delays", lambda waves, vdd, spans, periods: {
         (band, v): 0.49 * period for (band, v, _, _), period in zip(spans, periods)})
     corner = types.SimpleNamespace(vdd=VDD)
     ranges = delay_line.band_edges(corner, sweep_table(), str(tmp_path))
     assert asked["coarse"]
+    assert asked["measure"] == 2 * delay_line.EDGE_HALF_CYCLES + 1
+    # every plateau settles for its nanoseconds and for at least its count of its own cycles
+    _, minimum, cycles = delay_line.edge_plan(fast, slow)
+    assert asked["settles"] == pytest.approx([max(m, c * p) for m, c, p in zip(minimum, cycles, asked["periods"])])
+    assert any(settle > m for settle, m in zip(asked["settles"], minimum))
+    assert asked["settles"][4] >= 6 * asked["periods"][4]
     assert {v for _, v in asked["plateaus"]} == {fast, slow}
     nominal_fast, nominal_slow = delay_line.window(VDD)
     for band, (low, high) in enumerate(ranges):
@@ -166,10 +173,54 @@ def test_band_edges_stop_on_a_band_faster_at_its_slow_end(monkeypatch, tmp_path)
         "v_lo": 0.55, "v_hi": 0.87, "v_quarter": 0.8, "quarter_above": True})
     monkeypatch.setattr(delay_line, "plateau_run", lambda *arguments, **keywords: (
         {}, [(band, v, 0, 0) for band, v in arguments[2]]))
-    monkeypatch.setattr(delay_line, "plateau_delays", lambda waves, vdd, spans, periods: {
+    monkeypatch.setattr(delay_line, "edge_delays", lambda waves, vdd, spans, periods: {
         (band, v): (500 if v == 0.87 and band == 2 else 600) * PS for band, v, _, _ in spans})
     with pytest.raises(MeasureError):
         delay_line.band_edges(types.SimpleNamespace(vdd=VDD), sweep_table(), str(tmp_path))
+
+
+def edge_waves(delays, period=1 * NS):
+    """One plateau from 0.3 ns with the line delay of each cycle in delays, and its span of 7 cycles."""
+    edges = [0.3 * NS + period * k for k in range(len(delays))]
+    parts = [clock_waves([e], period, [d], (len(delays) + 2) * period) for e, d in zip(edges, delays)]
+    waves = {"time": parts[0]["time"], "v(ref)": np.maximum.reduce([w["v(ref)"] for w in parts]),
+             "v(fb)": np.maximum.reduce([w["v(fb)"] for w in parts])}
+    stop = edges[-1] + 1.6 * period
+    return waves, [(1, FAST, stop - delay_line.EDGE_MEASURE_CYCLES * period, stop)]
+
+
+def test_edge_delays_read_the_mean_of_the_last_six_rises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    # settling from 300 ps, then a 2 ps wobble about 452 ps that the halves average out
+    waves, spans = edge_waves([300 * PS, 400 * PS] + [(451 + 2 * (k % 2)) * PS for k in range(7)])
+    table = delay_line.edge_delays(waves, VDD, spans, [1 * NS])
+    assert table[(1, FAST)] == pytest.approx(452 * PS, abs=0.5 * PS)
+
+
+def test_edge_delays_take_a_settled_wander_of_2_ps():
+    # a step of 2 ps between the halves, as the line wanders when settled, is inside the 3 ps
+    waves, spans = edge_waves([300 * PS, 400 * PS, 450 * PS] + [450 * PS] * 3 + [452 * PS] * 3)
+    assert delay_line.edge_delays(waves, VDD, spans, [1 * NS])[(1, FAST)] == pytest.approx(451 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_delays_stop_while_the_line_moves_either_way(monkeypatch, sign):
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    # 2 ps a cycle moves the mean by 6 ps between the halves, over the 3 ps allowed
+    waves, spans = edge_waves([(450 + 2 * sign * k) * PS for k in range(9)])
+    with pytest.raises(MeasureError, match=r"band 1 at .* has not settled") as raised:
+        delay_line.edge_delays(waves, VDD, spans, [1 * NS])
+    # the waves' 1 ps grid reads a delay to within 1 ps
+    moved = float(re.search(r"moved (-?[\d.]+) ps", str(raised.value)).group(1))
+    assert moved == pytest.approx(6.0 * sign, abs=0.5)
+
+
+def test_edge_delays_stop_on_too_few_rises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DUTY_PCT", raising=False)
+    waves, spans = edge_waves([450 * PS] * 9)
+    band, v, start, stop = spans[0]
+    with pytest.raises(MeasureError, match="6 needed"):
+        delay_line.edge_delays(waves, VDD, [(band, v, stop - 3 * NS, stop)], [1 * NS])
 
 
 # the window thresholds
