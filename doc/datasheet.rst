@@ -140,7 +140,7 @@ Closed loop
 -----------
 
 Loop bench (benches/loop.py) at 800 MHz, every analog block as transistors and the logic co-simulated,
-with the drawn phase_interp from its extraction (the CI run of commit 10ff94d). The run starts in lock
+with the drawn phase_interp from its extraction (the CI run of commit 26de943). The run starts in lock
 on the binary carry (cash 126, coin 0, band and vctrl preset from the corner's delay-line fit), steps the
 detector's reference by 60 ps at cycle 128 and ends once relock is shown, as in CI. Static phase error
 and jitter are taken at ckout into 100 fF against ckref over cycles 32 to 127. The input pair starts at
@@ -203,7 +203,7 @@ then scaled to 100 uA and 0.29 pF with the same core gain, and the window compar
 0.1 pF (see the design notes, Power on the extracted cell), which left 1.2% of power margin at tt. The
 converter and replica cut and the removal of the idle pbias branch gave 11.16 mW, 7.0% of margin, before
 the duty-cycle servos, and the servos, the adjuster and the new converters bring it to 11.59 mW (11.62 mW
-with the pump's sink at l=4, 11.86 mW with band 1's larger capacitors, CI run of commit 10ff94d). The
+with the pump's sink at l=4, 11.86 mW with band 1's larger capacitors, CI run of commit 26de943). The
 logic's own 1.41 mW (flow bench) comes on top of it, which the goal total_power_mw does not meet.
 
 Power by block
@@ -293,7 +293,7 @@ cash changes during the ripple                         6         8         6
 locked in the clean window (bench's criterion)         1         1         1
 =====================================================  ========  ========  ========  ============
 
-These figures come from the CI run of commit 10ff94d, with the duty adjuster, the servos, the new
+These figures come from the CI run of commit 26de943, with the duty adjuster, the servos, the new
 converters, the pump's sink at l=4 and the detector with single-phase flops; the supply run starts from
 the short band search. The CI run of commit 4507e17 gave 36.52, 43.62 and 33.16 ps with ripple. The CI
 run of commit f00b051, with the sink at l=2, gave 36.90, 56.14 and 33.47 ps with ripple. Before the
@@ -315,7 +315,7 @@ Model
 
 Model bench (benches/loop.py --model, the bench `model` of the sign-off configuration): the block runs
 at the corner, the fit, then the model with the RTL under cocotb and Icarus, 1 ps rms detector noise,
-seed 7, in the CI run of commit 10ff94d (the extracted phase_interp, the 100 uA pump with its sink at
+seed 7, in the CI run of commit 26de943 (the extracted phase_interp, the 100 uA pump with its sink at
 l=4, the detector with single-phase flops, the 0.1 pF window filter, the logic with its readings
 registered, the line with its duty-cycle servos and band capacitors of that commit, and interpolator
 steps measured with the corner's own line). Model figures.
@@ -338,7 +338,7 @@ With the readings registered, lock from reset takes 0.13 to 0.19 us longer than 
 1.00 us), because every band trial and core lock take one clock more and the fast-step reversal costs
 one more fast step back.
 
-The vctrl room is a share of the window. In the CI run of commit 10ff94d a kept band sits as close as
+The vctrl room is a share of the window. In the CI run of commit 26de943 a kept band sits as close as
 0.197 of the window to a limit at tt, 0.252 at ss and 0.239 at ff (0.074, 0.261 and 0.226 in the CI run
 of commit 4507e17, before band 1's capacitors grew and band 3's shrank, and 0.189, 0.002 and 0.227 in the
 CI run of commit 5db201d, before the servos), because the bands are 1.37 to 1.42 times apart at ss while the middle
@@ -373,7 +373,7 @@ flow time                                          5.0 minutes, 6.0 CPU minutes
 
 The least setup margin at the slow corner is the recovery of the therm registers from the internal
 reset, which is released on clk_ctrl and checked against clk_therm one input cycle later. The logic's 1.41 mW is
-more than the 0.6 mW of the plan's budget and takes the whole IP to 13.27 mW at tt (CI run of commit 10ff94d) against the goal of
+more than the 0.6 mW of the plan's budget and takes the whole IP to 13.27 mW at tt (CI run of commit 26de943) against the goal of
 12 mW (see the design notes, Power of the whole IP and Power margin).
 
 Delay line
@@ -404,12 +404,12 @@ line supply at the 800 MHz lock (mA)  3.28    2.45   4.05    2.45     3.06
 ====================================  ======  =====  ======  =======  ======
 
 The vctrl room is a share of the window. The table is of the line before the duty-cycle servos. The line
-of the CI run of commit 10ff94d, with the servos, the duty adjuster, the new converters and band 1's
+of the CI run of commit 26de943, with the servos, the duty adjuster, the new converters and band 1's
 capacitors larger and band 3's smaller, locks from 316.4 to 1202.3 MHz at tt, 229.3 to 869.1 MHz at ss
 and 487.7 to 1727.6 MHz at ff, and from 384.4 to 1305.2 MHz at ff_hot. The band overlap is read from each
 band's edges with vctrl at vctrl_window's own lo and hi thresholds and the input at about each edge's own
-frequency: 49.4, 40.9 and 56.0% at tt, ss and ff, and 14.8% at ff_hot, where band 1 runs from 749.0 to
-1075.0 MHz and band 2 from 545.2 to 785.0 MHz (row band_overlap_ff_hot). The spacing is taken on the line
+frequency: 49.4, 40.9 and 55.7% at tt, ss and ff, and 15.0% at ff_hot, where band 1 runs from 748.9 to
+1075.1 MHz and band 2 from 545.2 to 785.7 MHz (row band_overlap_ff_hot). The spacing is taken on the line
 locked by the product's detector, pump and filter over 100 cycles, once the line delay and every servo
 have settled (rows core_settled). At 800 MHz without mismatch the core locks in bands 1, 0 and 2 with
 0.450, 0.254 and 0.285 of vctrl room, K_DL of 0.93, 0.65 and 1.08 ns/V and 3.49, 3.15 and 4.28 mA of line
@@ -429,11 +429,11 @@ The IP holds its phases for an input duty of 47 to 53% and locks from 45 to 55%.
 of the input stage, steered by the input stage's servo, takes out the input's duty error, and a servo on
 each stage holds its tap at 50%, so the core locks the line to half a period whatever the input's duty.
 At 47 and 53% the delay-line bench (schematic, nominal devices, 800 MHz, line locked by the closed core, CI
-run of commit 10ff94d) gives a spacing error of 2.53 and 2.47 ps at tt, 3.34 and 1.79 ps at ss and 7.25
+run of commit 26de943) gives a spacing error of 2.53 and 2.47 ps at tt, 3.34 and 1.79 ps at ss and 7.25
 and 6.34 ps at ff against 12 ps (row phase_spacing_duty). The core start-up bench (schematic, 800 MHz, from the fast preset, 96 cycles)
 keeps vctrl inside the window at tt, ss and ff at 45 and at 55% (row startup_duty_window) and settles
 within 2% of its lock point at every corner and both duties (row startup_duty_settled, CI run of commit
-10ff94d): the core's static error ends at 0.73 and 0.34 ps at ss, 2.19 and 2.28 ps at tt and 5.44 and
+26de943): the core's static error ends at 0.73 and 0.34 ps at ss, 2.19 and 2.28 ps at tt and 5.44 and
 6.86 ps at ff (45 and 55%) against the 12.5 ps band. Full steering of the adjuster moves the input stage's high
 time by about 155, 188 and 129 ps at tt, ss and ff, and at 600 MHz with 45 and 55% input its servo used 79
 to 93% of its range (block deck), so 45 to 55% is the range it holds, with little room at ff.
@@ -457,15 +457,15 @@ loop_filter              0.31 pF, preset to 0.531 V within 5 mV in 13 ns        
 pfd                      with the pump at 600 and 800 MHz, fb 15 to 200 ps early and late:    pfd_test.sp
                          right sign everywhere, gain 1.00 to 1.07 at tt, ss and ff; offset
                          -1.4 ps (tt), +2.3 ps (ss), -4.9 ps (ff); reset loop 406 ps (tt),
-                         532 ps (ss), 320 ps (ff) (CI run of commit 10ff94d)
+                         532 ps (ss), 320 ps (ff) (CI run of commit 26de943)
 vctrl_window             lo 0.558 V, quarter 0.807 V, hi 0.891 V, quarter share 0.252         vctrl_window_test.sp
 core start-up            from the fast preset at 800 MHz with the input at 45 and 55%: the    core_startup.py
                          first pump pulse reduces the error and vctrl settles in the window
-                         at tt, ss and ff (CI run of commit 10ff94d)
+                         at tt, ss and ff (CI run of commit 26de943)
 band search from reset   as the sequencer tries bands (16 cycles of preset, then 40 cycles    core_startup.py
                          a trial): vctrl moves the way the line's error asks in every trial
                          and the kept band locks inside the window at tt, ss and ff, 600
-                         and 800 MHz; 1 to 4 bands tried (CI run of commit 10ff94d), and at
+                         and 800 MHz; 1 to 4 bands tried (CI run of commit 26de943), and at
                          800 MHz at ss_cold and ff_hot (crossing runs)
 core gain from search    0.124 (tt), 0.104 (ss), 0.106 (ff) at 800 MHz, 0.079 at ff_hot,      core_startup.py
                          against 0.1 to 0.3

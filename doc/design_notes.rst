@@ -43,6 +43,18 @@ Band overlap at the fast hot crossing
    384 to 1305 MHz at the crossing (scratch runs of the delay-line bench, schematic). The edge reading
    adds about 32 CPU s to each nominal run (12 s for the comparator, 20 s for the edge run).
 
+Band edges read before the line settled
+   The first edge run read each edge from the last reference rise of a plateau that settled for 3 ns
+   after a band switch, about two cycles at the slow ends, with no check inside the run. A rerun with
+   40 ns plateaus showed the first cycle after a switch 10 to 30 ps off and the second within about 2 ps,
+   and after the one step of vctrl 5 to 6 cycles to settle (at ss, band 3 at the fast end still moved
+   1.7 ps between the halves of a 6-cycle window after 3 cycles). Settled, the line wanders by up to 3 ps
+   peak to peak over a few cycles at band 0's fast end at ff_hot. Fix: each edge plateau settles for at
+   least 3 of its own cycles (6 after the step) and the edge is the mean of its last 6 reference rises,
+   taken only when the means of the two halves agree within 3 ps; otherwise the bench stops. The figures
+   moved by at most 0.3 points of overlap (14.8 to 15.0% at ff_hot, 56.0 to 55.7% at ff, scratch runs)
+   at no measurable CPU.
+
 Core loop
 ---------
 
@@ -132,7 +144,7 @@ Lock offset under mismatch (open)
    +8.2 ps. Larger devices buy the scatter down only as the square root of their area, and the power row
    has about 0.38 mW left, so the remaining offset needs a trim of the core's lock point from a
    calibration, or a detector whose inputs and outputs are swapped in alternate control periods. The row
-   is listed in signoff/pending. The CI run of commit 10ff94d reads 5.08 to 30.32 ps at 600 MHz and 4.12
+   is listed in signoff/pending. The CI run of commit 26de943 reads 5.08 to 30.32 ps at 600 MHz and 4.12
    to 28.49 ps at 800 MHz, 8 of 20 runs over 12 ps, with every run settled (rows core_settled_mismatch).
 
 Interpolator
@@ -1131,6 +1143,17 @@ fault is now the quarter reference of vctrl_window tapped one ladder unit off, w
 catches through window_quarter_point (quarter share 0.169 to 0.174 against 0.22 to 0.28 at tt, ss and
 ff). The window deck is short next to the delay-line bench but not a few seconds: its 3.8 us ramp at a
 100 ps step takes about 70 CPU s a corner.
+
+Servo fault run with no value
+------------------------------
+
+Once phase_spacing_duty was taken on the line locked by the closed core, the duty_servo_sign fault
+(the stage servos' outputs swapped) drove the servos towards their rails more slowly than the 100-cycle
+run, so the run failed its own settling check and the bench exited 1. The sign-off tool counts a run
+with no value as no catch, and the CI run of commit 8d554a2 failed on it. Fix: a run that has not settled
+prints its figures and core_settled = 0, which rows at nominal, duty and mismatch judge; the fault then
+reads 122.7 and 132.2 ps of spacing error at tt, 47 and 53%, against 12, and a product run that does
+not settle still fails CI through those rows.
 
 CI run time
 -----------
@@ -2379,6 +2402,10 @@ CI cost
    and at ff_hot: the closed-core run at 50 time steps a cycle took 27% less CPU but moved the spacing error
    by up to 1.4 ps (2.53 to 3.59 ps at 47%), and the core-start search at 50 steps a cycle took 5% less
    but read band 0's fast end 34 ps off (450 against 416 ps); neither was kept.
+
+   The CI run of commit 26de943, with the edge plateaus settled by count and checked inside the run, passed
+   (SIGNOFF OPEN) in 49 min 07 s and 339.2 CPU minutes (user 20,163 s, system 192 s); every figure but the
+   band edges was the same as in the run of commit 10ff94d, and the faults took 452 s against 353 s.
 
 Conditions not yet run with the servos (open)
    The servos and the adjuster have met an input duty of 45 to 55% and 20 mV of 10 MHz supply ripple, but no

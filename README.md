@@ -27,7 +27,7 @@ with Icarus Verilog, and the z-domain model, fitted at each corner to the corner
 with the same RTL under cocotb. phase_interp (both muxes, the DAC and the mixer) is drawn in Magic and
 simulated from its extraction, DRC clean and LVS matched, in 2650 um2. Every other block is a schematic.
 The logic goes through the kit's stock OpenROAD flow. The figures below come from the CI run of commit
-10ff94d.
+26de943.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The logic goes through the kit's stock OpenROAD flow. The figures below come fro
 | cash changes over 10,000 locked updates | 0 | 0 | 0 | 0 | model bench, model |
 | frequencies of 600 to 800 MHz (1% steps) that fail to lock | 0 | 0 | 0 | 0 | model bench, model |
 | lock range of the line (MHz) | 316 to 1202 | 229 to 869 | 488 to 1728 | 600 to 800 | delay-line bench, schematic |
-| smallest band overlap, edges at the window's thresholds | 49.4% | 40.9% | 56.0% (14.8% at ff, 105 °C, 1.71 V, passives high) | at least 10% | delay-line bench, schematic |
+| smallest band overlap, edges at the window's thresholds | 49.4% | 40.9% | 55.7% (15.0% at ff, 105 °C, 1.71 V, passives high) | at least 10% | delay-line bench, schematic |
 | phase spacing over 10 seeds, 600 and 800 MHz, line locked by the core | 4.1 to 30.3 ps (8 of 20 over, missed) | | | at most 12 ps | delay-line bench, schematic |
 | phase spacing with the input at 47 and 53%, line locked by the core | 2.5, 2.5 ps | 3.3, 1.8 ps | 7.3, 6.3 ps | at most 12 ps | delay-line bench, schematic |
 | detector and pump at the input rate, fb 15 to 200 ps early or late | right sign, gain 1.02 to 1.06 | right sign, gain 1.02 to 1.06 | right sign, gain 1.00 to 1.07 | right sign, gain 0.75 to 1.25 | pfd deck, schematic |
@@ -61,7 +61,7 @@ run, and the rows not met with their attempts. The whole 320-cycle loop at every
 loop-corners) and the loop at 600, 700 and 800 MHz at tt (make loop FIN=...) are recorded, with the date
 and commit of each run, in doc/loop_runs.rst.
 
-The lock transient and the tuning curves below are drawn from the CI run of commit 10ff94d (schematic
+The lock transient and the tuning curves below are drawn from the CI run of commit 26de943 (schematic
 line, extracted interpolator in the loop) by benches/plot_lock.py and benches/plot_tuning.py.
 
 ![lock transient at tt](doc/lock_transient.png)
